@@ -1,10 +1,10 @@
 Design review findings
 ======================
 
-The plan of ``dblin_vga`` went through a design review before any design work, and every finding changed the plan. This table keeps each finding with the test or run that shows it closed. A finding stays on the pending list (``segdblin:review:R<n>``) until that test or run exists and passes. The second table holds the cases of a later review of the plan, which was made by reading only.
+The plan of ``dblin_vga`` went through a design review before any design work, and every finding changed the plan. R1 to R12 come from that review and R13 from the first review of landed work, which the plan now also holds. This table keeps each finding with the test or run that shows it closed. A finding stays on the pending list (``segdblin:review:R<n>``) until that test or run exists and passes. The second table holds the cases of a later review of the plan, which was made by reading only.
 
-Findings of the first review
-----------------------------
+Findings
+--------
 
 .. list-table::
    :header-rows: 1
@@ -88,6 +88,12 @@ Findings of the first review
      - degrades the noise stretch row and headroom
      - the noise stretch row; the supply-current row
      - not built yet
+   * - R13
+     - The low-gain end of V_cpn is too small for the converter's mismatch. This was found at the first review of landed work. The drawn sizes put V_cpn at 39 to 61 mV at V_ctrl,hi. In 40 mismatch seeds at tt and 27 °C, σ of V_cpn there is 7.7 mV, and the generator alone gives up to 1.02 dB of gain-law error, which leaves little of the 1.5 dB mismatch row for the Gilbert cells.
+     - M4 to M7 are sized by a 40-seed mismatch run of the NEG and converter, with the generator's worst error at most 0.8 dB. In the review's run, four times the area of M4 to M7 at the same W/L halved σ to 3.9 mV and took the worst error to 0.74 dB.
+     - threatens the mismatch row
+     - a fixed-seed mismatch run of the converter cell (40 samples at tt, the kit's tt_mm section), as a row of ``signoff/dblin_vga.toml`` that bounds the generator's worst error at 0.8 dB
+     - not built yet. The converter is not drawn, and the review's run was made outside the project.
 
 Cases of the second review
 --------------------------

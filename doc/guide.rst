@@ -109,7 +109,7 @@ M1 (bias) and M2 (control) are nfet_g5v0d10v5 devices with their bodies on VSS. 
 
 The sizes and the control window, 1.38 to 2.23 V, come from the corner probe in ``neg_probe.rst``, which sized the NEG together with its converter for an ideal V_bias at every corner and temperature. They will be revisited when the bias and the rail are built.
 
-``make neg-bench`` runs ``benches/neg.sp`` at tt and 27 °C, with VREG held at 2.380 V and V_bias at 1.24 V. It prints V_yx against V_ctrl, then the figures of V_yx over the window: ``span_db = 13.3646``, ``error_db = 0.276299`` and ``slope_db_per_v = -16.3726``. The same deck runs at any corner, on the schematic or on the extracted cell, with ``signoff sim signoff/dblin_vga.toml neg --corner ss``. The layout stacks M1, M2 and M3 from the bottom, with each port on a met3 trunk at the right edge.
+``make neg-bench`` runs ``benches/neg.sp`` at tt and 27 °C, with VREG held at 2.380 V and V_bias at 1.24 V. It prints V_yx against V_ctrl, then the figures of V_yx over the window: ``span_db = 13.3646``, ``error_db = 0.276299`` and ``slope_db_per_v = -16.3726``. The same deck runs at any corner, on the schematic or on the extracted cell, with ``signoff sim signoff/dblin_vga.toml neg --corner ss``. In sign-off it is judged at tt only, by the rows ``neg_vyx_span`` and ``neg_vyx_error``, because its rail and V_bias are the tt values. The layout stacks M1, M2 and M3 from the bottom, with each port on a met3 trunk at the right edge.
 
 Corners of the kit
 ------------------
@@ -130,4 +130,4 @@ The gain, noise and step benches of the specification are not built yet. These r
 Sign-off
 --------
 
-``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive, each part cell of the block, and the top cell ``dblin_vga``, which has no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg`` at every corner. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.
+``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive, each part cell of the block, and the top cell ``dblin_vga``, which has no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg`` at every corner. The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.

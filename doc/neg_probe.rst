@@ -85,12 +85,24 @@ fs      125        12.03      0.290       1.21        1.20 to 1.21  450         
 
 "M1 ov." is V_bias minus the threshold of M1 at V_ctrl,hi, and "tail B ov." is V_cp minus the threshold of M7 at V_ctrl,lo. V_cpn lo and hi are taken at the window ends.
 
-At tt and 27 °C, V_cpn spans 13.22 dB with an error of 0.272 dB, and V_yx spans 13.36 dB with an error of 0.276 dB. The schematic bench ``benches/neg.sp`` holds the NEG alone on an ideal 2.380 V rail (the probe's VREG at tt and 27 °C) with V_bias at 1.24 V. ``make neg-bench`` runs it on the netlist in ``build/spice/neg.spice`` and prints the V_yx table with ``span_db = 13.3646``, ``error_db = 0.276299`` and ``slope_db_per_v = -16.3726``. ``signoff sim signoff/dblin_vga.toml neg --corner tt`` runs the same deck on the extracted ``neg`` and printed 13.363 dB and 0.2767 dB.
+At tt and 27 °C, V_cpn spans 13.22 dB with an error of 0.272 dB, and V_yx spans 13.36 dB with an error of 0.276 dB. The schematic bench ``benches/neg.sp`` holds the NEG alone on an ideal 2.380 V rail (the probe's VREG at tt and 27 °C) with V_bias at 1.24 V. ``make neg-bench`` runs it on the netlist in ``build/spice/neg.spice`` and prints the V_yx table with ``span_db = 13.3646``, ``error_db = 0.276299`` and ``slope_db_per_v = -16.3726``. ``signoff sim signoff/dblin_vga.toml neg --corner tt`` runs the same deck on the extracted ``neg``. With capacitance alone it printed 13.363 dB and 0.2767 dB. On the R-C netlist, in the ``signoff run`` of the next section, it printed 13.332 dB and 0.2869 dB. The rows ``neg_vyx_span`` (at least 12 dB) and ``neg_vyx_error`` (at most 0.4 dB) judge these two figures at tt only, because the rail and V_bias of the deck are the tt, 27 °C values of the probe.
 
 The probe in sign-off
 ---------------------
 
-The design is also a bench of the sign-off configuration, ``negprobe``, with rows of the project's own: ``neg_probe_error`` (at most 0.4 dB), ``neg_probe_span`` (at least 12 dB) and ``neg_probe_missed`` (no temperature without a passing V_bias). At each of the five corners ``signoff`` runs ``python -m segdblin.study.neg_corners --signoff``, which loads signoff's models for that corner and the extracted ``neg``, sweeps the three temperatures, and prints the worst of them. The run of ``signoff run signoff/dblin_vga.toml`` on the extracted ``neg`` gave a worst error of 0.3281 dB at fs and a smallest span of 12.03 dB at fs, with every temperature met. The span is 0.03 dB above its row at fs and 125 °C, so a change to M1 to M3 or to the window must be checked against this row first.
+The design is also a bench of the sign-off configuration, ``negprobe``, with rows of the project's own: ``neg_probe_error`` (at most 0.4 dB), ``neg_probe_span`` (at least 12 dB) and ``neg_probe_missed`` (no temperature without a passing V_bias). At each of the five corners ``signoff`` runs ``python -m segdblin.study.neg_corners --signoff``, which loads signoff's models for that corner and the extracted ``neg``, sweeps the three temperatures, and prints the worst of them. The locked specification extracts wire resistance as well as capacitance (``parasitics = "rc"``). The table gives the worst temperature of each corner from two runs of ``signoff run signoff/dblin_vga.toml`` on the same layout (the sources of commit f38f2ba), one on the earlier capacitance-only netlist and one on the R-C netlist. Every temperature was met in both.
+
+======  ================  ================  ===============  ===============  ====================  ====================
+corner  error, C (dB)     error, R-C (dB)   span, C (dB)     span, R-C (dB)   V_cpn hi, C (mV)      V_cpn hi, R-C (mV)
+======  ================  ================  ===============  ===============  ====================  ====================
+tt      0.2933            0.3090            12.321           12.302           44.62                 44.91
+ss      0.3155            0.3086            12.244           12.227           46.87                 47.15
+ff      0.3178            0.3364            12.500           12.479           42.50                 42.80
+sf      0.3159            0.3211            12.651           12.628           39.00                 39.28
+fs      0.3281            0.3442            12.030           12.015           50.66                 50.96
+======  ================  ================  ===============  ===============  ====================  ====================
+
+The R-C netlist of ``neg`` holds 51 wiring resistors. The largest of them on the current paths lie in the source and drain columns, where Magic's tech file sets 185 Ω a contact on mvndiff and 585 Ω on mvpdiff, and 12.8 Ω a square of li. Each source of M3 sees about 250 Ω and the source of M1 about 100 Ω. The worst error rose by 0.016 dB and every span fell by about 0.02 dB. The span at fs and 125 °C is now only 0.015 dB above its row, so a change to M1 to M3, to their contacts or to the window must be checked against this row first.
 
 A fourth row, ``neg_probe_cpn_high``, holds V_cpn at V_ctrl,hi to the plan's 100 mV. It fails at every corner (39.0 to 50.7 mV at the worst temperature of each) and stands on the pending list until the generator and the Gilbert cells are sized for it or the mismatch row shows the lower level is enough.
 
