@@ -115,7 +115,7 @@ These cases were found by reading the plan and the specification. Each was enter
    * - 2
      - With an ideal V_bias chosen for each corner and temperature, four of 15 points of the planning probe missed the error budget, and a servo on V_bias alone cannot do better than that search.
      - The NEG and converter are sized with an ideal V_bias before the bias is designed, and must meet the generator's budget (12 dB of V_cpn span within 0.4 dB) at all 15 points over one window. The rows ``neg_probe_error``, ``neg_probe_span`` and ``neg_probe_missed`` of ``signoff/dblin_vga.toml`` run that probe at every corner on the extracted ``neg``.
-     - fixed by resizing (``doc/neg_probe.rst``): all 15 points meet the budget at 3.3 V, worst error 0.329 dB in the schematic and 0.328 dB on the extracted ``neg``. The V_bias band that meets it is only 10 to 50 mV wide, which the bias must hold.
+     - fixed by resizing (``doc/neg_probe.rst``): all 15 points meet the budget at 3.3 V, worst error 0.329 dB in the schematic, and 0.344 dB on the R-C extracted ``neg`` (0.328 dB with capacitance alone). The V_bias band that meets it is only 10 to 50 mV wide, which the bias must hold.
    * - 3
      - The step bench disturbed only cell 2's outputs, so a ringing loop in cell 1 would pass every row, and the bench's V_ctrl was not stated.
      - The step bench steps the common mode at the outputs of both cells, at V_ctrl,lo and V_ctrl,hi, and reports the largest overshoot of every loop (``doc/guide.rst``, benches).

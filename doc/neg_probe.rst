@@ -104,7 +104,7 @@ fs      0.3281            0.3442            12.030           12.015           50
 
 The R-C netlist of ``neg`` holds 51 wiring resistors. The largest of them on the current paths lie in the source and drain columns, where Magic's tech file sets 185 Ω a contact on mvndiff and 585 Ω on mvpdiff, and 12.8 Ω a square of li. Each source of M3 sees about 250 Ω and the source of M1 about 100 Ω. The worst error rose by 0.016 dB and every span fell by about 0.02 dB. The span at fs and 125 °C is now only 0.015 dB above its row, so a change to M1 to M3, to their contacts or to the window must be checked against this row first.
 
-A fourth row, ``neg_probe_cpn_high``, holds V_cpn at V_ctrl,hi to the plan's 100 mV. It fails at every corner (39.0 to 50.7 mV at the worst temperature of each) and stands on the pending list until the generator and the Gilbert cells are sized for it or the mismatch row shows the lower level is enough.
+A fourth row, ``neg_probe_cpn_high``, holds V_cpn at V_ctrl,hi to the plan's 100 mV. It fails at every corner (39.3 to 51.0 mV at the worst temperature of each, on the R-C netlist) and stands on the pending list until the generator and the Gilbert cells are sized for it or the mismatch row shows the lower level is enough.
 
 Sizing attempts
 ---------------
