@@ -7,7 +7,7 @@ export OMP_NUM_THREADS := 1
 
 SOURCES := $(shell find segdblin -name '*.py') pyproject.toml
 
-.PHONY: all build test signoff neg-bench clean
+.PHONY: all build rings test signoff neg-bench clean
 
 all: build
 
@@ -23,10 +23,18 @@ build/built: $(VENV)/installed $(SOURCES)
 	$(PYTHON) -m segdblin.build --out build
 	touch $@
 
+# every cell that declares guard rings, checked on its GDS
+rings: build
+	@set -e; for declaration in build/rings/*.rings; do \
+		name=$$(basename $$declaration .rings); \
+		echo "rings: $$name"; \
+		$(PYTHON) -m segdblin.ringcheck build/gds/$$name.gds $$declaration; \
+	done
+
 test: $(VENV)/installed
 	$(PYTHON) -m pytest
 
-signoff: build
+signoff: rings
 	signoff run signoff/dblin_vga.toml
 
 neg-bench: build

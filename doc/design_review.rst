@@ -39,7 +39,7 @@ Findings
      - The primitives declare which devices need a ring, and the check fails on a ring that is missing, open or not enclosing its devices.
      - blocks the fault list
      - own tests of the ring check (missing, open, gap just past the limit, not enclosing, garbled input); the ring-removed fault
-     - not built yet
+     - met: ``tests/test_ringcheck.py`` covers each case and passes, ``make rings`` passes on the three ringed samples, and the fault ``ring_removed`` fails the check with ``missing: no p-tap``
    * - R5
      - An opened Gilbert gate voids the run instead of moving the gain, because the thick-oxide models have no gate leakage and the operating point becomes singular.
      - Every simulation carries ``rshunt = 1e12``, so a floating gate settles at VSS. The gate to open is chosen by a simulation that shows the gain leaving the table.

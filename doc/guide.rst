@@ -62,6 +62,41 @@ A device wider than 15 µm less the distance to its tap is refused, because no d
 
 Blocks are routed with horizontal met2 stubs from each terminal to a vertical met3 trunk for each net, at the right edge of the block. The ports of a block are labelled on those trunks.
 
+Pairs and quads
+---------------
+
+``pair_cell(name, DiffPair(device))`` draws two matched devices, A and B, on one diffusion in the order dummy, A, B, B, A, dummy, with half of each side's fingers on either side of the centre. ``device.fingers`` is the finger count of each side and must be even. A and B share the source columns between them. Each dummy has its drain and source on the column beside it and its gate on the body, so it is off and shorted, and it gives the outer fingers the same poly neighbours as the inner ones.
+
+``quad_cell(name, Quad(device), deep_nwell)`` draws the two pairs of a Gilbert cell on two rows. Pair 1 (1A, 1B) has source S1 and pair 2 (2A, 2B) has source S2. 1A and 2A take G1, 1B and 2B take G2, and the drains are cross-coupled: 1A and 2B on D1, 1B and 2A on D2. The upper row holds 1A 1B 2A 2B, and the lower row holds the same units end for end, so all four devices have one centroid. Each device has ``device.fingers`` fingers, half in each row, and that half must be odd so that neighbouring units share a column.
+
+In both, each gate net runs in poly up to an li rail above the diffusion, which ends in a met1 pad at the right. Drain columns run up in met1 to a met2 bus for each drain, and source columns run down to a met2 bus for each source. Every column runs to the outermost bus on its side, whichever bus it lands on, so the two sides carry the same metal. The buses and pads run right to met3 trunks, where the ports are labelled. The body is the guard ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ports
+     - devices in the netlist
+   * - pair
+     - DA DB GA GB S B
+     - ``XMA_n``, ``XMB_n`` and the dummies ``XDUM_n``, one instance a finger
+   * - quad
+     - D1 D2 G1 G2 S1 S2 B, and NW over deep n-well
+     - ``XM1A_n``, ``XM1B_n``, ``XM2A_n``, ``XM2B_n`` and ``XDUM_n``
+
+``make`` prints the drawn centroid of every device of a pair or quad, the mean of its gate centres. For ``sample_pair`` (two 2 by 1 µm fingers a side) both A and B sit 3.985 µm right of the diffusion's left edge, which ``tests/test_pair.py`` compares with a hand calculation of the finger positions.
+
+Guard rings
+-----------
+
+``draw_guard_ring(cell, content, devices, net)`` draws a closed ring of tap around the box ``content``: p tap for n devices, and n tap in an n-well on ``net`` for p devices. The tap carries a row of licons under an li loop and a row of mcons under a met1 loop of the same width. With ``deep_nwell=True`` an n-device ring sits in a p-well isolated by deep n-well, inside an n-well ring on ``well_net`` that overlaps the deep n-well's edge by 0.4 µm outside and 1.03 µm inside (Magic's nwell.5a and nwell.7, and nwell.6 of the KLayout deck), with a contacted n tap of its own. HVI covers the whole ring. ``ring_inner`` gives the smallest content box that keeps every layer inside clear of the tap by its rule, which for thick-oxide n diffusion is 0.37 µm (diff/tap.15b). The n tap of a deep n-well ring keeps 0.76 µm from the p tap (diff/tap.20 with diff/tap.17 and 19).
+
+Each pair and quad declares that all of its devices need a ring. ``make`` writes the declaration to ``build/rings/CELL.rings``, one line for each gate: the device, its polarity and the gate's rectangle in µm. ``make rings`` then runs the library's ring check on every declared cell::
+
+    python -m segdblin.ringcheck build/gds/sample_pair.gds build/rings/sample_pair.rings
+
+The check reads the drawn GDS. For each declared gate it finds the poly over diffusion there, checks its implant against the polarity, and counts the closed loops of tap under li and met1 that hold the gate in their hole. A ring counts only if every point of it lies within 1 µm of a licon on its tap and of an mcon on it. Exactly one such loop of the right tap type must hold each gate, and all gates of one device must sit in the same loop. No gap is closed by any tolerance, so a cut just 5 nm wider than the tap spacing rule (0.27 µm) opens the ring. The check prints a line for each device and ends with ``ring check: PASS`` or ``ring check: FAIL``. A failing gate is named with its place and the reason (missing, open in tap, li or met1, does not enclose, uncontacted, or enclosed by two rings). A missing or garbled GDS or declaration fails as well, with exit status 2. LVS and extraction cannot see a missing ring, because the body still reaches VSS through the substrate, so this check is the only one that does.
+
 Negative exponential generator
 ------------------------------
 
@@ -130,4 +165,4 @@ The gain, noise and step benches of the specification are not built yet. These r
 Sign-off
 --------
 
-``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive, each part cell of the block, and the top cell ``dblin_vga``, which has no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg`` at every corner. The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.
+``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p`` and ``sample_quad_dnw``), each part cell of the block, and the top cell ``dblin_vga``, which has no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg`` at every corner. The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.

@@ -10,11 +10,15 @@ from .devices import Mosfet
 from .layout.geometry import Cell, write_gds
 from .layout.lef import write_lef
 from .layout.mosfet import draw_mosfet, finger_lines
+from .layout.pair import DiffPair, Quad, centroids, pair_cell, quad_cell, rings_text
 from .netlist import Subcircuit, write_spice
 from .units import um
 
 SAMPLE_NFET = Mosfet("nfet_g5v0d10v5", um(2), um(1), 4)
 SAMPLE_PFET = Mosfet("pfet_g5v0d10v5", um(2), um(1), 4)
+SAMPLE_PAIR = DiffPair(Mosfet("nfet_g5v0d10v5", um(2), um(1), 2))
+SAMPLE_PAIR_P = DiffPair(Mosfet("pfet_g5v0d10v5", um(2), um(1), 2))
+SAMPLE_QUAD = Quad(Mosfet("nfet_g5v0d10v5", um(2), um(1), 2))
 
 
 def mosfet_sample(device: Mosfet) -> tuple[Cell, Subcircuit]:
@@ -31,7 +35,15 @@ def all_cells() -> dict[str, tuple[Cell, Subcircuit]]:
     from .blocks.neg import neg_cell
 
     cells = {}
-    for maker in (lambda: mosfet_sample(SAMPLE_NFET), lambda: mosfet_sample(SAMPLE_PFET), neg_cell):
+    makers = (
+        lambda: mosfet_sample(SAMPLE_NFET),
+        lambda: mosfet_sample(SAMPLE_PFET),
+        lambda: pair_cell("sample_pair", SAMPLE_PAIR),
+        lambda: pair_cell("sample_pair_p", SAMPLE_PAIR_P),
+        lambda: quad_cell("sample_quad_dnw", SAMPLE_QUAD, deep_nwell=True),
+        neg_cell,
+    )
+    for maker in makers:
         cell, subcircuit = maker()
         cells[cell.name] = (cell, subcircuit)
     return cells
@@ -55,6 +67,12 @@ def main(argv=None) -> int:
         write_spice(subcircuit, args.out / "spice" / f"{name}.spice")
         write_lef(cell, args.out / "lef" / f"{name}.lef")
         print(f"build: {name}: gds, spice and lef written to {args.out}")
+        if cell.rings:
+            declaration = args.out / "rings" / f"{name}.rings"
+            declaration.parent.mkdir(parents=True, exist_ok=True)
+            declaration.write_text(rings_text(cell))
+            drawn = ", ".join(f"{device} ({x:.3f}, {y:.3f})" for device, (x, y) in centroids(cell).items())
+            print(f"build: {name}: {len(cell.rings)} devices in rings, centroids in um: {drawn}")
     return 0
 
 

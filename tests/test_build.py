@@ -5,6 +5,7 @@ import pytest
 
 from segdblin import build
 from segdblin.blocks.neg import PORTS, neg_subcircuit
+from segdblin.ringcheck import check_rings
 
 
 @pytest.fixture(scope="module")
@@ -14,7 +15,15 @@ def built(tmp_path_factory):
     return out
 
 
-@pytest.mark.parametrize("name", ["sample_nfet_g5v0d10v5", "sample_pfet_g5v0d10v5", "neg"])
+CELLS = ["sample_nfet_g5v0d10v5", "sample_pfet_g5v0d10v5", "sample_pair", "sample_pair_p", "sample_quad_dnw", "neg"]
+RINGED = ["sample_pair", "sample_pair_p", "sample_quad_dnw"]
+
+
+def test_every_cell_is_built():
+    assert sorted(build.all_cells()) == sorted(CELLS)
+
+
+@pytest.mark.parametrize("name", CELLS)
 def test_three_views_agree_on_ports(built, name):
     print(f"{name}: GDS labels, SPICE ports and LEF pins")
     spice = (built / "spice" / f"{name}.spice").read_text()
@@ -26,6 +35,17 @@ def test_three_views_agree_on_ports(built, name):
     assert top.name == name
     assert sorted(label.text for label in top.labels) == sorted(ports)
     assert " m=" not in spice.lower()
+
+
+@pytest.mark.parametrize("name", RINGED)
+def test_built_rings_pass_the_ring_check(built, name):
+    report = check_rings(built / "gds" / f"{name}.gds", built / "rings" / f"{name}.rings")
+    print("\n".join(report.lines))
+    assert report.passed
+
+
+def test_only_ringed_cells_declare(built):
+    assert sorted(path.stem for path in (built / "rings").glob("*.rings")) == sorted(RINGED)
 
 
 def test_unknown_cell_refused(tmp_path, capsys):

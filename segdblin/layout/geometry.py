@@ -59,14 +59,26 @@ class Label:
     y: int
 
 
+@dataclass(frozen=True)
+class RingNeed:
+    """A device that must sit in a guard ring: its polarity and the gate of each finger."""
+
+    polarity: str
+    gates: tuple[Rect, ...]
+
+    def moved(self, dx: int, dy: int) -> RingNeed:
+        return RingNeed(self.polarity, tuple(gate.moved(dx, dy) for gate in self.gates))
+
+
 @dataclass
 class Cell:
-    """A flat cell: rectangles on kit layers, port labels, and its ports in order."""
+    """A flat cell: rectangles on kit layers, port labels, its ports in order and its ring needs."""
 
     name: str
     ports: list[str] = field(default_factory=list)
     rects: list[Rect] = field(default_factory=list)
     labels: list[Label] = field(default_factory=list)
+    rings: dict[str, RingNeed] = field(default_factory=dict)
 
     def add(self, layer_name: str, x0: int, y0: int, x1: int, y1: int, net: str | None = None) -> Rect:
         shape = Rect(layer_name, x0, y0, x1, y1, net)
@@ -89,6 +101,8 @@ class Cell:
                 continue
             net = shape.net if shape.net is None else nets.get(shape.net, f"{prefix}.{shape.net}")
             self.rects.append(replace(shape.moved(dx, dy), net=net))
+        for device, need in child.rings.items():
+            self.rings[f"{prefix}.{device}"] = need.moved(dx, dy)
 
     def bbox(self, layers: tuple[str, ...] | None = None) -> tuple[int, int, int, int]:
         shapes = [r for r in self.rects if layers is None or r.layer in layers]
@@ -102,7 +116,8 @@ class Cell:
 
     def translated(self, dx: int, dy: int) -> Cell:
         return Cell(self.name, list(self.ports), [r.moved(dx, dy) for r in self.rects],
-                    [Label(lb.layer, lb.text, lb.x + dx, lb.y + dy) for lb in self.labels])
+                    [Label(lb.layer, lb.text, lb.x + dx, lb.y + dy) for lb in self.labels],
+                    {device: need.moved(dx, dy) for device, need in self.rings.items()})
 
     def to_origin(self) -> Cell:
         x0, y0, _, _ = self.bbox()

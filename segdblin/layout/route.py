@@ -13,11 +13,12 @@ TRUNK_WIDTH = 330
 
 @dataclass(frozen=True)
 class Terminal:
-    """A met1 landing where a net leaves a device, with the via's centre."""
+    """Where a net leaves a device: a met1 landing with its via's centre, or the end of a met2 bus."""
 
     net: str
     x: int
     y: int
+    layer: str = "met1"
 
 
 def via1(cell: Cell, x: int, y: int, net: str):
@@ -65,7 +66,10 @@ def route_trunks(cell: Cell, terminals: list[Terminal], x0: int, order: list[str
             raise ValueError(f"trunk {net} has no terminal")
         centre = trunk_x[net] + TRUNK_WIDTH // 2 // 5 * 5
         for terminal in mine:
-            via1(cell, terminal.x, terminal.y, net)
+            if terminal.layer == "met1":
+                via1(cell, terminal.x, terminal.y, net)
+            elif terminal.layer != "met2":
+                raise ValueError(f"terminal {terminal}: neither on met1 nor on met2")
             left = terminal.x - via_half - rule("met2.via_enclosure_one_way")
             right = centre + via2_half + rule("met2.via2_enclosure_one_way")
             cell.add("met2", left, terminal.y - STUB_HEIGHT // 2, right, terminal.y + STUB_HEIGHT // 2, net)

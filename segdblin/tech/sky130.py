@@ -125,12 +125,18 @@ RULES = {
     "nwell.space_mv_ndiff": _rule(340, "magic diff/tap.9 0.34"),
     "nwell.space_mv_ptap": _rule(130, "magic diff/tap.11 0.13"),
     "nwell.space_mv_pdiff_to_ptap": _rule(760, "magic diff/tap.20 + diff/tap.17,19 0.76"),
+    "dnwell.width": _rule(3000, "klayout dnwell.1 3.0; magic dnwell.2 3.0"),
+    "dnwell.space": _rule(6300, "klayout dnwell.2 6.3; magic dnwell.3 6.3"),
+    "dnwell.space_nwell": _rule(4500, "magic nwell.7 4.5"),
+    "nwell.enclose_dnwell": _rule(400, "magic nwell.5a, 7 0.4"),
+    "dnwell.enclose_nwell_hole": _rule(1030, "klayout nwell.6 1.03; magic nwell.5a, 7 1.03"),
 
     # diffusion and tap
     "diff.width_mv": _rule(290, "klayout difftap.1_a 0.15; magic diff/tap.14 0.29"),
     "tap.width": _rule(150, "klayout difftap.1_c 0.15; magic diff/tap.1 0.15"),
     "diff.space_mv": _rule(300, "klayout difftap.3 0.27; magic diff/tap.15a 0.30"),
     "diff.space_tap_mv": _rule(270, "klayout difftap.3 0.27; magic diff/tap.3 0.27"),
+    "tap.space": _rule(270, "klayout difftap.3 0.27; magic diff/tap.3 0.27"),
     "diff.space_mv_ndiff_ptap": _rule(370, "magic diff/tap.15b 0.37"),
     "tap.area": _area(0.07011, "magic nsd.10b 0.07011; magic psd.10b 0.07011"),
     "tap.distance": _rule(15000, "magic LU.2 15.0; magic LU.3 15.0", kind="max"),

@@ -1,0 +1,340 @@
+"""Common-centroid pairs and quads"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from ..devices import Mosfet
+from ..netlist import Subcircuit
+from ..tech.sky130 import rule
+from .geometry import Cell, Rect, RingNeed
+from .mosfet import GATE_CONTACT_GAP, cut_row
+from .ring import Box, draw_guard_ring, ring_inner
+from .route import STUB_HEIGHT, Terminal, route_trunks
+
+RAIL_PITCH = 440
+BUS_PITCH = STUB_HEIGHT + 140
+ROW_GAP = 600
+TRUNK_GAP = 1000
+
+
+@dataclass(frozen=True)
+class Side:
+    """The nets of one device of a pair or quad."""
+
+    drain: str
+    gate: str
+    source: str
+
+
+@dataclass
+class RowDrawn:
+    """What a drawn row hands to the level above."""
+
+    gates: dict[str, list[Rect]] = field(default_factory=dict)
+    terminals: list[Terminal] = field(default_factory=list)
+    dummy_straps: list[Rect] = field(default_factory=list)
+    box: Box | None = None
+
+
+def column_nets(order: list[str | None], sides: dict[str, Side]) -> list[str]:
+    """Net of every diffusion column of a row, dummies (None) shorted to their neighbour."""
+    real = [key for key in order if key is not None]
+    if not real:
+        raise ValueError("row: no device in it")
+    for first in (sides[real[0]].drain, sides[real[0]].source):
+        columns = [first]
+        for key in real:
+            side = sides[key]
+            if columns[-1] == side.source:
+                columns.append(side.drain)
+            elif columns[-1] == side.drain:
+                columns.append(side.source)
+            else:
+                break
+        else:
+            break
+    else:
+        raise ValueError(f"row {order}: neighbouring fingers share no net, so the diffusion can't run through")
+
+    # dummies repeat the column next to them
+    leading = order.index(real[0])
+    trailing = len(order) - 1 - max(i for i, key in enumerate(order) if key is not None)
+    return [columns[0]] * leading + columns + [columns[-1]] * trailing
+
+
+def draw_row(cell: Cell, device: Mosfet, order: list[str | None], sides: dict[str, Side],
+             body: str, y: int) -> RowDrawn:
+    """One diffusion with the fingers in order, drains up to met2 buses, sources down to met2 buses.
+
+    Each gate net has an li rail above the diffusion that its fingers reach in poly, ending in a
+    met1 pad at the right. Dummy gates end in poly heads below the diffusion, strapped in li
+    toward the body ring; the caller runs those straps on to the ring.
+    """
+    length, width = device.l.nm, device.w.nm
+    contact = rule("licon.size")
+    gate_space = rule("licon.space_gate")
+    end_enclosure = rule("licon.diff_enclosure_one_way")
+    pitch = length + 2 * gate_space + contact
+    columns = column_nets(order, sides)
+    drains = list(dict.fromkeys(sides[k].drain for k in order if k is not None))
+    sources = list(dict.fromkeys(sides[k].source for k in order if k is not None))
+    gate_nets = list(dict.fromkeys(sides[k].gate for k in order if k is not None))
+    drawn = RowDrawn()
+
+    # diffusion and implants
+    diff_right = 2 * end_enclosure + contact + len(order) * pitch
+    cell.add("diff", 0, y, diff_right, y + width)
+    implant = rule("implant.enclose_difftap")
+    well_implant = "nsdm" if device.polarity == "n" else "psdm"
+    cell.add(well_implant, -implant, y - implant, diff_right + implant, y + width + implant)
+    if device.polarity == "n":
+        margin = rule("hvntm.enclose_mv_ndiff")
+        cell.add("hvntm", -margin, y - margin, diff_right + margin, y + width + margin)
+
+    # rail and bus heights
+    rail_licon = [y + width + GATE_CONTACT_GAP + index * RAIL_PITCH for index in range(len(gate_nets))]
+    rail_centre = [level + contact // 2 for level in rail_licon]
+    drain_bus = {net: rail_centre[-1] + (index + 1) * BUS_PITCH for index, net in enumerate(drains)}
+    dummy_licon = y - GATE_CONTACT_GAP - contact
+    source_bus = {net: dummy_licon - BUS_PITCH - index * BUS_PITCH for index, net in enumerate(sources)}
+
+    # gate fingers: poly up to their rail, or down to a dummy head
+    poly_one_way = rule("licon.poly_enclosure_one_way")
+    gate_licons: dict[str, list[int]] = {net: [] for net in gate_nets}
+    dummy_heads = []
+    for finger, key in enumerate(order):
+        x0 = end_enclosure + contact + gate_space + finger * pitch
+        cx = x0 + (length - contact) // 2 // 5 * 5
+        if key is None:
+            cell.add("poly", x0, dummy_licon - poly_one_way, x0 + length, y + width + rule("poly.endcap"), body)
+            cell.add("licon", cx, dummy_licon, cx + contact, dummy_licon + contact, body)
+            dummy_heads.append(cx)
+            continue
+        rail = gate_nets.index(sides[key].gate)
+        cell.add("poly", x0, y - rule("poly.endcap"), x0 + length, rail_licon[rail] + contact + poly_one_way,
+                 sides[key].gate)
+        cell.add("licon", cx, rail_licon[rail], cx + contact, rail_licon[rail] + contact, sides[key].gate)
+        gate_licons[sides[key].gate].append(cx)
+        drawn.gates.setdefault(key, []).append(Rect("poly", x0, y, x0 + length, y + width, sides[key].gate))
+
+    # source and drain columns
+    licon_rows = cut_row(y + end_enclosure, y + width - end_enclosure, contact, rule("licon.space"))
+    li_y0 = licon_rows[0] - rule("li.licon_enclosure_one_way")
+    li_y1 = licon_rows[-1] + contact + rule("li.licon_enclosure_one_way")
+    mcon = rule("mcon.size")
+    mcon_rows = cut_row(li_y0, li_y1, mcon, rule("mcon.space"))
+    via_half = rule("via.size") // 2
+    via_reach = via_half + rule("met1.via_enclosure_one_way")
+    column_half = via_half + rule("met1.via_enclosure")
+    top = max(drain_bus.values()) + via_reach
+    bottom = min(source_bus.values()) - via_reach
+    column_x = []
+    for index, net in enumerate(columns):
+        x0 = end_enclosure + index * pitch
+        centre = x0 + contact // 2
+        column_x.append(centre)
+        for row in licon_rows:
+            cell.add("licon", x0, row, x0 + contact, row + contact, net)
+        cell.add("li", x0, li_y0, x0 + contact, li_y1, net)
+        for row in mcon_rows:
+            cell.add("mcon", x0, row, x0 + mcon, row + mcon, net)
+        if net in drain_bus:
+            cell.add("met1", centre - column_half, mcon_rows[0] - rule("met1.mcon_enclosure_one_way"),
+                     centre + column_half, top, net)
+            bus_y = drain_bus[net]
+        else:
+            cell.add("met1", centre - column_half, bottom, centre + column_half,
+                     mcon_rows[-1] + mcon + rule("met1.mcon_enclosure_one_way"), net)
+            bus_y = source_bus[net]
+        cell.add("via", centre - via_half, bus_y - via_half, centre + via_half, bus_y + via_half, net)
+
+    # gate rails in li, each to a met1 pad at the right
+    pad_half = via_half + rule("met1.via_enclosure_one_way")
+    pad_x = column_x[-1] + column_half + rule("met1.space") + pad_half
+    li_one_way = rule("li.licon_enclosure_one_way")
+    npc_margin = rule("npc.enclose_poly_licon")
+    for net, level in zip(gate_nets, rail_licon):
+        first = min(gate_licons[net])
+        cell.add("li", first - li_one_way, level, pad_x + mcon // 2 + li_one_way, level + contact, net)
+        cell.add("mcon", pad_x - mcon // 2, level, pad_x + mcon // 2, level + contact, net)
+        centre = level + contact // 2
+        pad_rise = contact // 2 + rule("met1.mcon_enclosure_one_way")
+        cell.add("met1", pad_x - pad_half, centre - pad_rise, pad_x + pad_half, centre + pad_rise, net)
+        drawn.terminals.append(Terminal(net, pad_x, centre))
+    all_heads = [x for xs in gate_licons.values() for x in xs]
+    cell.add("npc", min(all_heads) - npc_margin, rail_licon[0] - npc_margin,
+             max(all_heads) + contact + npc_margin, rail_licon[-1] + contact + npc_margin)
+
+    # dummy heads with li straps toward the ring
+    for cx in dummy_heads:
+        cell.add("npc", cx - npc_margin, dummy_licon - npc_margin, cx + contact + npc_margin,
+                 dummy_licon + contact + npc_margin)
+        drawn.dummy_straps.append(cell.add("li", cx - li_one_way, dummy_licon, cx + contact + li_one_way,
+                                           dummy_licon + contact, body))
+
+    # met2 buses, each run right as a terminal for the trunks
+    bus_right = pad_x + pad_half
+    for net, bus_y in list(drain_bus.items()) + list(source_bus.items()):
+        mine = [x for x, column in zip(column_x, columns) if column == net]
+        cell.add("met2", min(mine) - via_half - rule("met2.via_enclosure_one_way"), bus_y - STUB_HEIGHT // 2,
+                 bus_right, bus_y + STUB_HEIGHT // 2, net)
+        drawn.terminals.append(Terminal(net, bus_right - via_half, bus_y, "met2"))
+
+    drawn.box = Box(0, bottom, bus_right, top)
+    return drawn
+
+
+@dataclass(frozen=True)
+class DiffPair:
+    """Two matched devices A and B in one ABBA row, a dummy at each end.
+
+    device gives each side's finger width, length and finger count, which must be even so that
+    each side has one half left of the centre and one right of it.
+    """
+
+    device: Mosfet
+
+    def __post_init__(self):
+        if self.device.fingers % 2:
+            raise ValueError(f"fingers: {self.device.fingers} can't be split into two equal halves")
+
+    @property
+    def rows(self) -> list[list[str | None]]:
+        half = self.device.fingers // 2
+        return [[None] + ["A"] * half + ["B"] * 2 * half + ["A"] * half + [None]]
+
+
+@dataclass(frozen=True)
+class Quad:
+    """Two pairs cross-coupled as in a Gilbert cell, on two rows with one common centroid.
+
+    Pair 1 (1A, 1B) has source S1, pair 2 (2A, 2B) source S2. Gates: 1A and 2A on G1, 1B and
+    2B on G2. Drains: 1A and 2B on D1, 1B and 2A on D2. The upper row holds 1A 1B 2A 2B and
+    the lower row the same turned end for end, so every device has its centroid at the centre.
+    Each device has device.fingers fingers, half in each row; the half must be odd so that
+    neighbouring units share a column.
+    """
+
+    device: Mosfet
+
+    def __post_init__(self):
+        half, odd = divmod(self.device.fingers, 2)
+        if odd or half % 2 == 0:
+            raise ValueError(f"fingers: {self.device.fingers} is not twice an odd number")
+
+    @property
+    def rows(self) -> list[list[str | None]]:
+        half = self.device.fingers // 2
+        upper = ["1A"] * half + ["1B"] * half + ["2A"] * half + ["2B"] * half
+        return [[None] + upper[::-1] + [None], [None] + upper + [None]]
+
+
+PAIR_SIDES = {"A": Side("DA", "GA", "S"), "B": Side("DB", "GB", "S")}
+PAIR_PORTS = ["DA", "DB", "GA", "GB", "S", "B"]
+QUAD_SIDES = {"1A": Side("D1", "G1", "S1"), "1B": Side("D2", "G2", "S1"),
+              "2A": Side("D2", "G1", "S2"), "2B": Side("D1", "G2", "S2")}
+QUAD_PORTS = ["D1", "D2", "G1", "G2", "S1", "S2", "B"]
+
+
+def matched_subcircuit(name: str, device: Mosfet, rows: list[list[str | None]], sides: dict[str, Side],
+                       ports: list[str], title: str) -> Subcircuit:
+    """One kit instance a finger, dummies with drain and source on the column beside them."""
+    subcircuit = Subcircuit(name, list(ports), title=title)
+    count: dict[str, int] = {}
+    for order in rows:
+        columns = column_nets(order, sides)
+        for finger, key in enumerate(order):
+            label = "DUM" if key is None else f"M{key}"
+            index = count.get(label, 0)
+            count[label] = index + 1
+            if key is None:
+                net = columns[finger]
+                subcircuit.add(device.spice_line(f"{label}_{index}", net, "B", net, "B"))
+            else:
+                side = sides[key]
+                subcircuit.add(device.spice_line(f"{label}_{index}", side.drain, side.gate, side.source, "B"))
+    return subcircuit
+
+
+def draw_matched(name: str, device: Mosfet, rows: list[list[str | None]], sides: dict[str, Side],
+                 ports: list[str], deep_nwell: bool = False) -> Cell:
+    """Rows stacked upward in a guard ring on B, every other port on a met3 trunk at the right."""
+    cell = Cell(name, list(ports))
+    drawn_rows = []
+    y = 0
+    for index, order in enumerate(rows):
+        scratch = Cell("scratch")
+        depth = draw_row(scratch, device, order, sides, "B", 0).box.y0
+        if index:
+            y = drawn_rows[-1].box.y1 + ROW_GAP - depth
+        drawn_rows.append(draw_row(cell, device, order, sides, "B", y))
+
+    # guard ring, and the dummy gate straps run on to it
+    devices = device.polarity
+    rings = draw_guard_ring(cell, ring_inner(cell, devices, "B"), devices, "B",
+                            well_net="NW" if deep_nwell else None, deep_nwell=deep_nwell)
+    ring = rings[0]
+    li_inside = ring.outer.x0 + rule("met1.mcon_enclosure_one_way")
+    li_inside_right = ring.outer.x1 - rule("met1.mcon_enclosure_one_way")
+    for drawn in drawn_rows:
+        for strap in drawn.dummy_straps:
+            if strap.x0 - ring.inner.x0 < ring.inner.x1 - strap.x1:
+                cell.add("li", li_inside, strap.y0, strap.x1, strap.y1, "B")
+            else:
+                cell.add("li", strap.x0, strap.y0, li_inside_right, strap.y1, "B")
+
+    # trunks beyond the outermost ring
+    right = max(r.outer.x1 for r in rings) + TRUNK_GAP
+    if deep_nwell:
+        right = max(r.x1 for r in cell.on("nwell")) + TRUNK_GAP
+    terminals = [t for drawn in drawn_rows for t in drawn.terminals]
+    trunk_nets = [port for port in ports if port not in ("B", "NW")]
+    trunks = route_trunks(cell, terminals, right, trunk_nets)
+    for port in trunk_nets:
+        cell.label(port, trunks[port])
+    cell.label("B", max(ring.metal, key=lambda r: r.x1))
+    if deep_nwell:
+        cell.label("NW", max(rings[1].metal, key=lambda r: r.x1))
+
+    # ring needs of every device
+    for drawn in drawn_rows:
+        for key, gates in drawn.gates.items():
+            need = cell.rings.get(f"M{key}")
+            earlier = need.gates if need else ()
+            cell.rings[f"M{key}"] = RingNeed(device.polarity, earlier + tuple(gates))
+    return cell.to_origin()
+
+
+def pair_cell(name: str, pair: DiffPair) -> tuple[Cell, Subcircuit]:
+    title = f"{name}: common-centroid pair, {pair.device.fingers} fingers a side of {pair.device.w} by {pair.device.l}"
+    return (draw_matched(name, pair.device, pair.rows, PAIR_SIDES, PAIR_PORTS),
+            matched_subcircuit(name, pair.device, pair.rows, PAIR_SIDES, PAIR_PORTS, title))
+
+
+def quad_cell(name: str, quad: Quad, deep_nwell: bool = False) -> tuple[Cell, Subcircuit]:
+    ports = QUAD_PORTS + (["NW"] if deep_nwell else [])
+    title = f"{name}: cross-coupled quad, {quad.device.fingers} fingers a device of {quad.device.w} by {quad.device.l}"
+    return (draw_matched(name, quad.device, quad.rows, QUAD_SIDES, ports, deep_nwell),
+            matched_subcircuit(name, quad.device, quad.rows, QUAD_SIDES, ports, title))
+
+
+def centroids(cell: Cell) -> dict[str, tuple[float, float]]:
+    """Drawn centroid of each ringed device, the mean of its gate centres, in um."""
+    result = {}
+    for device, need in sorted(cell.rings.items()):
+        xs = [gate.centre[0] for gate in need.gates]
+        ys = [gate.centre[1] for gate in need.gates]
+        result[device] = (sum(xs) / len(xs) / 1000, sum(ys) / len(ys) / 1000)
+    return result
+
+
+def rings_text(cell: Cell) -> str:
+    """The ring declaration that segdblin.ringcheck reads, one line a gate."""
+    lines = [f"# guard rings that {cell.name} needs, written by segdblin.build",
+             "# device polarity x0 y0 x1 y1 (um), one line a gate"]
+    for device, need in sorted(cell.rings.items()):
+        for gate in need.gates:
+            lines.append(f"{device} {need.polarity} {gate.x0 / 1000:.3f} {gate.y0 / 1000:.3f} "
+                         f"{gate.x1 / 1000:.3f} {gate.y1 / 1000:.3f}")
+    return "\n".join(lines) + "\n"

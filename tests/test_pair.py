@@ -1,0 +1,164 @@
+import pytest
+
+from segdblin.devices import Mosfet
+from segdblin.layout.geometry import Cell
+from segdblin.layout.pair import (PAIR_SIDES, QUAD_SIDES, DiffPair, Quad, centroids, column_nets, pair_cell,
+                                  quad_cell, rings_text)
+from segdblin.layout.ring import Box, draw_guard_ring, strip_width
+from segdblin.tech.sky130 import rule
+from segdblin.units import um
+
+NFET = Mosfet("nfet_g5v0d10v5", um(2), um(1), 2)
+
+
+def test_pair_columns_share_the_source_between_a_and_b():
+    print("pair: ABBA of one finger a half, dummies shorted to their neighbour")
+    order = DiffPair(NFET).rows[0]
+    assert order == [None, "A", "B", "B", "A", None]
+    assert column_nets(order, PAIR_SIDES) == ["DA", "DA", "S", "DB", "S", "DA", "DA"]
+
+
+def test_quad_rows_share_sources_and_the_middle_drain():
+    print("quad: both rows run through without a break")
+    lower, upper = Quad(NFET).rows
+    assert upper == [None, "1A", "1B", "2A", "2B", None]
+    assert lower == [None, "2B", "2A", "1B", "1A", None]
+    assert column_nets(upper, QUAD_SIDES) == ["D1", "D1", "S1", "D2", "S2", "D1", "D1"]
+    assert column_nets(lower, QUAD_SIDES) == ["D1", "D1", "S2", "D2", "S1", "D1", "D1"]
+
+
+def test_rows_that_cannot_share_a_column_are_refused():
+    print("quad: an even half would put S1 next to D2, so it is refused")
+    with pytest.raises(ValueError, match="twice an odd number"):
+        Quad(Mosfet("nfet_g5v0d10v5", um(2), um(1), 4))
+    with pytest.raises(ValueError, match="share no net"):
+        column_nets(["1A", "1A", "2A"], QUAD_SIDES)
+    with pytest.raises(ValueError, match="two equal halves"):
+        DiffPair(Mosfet("nfet_g5v0d10v5", um(2), um(1), 3))
+    with pytest.raises(ValueError, match="no device"):
+        column_nets([None, None], PAIR_SIDES)
+
+
+def test_pair_centroid_against_hand_calculation():
+    cell, _ = pair_cell("p", DiffPair(NFET))
+    (diff,) = cell.on("diff")
+
+    # A holds the second and fifth of six 1 um fingers at a pitch of 1 + 0.055 * 2 + 0.17 = 1.28 um;
+    # the first gate starts 0.06 + 0.17 + 0.055 = 0.285 um from the diffusion's left edge
+    pitch, first = 1.28, 0.285
+    hand_a = diff.x0 / 1000 + first + 0.5 + (1 + 4) / 2 * pitch
+    hand_b = diff.x0 / 1000 + first + 0.5 + (2 + 3) / 2 * pitch
+    hand_y = diff.y0 / 1000 + 1.0
+    drawn = centroids(cell)
+    print(f"pair: drawn A {drawn['MA']}, B {drawn['MB']}; hand {hand_a:.3f}, {hand_b:.3f}, y {hand_y:.3f} um")
+    assert drawn["MA"] == pytest.approx((hand_a, hand_y), abs=1e-6)
+    assert drawn["MB"] == pytest.approx((hand_b, hand_y), abs=1e-6)
+    assert hand_a == pytest.approx(diff.x0 / 1000 + 3.985)
+
+
+def test_quad_devices_share_one_centroid():
+    cell, _ = quad_cell("q", Quad(NFET), deep_nwell=True)
+    drawn = centroids(cell)
+    print(f"quad: {drawn}")
+    assert set(drawn) == {"M1A", "M1B", "M2A", "M2B"}
+    first = drawn["M1A"]
+    for name, point in drawn.items():
+        assert point == pytest.approx(first, abs=1e-6), name
+    rows = sorted({gate.y0 for need in cell.rings.values() for gate in need.gates})
+    assert len(rows) == 2
+    for name, need in cell.rings.items():
+        assert sorted(gate.y0 for gate in need.gates) == rows, f"{name} has a finger in each row"
+
+
+def test_pair_netlist_repeats_instances_with_shorted_dummies():
+    _, subcircuit = pair_cell("p", DiffPair(NFET))
+    print("\n".join(subcircuit.lines))
+    assert subcircuit.ports == ["DA", "DB", "GA", "GB", "S", "B"]
+    words = [line.split() for line in subcircuit.lines]
+    assert sum(w[0].startswith("XMA_") for w in words) == 2
+    assert sum(w[0].startswith("XMB_") for w in words) == 2
+    dummies = [w for w in words if w[0].startswith("XDUM_")]
+    assert len(dummies) == 2
+    assert all(w[1] == w[3] == "DA" and w[2] == w[4] == "B" for w in dummies)
+    assert not any("m=" in line.lower() for line in subcircuit.lines)
+
+
+def test_ring_declaration_lists_every_gate():
+    cell, _ = pair_cell("p", DiffPair(NFET))
+    text = rings_text(cell)
+    lines = [line.split() for line in text.splitlines() if not line.startswith("#")]
+    print(text)
+    assert [line[:2] for line in lines] == [["MA", "n"]] * 2 + [["MB", "n"]] * 2
+    gates = [r for need in cell.rings.values() for r in need.gates]
+    for line, gate in zip(lines, gates):
+        assert [float(v) for v in line[2:]] == pytest.approx([gate.x0 / 1000, gate.y0 / 1000,
+                                                             gate.x1 / 1000, gate.y1 / 1000])
+
+
+def test_ring_clears_the_diffusion_and_stays_closed():
+    cell, _ = pair_cell("p", DiffPair(NFET))
+    (diff,) = cell.on("diff")
+    taps = cell.on("tap")
+    x0, y0 = min(r.x0 for r in taps), min(r.y0 for r in taps)
+    x1, y1 = max(r.x1 for r in taps), max(r.y1 for r in taps)
+    print(f"pair: ring tap from ({x0}, {y0}) to ({x1}, {y1}) nm around diffusion {diff}")
+    assert len(taps) == 4
+    width = strip_width()
+    assert diff.x0 - (x0 + width) >= rule("diff.space_mv_ndiff_ptap")
+    assert (x1 - width) - diff.x1 >= rule("diff.space_mv_ndiff_ptap")
+    assert {(r.layer, r.net) for r in cell.rects if r.layer == "met1" and r.x0 == x0} == {("met1", "B")}
+
+
+def test_pfet_ring_sits_in_its_well():
+    cell, _ = pair_cell("pp", DiffPair(Mosfet("pfet_g5v0d10v5", um(2), um(1), 2)))
+    (well,) = cell.on("nwell")
+    taps = cell.on("tap")
+    print(f"pfet pair: well {well}")
+    assert well.net == "B"
+    assert min(r.x0 for r in taps) - well.x0 >= rule("nwell.enclose_mv_ntap")
+    assert cell.on("nsdm") and not cell.on("hvntm")
+
+
+def test_deep_nwell_ring_overlaps_the_well_edge():
+    cell, _ = quad_cell("q", Quad(NFET), deep_nwell=True)
+    (deep,) = cell.on("dnwell")
+    wells = cell.on("nwell")
+    outer_x0 = min(r.x0 for r in wells)
+    inner_x0 = min(r.x1 for r in wells if r.x0 == outer_x0 and r.width < r.height)
+    print(f"quad: deep n-well {deep}, n-well ring from {outer_x0} to {inner_x0} nm on the left")
+    assert deep.x0 - outer_x0 == rule("nwell.enclose_dnwell")
+    assert inner_x0 - deep.x0 == rule("dnwell.enclose_nwell_hole")
+    assert deep.width >= rule("dnwell.width")
+    assert {r.net for r in wells} == {"NW"}
+
+
+def test_guard_ring_refuses_what_it_cannot_draw():
+    cell = Cell("c")
+    with pytest.raises(ValueError, match="neither n nor p"):
+        draw_guard_ring(cell, Box(0, 0, 5000, 5000), "x", "B")
+    with pytest.raises(ValueError, match="only an n-device ring"):
+        draw_guard_ring(cell, Box(0, 0, 5000, 5000), "p", "B", well_net="NW", deep_nwell=True)
+    with pytest.raises(ValueError, match="needs a net"):
+        draw_guard_ring(cell, Box(0, 0, 5000, 5000), "n", "B", deep_nwell=True)
+    with pytest.raises(ValueError, match="too small"):
+        draw_guard_ring(cell, Box(0, 0, 200, 5000), "n", "B")
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_ring_inner_takes_each_side_from_the_layer_that_needs_most(flip):
+    from segdblin.layout.ring import ring_inner
+
+    print(f"diffusion and met1 reach out on opposite sides, flipped {flip}")
+    cell = Cell("c")
+    diff, met1 = (0, 0, 2000, 1000), (-1000, 200, 1500, 800)
+    if flip:
+        diff, met1 = (-diff[2], 0, -diff[0], 1000), (-met1[2], 200, -met1[0], 800)
+    cell.add("diff", *diff)
+    cell.add("met1", *met1)
+    cell.add("li", -5000, 0, -4000, 500, "B")
+    box = ring_inner(cell, "n", "B")
+    space, metal = rule("diff.space_mv_ndiff_ptap"), rule("met1.space")
+    left = min(diff[0] - space, met1[0] - metal)
+    right = max(diff[2] + space, met1[2] + metal)
+    assert (box.x0, box.x1) == (left, right)
+    assert (box.y0, box.y1) == (-space, 1000 + space)

@@ -12,7 +12,7 @@ The tests are run with:
 
     make test
 
-Both commands create a virtual environment in `.venv` and install the package with its Python dependencies (numpy, scipy, gdstk, klayout and pytest) the first time. CI runs `bash .ci/run`, which calls `make test`, rebuilds everything and runs the sign-off.
+Both commands create a virtual environment in `.venv` and install the package with its Python dependencies (numpy, scipy, gdstk, klayout and pytest) the first time. CI runs `bash .ci/run`, which calls `make test`, rebuilds everything, runs `make rings` and runs the sign-off.
 
 ## Tools the project needs
 
@@ -31,6 +31,7 @@ Both commands create a virtual environment in `.venv` and install the package wi
 | target | what it does |
 |---|---|
 | `make` | builds every layout and netlist into `build/` (`gds/`, `spice/` and `lef/`, one file a cell) |
+| `make rings` | builds, then runs the guard ring check on every cell that declares rings (`build/rings/`) |
 | `make test` | runs pytest |
 | `make signoff` | builds, then runs `signoff run signoff/dblin_vga.toml` |
 | `make neg-bench` | runs the schematic bench of the negative exponential generator, `benches/neg.sp` |
