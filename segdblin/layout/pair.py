@@ -12,8 +12,9 @@ from .mosfet import GATE_CONTACT_GAP, cut_row
 from .ring import Box, draw_guard_ring, ring_inner
 from .route import STUB_HEIGHT, Terminal, route_trunks
 
+# Gate rails this far apart leave their met1 pads and met2 stubs the metal spacing
 RAIL_PITCH = 440
-BUS_PITCH = STUB_HEIGHT + 140
+BUS_PITCH = STUB_HEIGHT + rule("met2.space")
 ROW_GAP = 600
 TRUNK_GAP = 1000
 
