@@ -69,7 +69,7 @@ Pairs and quads
 
 ``quad_cell(name, Quad(device), deep_nwell)`` draws the two pairs of a Gilbert cell on two rows. Pair 1 (1A, 1B) has source S1 and pair 2 (2A, 2B) has source S2. 1A and 2A take G1, 1B and 2B take G2, and the drains are cross-coupled: 1A and 2B on D1, 1B and 2A on D2. The upper row holds 1A 1B 2A 2B, and the lower row holds the same units end for end, so all four devices have one centroid. Each device has ``device.fingers`` fingers, half in each row, and that half must be odd so that neighbouring units share a column.
 
-In both, each gate net runs in poly up to an li rail above the diffusion, which ends in a met1 pad at the right. Drain columns run up in met1 to a met2 bus for each drain, and source columns run down to a met2 bus for each source. Every column runs to the outermost bus on its side, whichever bus it lands on, so the two sides carry the same metal. The buses and pads run right to met3 trunks, where the ports are labelled. The body is the guard ring.
+In both, each gate net has an li rail above the diffusion, which ends in a met1 pad at the right. Every finger runs in poly past the top rail and contacts its own, so A and B carry the same poly. Drain columns run up in met1 to a met2 bus for each drain, and source columns run down to a met2 bus for each source. Every column runs to the outermost bus on its side, whichever bus it lands on, so the two sides carry the same metal. The buses and pads run right to met3 trunks, where the ports are labelled. The body is the guard ring.
 
 .. list-table::
    :header-rows: 1

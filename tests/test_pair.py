@@ -162,3 +162,12 @@ def test_ring_inner_takes_each_side_from_the_layer_that_needs_most(flip):
     right = max(diff[2] + space, met1[2] + metal)
     assert (box.x0, box.x1) == (left, right)
     assert (box.y0, box.y1) == (-space, 1000 + space)
+
+
+def test_every_finger_carries_the_same_poly():
+    cell, _ = pair_cell("p", DiffPair(NFET))
+    (diff,) = cell.on("diff")
+    fingers = [r for r in cell.on("poly") if r.y0 < diff.y0 < diff.y1 < r.y1 and r.net in ("GA", "GB")]
+    print(f"pair: poly of the real fingers {sorted((r.net, r.y0, r.y1) for r in fingers)}")
+    assert len(fingers) == 4
+    assert len({(r.y0, r.y1, r.width) for r in fingers}) == 1

@@ -68,9 +68,10 @@ def draw_row(cell: Cell, device: Mosfet, order: list[str | None], sides: dict[st
              body: str, y: int) -> RowDrawn:
     """One diffusion with the fingers in order, drains up to met2 buses, sources down to met2 buses.
 
-    Each gate net has an li rail above the diffusion that its fingers reach in poly, ending in a
-    met1 pad at the right. Dummy gates end in poly heads below the diffusion, strapped in li
-    toward the body ring; the caller runs those straps on to the ring.
+    Each gate net has an li rail above the diffusion, which ends in a met1 pad at the right. Every
+    finger runs in poly past the top rail and contacts its own, so all fingers carry the same poly.
+    Dummy gates end in poly heads below the diffusion, strapped in li toward the body ring; the
+    caller runs those straps on to the ring.
     """
     length, width = device.l.nm, device.w.nm
     contact = rule("licon.size")
@@ -100,7 +101,7 @@ def draw_row(cell: Cell, device: Mosfet, order: list[str | None], sides: dict[st
     dummy_licon = y - GATE_CONTACT_GAP - contact
     source_bus = {net: dummy_licon - BUS_PITCH - index * BUS_PITCH for index, net in enumerate(sources)}
 
-    # gate fingers: poly up to their rail, or down to a dummy head
+    # gate fingers: poly past the top rail whichever rail they contact, or down to a dummy head
     poly_one_way = rule("licon.poly_enclosure_one_way")
     gate_licons: dict[str, list[int]] = {net: [] for net in gate_nets}
     dummy_heads = []
@@ -113,7 +114,7 @@ def draw_row(cell: Cell, device: Mosfet, order: list[str | None], sides: dict[st
             dummy_heads.append(cx)
             continue
         rail = gate_nets.index(sides[key].gate)
-        cell.add("poly", x0, y - rule("poly.endcap"), x0 + length, rail_licon[rail] + contact + poly_one_way,
+        cell.add("poly", x0, y - rule("poly.endcap"), x0 + length, rail_licon[-1] + contact + poly_one_way,
                  sides[key].gate)
         cell.add("licon", cx, rail_licon[rail], cx + contact, rail_licon[rail] + contact, sides[key].gate)
         gate_licons[sides[key].gate].append(cx)
