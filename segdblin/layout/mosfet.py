@@ -27,6 +27,43 @@ def cut_row(start: int, stop: int, size: int, space: int) -> list[int]:
 
 
 @dataclass(frozen=True)
+class Column:
+    """Cut rows of a source or drain column on a diffusion from y0 to y1."""
+
+    licon_rows: tuple[int, ...]
+    mcon_rows: tuple[int, ...]
+    li_y0: int
+    li_y1: int
+
+    @classmethod
+    def on(cls, y0: int, y1: int) -> Column:
+        contact = rule("licon.size")
+        end_enclosure = rule("licon.diff_enclosure_one_way")
+        licon_rows = cut_row(y0 + end_enclosure, y1 - end_enclosure, contact, rule("licon.space"))
+        li_y0 = licon_rows[0] - rule("li.licon_enclosure_one_way")
+        li_y1 = licon_rows[-1] + contact + rule("li.licon_enclosure_one_way")
+        mcon_rows = cut_row(li_y0, li_y1, rule("mcon.size"), rule("mcon.space"))
+        return cls(tuple(licon_rows), tuple(mcon_rows), li_y0, li_y1)
+
+    def draw(self, cell: Cell, x0: int, net: str):
+        """Licons, the li strip and mcons of one column whose left edge is x0."""
+        contact, mcon = rule("licon.size"), rule("mcon.size")
+        for y0 in self.licon_rows:
+            cell.add("licon", x0, y0, x0 + contact, y0 + contact, net)
+        cell.add("li", x0, self.li_y0, x0 + contact, self.li_y1, net)
+        for y0 in self.mcon_rows:
+            cell.add("mcon", x0, y0, x0 + mcon, y0 + mcon, net)
+
+    @property
+    def metal_y0(self) -> int:
+        return self.mcon_rows[0] - rule("met1.mcon_enclosure_one_way")
+
+    @property
+    def metal_y1(self) -> int:
+        return self.mcon_rows[-1] + rule("mcon.size") + rule("met1.mcon_enclosure_one_way")
+
+
+@dataclass(frozen=True)
 class MosfetLayout:
     """Drawn positions of one device, for routing at the level above."""
 
@@ -87,12 +124,9 @@ def draw_mosfet(device: Mosfet, name: str, nets: dict[str, str] | None = None) -
     pad = cell.add("met1", pad_x0, licon_y0 - one_way, pad_x1, licon_y0 + contact + one_way, gate)
 
     # source and drain columns
-    licon_rows = cut_row(end_enclosure, width - end_enclosure, contact, rule("licon.space"))
-    li_y0 = licon_rows[0] - rule("li.licon_enclosure_one_way")
-    li_y1 = licon_rows[-1] + contact + rule("li.licon_enclosure_one_way")
-    mcon_rows = cut_row(li_y0, li_y1, mcon, rule("mcon.space"))
-    column_top = mcon_rows[-1] + mcon + one_way
-    column_bottom = mcon_rows[0] - one_way
+    cuts = Column.on(0, width)
+    column_top = cuts.metal_y1
+    column_bottom = cuts.metal_y0
     drain_bus_y0 = pad.y1 + rule("met1.space")
     source_bus_y1 = column_bottom - rule("met1.space")
     column_x = []
@@ -100,11 +134,7 @@ def draw_mosfet(device: Mosfet, name: str, nets: dict[str, str] | None = None) -
         x0 = end_enclosure + column * pitch
         column_x.append(x0)
         net = source if column % 2 == 0 else drain
-        for y0 in licon_rows:
-            cell.add("licon", x0, y0, x0 + contact, y0 + contact, net)
-        cell.add("li", x0, li_y0, x0 + contact, li_y1, net)
-        for y0 in mcon_rows:
-            cell.add("mcon", x0, y0, x0 + mcon, y0 + mcon, net)
+        cuts.draw(cell, x0, net)
         m1_x0, m1_x1 = x0 - rule("met1.mcon_enclosure"), x0 + contact + rule("met1.mcon_enclosure")
         if net == source:
             cell.add("met1", m1_x0, source_bus_y1 - BUS_WIDTH, m1_x1, column_top, net)

@@ -8,7 +8,7 @@ from ..devices import Mosfet
 from ..netlist import Subcircuit
 from ..tech.sky130 import rule
 from .geometry import Cell, Rect, RingNeed
-from .mosfet import GATE_CONTACT_GAP, cut_row
+from .mosfet import GATE_CONTACT_GAP, Column
 from .ring import Box, draw_guard_ring, ring_inner
 from .route import STUB_HEIGHT, Terminal, route_trunks
 
@@ -121,11 +121,8 @@ def draw_row(cell: Cell, device: Mosfet, order: list[str | None], sides: dict[st
         drawn.gates.setdefault(key, []).append(Rect("poly", x0, y, x0 + length, y + width, sides[key].gate))
 
     # source and drain columns
-    licon_rows = cut_row(y + end_enclosure, y + width - end_enclosure, contact, rule("licon.space"))
-    li_y0 = licon_rows[0] - rule("li.licon_enclosure_one_way")
-    li_y1 = licon_rows[-1] + contact + rule("li.licon_enclosure_one_way")
+    cuts = Column.on(y, y + width)
     mcon = rule("mcon.size")
-    mcon_rows = cut_row(li_y0, li_y1, mcon, rule("mcon.space"))
     via_half = rule("via.size") // 2
     via_reach = via_half + rule("met1.via_enclosure_one_way")
     column_half = via_half + rule("met1.via_enclosure")
@@ -136,18 +133,12 @@ def draw_row(cell: Cell, device: Mosfet, order: list[str | None], sides: dict[st
         x0 = end_enclosure + index * pitch
         centre = x0 + contact // 2
         column_x.append(centre)
-        for row in licon_rows:
-            cell.add("licon", x0, row, x0 + contact, row + contact, net)
-        cell.add("li", x0, li_y0, x0 + contact, li_y1, net)
-        for row in mcon_rows:
-            cell.add("mcon", x0, row, x0 + mcon, row + mcon, net)
+        cuts.draw(cell, x0, net)
         if net in drain_bus:
-            cell.add("met1", centre - column_half, mcon_rows[0] - rule("met1.mcon_enclosure_one_way"),
-                     centre + column_half, top, net)
+            cell.add("met1", centre - column_half, cuts.metal_y0, centre + column_half, top, net)
             bus_y = drain_bus[net]
         else:
-            cell.add("met1", centre - column_half, bottom, centre + column_half,
-                     mcon_rows[-1] + mcon + rule("met1.mcon_enclosure_one_way"), net)
+            cell.add("met1", centre - column_half, bottom, centre + column_half, cuts.metal_y1, net)
             bus_y = source_bus[net]
         cell.add("via", centre - via_half, bus_y - via_half, centre + via_half, bus_y + via_half, net)
 
