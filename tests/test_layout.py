@@ -127,3 +127,13 @@ def test_trunks_connect_each_net_once():
     assert trunks["A"].y0 < 0 and trunks["A"].y1 > 2000
     assert trunks["B"].x0 - trunks["A"].x1 >= rule("met3.space")
     assert len(cell.on("via2")) == 3
+
+
+def test_trunks_take_met2_bus_ends_without_a_via1():
+    print("a met2 bus end gets a stub and a via2, a met1 landing also a via1, anything else is refused")
+    cell = Cell("c", ["A", "B"])
+    route_trunks(cell, [Terminal("A", 0, 0, "met2"), Terminal("B", 0, 1000)], 2000, ["A", "B"])
+    assert len(cell.on("via")) == 1 and cell.on("via")[0].net == "B"
+    assert len(cell.on("via2")) == 2
+    with pytest.raises(ValueError, match="neither on met1 nor on met2"):
+        route_trunks(Cell("d", ["A"]), [Terminal("A", 0, 0, "li")], 2000, ["A"])
