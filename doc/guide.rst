@@ -86,12 +86,35 @@ In both, each gate net has an li rail above the diffusion, which ends in a met1 
 
 ``make`` prints the drawn centroid of every device of a pair or quad, the mean of its gate centres. For ``sample_pair`` (two 2 by 1 µm fingers a side) both A and B sit 3.985 µm right of the diffusion's left edge, which ``tests/test_pair.py`` compares with a hand calculation of the finger positions.
 
+Current mirrors
+---------------
+
+``mirror_cell(name, Mirror(unit, ratio))`` draws a ratioed mirror on one diffusion. ``unit`` is one unit device (finger width, length and finger count), and ``ratio`` lists whole numbers of units, the reference first and then each output. ``Mirror(unit, (1, 4))`` is a 1:4 mirror, and ``(2, 3, 3)`` gives two outputs of 1.5 times the reference. A ratio that can't be built from whole units (``(1, 2.5)``), a count below 1 or a lone reference is refused. A unit must have an even number of fingers, so that it starts and ends on a source column and any two units can sit side by side.
+
+The reference (``REF``) is diode-connected, and every gate is on ``IN``. Half of each device's units are spread evenly over the left half of the row, the units that are left over sit in the middle with the reference at the centre, and the right half mirrors the left. Where at most one device has an odd count, every device has its centroid at the centre of the row. The title line of the netlist gives the order, for example ``OUT OUT REF OUT OUT`` for 1:4. A dummy sits at each end, and routing, trunks and the guard ring are those of the pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - net
+   * - IN
+     - drain of the reference and every gate
+   * - OUT, or OUT1 to OUTn with more than one output
+     - drain of each output
+   * - S
+     - every source
+   * - B
+     - the guard ring: p tap for nfet_g5v0d10v5, n tap and its n-well for pfet_g5v0d10v5
+
+The samples are ``sample_mirror``, a 1:4 nfet_g5v0d10v5 mirror, and ``sample_mirror_p``, a 2:3 pfet_g5v0d10v5 mirror, both in units of two 2 by 1 µm fingers. ``benches/mirror.sp`` and ``benches/mirror_p.sp`` feed 10 µA into the reference at tt and 27 °C, hold the output at the reference's voltage, and print the current ratio. ``tests/test_mirror.py`` runs both and compares the ratio with the finger ratio within 1 %. In the last run the ratios were 4 and 1.5, at 1.002 V and 2.111 V on IN.
+
 Guard rings
 -----------
 
 ``draw_guard_ring(cell, content, devices, net)`` draws a closed ring of tap around the box ``content``: p tap for n devices, and n tap in an n-well on ``net`` for p devices. The tap carries a row of licons under an li loop and a row of mcons under a met1 loop of the same width. With ``deep_nwell=True`` an n-device ring sits in a p-well isolated by deep n-well, inside an n-well ring on ``well_net`` that overlaps the deep n-well's edge by 0.4 µm outside and 1.03 µm inside (Magic's nwell.5a and nwell.7, and nwell.6 of the KLayout deck), with a contacted n tap of its own. HVI covers the whole ring. ``ring_inner`` gives the smallest content box that keeps every layer inside clear of the tap by its rule, which for thick-oxide n diffusion is 0.37 µm (diff/tap.15b). The n tap of a deep n-well ring keeps 0.76 µm from the p tap (diff/tap.20 with diff/tap.17 and 19).
 
-Each pair and quad declares that all of its devices need a ring. ``make`` writes the declaration to ``build/rings/CELL.rings``, one line for each gate: the device, its polarity and the gate's rectangle in µm. ``make rings`` then runs the library's ring check on every declared cell::
+Each pair, quad and mirror declares that all of its devices need a ring. ``make`` writes the declaration to ``build/rings/CELL.rings``, one line for each gate: the device, its polarity and the gate's rectangle in µm. ``make rings`` then runs the library's ring check on every declared cell::
 
     python -m segdblin.ringcheck build/gds/sample_pair.gds build/rings/sample_pair.rings
 

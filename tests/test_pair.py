@@ -4,7 +4,7 @@ from segdblin.devices import Mosfet
 from segdblin.layout.geometry import Cell
 from segdblin.layout.pair import (PAIR_SIDES, QUAD_SIDES, DiffPair, Quad, centroids, column_nets, pair_cell,
                                   quad_cell, rings_text)
-from segdblin.layout.ring import Box, draw_guard_ring, strip_width
+from segdblin.layout.ring import Box, draw_guard_ring, draw_tap_ring, strip_width
 from segdblin.tech.sky130 import rule
 from segdblin.units import um
 
@@ -107,6 +107,28 @@ def test_ring_clears_the_diffusion_and_stays_closed():
     assert diff.x0 - (x0 + width) >= rule("diff.space_mv_ndiff_ptap")
     assert (x1 - width) - diff.x1 >= rule("diff.space_mv_ndiff_ptap")
     assert {(r.layer, r.net) for r in cell.rects if r.layer == "met1" and r.x0 == x0} == {("met1", "B")}
+
+
+def _li_reach(licon, strips):
+    """How far li runs past each edge of a licon (left, bottom, right, top), over the strips holding it."""
+    holding = [r for r in strips if r.x0 <= licon.x0 and r.y0 <= licon.y0 and r.x1 >= licon.x1 and r.y1 >= licon.y1]
+    assert holding, f"licon {licon} has no li over it"
+    return (max(licon.x0 - r.x0 for r in holding), max(licon.y0 - r.y0 for r in holding),
+            max(r.x1 - licon.x1 for r in holding), max(r.y1 - licon.y1 for r in holding))
+
+
+@pytest.mark.parametrize("size", range(3000, 3400, 5))
+def test_ring_licons_keep_li_on_two_adjacent_edges(size):
+    # li.5: no licon may have under 80 nm of li on two adjacent edges, which the corner licons of a
+    # ring had at some sizes before their end margin took the frame's corner into account
+    cell = Cell("r")
+    draw_tap_ring(cell, Box(0, 0, size, 2000), "n", "B")
+    strips = cell.on("li")
+    least = rule("li.licon_enclosure_one_way")
+    for licon in cell.on("licon"):
+        reach = _li_reach(licon, strips)
+        short = [reach[side] < least and reach[(side + 1) % 4] < least for side in range(4)]
+        assert not any(short), f"ring {size} nm wide: licon {licon} has li {reach} nm past its edges"
 
 
 def test_pfet_ring_sits_in_its_well():

@@ -67,8 +67,10 @@ def draw_tap_ring(cell: Cell, inner: Box, tap_type: str, net: str) -> RingDrawn:
     metal = _frame(cell, "met1", outer, width, net)
 
     # licon and mcon rows, the side rows kept clear of the corner rows
+    # The end licons of a row also need li.5 from the frame's corner, so their margin takes both.
+    licon_end = max(rule("licon.tap_enclosure_one_way"), side_margin + rule("li.licon_enclosure_one_way"))
     cuts = (
-        ("licon", contact, rule("licon.space"), rule("licon.tap_enclosure_one_way"), rule("licon.tap_enclosure_one_way")),
+        ("licon", contact, rule("licon.space"), licon_end, rule("licon.tap_enclosure_one_way")),
         ("mcon", rule("mcon.size"), rule("mcon.space"), rule("licon.tap_enclosure_one_way"),
          rule("mcon.space") - side_margin),
     )

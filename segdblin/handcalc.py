@@ -1,0 +1,47 @@
+"""Simulated figures against hand calculations"""
+
+from __future__ import annotations
+
+import math
+import re
+
+
+class HandCalcError(ValueError):
+    """A figure that is missing, garbled, or further from its hand calculation than allowed."""
+
+
+def read_figures(text: str, names: list[str]) -> dict[str, float]:
+    """Figures printed as `name = number`, each exactly once and finite."""
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise HandCalcError(f"{name}: printed {len(found)} times, expected once")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise HandCalcError(f"{name}: '{found[0]}' is not a number") from None
+        if not math.isfinite(value):
+            raise HandCalcError(f"{name}: {value} is not finite")
+        figures[name] = value
+    return figures
+
+
+def agree(name: str, simulated: float, hand: float, tolerance: float) -> str:
+    """One line saying how far a simulated figure is from its hand figure, refused past tolerance.
+
+    tolerance is the largest relative difference allowed, taken against the hand figure.
+    """
+    for label, value in (("simulated", simulated), ("hand", hand), ("tolerance", tolerance)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise HandCalcError(f"{name}: {label} figure {value!r} is not a finite number")
+    if hand == 0:
+        raise HandCalcError(f"{name}: a hand figure of 0 has no relative difference")
+    if not 0 < tolerance < 1:
+        raise HandCalcError(f"{name}: tolerance {tolerance} is not between 0 and 1, so it can't catch a factor of 2")
+    difference = (simulated - hand) / hand
+    line = (f"{name}: simulated {simulated:.6g} against hand {hand:.6g}, "
+            f"{100 * difference:+.2f} % (tolerance {100 * tolerance:g} %)")
+    if abs(difference) > tolerance:
+        raise HandCalcError(line)
+    return line
