@@ -207,6 +207,7 @@ RULES = {
     "met4.via3_enclosure": _rule(65, "klayout m4.3 0.065"),
     "met4.width": _rule(300, "klayout m4.1 0.3; magic met4.1 0.3"),
     "met4.space": _rule(300, "klayout m4.2 0.3; magic met4.2 0.3"),
+    "met4.area": _area(0.24, "klayout m4.4a 0.24; magic met4.4a 0.24"),
 
     # MiM capacitor
     "capm.width": _rule(1000, "klayout capm.1 1.0; magic capm.1 1.0"),
