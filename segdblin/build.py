@@ -6,9 +6,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from .devices import Mosfet
+from .devices import MimCap, Mosfet
 from .layout.geometry import Cell, write_gds
 from .layout.lef import write_lef
+from .layout.mim import MimArray, mim_cell
 from .layout.mosfet import draw_mosfet, finger_lines
 from .layout.pair import DiffPair, Quad, centroids, pair_cell, quad_cell, rings_text
 from .netlist import Subcircuit, write_spice
@@ -19,6 +20,7 @@ SAMPLE_PFET = Mosfet("pfet_g5v0d10v5", um(2), um(1), 4)
 SAMPLE_PAIR = DiffPair(Mosfet("nfet_g5v0d10v5", um(2), um(1), 2))
 SAMPLE_PAIR_P = DiffPair(Mosfet("pfet_g5v0d10v5", um(2), um(1), 2))
 SAMPLE_QUAD = Quad(Mosfet("nfet_g5v0d10v5", um(2), um(1), 2))
+SAMPLE_MIM = MimArray(MimCap(um(8), um(8)), 2, 2)
 
 
 def mosfet_sample(device: Mosfet) -> tuple[Cell, Subcircuit]:
@@ -41,6 +43,7 @@ def all_cells() -> dict[str, tuple[Cell, Subcircuit]]:
         lambda: pair_cell("sample_pair", SAMPLE_PAIR),
         lambda: pair_cell("sample_pair_p", SAMPLE_PAIR_P),
         lambda: quad_cell("sample_quad_dnw", SAMPLE_QUAD, deep_nwell=True),
+        lambda: mim_cell("sample_mim", SAMPLE_MIM),
         neg_cell,
     )
     for maker in makers:

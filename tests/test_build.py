@@ -15,7 +15,7 @@ def built(tmp_path_factory):
     return out
 
 
-CELLS = ["sample_nfet_g5v0d10v5", "sample_pfet_g5v0d10v5", "sample_pair", "sample_pair_p", "sample_quad_dnw", "neg"]
+CELLS = ["sample_nfet_g5v0d10v5", "sample_pfet_g5v0d10v5", "sample_pair", "sample_pair_p", "sample_quad_dnw", "sample_mim", "neg"]
 RINGED = ["sample_pair", "sample_pair_p", "sample_quad_dnw"]
 
 
