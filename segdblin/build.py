@@ -6,9 +6,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from .devices import Mosfet
+from .devices import MimCap, Mosfet
 from .layout.geometry import Cell, write_gds
 from .layout.lef import write_lef
+from .layout.mim import MimArray, mim_cell
 from .layout.mirror import Mirror, mirror_cell
 from .layout.mosfet import draw_mosfet, finger_lines
 from .layout.pair import DiffPair, Quad, centroids, pair_cell, quad_cell, rings_text
@@ -22,6 +23,7 @@ SAMPLE_PAIR_P = DiffPair(Mosfet("pfet_g5v0d10v5", um(2), um(1), 2))
 SAMPLE_QUAD = Quad(Mosfet("nfet_g5v0d10v5", um(2), um(1), 2))
 SAMPLE_MIRROR = Mirror(Mosfet("nfet_g5v0d10v5", um(2), um(1), 2), (1, 4))
 SAMPLE_MIRROR_P = Mirror(Mosfet("pfet_g5v0d10v5", um(2), um(1), 2), (2, 3))
+SAMPLE_MIM = MimArray(MimCap(um(8), um(8)), 2, 2)
 
 
 def mosfet_sample(device: Mosfet) -> tuple[Cell, Subcircuit]:
@@ -46,6 +48,7 @@ def all_cells() -> dict[str, tuple[Cell, Subcircuit]]:
         lambda: quad_cell("sample_quad_dnw", SAMPLE_QUAD, deep_nwell=True),
         lambda: mirror_cell("sample_mirror", SAMPLE_MIRROR),
         lambda: mirror_cell("sample_mirror_p", SAMPLE_MIRROR_P),
+        lambda: mim_cell("sample_mim", SAMPLE_MIM),
         neg_cell,
     )
     for maker in makers:

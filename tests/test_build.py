@@ -16,7 +16,7 @@ def built(tmp_path_factory):
 
 
 CELLS = ["sample_nfet_g5v0d10v5", "sample_pfet_g5v0d10v5", "sample_pair", "sample_pair_p", "sample_quad_dnw",
-         "sample_mirror", "sample_mirror_p", "neg"]
+         "sample_mirror", "sample_mirror_p", "sample_mim", "neg"]
 RINGED = ["sample_pair", "sample_pair_p", "sample_quad_dnw", "sample_mirror", "sample_mirror_p"]
 
 
