@@ -109,6 +109,23 @@ The reference (``REF``) is diode-connected, and every gate is on ``IN``. Half of
 
 The samples are ``sample_mirror``, a 1:4 nfet_g5v0d10v5 mirror, and ``sample_mirror_p``, a 2:3 pfet_g5v0d10v5 mirror, both in units of two 2 by 1 µm fingers. ``benches/mirror.sp`` and ``benches/mirror_p.sp`` feed 10 µA into the reference at tt and 27 °C, hold the output at the reference's voltage, and print the current ratio. ``tests/test_mirror.py`` runs both and compares the ratio with the finger ratio within 1 %. In the last run the ratios were 4 and 1.5, at 1.002 V and 2.111 V on IN.
 
+MiM arrays
+----------
+
+``mim_cell(name, MimArray(unit, columns, rows))`` draws ``columns`` by ``rows`` cap_mim_m3_1 units of ``MimCap(w, l)``. The units sit at the capm spacing (0.84 µm, capm.2a) on one met3 plate, which is the bottom plate and runs 0.14 µm past every unit (capm.3). Each unit is contacted by one via3 column down its middle, and a met4 strap over each column runs up to a met4 bus 1 µm above the plate, so the bus adds no met4 over met3. No via2 is drawn, which keeps Magic's via2 to capm rule out of play. Each unit side is 1 to 20 µm, and a count below 1 or not a whole number is refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - metal
+   * - TOP
+     - the met4 bus above the array, and every capm through its via3
+   * - BOT
+     - the met3 plate, labelled on a band along its lower edge
+
+The netlist holds one ``sky130_fd_pr__cap_mim_m3_1`` instance a unit, top plate first. A MiM array holds no MOS, so it declares no ring. The sample, ``sample_mim``, is 2 by 2 units of 8 by 8 µm, about the size of the planned output load. By the kit's model each unit holds 2 fF/µm² times (w + 0.15 µm)(l + 0.15 µm), which for the sample is 512 fF of area and 19.4 fF of perimeter, 531.4 fF in all. ``benches/mim.sp`` drives TOP on the netlist that ``signoff extract`` writes and reads the current through the source that holds BOT, so capacitance to the substrate is left out. ``tests/test_mim.py`` runs it and holds the result within 2 % of the hand figure. In the last run it was 537.1 fF (+1.1 %), which is the 5.76 fF that the extraction puts between the met4 straps and the bottom plate.
+
 Guard rings
 -----------
 

@@ -11,6 +11,7 @@ import pytest
 
 from segdblin import build
 from segdblin.devices import KitError, MimCap, Mosfet
+from segdblin.handcalc import HandCalcError, agree, read_figures
 from segdblin.layout.lef import lef_text
 from segdblin.layout.mim import BUS_GAP, PORTS, MimArray, mim_cell, strap_half
 from segdblin.tech.sky130 import rule
@@ -185,39 +186,8 @@ HAND = Capacitance(4 * 2e-15 * (8 + 0.15) * (8 + 0.15))
 # The extraction adds 5.76 fF (+1.1 %) of met4 strap over the bottom plate between the plates, so
 # a 2 % band holds it and still refuses half or double, and the area term alone (-3.6 %).
 TOLERANCE = 0.02
-FREQUENCY = 1e6
-
-DECK = """MiM array plate-to-plate capacitance, tt, 27 C
-.lib {models} tt
-.include {netlist}
-.option rshunt=1e12
-.temp 27
-
-* drive the top plate and hold the bottom plate through its own source
-VTOP top 0 dc 0 ac 1
-VBOT bot 0 dc 0
-XMIM top bot {cell}
-
-.control
-ac lin 1 {frequency} {frequency}
-let plate = imag(i(vbot)) / (2 * pi * {frequency})
-echo "plate_cap_f = $&plate"
-.endc
-.end
-"""
-
-
-def read_plate_capacitance(text: str) -> Capacitance:
-    found = re.findall(r"^plate_cap_f = (.*)$", text, re.M)
-    if len(found) != 1:
-        raise ValueError(f"plate_cap_f: printed {len(found)} times")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise ValueError(f"plate_cap_f: '{found[0]}' is not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise ValueError(f"plate_cap_f: {value} is not a positive capacitance")
-    return Capacitance(value)
+BENCH = ROOT / "benches/mim.sp"
+INCLUDE = "build/extracted/sample_mim.spice"
 
 
 def subcircuit_ports(netlist: Path, cell: str) -> list[str]:
@@ -227,34 +197,28 @@ def subcircuit_ports(netlist: Path, cell: str) -> list[str]:
     return found[0].split()
 
 
-def plate_capacitance(netlist: Path, cell: str, workdir: Path, pdk_root: Path) -> Capacitance:
-    """Capacitance between TOP and BOT at 1 MHz, from the current through the source that holds BOT.
-
-    Capacitance from either plate to the substrate goes to ground (node 0), not through that source.
-    """
+def plate_capacitance(netlist: Path, cell: str, workdir: Path) -> Capacitance:
+    """Capacitance between TOP and BOT from benches/mim.sp, run on the given netlist of the sample."""
     ports = subcircuit_ports(netlist, cell)
     if ports != PORTS:
         raise ValueError(f"{cell}: ports {ports}, expected {PORTS}")
-    deck = workdir / "plate.sp"
-    deck.write_text(DECK.format(models=pdk_root / "libs.tech/combined/sky130.lib.spice",
-                                netlist=netlist.resolve(), cell=cell, frequency=f"{FREQUENCY:g}"))
-    print(f"ngspice: {deck} on {netlist}")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
+    deck = BENCH.read_text()
+    if INCLUDE not in deck or "sample_mim" not in deck:
+        raise ValueError(f"{BENCH}: no include of {INCLUDE}")
+    bench = workdir / "mim.sp"
+    bench.write_text(deck.replace(INCLUDE, str(netlist.resolve())).replace("top bot sample_mim", f"top bot {cell}"))
+    print(f"ngspice: {bench} on {netlist}")
+    run = subprocess.run(["ngspice", "-b", bench.name], cwd=workdir, capture_output=True, text=True,
                          timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
     if run.returncode != 0:
         tail = "\n".join((run.stdout + run.stderr).splitlines()[-8:])
         raise RuntimeError(f"ngspice stopped with status {run.returncode}:\n{tail}")
-    return read_plate_capacitance(run.stdout)
+    return Capacitance(read_figures(run.stdout, ["plate_cap_f"])["plate_cap_f"])
 
 
-def check_against_hand(measured: Capacitance, hand: Capacitance, tolerance: float = TOLERANCE) -> float:
-    error = measured.value / hand.value - 1
-    text = (f"measured {measured.value * 1e15:.3f} fF against {hand.value * 1e15:.3f} fF by hand, "
-            f"{error:+.2%} (tolerance {tolerance:.0%})")
-    print(text)
-    if not abs(error) <= tolerance:
-        raise ValueError(f"outside the tolerance: {text}")
-    return error
+def check_against_hand(measured: Capacitance, hand: Capacitance) -> float:
+    print(agree("sample_mim plate-to-plate capacitance (F)", measured.value, hand.value, TOLERANCE))
+    return measured.value / hand.value - 1
 
 
 def spice_capacitors(netlist: Path) -> list[tuple[str, str, float]]:
@@ -298,7 +262,7 @@ def extracted_sample():
 
 @pytest.fixture(scope="module")
 def measured_sample(extracted_sample, pdk_root, tmp_path_factory):
-    return plate_capacitance(extracted_sample, "sample_mim", tmp_path_factory.mktemp("mim"), pdk_root)
+    return plate_capacitance(extracted_sample, "sample_mim", tmp_path_factory.mktemp("mim"))
 
 
 def test_sample_is_the_two_by_two_of_the_hand_figure():
@@ -350,50 +314,35 @@ def test_measurement_holds_only_the_plate_to_plate_wiring(extracted_sample, meas
 
 def test_half_the_units_is_refused(pdk_root, tmp_path):
     tools_present()
-    half = plate_capacitance(CASES / "mim_half.spice", "sample_mim", tmp_path, pdk_root)
+    half = plate_capacitance(CASES / "mim_half.spice", "sample_mim", tmp_path)
     assert half.value == pytest.approx(HAND.value / 2, rel=1e-4)
-    with pytest.raises(ValueError, match="outside the tolerance"):
+    with pytest.raises(HandCalcError, match="tolerance 2 %"):
         check_against_hand(half, HAND)
 
 
 @pytest.mark.parametrize("ratio,passes", [
-    (1.0199, True), (1.0201, False), (0.9801, True), (0.9799, False), (2.0, False), (0.5, False)])
+    (1.0199, True), (1.0201, False), (0.9801, True), (0.9799, False), (2.0, False), (0.5, False), (-1.0, False)])
 def test_comparison_limits_on_both_sides(ratio, passes):
     measured = Capacitance(HAND.value * ratio)
     if passes:
         check_against_hand(measured, HAND)
     else:
-        with pytest.raises(ValueError, match="outside the tolerance"):
+        with pytest.raises(HandCalcError, match="tolerance 2 %"):
             check_against_hand(measured, HAND)
-
-
-@pytest.mark.parametrize("text,message", [
-    ("", "printed 0 times"),
-    ("Circuit: MiM array\nNote: Simulation executed\n", "printed 0 times"),
-    ("plate_cap_f = 5.37136E-13\nplate_cap_f = 5.37136E-13\n", "printed 2 times"),
-    ("plate_cap_f = 5.37l36E-13\n", "is not a number"),
-    ("plate_cap_f = \n", "is not a number"),
-    ("plate_cap_f = nan\n", "not a positive capacitance"),
-    ("plate_cap_f = -5.37136E-13\n", "not a positive capacitance"),
-])
-def test_missing_or_garbled_output_refused(text, message):
-    with pytest.raises(ValueError, match=message):
-        read_plate_capacitance(text)
-    assert read_plate_capacitance("plate_cap_f = 5.37136E-13\n").value == pytest.approx(5.37136e-13)
 
 
 def test_ngspice_failure_refused(pdk_root, tmp_path):
     tools_present()
     with pytest.raises(RuntimeError, match="ngspice stopped"):
-        plate_capacitance(CASES / "mim_unknown_model.spice", "sample_mim", tmp_path, pdk_root)
+        plate_capacitance(CASES / "mim_unknown_model.spice", "sample_mim", tmp_path)
 
 
 def test_missing_netlist_or_wrong_ports_refused(pdk_root, tmp_path):
     with pytest.raises(FileNotFoundError):
-        plate_capacitance(tmp_path / "nokit.spice", "sample_mim", tmp_path, pdk_root)
+        plate_capacitance(tmp_path / "nokit.spice", "sample_mim", tmp_path)
     other = tmp_path / "other.spice"
     other.write_text(".subckt sample_mim TOP BOT VSUBS\n.ends sample_mim\n")
     with pytest.raises(ValueError, match="expected"):
-        plate_capacitance(other, "sample_mim", tmp_path, pdk_root)
+        plate_capacitance(other, "sample_mim", tmp_path)
     with pytest.raises(ValueError, match="0 subcircuits named nokit_cell"):
-        plate_capacitance(other, "nokit_cell", tmp_path, pdk_root)
+        plate_capacitance(other, "nokit_cell", tmp_path)
