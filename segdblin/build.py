@@ -11,6 +11,7 @@ from .layout.geometry import Cell, write_gds
 from .layout.lef import write_lef
 from .layout.mosfet import draw_mosfet, finger_lines
 from .layout.pair import DiffPair, Quad, centroids, pair_cell, quad_cell, rings_text
+from .layout.stack import TriodeStack, stack_cell
 from .netlist import Subcircuit, write_spice
 from .units import um
 
@@ -19,6 +20,10 @@ SAMPLE_PFET = Mosfet("pfet_g5v0d10v5", um(2), um(1), 4)
 SAMPLE_PAIR = DiffPair(Mosfet("nfet_g5v0d10v5", um(2), um(1), 2))
 SAMPLE_PAIR_P = DiffPair(Mosfet("pfet_g5v0d10v5", um(2), um(1), 2))
 SAMPLE_QUAD = Quad(Mosfet("nfet_g5v0d10v5", um(2), um(1), 2))
+
+# W and L sit inside one model bin of each device (W 1 to 3 um, L 4 to 8 um), away from its edges
+SAMPLE_STACK = TriodeStack(Mosfet("nfet_g5v0d10v5", um(1.5), um(6)), 4)
+SAMPLE_STACK_P = TriodeStack(Mosfet("pfet_g5v0d10v5", um(1.5), um(6)), 4)
 
 
 def mosfet_sample(device: Mosfet) -> tuple[Cell, Subcircuit]:
@@ -41,6 +46,8 @@ def all_cells() -> dict[str, tuple[Cell, Subcircuit]]:
         lambda: pair_cell("sample_pair", SAMPLE_PAIR),
         lambda: pair_cell("sample_pair_p", SAMPLE_PAIR_P),
         lambda: quad_cell("sample_quad_dnw", SAMPLE_QUAD, deep_nwell=True),
+        lambda: stack_cell("sample_stack", SAMPLE_STACK),
+        lambda: stack_cell("sample_stack_p", SAMPLE_STACK_P),
         neg_cell,
     )
     for maker in makers:

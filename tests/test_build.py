@@ -15,8 +15,9 @@ def built(tmp_path_factory):
     return out
 
 
-CELLS = ["sample_nfet_g5v0d10v5", "sample_pfet_g5v0d10v5", "sample_pair", "sample_pair_p", "sample_quad_dnw", "neg"]
-RINGED = ["sample_pair", "sample_pair_p", "sample_quad_dnw"]
+CELLS = ["sample_nfet_g5v0d10v5", "sample_pfet_g5v0d10v5", "sample_pair", "sample_pair_p", "sample_quad_dnw",
+         "sample_stack", "sample_stack_p", "neg"]
+RINGED = ["sample_pair", "sample_pair_p", "sample_quad_dnw", "sample_stack", "sample_stack_p"]
 
 
 def test_every_cell_is_built():
