@@ -13,6 +13,7 @@ from .layout.mim import MimArray, mim_cell
 from .layout.mirror import Mirror, mirror_cell
 from .layout.mosfet import draw_mosfet, finger_lines
 from .layout.pair import DiffPair, Quad, centroids, pair_cell, quad_cell, rings_text
+from .layout.stack import TriodeStack, stack_cell
 from .netlist import Subcircuit, write_spice
 from .units import um
 
@@ -24,6 +25,10 @@ SAMPLE_QUAD = Quad(Mosfet("nfet_g5v0d10v5", um(2), um(1), 2))
 SAMPLE_MIRROR = Mirror(Mosfet("nfet_g5v0d10v5", um(2), um(1), 2), (1, 4))
 SAMPLE_MIRROR_P = Mirror(Mosfet("pfet_g5v0d10v5", um(2), um(1), 2), (2, 3))
 SAMPLE_MIM = MimArray(MimCap(um(8), um(8)), 2, 2)
+
+# W and L sit inside one model bin of each device (W 1 to 3 um, L 4 to 8 um), away from its edges
+SAMPLE_STACK = TriodeStack(Mosfet("nfet_g5v0d10v5", um(1.5), um(6)), 4)
+SAMPLE_STACK_P = TriodeStack(Mosfet("pfet_g5v0d10v5", um(1.5), um(6)), 4)
 
 
 def mosfet_sample(device: Mosfet) -> tuple[Cell, Subcircuit]:
@@ -49,6 +54,8 @@ def all_cells() -> dict[str, tuple[Cell, Subcircuit]]:
         lambda: mirror_cell("sample_mirror", SAMPLE_MIRROR),
         lambda: mirror_cell("sample_mirror_p", SAMPLE_MIRROR_P),
         lambda: mim_cell("sample_mim", SAMPLE_MIM),
+        lambda: stack_cell("sample_stack", SAMPLE_STACK),
+        lambda: stack_cell("sample_stack_p", SAMPLE_STACK_P),
         neg_cell,
     )
     for maker in makers:
