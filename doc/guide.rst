@@ -109,6 +109,27 @@ The reference (``REF``) is diode-connected, and every gate is on ``IN``. Half of
 
 The samples are ``sample_mirror``, a 1:4 nfet_g5v0d10v5 mirror, and ``sample_mirror_p``, a 2:3 pfet_g5v0d10v5 mirror, both in units of two 2 by 1 µm fingers. ``benches/mirror.sp`` and ``benches/mirror_p.sp`` feed 10 µA into the reference at tt and 27 °C, hold the output at the reference's voltage, and print the current ratio. ``tests/test_mirror.py`` runs both and compares the ratio with the finger ratio within 1 %. In the last run the ratios were 4 and 1.5, at 1.002 V and 2.111 V on IN.
 
+Triode resistor stacks
+----------------------
+
+``stack_cell(name, TriodeStack(device, count))`` draws ``count`` devices of ``device`` (one finger each) in series on one diffusion, every gate on ``G``, to be used in triode as a resistor from ``R1`` to ``R2``. Only the two ends are contacted. The nodes between the gates are plain diffusion, with the gates at the poly spacing (0.21 µm, poly.2), which both decks accept for thick-oxide gates. The gates meet in a poly bus above the diffusion, strapped in li to a met1 pad. R1's column runs down to a met2 bus and R2's up to one, the pad and buses run right to met3 trunks, and the stack sits in a guard ring on ``B``. A count below 1 or not a whole number, more than one finger, or a width that puts diffusion more than 15 µm from the ring (LU.2 and LU.3) is refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - net
+   * - R1, R2
+     - the two ends, ``XM_0`` at R1 and the last device at R2, inner nodes ``N1`` onward
+   * - G
+     - every gate
+   * - B
+     - the guard ring: p tap for nfet_g5v0d10v5, and for pfet_g5v0d10v5 the n tap with the n-well that holds the stack
+
+The n-well of a PMOS stack is tied to nothing else inside the cell, so a block can tie it to any net. The load stacks of the Gilbert cells must not sit in a well on VDD (design review, R10). The stack declares its gates for the ring check, like a pair.
+
+The samples are ``sample_stack`` and ``sample_stack_p``, four devices of 1.5 by 6 µm each. That size lies inside one model bin of each device, away from its edges. ``benches/stack.sp`` holds 50 mV across ``sample_stack`` with 1.8 V on the gate at tt and 27 °C, and ``tests/test_stack.py`` compares the resistance with the triode equation R = count L_eff / (K W_eff (V_GS - V_th)). K is u0 ε_ox / t_ox, and u0 and V_th are taken from the device's bin of the model card with the bin's length and width terms applied (``segdblin.study.modelcard``). A bin's printed u0 alone can be far from the device's own. In the last run the bench gave 156.7 kΩ against 136.4 kΩ by hand (+14.8 %), with K 117.7 µA/V² and V_th 0.801 V from bin 37. The equation leaves out mobility degradation, the inversion charge centroid, the series resistance and the body effect on the upper devices, which all raise the simulated figure by about 13 % at this bias by an estimate from the card, so the test holds 20 %.
+
 MiM arrays
 ----------
 
@@ -205,4 +226,4 @@ The gain, noise and step benches of the specification are not built yet. These r
 Sign-off
 --------
 
-``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p`` and ``sample_quad_dnw``), each part cell of the block, and the top cell ``dblin_vga``, which has no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg`` at every corner. The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.
+``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p``, ``sample_quad_dnw``, ``sample_mirror``, ``sample_mirror_p``, ``sample_stack``, ``sample_stack_p`` and ``sample_mim``), each part cell of the block, and the top cell ``dblin_vga``, which has no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg`` at every corner. The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.

@@ -11,7 +11,10 @@ class HandCalcError(ValueError):
 
 
 def read_figures(text: str, names: list[str]) -> dict[str, float]:
-    """Figures printed as `name = number`, each exactly once and finite."""
+    """Figures printed as `name = number`, each exactly once and finite, in output with no error line."""
+    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*error\b", line, re.I)]
+    if errors:
+        raise HandCalcError(f"ngspice reported: {errors[0]}")
     figures = {}
     for name in names:
         found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)

@@ -4,7 +4,7 @@ from segdblin.handcalc import HandCalcError, agree, read_figures
 
 
 def test_figures_are_read_once_each():
-    text = "Circuit: x\nvin = 1.00237\nratio = 4\n"
+    text = "Circuit: x\nWarning: vin is close to its limit\nvin = 1.00237\nratio = 4\n"
     print(read_figures(text, ["vin", "ratio"]))
     assert read_figures(text, ["vin", "ratio"]) == {"vin": 1.00237, "ratio": 4.0}
 
@@ -17,6 +17,7 @@ def test_figures_are_read_once_each():
     ("ratio = inf\n", "not finite"),
     ("xratio = 4\n", "printed 0 times"),
     ("ratio = 4 extra\n", "printed 0 times"),
+    ("ratio = 4\nError: no such vector vth\n", "ngspice reported: Error: no such vector vth"),
 ])
 def test_missing_or_garbled_figures_fail(text, says):
     with pytest.raises(HandCalcError, match=says):

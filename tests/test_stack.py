@@ -8,6 +8,7 @@ import pytest
 
 from segdblin import build
 from segdblin.devices import Mosfet
+from segdblin.handcalc import HandCalcError, agree, read_figures
 from segdblin.layout.geometry import Rect
 from segdblin.layout.ring import Box, strip_width
 from segdblin.layout.stack import GATE_GAP, PORTS, TriodeStack, draw_stack, farthest_from_ring, stack_cell
@@ -15,11 +16,13 @@ from segdblin.study.modelcard import read_bin
 from segdblin.tech.sky130 import rule
 from segdblin.units import um
 
-CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches/stack.sp"
+INCLUDE = "build/spice/sample_stack.spice"
 NFET = Mosfet("nfet_g5v0d10v5", um(1.5), um(6))
 PFET = Mosfet("pfet_g5v0d10v5", um(1.5), um(6))
 
-# Bias of the hand calculation, fixed before the first run
+# Bias of the hand calculation, fixed before the first run and held by benches/stack.sp
 V_GS = 1.8
 V_DS = 0.05
 
@@ -154,28 +157,6 @@ def test_a_stack_too_wide_for_its_ring_refused():
         draw_stack("s", TriodeStack(Mosfet("nfet_g5v0d10v5", um(27.895), um(6)), 6))
 
 
-def read_figures(text: str) -> dict[str, float]:
-    """The figures that the resistance deck prints, each exactly once and finite."""
-    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*(error|warning)\b", line, re.I)]
-    if errors:
-        raise ValueError(f"ngspice reported: {errors[0]}")
-    figures = {}
-    for name in FIGURES:
-        found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise ValueError(f"{name}: printed {len(found)} times")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise ValueError(f"{name}: cannot read '{found[0]}'") from None
-        if not value == value or value in (float("inf"), float("-inf")):
-            raise ValueError(f"{name}: {value} is not finite")
-        figures[name] = value
-    if figures["stack_resistance"] <= 0:
-        raise ValueError(f"stack_resistance: {figures['stack_resistance']:g} ohm is not positive")
-    return figures
-
-
 def hand_resistance(stack: TriodeStack, v_gs: float) -> tuple[float, dict[str, float]]:
     """count * L_eff / (K * W_eff * (V_GS - V_th)) from the device's bin of the model card.
 
@@ -192,64 +173,58 @@ def hand_resistance(stack: TriodeStack, v_gs: float) -> tuple[float, dict[str, f
     return stack.count * card.l_eff / (k * card.w_eff * (v_gs - v_th)), values
 
 
-def agrees(simulated: float, hand: float, tolerance: float = TOLERANCE) -> float:
-    """The relative difference of a simulated figure from the hand figure, refused beyond tolerance."""
-    if not (hand > 0 and simulated > 0):
-        raise ValueError(f"resistances must be positive: simulated {simulated:g}, hand {hand:g}")
-    difference = simulated / hand - 1
-    if abs(difference) > tolerance:
-        raise ValueError(f"simulated {simulated:.4g} ohm is {difference:+.1%} from the hand {hand:.4g} ohm, "
-                         f"beyond {tolerance:.0%}")
-    return difference
-
-
 @pytest.fixture(scope="module")
-def deck_output(tmp_path_factory, pdk_root):
+def deck_output(tmp_path_factory):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    out = tmp_path_factory.mktemp("stack_resistance")
+    out = tmp_path_factory.mktemp("stack")
     assert build.main(["--out", str(out), "sample_stack"]) == 0
-    deck = (CASES / "stack_resistance.sp").read_text()
-    deck = (deck.replace("LIBRARY", str(pdk_root / "libs.tech/combined/sky130.lib.spice"))
-            .replace("NETLIST", str(out / "spice/sample_stack.spice"))
-            .replace("HIGH_END", f"{V_DS:g}").replace("GATE_BIAS", f"{V_GS:g}"))
-    (out / "resistance.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "resistance.sp"], cwd=out, capture_output=True, text=True,
+    deck = BENCH.read_text()
+    for held in (INCLUDE, f"VHIGH high 0 {V_DS:g}", f"VGATE gate 0 {V_GS:g}"):
+        assert held in deck, f"{BENCH} has no '{held}'"
+    (out / "stack.sp").write_text(deck.replace(INCLUDE, str(out / "spice/sample_stack.spice")))
+    run = subprocess.run(["ngspice", "-b", "stack.sp"], cwd=out, capture_output=True, text=True,
                          timeout=120, env={**os.environ, "OMP_NUM_THREADS": "1"})
     assert run.returncode == 0, run.stderr
     return run.stdout
 
 
+def read_stack(text: str) -> dict[str, float]:
+    figures = read_figures(text, list(FIGURES))
+    if figures["stack_resistance"] <= 0:
+        raise HandCalcError(f"stack_resistance: {figures['stack_resistance']:g} ohm is not positive")
+    return figures
+
+
 def test_sample_stack_resistance_against_hand_calculation(deck_output):
-    figures = read_figures(deck_output)
+    figures = read_stack(deck_output)
     hand, values = hand_resistance(build.SAMPLE_STACK, V_GS)
     simulated = figures["stack_resistance"]
-    print(f"sample_stack at V_GS {V_GS} V, V_DS {V_DS * 1e3:g} mV, tt, 27 C: simulated {simulated / 1e3:.2f} kohm, "
-          f"hand {hand / 1e3:.2f} kohm ({simulated / hand - 1:+.1%})")
+    print(f"sample_stack at V_GS {V_GS} V, V_DS {V_DS * 1e3:g} mV, tt, 27 C")
     print(f"model card bin {values['bin']}: u0 {values['u0']:.6g} ({values['u0_sized']:.6g} at this size), "
           f"toxe {values['toxe']:g} m, K {values['k'] * 1e6:.2f} uA/V2, vth0 {values['vth0']:.5g} "
           f"({values['vth0_sized']:.5g} V at this size), L_eff {values['l_eff'] * 1e6:.4f} um, "
           f"W_eff {values['w_eff'] * 1e6:.4f} um")
     print(f"simulated V_th {figures['vth_bottom']:.4f} V bottom, {figures['vth_top']:.4f} V top")
-    assert agrees(simulated, hand) == pytest.approx(simulated / hand - 1)
+    print(agree("sample_stack resistance (ohm)", simulated, hand, TOLERANCE))
 
 
 @pytest.mark.parametrize("factor", [1 + TOLERANCE + 0.001, 1 - TOLERANCE - 0.001, 2.0, 0.5])
 def test_a_figure_past_the_tolerance_is_refused(factor):
     print(f"a simulated figure {factor:g} times the hand figure is refused")
-    with pytest.raises(ValueError, match="beyond 20%"):
-        agrees(136e3 * factor, 136e3)
+    with pytest.raises(HandCalcError, match="tolerance 20 %"):
+        agree("resistance", 136e3 * factor, 136e3, TOLERANCE)
 
 
 @pytest.mark.parametrize("factor", [1 + TOLERANCE - 0.001, 1 - TOLERANCE + 0.001])
 def test_a_figure_inside_the_tolerance_passes(factor):
-    assert agrees(136e3 * factor, 136e3) == pytest.approx(factor - 1)
+    print(agree("resistance", 136e3 * factor, 136e3, TOLERANCE))
 
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("stack_resistance =", "stack_resist ="), "stack_resistance: printed 0 times"),
     (lambda text: re.sub(r"^(vth_top = )\S+", r"\1nan", text, flags=re.M), "vth_top: nan is not finite"),
-    (lambda text: re.sub(r"^(vth_bottom = )\S+", r"\1x0.8", text, flags=re.M), "vth_bottom: cannot read"),
+    (lambda text: re.sub(r"^(vth_bottom = )\S+", r"\1x0.8", text, flags=re.M), "vth_bottom: 'x0.8' is not a number"),
     (lambda text: re.sub(r"^(stack_resistance = )\S+", r"\1-1.0e5", text, flags=re.M), "not positive"),
     (lambda text: text + "\nstack_resistance = 1.0\n", "stack_resistance: printed 2 times"),
     (lambda text: "", "printed 0 times"),
@@ -257,5 +232,5 @@ def test_a_figure_inside_the_tolerance_passes(factor):
 ])
 def test_a_missing_or_garbled_output_fails(deck_output, edit, message):
     print(f"resistance output refused: {message}")
-    with pytest.raises(ValueError, match=re.escape(message)):
-        read_figures(edit(deck_output))
+    with pytest.raises(HandCalcError, match=re.escape(message)):
+        read_stack(edit(deck_output))
