@@ -3,7 +3,11 @@
 from __future__ import annotations
 
 import math
+import os
 import re
+import shutil
+import subprocess
+from pathlib import Path
 
 
 class HandCalcError(ValueError):
@@ -48,3 +52,22 @@ def agree(name: str, simulated: float, hand: float, tolerance: float) -> str:
     if abs(difference) > tolerance:
         raise HandCalcError(line)
     return line
+
+
+def run_bench(bench: Path, folder: Path, includes: dict[str, Path], timeout: int = 300) -> str:
+    """Run an ngspice deck in batch from folder, with its included files swapped for others, and return the output."""
+    if shutil.which("ngspice") is None:
+        raise HandCalcError("ngspice is not installed")
+    deck = bench.read_text()
+    for include, path in includes.items():
+        if include not in deck:
+            raise HandCalcError(f"{bench}: no '{include}' to replace")
+        deck = deck.replace(include, str(path))
+    (folder / bench.name).write_text(deck)
+    print(f"ngspice: {bench.name} in {folder}")
+    run = subprocess.run(["ngspice", "-b", bench.name], cwd=folder, capture_output=True, text=True,
+                         timeout=timeout, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    if run.returncode != 0:
+        tail = "\n".join((run.stdout + run.stderr).splitlines()[-8:])
+        raise HandCalcError(f"{bench.name}: ngspice stopped with status {run.returncode}:\n{tail}")
+    return run.stdout

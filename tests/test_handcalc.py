@@ -1,6 +1,6 @@
 import pytest
 
-from segdblin.handcalc import HandCalcError, agree, read_figures
+from segdblin.handcalc import HandCalcError, agree, read_figures, run_bench
 
 
 def test_figures_are_read_once_each():
@@ -48,3 +48,19 @@ def test_a_factor_of_2_or_a_wrong_sign_is_refused(simulated, hand):
 def test_undecidable_comparisons_fail(simulated, hand, tolerance):
     with pytest.raises(HandCalcError):
         agree("ratio", simulated, hand, tolerance)
+
+
+def test_bench_without_the_include_to_replace_fails(tmp_path):
+    bench = tmp_path / "deck.sp"
+    bench.write_text("deck\n.include build/spice/nokit.spice\n.end\n")
+    with pytest.raises(HandCalcError, match="no 'build/spice/sample_mirror.spice' to replace"):
+        run_bench(bench, tmp_path, {"build/spice/sample_mirror.spice": tmp_path / "x.spice"})
+
+
+def test_bench_that_stops_ngspice_fails(tmp_path):
+    bench = tmp_path / "deck.sp"
+    bench.write_text("deck\n.include build/spice/nokit.spice\n.end\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(HandCalcError, match="ngspice stopped"):
+        run_bench(bench, folder, {"build/spice/nokit.spice": tmp_path / "missing.spice"})

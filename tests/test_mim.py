@@ -11,7 +11,7 @@ import pytest
 
 from segdblin import build
 from segdblin.devices import KitError, MimCap, Mosfet
-from segdblin.handcalc import HandCalcError, agree, read_figures
+from segdblin.handcalc import HandCalcError, agree, read_figures, run_bench
 from segdblin.layout.lef import lef_text
 from segdblin.layout.mim import BUS_GAP, PORTS, MimArray, mim_cell, strap_half
 from segdblin.tech.sky130 import rule
@@ -202,18 +202,8 @@ def plate_capacitance(netlist: Path, cell: str, workdir: Path) -> Capacitance:
     ports = subcircuit_ports(netlist, cell)
     if ports != PORTS:
         raise ValueError(f"{cell}: ports {ports}, expected {PORTS}")
-    deck = BENCH.read_text()
-    if INCLUDE not in deck or "sample_mim" not in deck:
-        raise ValueError(f"{BENCH}: no include of {INCLUDE}")
-    bench = workdir / "mim.sp"
-    bench.write_text(deck.replace(INCLUDE, str(netlist.resolve())).replace("top bot sample_mim", f"top bot {cell}"))
-    print(f"ngspice: {bench} on {netlist}")
-    run = subprocess.run(["ngspice", "-b", bench.name], cwd=workdir, capture_output=True, text=True,
-                         timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    if run.returncode != 0:
-        tail = "\n".join((run.stdout + run.stderr).splitlines()[-8:])
-        raise RuntimeError(f"ngspice stopped with status {run.returncode}:\n{tail}")
-    return Capacitance(read_figures(run.stdout, ["plate_cap_f"])["plate_cap_f"])
+    output = run_bench(BENCH, workdir, {INCLUDE: netlist.resolve(), "top bot sample_mim": f"top bot {cell}"})
+    return Capacitance(read_figures(output, ["plate_cap_f"])["plate_cap_f"])
 
 
 def check_against_hand(measured: Capacitance, hand: Capacitance) -> float:
@@ -333,7 +323,7 @@ def test_comparison_limits_on_both_sides(ratio, passes):
 
 def test_ngspice_failure_refused(pdk_root, tmp_path):
     tools_present()
-    with pytest.raises(RuntimeError, match="ngspice stopped"):
+    with pytest.raises(HandCalcError, match="ngspice stopped"):
         plate_capacitance(CASES / "mim_unknown_model.spice", "sample_mim", tmp_path)
 
 

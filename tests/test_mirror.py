@@ -1,6 +1,3 @@
-import os
-import shutil
-import subprocess
 from fractions import Fraction
 from pathlib import Path
 
@@ -8,7 +5,7 @@ import pytest
 
 from segdblin import build
 from segdblin.devices import KitError, Mosfet
-from segdblin.handcalc import agree, read_figures
+from segdblin.handcalc import agree, read_figures, run_bench
 from segdblin.layout.mirror import Mirror, mirror_cell
 from segdblin.layout.pair import centroids
 from segdblin.tech.sky130 import rule
@@ -115,16 +112,9 @@ def built(tmp_path_factory):
 def test_current_ratio_at_tt_against_finger_ratio(built, bench, cell, sample):
     # Every finger is the same kit instance and the output is held at the input's voltage, so only
     # the solver separates the ratio from the finger count; 1 % still catches a unit too many (25 %).
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    deck = (ROOT / "benches" / bench).read_text()
     include = f"build/spice/{cell}.spice"
-    assert include in deck
-    (built / bench).write_text(deck.replace(include, str(built / "spice" / f"{cell}.spice")))
-    run = subprocess.run(["ngspice", "-b", bench], cwd=built, capture_output=True, text=True, timeout=120,
-                         env={**os.environ, "OMP_NUM_THREADS": "1"})
-    assert run.returncode == 0, run.stderr
-    figures = read_figures(run.stdout, ["vin", "iout", "ratio"])
+    output = run_bench(ROOT / "benches" / bench, built, {include: built / "spice" / f"{cell}.spice"})
+    figures = read_figures(output, ["vin", "iout", "ratio"])
     fingers = [count * sample.unit.fingers for count in sample.ratio]
     print(f"{cell}: V_in {figures['vin']:.4f} V, I_out {figures['iout']:.4g} A, fingers {fingers}")
     print(agree(f"{cell} ratio", figures["ratio"], fingers[1] / fingers[0], 0.01))

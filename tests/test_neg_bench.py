@@ -1,13 +1,11 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from segdblin import build, measure
+from segdblin.handcalc import run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURES = ("span_db", "error_db", "slope_db_per_v")
@@ -41,17 +39,9 @@ def read_bench(text: str):
 
 @pytest.fixture(scope="module")
 def bench_output(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     out = tmp_path_factory.mktemp("neg_bench")
     assert build.main(["--out", str(out), "neg"]) == 0
-    deck = (ROOT / "benches/neg.sp").read_text()
-    assert ".include build/spice/neg.spice" in deck
-    (out / "neg.sp").write_text(deck.replace("build/spice/neg.spice", str(out / "spice/neg.spice")))
-    run = subprocess.run(["ngspice", "-b", "neg.sp"], cwd=out, capture_output=True, text=True,
-                         timeout=120, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    assert run.returncode == 0, run.stderr
-    return run.stdout
+    return run_bench(ROOT / "benches/neg.sp", out, {".include build/spice/neg.spice": f".include {out / 'spice/neg.spice'}"})
 
 
 def test_bench_figures_match_a_second_calculation(bench_output):

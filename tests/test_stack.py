@@ -1,14 +1,11 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from segdblin import build
 from segdblin.devices import Mosfet
-from segdblin.handcalc import HandCalcError, agree, read_figures
+from segdblin.handcalc import HandCalcError, agree, read_figures, run_bench
 from segdblin.layout.geometry import Rect
 from segdblin.layout.ring import Box, strip_width
 from segdblin.layout.stack import GATE_GAP, PORTS, TriodeStack, draw_stack, farthest_from_ring, stack_cell
@@ -175,18 +172,11 @@ def hand_resistance(stack: TriodeStack, v_gs: float) -> tuple[float, dict[str, f
 
 @pytest.fixture(scope="module")
 def deck_output(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     out = tmp_path_factory.mktemp("stack")
     assert build.main(["--out", str(out), "sample_stack"]) == 0
-    deck = BENCH.read_text()
-    for held in (INCLUDE, f"VHIGH high 0 {V_DS:g}", f"VGATE gate 0 {V_GS:g}"):
-        assert held in deck, f"{BENCH} has no '{held}'"
-    (out / "stack.sp").write_text(deck.replace(INCLUDE, str(out / "spice/sample_stack.spice")))
-    run = subprocess.run(["ngspice", "-b", "stack.sp"], cwd=out, capture_output=True, text=True,
-                         timeout=120, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    assert run.returncode == 0, run.stderr
-    return run.stdout
+    for held in (f"VHIGH high 0 {V_DS:g}", f"VGATE gate 0 {V_GS:g}"):
+        assert held in BENCH.read_text(), f"{BENCH} has no '{held}'"
+    return run_bench(BENCH, out, {INCLUDE: out / "spice/sample_stack.spice"})
 
 
 def read_stack(text: str) -> dict[str, float]:
