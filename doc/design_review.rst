@@ -75,13 +75,13 @@ Findings
      - The load stacks do not sit in a well on VDD, and R_L is sized at sf, -40 °C, 3.6 V.
      - blocks bandwidth
      - the bandwidth row at every corner; the crossing runs
-     - not built yet. In this kit's thick-oxide models the section named fs gives the weaker PMOS and sf the stronger (``tests/test_kit_corners.py``), so the load's worst corner must be found by simulation and not taken from the name.
+     - not built yet. The triode stack has its n-well as a port of its own (``sample_stack_p``), so a load stack can be tied away from VDD, but the loads are not sized. In this kit's thick-oxide models the section named fs gives the weaker PMOS and sf the stronger (``tests/test_kit_corners.py``), so the load's worst corner must be found by simulation and not taken from the name.
    * - R11
      - CI did not fit 60 minutes on two cores: about 123 minutes of CPU at 40 s a gain run.
      - A gain run on the extracted netlist takes at most 15 s, model load included, and CI is timed on two cores and kept under 50 minutes.
      - blocks sign-off
      - the timing lines of the CI log (``taskset -c 0,1 bash .ci/run``), in the closing note of every issue that adds runs
-     - timed only for what exists. ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 830d524 with an empty HOME took 75 s, of which the install and the 288 tests took 38 s and ``signoff run`` (drawn checks of three cells, the ``neg`` bench at tt and the ``negprobe`` bench at five corners, on R-C netlists) took 38 s. The gain, noise and step runs and the extraction of the block do not exist yet, so the 50-minute budget is not measured.
+     - timed only for what exists. ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 94c2210 with an empty HOME took 101 s, of which the install and the 612 tests took 61 s and ``signoff run`` (drawn checks of eleven cells, the ``neg`` bench at tt and the ``negprobe`` bench at five corners, on R-C netlists) took 38 s. The gain, noise and step runs and the extraction of the block do not exist yet, so the 50-minute budget is not measured.
    * - R12
      - A 2:1 tail-sum swing costs noise and headroom. Holding V_cp while V_cpn falls from 400 to 125 mV takes tail A to 0.74 V of overdrive, and the input noise to 21.6 nV/√Hz against the 20 nV/√Hz stretch row.
      - Tail B's overdrive falls to 0.1 to 0.15 V at V_ctrl,lo, the common-mode feedback takes the larger swing, and the current table is taken at the window's maximum.
