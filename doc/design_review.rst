@@ -75,7 +75,7 @@ Findings
      - The load stacks do not sit in a well on VDD, and R_L is sized at sf, -40 °C, 3.6 V.
      - blocks bandwidth
      - the bandwidth row at every corner; the crossing runs
-     - not built yet. The triode stack has its n-well as a port of its own (``sample_stack_p``), so a load stack can be tied away from VDD, but the loads are not sized. In this kit's thick-oxide models the section named fs gives the weaker PMOS and sf the stronger (``tests/test_kit_corners.py``), so the load's worst corner must be found by simulation and not taken from the name.
+     - not built yet. The triode stack has its n-well as a port of its own (``sample_stack_p``), so a load stack can be tied away from VDD, but the loads are not sized. In this kit's thick-oxide models the section named sf gives the weaker PMOS (\|V_th\| 1.078 V against 0.990 V at tt) and fs the stronger, the reverse of what the names say (``tests/test_kit_corners.py``), so the load's worst corner must be found by simulation and not taken from the name.
    * - R11
      - CI did not fit 60 minutes on two cores: about 123 minutes of CPU at 40 s a gain run.
      - A gain run on the extracted netlist takes at most 15 s, model load included, and CI is timed on two cores and kept under 50 minutes.
