@@ -3,9 +3,8 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
-from numbers import Integral
 
-from .units import Length, require, um
+from .units import Length, require, require_count, um
 
 KIT = "sky130"
 
@@ -77,10 +76,7 @@ class Mosfet:
             raise KitError(f"device: '{self.device}' is not a MOSFET of {self.kit} ({known})")
         require("w", self.w, Length)
         require("l", self.l, Length)
-        if isinstance(self.fingers, bool) or not isinstance(self.fingers, Integral):
-            raise TypeError(f"fingers: expected a whole number, got {self.fingers!r}")
-        if self.fingers < 1:
-            raise ValueError(f"fingers: {self.fingers} is below 1")
+        require_count("fingers", self.fingers)
         kind = self.kind
         _within("l", self.l, kind.l_min, kind.l_max, f"length of a {self.device} model bin")
         _within("w", self.w, kind.w_min, kind.w_max, f"finger width of a {self.device} model bin")

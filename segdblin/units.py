@@ -159,3 +159,12 @@ def require(field: str, value, kind: type):
         got = type(value).__name__
         raise UnitError(f"{field}: expected {kind.__name__}, got {got} ({value!r})")
     return value
+
+
+def require_count(field: str, value) -> int:
+    """Refuse a count that is not a whole number of at least 1."""
+    if isinstance(value, bool) or not isinstance(value, Integral):
+        raise TypeError(f"{field}: expected a whole number, got {value!r}")
+    if value < 1:
+        raise ValueError(f"{field}: {value} is below 1")
+    return value

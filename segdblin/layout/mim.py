@@ -3,12 +3,11 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
-from numbers import Integral
 
 from ..devices import MimCap
 from ..netlist import Subcircuit
 from ..tech.sky130 import rule
-from ..units import require
+from ..units import require, require_count
 from .geometry import Cell
 from .mosfet import cut_row
 
@@ -28,12 +27,8 @@ class MimArray:
 
     def __post_init__(self):
         require("unit", self.unit, MimCap)
-        for field in ("columns", "rows"):
-            count = getattr(self, field)
-            if isinstance(count, bool) or not isinstance(count, Integral):
-                raise TypeError(f"{field}: expected a whole number, got {count!r}")
-            if count < 1:
-                raise ValueError(f"{field}: {count} is below 1")
+        require_count("columns", self.columns)
+        require_count("rows", self.rows)
 
     @property
     def count(self) -> int:

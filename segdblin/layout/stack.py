@@ -3,12 +3,11 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
-from numbers import Integral
 
 from ..devices import Mosfet
 from ..netlist import Subcircuit
 from ..tech.sky130 import rule
-from ..units import require
+from ..units import require, require_count
 from .geometry import Cell, Rect, RingNeed
 from .mosfet import GATE_CONTACT_GAP, Column
 from .pair import BUS_PITCH, TRUNK_GAP
@@ -37,10 +36,7 @@ class TriodeStack:
         if self.device.fingers != 1:
             raise ValueError(f"device.fingers: {self.device.fingers}, but each device of a stack has one "
                              f"finger; set count for more devices in series")
-        if isinstance(self.count, bool) or not isinstance(self.count, Integral):
-            raise TypeError(f"count: expected a whole number, got {self.count!r}")
-        if self.count < 1:
-            raise ValueError(f"count: {self.count} is below 1")
+        require_count("count", self.count)
 
     @property
     def nodes(self) -> list[str]:
