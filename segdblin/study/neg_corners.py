@@ -18,6 +18,7 @@ from segdblin.blocks.neg import NegSizing
 from segdblin.blocks.neg import neg_subcircuit as library_neg_subcircuit
 from segdblin.devices import Mosfet
 from segdblin.layout.mosfet import finger_lines
+from segdblin.study.spice import OutputError, RunError, check_errors, library_path, parse_table
 from segdblin.units import um
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -60,14 +61,6 @@ def columns(sizing, extracted=False):
     """
     inner = () if extracted else (M1_THRESHOLD,)
     return COLUMNS + inner + (M7_THRESHOLD,)
-
-
-class OutputError(ValueError):
-    """An ngspice output that cannot be read."""
-
-
-class RunError(RuntimeError):
-    """An ngspice run that did not finish cleanly."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -199,10 +192,6 @@ def converter_subcircuit(sizing):
     return "\n".join(lines) + "\n"
 
 
-def library_path():
-    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-
-
 def table_name(temperature):
     return f"t{temperature}.txt"
 
@@ -256,46 +245,9 @@ def deck(sizing, corner, temperatures=TEMPERATURES, signoff=None):
     return "\n".join(lines) + "\n"
 
 
-def parse_table(path, rows, names):
-    """Read one wrdata table of the named vectors and return it as arrays."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise OutputError(f"{path}: no such output")
-    text = path.read_text().splitlines()
-    if not text:
-        raise OutputError(f"{path}: empty output")
-
-    # check the header
-    header = text[0].split()
-    if header != ["v-sweep", *names]:
-        raise OutputError(f"{path}:1: unexpected header {text[0].strip()!r}")
-
-    # read every row
-    values = []
-    for number, line in enumerate(text[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names) + 1:
-            raise OutputError(f"{path}:{number}: {len(fields)} fields, expected {len(names) + 1}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise OutputError(f"{path}:{number}: cannot read {line.strip()!r}") from None
-        if not all(math.isfinite(each) for each in row):
-            raise OutputError(f"{path}:{number}: non-finite value in {line.strip()!r}")
-        values.append(row)
-    if len(values) != rows:
-        raise OutputError(f"{path}: {len(values)} rows, expected {rows}")
-
-    array = np.array(values)
-    return {name: array[:, index + 1] for index, name in enumerate(names)}
-
-
 def check_log(text, temperatures=TEMPERATURES):
     """Raise RunError on an error line or a missing end marker in the ngspice log."""
-    for line in text.splitlines():
-        lower = line.lower()
-        if "error" in lower or "could not find" in lower or "no convergence" in lower:
-            raise RunError(f"ngspice reported: {line.strip()}")
+    check_errors(text)
     for temperature in temperatures:
         if f"probe.temperature = {temperature}" not in text:
             raise RunError(f"ngspice log has no result line for {temperature} C")

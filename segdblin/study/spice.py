@@ -1,0 +1,125 @@
+"""ngspice runs of the sizing study"""
+
+from __future__ import annotations
+
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy as np
+
+
+class OutputError(ValueError):
+    """An ngspice output that cannot be read."""
+
+
+class RunError(RuntimeError):
+    """An ngspice run that did not finish cleanly."""
+
+
+def library_path() -> pathlib.Path:
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def check_errors(text: str):
+    """Raise RunError on the first line of an ngspice log that reports an error."""
+    for line in text.splitlines():
+        lower = line.lower()
+        if "error" in lower or "could not find" in lower or "no convergence" in lower:
+            raise RunError(f"ngspice reported: {line.strip()}")
+
+
+def run_deck(folder: pathlib.Path, name: str, text: str, end: str) -> str:
+    """Run one deck in batch on one thread from folder, and return its log.
+
+    The log must hold no error line and must hold the line end, which the deck echoes last.
+    """
+    if shutil.which("ngspice") is None:
+        raise RunError("ngspice is not installed")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text)
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = result.stdout + result.stderr
+    log_path = folder / f"{pathlib.Path(name).stem}.log"
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise RunError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
+    try:
+        check_errors(log)
+    except RunError as error:
+        raise RunError(f"{name}: {error}, see {log_path}") from None
+    if not re.search(rf"^{re.escape(end)}\s*$", log, re.M):
+        raise RunError(f"{name}: ngspice log ends before {end}, see {log_path}")
+    return log
+
+
+def parse_table(path, rows, names):
+    """Read one wrdata table of the named vectors and return it as arrays."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise OutputError(f"{path}: no such output")
+    text = path.read_text().splitlines()
+    if not text:
+        raise OutputError(f"{path}: empty output")
+
+    # check the header
+    header = text[0].split()
+    if header != ["v-sweep", *names]:
+        raise OutputError(f"{path}:1: unexpected header {text[0].strip()!r}")
+
+    # read every row
+    values = []
+    for number, line in enumerate(text[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names) + 1:
+            raise OutputError(f"{path}:{number}: {len(fields)} fields, expected {len(names) + 1}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise OutputError(f"{path}:{number}: cannot read {line.strip()!r}") from None
+        if not all(math.isfinite(each) for each in row):
+            raise OutputError(f"{path}:{number}: non-finite value in {line.strip()!r}")
+        values.append(row)
+    if len(values) != rows:
+        raise OutputError(f"{path}: {len(values)} rows, expected {rows}")
+
+    array = np.array(values)
+    return {name: array[:, index + 1] for index, name in enumerate(names)}
+
+
+def read_printed(text: str, names: list[str]) -> dict[str, np.ndarray]:
+    """Read the one table that ngspice's print command wrote for the named vectors."""
+    header = re.compile(r"^Index\s+v-sweep\s+" + r"\s+".join(re.escape(name) for name in names) + r"\s*$")
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if header.match(line)]
+    if len(starts) != 1:
+        raise OutputError(f"table of {' '.join(names)}: printed {len(starts)} times, expected once")
+
+    # read rows up to the first line that is neither a row nor a rule
+    rows = []
+    for line in lines[starts[0] + 1:]:
+        words = line.split()
+        if not words or set(line.strip()) == {"-"}:
+            if rows:
+                break
+            continue
+        if not words[0].isdigit():
+            break
+        if int(words[0]) != len(rows) or len(words) != len(names) + 2:
+            raise OutputError(f"table of {' '.join(names)}: cannot read row {line.strip()!r}")
+        try:
+            row = [float(word) for word in words[1:]]
+        except ValueError:
+            raise OutputError(f"table of {' '.join(names)}: cannot read row {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise OutputError(f"table of {' '.join(names)}: non-finite value in {line.strip()!r}")
+        rows.append(row)
+    if len(rows) < 3:
+        raise OutputError(f"table of {' '.join(names)}: {len(rows)} rows, at least 3 are needed")
+
+    array = np.array(rows)
+    return {name: array[:, index] for index, name in enumerate(["v-sweep", *names])}
