@@ -1,0 +1,185 @@
+import dataclasses
+
+import numpy as np
+import pytest
+
+from segdblin.devices import Mosfet
+from segdblin.study import triode_fit
+from segdblin.study.spice import OutputError, RunError, run_deck
+from segdblin.study.triode_fit import FitError, Sweep, fit
+
+NFET = Mosfet("nfet_g5v0d10v5", triode_fit.WIDTH, triode_fit.LENGTH)
+PFET = Mosfet("pfet_g5v0d10v5", triode_fit.WIDTH, triode_fit.LENGTH)
+
+
+def synthetic(theta=0.3, alpha=0.8, k=1e-4, threshold=0.8, scale=None):
+    """A sweep on the deck's grid whose currents follow equation 3.17 exactly."""
+    gate = np.repeat(triode_fit.gate_points(), len(triode_fit.DRAIN_VOLTS))
+    drain = np.tile(triode_fit.DRAIN_VOLTS, triode_fit.gate_points().size)
+    overdrive = gate - threshold
+    with np.errstate(divide="ignore", invalid="ignore"):
+        current = alpha * k * overdrive * drain / (1 + theta * overdrive)
+    current = np.where(overdrive > 0, current, 1e-12)
+    if scale:
+        for index, factor in scale.items():
+            current[index] *= factor
+    return Sweep(gate, drain, current, np.full(gate.size, threshold))
+
+
+@pytest.mark.parametrize("theta, alpha", [(0.3, 0.8), (0.54, 0.75), (0.05, 1.1)])
+def test_synthetic_theta_and_alpha_are_recovered(theta, alpha):
+    print(f"triode fit: synthetic sweep with theta {theta} and alpha {alpha}")
+    fitted = fit(synthetic(theta, alpha), 1e-4)
+    assert fitted.theta == pytest.approx(theta, rel=1e-9)
+    assert fitted.alpha == pytest.approx(alpha, rel=1e-9)
+    assert abs(fitted.worst_error) < 1e-9
+    assert fitted.drain_low == 0.005 and fitted.drain_high == 0.025
+
+
+def index_of(sweep, overdrive, drain):
+    return int(np.argmin(np.abs(sweep.overdrive - overdrive) + np.abs(sweep.drain - drain)))
+
+
+@pytest.mark.parametrize("threshold, kept", [(0.8 + 1e-4, False), (0.8, True)])
+def test_the_overdrive_limit_keeps_a_point_just_at_it(threshold, kept):
+    print(f"triode fit: a point at {1.3 - threshold:.4f} V of overdrive is {'kept' if kept else 'left out'}")
+    sweep = synthetic(threshold=0.8)
+    at = index_of(sweep, 0.5, 0.005)
+    current = sweep.current.copy()
+    current[at] *= 2
+    sweep = dataclasses.replace(sweep, current=current, threshold=np.where(
+        np.arange(sweep.gate.size) == at, threshold, sweep.threshold))
+    fitted = fit(sweep, 1e-4)
+    if kept:
+        assert fitted.worst_error == pytest.approx(-0.5, abs=0.05)
+    else:
+        assert fitted.theta == pytest.approx(0.3, rel=1e-9)
+        assert abs(fitted.worst_error) < 1e-9
+
+
+@pytest.mark.parametrize("first, second", [(1.01, 1.03), (1.03, 1.01)])
+def test_largest_difference_in_either_order(first, second):
+    print(f"triode fit: two points off by {first - 1:.0%} and {second - 1:.0%}, the larger is reported")
+    sweep = synthetic()
+    low, high = index_of(sweep, 1.0, 0.01), index_of(sweep, 2.0, 0.02)
+    fitted = fit(synthetic(scale={low: first, high: second}), 1e-4)
+    worst_gate = sweep.gate[high] if second > first else sweep.gate[low]
+    assert fitted.worst_gate == pytest.approx(worst_gate)
+    assert abs(fitted.worst_error) == pytest.approx(0.03, abs=0.01)
+
+
+def test_a_sweep_that_leaves_no_fit_is_refused():
+    print("triode fit: no points above the overdrive limit, a K of zero, one overdrive only")
+    with pytest.raises(FitError, match="at least 3 are needed"):
+        fit(synthetic(threshold=3.0), 1e-4)
+    with pytest.raises(FitError, match="K = 0 A/V2 is not positive"):
+        fit(synthetic(), 0)
+    flat = synthetic()
+    flat = dataclasses.replace(flat, gate=np.full(flat.gate.size, 2.0))
+    with pytest.raises(FitError, match="same overdrive"):
+        fit(flat, 1e-4)
+
+
+@pytest.fixture(scope="module")
+def results(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("triode")
+    return {device.device: triode_fit.run(device, folder / device.device) for device in (NFET, PFET)}, folder
+
+
+def test_k_is_fixed_from_the_card_by_hand(results):
+    found, _ = results
+    # bin 39 (nfet) and bin 32 (pfet) as the last run printed them: u0 with its length and width
+    # terms, toxe, W_eff and L_eff, and K = u0 x 3.9 x 8.854e-12 / toxe x W_eff / L_eff
+    hand = {
+        "nfet_g5v0d10v5": 0.0413817 * 3.9 * 8.854e-12 / 11.60e-9 * 1.9573 / 1.2970,
+        "pfet_g5v0d10v5": 0.0189600 * 3.9 * 8.854e-12 / 11.75e-9 * 1.9754 / 1.3593,
+    }
+    for device, result in found.items():
+        print(f"{device}: K {result.fit.k * 1e6:.2f} uA/V2 from the card, {hand[device] * 1e6:.2f} by hand")
+        assert result.fit.k == pytest.approx(hand[device], rel=2e-3)
+
+
+@pytest.mark.parametrize("device, gate, drain", [("nfet_g5v0d10v5", 2.0, 0.010), ("pfet_g5v0d10v5", 2.0, 0.010)])
+def test_one_fitted_point_against_a_hand_calculation(results, device, gate, drain):
+    result = results[0][device]
+    sweep, fitted = result.sweep, result.fit
+    at = int(np.argmin(np.abs(sweep.gate - gate) + np.abs(sweep.drain - drain)))
+    overdrive = gate - sweep.threshold[at]
+    hand = fitted.alpha * fitted.k * overdrive * drain / (1 + fitted.theta * overdrive)
+    print(f"{device}: theta {fitted.theta:.4f}, alpha {fitted.alpha:.4f}; at V_GS {gate} V and V_DS {drain * 1e3:.0f} mV "
+          f"the sweep gives {sweep.current[at] * 1e6:.4f} uA, equation 3.17 {hand * 1e6:.4f} uA")
+    assert sweep.gate[at] == pytest.approx(gate) and sweep.drain[at] == pytest.approx(drain)
+    assert hand == pytest.approx(sweep.current[at], rel=0.03)
+    assert 0 < fitted.theta < 1 and 0.5 < fitted.alpha < 1.2
+
+
+def test_report_names_the_method(results):
+    text = triode_fit.report(results[0]["nfet_g5v0d10v5"])
+    print(text)
+    assert "(thesis 0.54)" in text and "(thesis 0.75)" in text
+    assert "K 185.9 uA/V2, fixed before the fit" in text
+    assert "V_DS 5 to 25 mV" in text
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    print("triode fit: with no ngspice on PATH the run fails")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(RunError, match="ngspice is not installed"):
+        triode_fit.run(NFET, tmp_path / "run")
+
+
+def test_failed_run_fails(tmp_path):
+    print("triode fit: a deck with a device that the kit lacks fails")
+    text = triode_fit.deck(NFET).replace("sky130_fd_pr__nfet_g5v0d10v5 ", "sky130_fd_pr__nokit ")
+    with pytest.raises(RunError, match="sweep.sp"):
+        run_deck(tmp_path, "sweep.sp", text, triode_fit.END)
+
+
+def test_missing_end_marker_fails(tmp_path):
+    text = triode_fit.deck(NFET).replace(f'echo "{triode_fit.END}"', 'echo "other"')
+    with pytest.raises(RunError, match="ends before triode.end"):
+        run_deck(tmp_path, "sweep.sp", text, triode_fit.END)
+
+
+def garble(lines, how):
+    if how == "number":
+        lines[5] = lines[5].replace("e-", "e-x", 1)
+    elif how == "field":
+        lines[7] = " ".join(lines[7].split()[:-1])
+    elif how == "rows":
+        del lines[-3:]
+    elif how == "header":
+        lines[0] = lines[0].replace("v(d)", "v(x)")
+    elif how == "nan":
+        words = lines[9].split()
+        words[3] = "nan"
+        lines[9] = " ".join(words)
+    elif how == "grid":
+        words = lines[2].split()
+        words[1] = "9.9e-01"
+        lines[2] = " ".join(words)
+    elif how == "sign":
+        lines[4] = lines[4].replace(lines[4].split()[3], "1.0e-07")
+    return lines
+
+
+@pytest.mark.parametrize("how, message", [
+    ("number", "cannot read"), ("field", "fields, expected 5"), ("rows", "rows, expected 255"),
+    ("header", "unexpected header"), ("nan", "non-finite"), ("grid", "sweep does not match"),
+    ("sign", "wrong sign"), ("missing", "no such output"),
+])
+def test_garbled_output_fails(results, tmp_path, how, message):
+    print(f"triode fit: a sweep table with a fault ({how}) is refused")
+    source = results[1] / "nfet_g5v0d10v5" / "sweep.txt"
+    path = tmp_path / "sweep.txt"
+    if how != "missing":
+        path.write_text("\n".join(garble(source.read_text().splitlines(), how)) + "\n")
+    with pytest.raises(OutputError, match=message):
+        triode_fit.read_sweep(path, NFET)
+
+
+def test_a_missing_model_library_fails(tmp_path, monkeypatch, capsys):
+    print("triode fit: with no kit under PDK_ROOT the study stops with status 1")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert triode_fit.main(["--out", str(tmp_path / "out")]) == 1
+    assert "model library" in capsys.readouterr().err
