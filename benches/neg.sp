@@ -14,8 +14,8 @@ XNEG vreg 0 vctrl vbias vx vy neg
 set height=1000
 set width=120
 
-* print the table from 1.0 to 2.6 V
-dc VCTRL 1.0 2.6 0.02
+* print the table from 0.6 to 3.0 V in 5 mV steps
+dc VCTRL 0.6 3.0 0.005
 let vyx = v(vy) - v(vx)
 print v(vx) v(vy) vyx
 
