@@ -1,4 +1,6 @@
 import math
+import os
+import pathlib
 
 import numpy as np
 import pytest
@@ -144,7 +146,14 @@ def test_table_iii_ranges_beside_the_thesis(limit):
 
 @pytest.fixture(scope="module")
 def neg_curve(tmp_path_factory):
-    return dual_taylor.neg_curve(tmp_path_factory.mktemp("dual_taylor"))
+    # give the folder relative to the working folder, as make study does
+    folder = tmp_path_factory.mktemp("dual_taylor")
+    before = os.getcwd()
+    os.chdir(folder.parent)
+    try:
+        return dual_taylor.neg_curve(pathlib.Path(folder.name))
+    finally:
+        os.chdir(before)
 
 
 @pytest.mark.parametrize("limit", LIMITS, ids=lambda limit: limit.name)

@@ -239,6 +239,7 @@ def curve_range(control, value, limit: Limit) -> Range:
 
 def neg_curve(folder: pathlib.Path) -> tuple[np.ndarray, np.ndarray]:
     """V_yx against V_ctrl from the first table of benches/neg.sp, run on a freshly built neg."""
+    folder = folder.resolve()
     if build.main(["--out", str(folder), "neg"]) != 0:
         raise OutputError("the build of neg failed")
     output = run_bench(BENCH, folder, {BENCH_INCLUDE: f".include {folder / 'spice/neg.spice'}"})
