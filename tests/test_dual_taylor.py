@@ -158,7 +158,7 @@ def neg_curve(tmp_path_factory):
 
 @pytest.mark.parametrize("limit", LIMITS, ids=lambda limit: limit.name)
 def test_neg_range_against_a_second_calculation(neg_curve, limit):
-    control, vyx = neg_curve
+    control, vyx, _ = neg_curve
     found = dual_taylor.curve_range(control, vyx, limit)
     print(f"NEG {limit.name}: V_ctrl {found.low:.3f} to {found.high:.3f} V, x range {found.span:.3f} "
           f"({found.span_db:.2f} dB)")
@@ -182,7 +182,14 @@ def test_neg_range_against_a_second_calculation(neg_curve, limit):
     assert found.low < 1.805 < found.high
 
 
-def test_printed_table_reader(neg_curve):
+def test_neg_report(neg_curve):
+    text = dual_taylor.neg_report(*neg_curve)
+    print(text)
+    assert "481 points" in text and "spans 13.36 dB of V_yx with 0.276 dB" in text
+    assert "5.5 %: V_ctrl" in text and "1 dB: V_ctrl" in text
+
+
+def test_printed_table_reader():
     text = "\n".join(["Index   v-sweep   v(vx)   v(vy)   vyx", "-" * 20,
                       "0\t1.0\t0.1\t0.9\t0.8", "1\t1.1\t0.2\t0.9\t0.7", "2\t1.2\t0.3\t0.9\t0.6", "", "span_db = 1"])
     print("printed tables: a good one is read, a missing, doubled or garbled one is refused")

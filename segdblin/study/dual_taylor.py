@@ -33,7 +33,6 @@ SLOPE_COUNT = 1001
 
 BENCH = pathlib.Path(__file__).resolve().parents[2] / "benches/neg.sp"
 BENCH_INCLUDE = ".include build/spice/neg.spice"
-WINDOW = (1.38, 2.23)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -237,15 +236,15 @@ def curve_range(control, value, limit: Limit) -> Range:
     return widest([x_range(control, value, reference, slopes, limit) for reference in range(control.size)])
 
 
-def neg_curve(folder: pathlib.Path) -> tuple[np.ndarray, np.ndarray]:
-    """V_yx against V_ctrl from the first table of benches/neg.sp, run on a freshly built neg."""
+def neg_curve(folder: pathlib.Path) -> tuple[np.ndarray, np.ndarray, dict[str, float]]:
+    """V_yx against V_ctrl from the first table of benches/neg.sp, run on a freshly built neg, and its figures."""
     folder = folder.resolve()
     if build.main(["--out", str(folder), "neg"]) != 0:
         raise OutputError("the build of neg failed")
     output = run_bench(BENCH, folder, {BENCH_INCLUDE: f".include {folder / 'spice/neg.spice'}"})
-    read_figures(output, ["span_db", "error_db", "slope_db_per_v"])
+    figures = read_figures(output, ["span_db", "error_db", "slope_db_per_v"])
     table = read_printed(output, ["v(vx)", "v(vy)", "vyx"])
-    return table["v-sweep"], table["vyx"]
+    return table["v-sweep"], table["vyx"], figures
 
 
 def format_range(found: Range, volts: bool = False) -> str:
@@ -281,16 +280,14 @@ def thesis_report() -> str:
     return "\n".join(lines) + "\n"
 
 
-def neg_report(control, vyx) -> str:
+def neg_report(control, vyx, figures) -> str:
     lines = [f"NEG of benches/neg.sp (tt, 27 C, rail 2.380 V, V_bias 1.24 V), V_yx from {control[0]:.3f} to "
              f"{control[-1]:.3f} V in {len(control)} points, every point tried as the reference"]
     for limit in LIMITS:
         found = curve_range(control, vyx, limit)
         lines += [f"  {limit.name}: V_ctrl {format_range(found, volts=True)}"]
-    window = (control >= WINDOW[0] - 1e-9) & (control <= WINDOW[1] + 1e-9)
-    lines.append(f"  the control window {WINDOW[0]} to {WINDOW[1]} V spans "
-                 f"{measure.span_db(control[window], vyx[window]):.2f} dB of V_yx with "
-                 f"{measure.error_db(control[window], vyx[window]):.3f} dB error against its least-squares line")
+    lines.append(f"  the bench's control window, 1.38 to 2.23 V, spans {figures['span_db']:.2f} dB of V_yx with "
+                 f"{figures['error_db']:.3f} dB of error against its least-squares line")
     return "\n".join(lines) + "\n"
 
 
@@ -310,8 +307,7 @@ def main(argv=None) -> int:
         print(f"dual_taylor: model library {library_path()} not found", file=sys.stderr)
         return 1
     try:
-        control, vyx = neg_curve(root)
-        neg_text = neg_report(control, vyx)
+        neg_text = neg_report(*neg_curve(root))
     except (HandCalcError, OutputError, ValueError) as error:
         print(f"dual_taylor: {error}", file=sys.stderr)
         return 1
