@@ -7,7 +7,7 @@ export OMP_NUM_THREADS := 1
 
 SOURCES := $(shell find segdblin -name '*.py') pyproject.toml
 
-.PHONY: all build rings test signoff neg-bench clean
+.PHONY: all build rings test signoff neg-bench study clean
 
 all: build
 
@@ -39,6 +39,11 @@ signoff: rings
 
 neg-bench: build
 	ngspice -b benches/neg.sp
+
+# sizing study, steps 1 and 2
+study: $(VENV)/installed
+	$(PYTHON) -m segdblin.study.triode_fit --out build/study/triode
+	$(PYTHON) -m segdblin.study.dual_taylor --out build/study/dual_taylor
 
 clean:
 	rm -rf build

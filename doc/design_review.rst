@@ -68,8 +68,8 @@ Findings
      - The triode fit cannot separate α from K, because α appears only in αK, and a sweep at large V_DS pushes curvature into θ.
      - K is fixed first from the model card or a saturation sweep, and θ and α are fitted at V_DS well below the overdrive. The method is printed with the result.
      - makes the comparison with the thesis meaningless
-     - own test on synthetic data with known θ and α; one point against a hand calculation
-     - not built yet
+     - ``tests/test_triode_fit.py``: synthetic sweeps with known θ and α are recovered, K of both devices is computed by hand from the card, and equation 3.17 with the fitted θ and α is compared with the sweep at one point; ``make study`` prints K, the V_DS range and the overdrive range with the result
+     - met: K is fixed from u0 and toxe of the device's model bin, V_DS runs from 5 to 25 mV with at least 0.5 V of overdrive, and each test passes. The figures are in ``study.rst``.
    * - R10
      - A PMOS triode load in a well on VDD spreads 1.65:1 between tt and sf, -40 °C, 3.6 V, which takes 3 kΩ to 4.9 kΩ and the -3 dB point to 42 MHz.
      - The load stacks do not sit in a well on VDD, and R_L is sized at sf, -40 °C, 3.6 V.

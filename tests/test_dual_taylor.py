@@ -216,3 +216,11 @@ def test_a_missing_model_library_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     assert dual_taylor.main(["--out", str(tmp_path / "out")]) == 1
     assert "model library" in capsys.readouterr().err
+
+
+def test_a_slope_of_one_cuts_the_low_side():
+    x, y, centre = dual_taylor.composite_curve(0.42, 0.44)
+    held = x_range(x, y, centre, [1.0], FIVE_AND_A_HALF_PERCENT)
+    print(f"dual Taylor 5.5 %: with the ideal's slope held at 1 the range is {held.low:.3f} to {held.high:.3f}")
+    assert held.low == pytest.approx(-0.395, abs=0.002)
+    assert held.high == pytest.approx(1.121, abs=0.002)

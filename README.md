@@ -35,6 +35,7 @@ Both commands create a virtual environment in `.venv` and install the package wi
 | `make test` | runs pytest |
 | `make signoff` | builds, then runs `signoff run signoff/dblin_vga.toml` |
 | `make neg-bench` | runs the schematic bench of the negative exponential generator, `benches/neg.sp` |
+| `make study` | runs the first two steps of the sizing study, the triode fit and the dual-Taylor x ranges (`doc/study.rst`) |
 | `make clean` | removes `build/` |
 
 ## Repository
@@ -44,7 +45,7 @@ Both commands create a virtual environment in `.venv` and install the package wi
 | `segdblin/` | units, kit devices, the sky130 rule table, device drawing, routing, blocks and the build |
 | `benches/` | ngspice decks |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
-| `doc/` | the user guide and the table of design review findings |
+| `doc/` | the user guide, the table of design review findings, the NEG corner probe and the sizing study |
 | `tests/` | pytest, with `cases/` for the project's own inputs, `fixtures/` for files taken from elsewhere and `faults/` for planted faults |
 
 See `doc/guide.rst` for how the primitives are used and what each cell holds.
