@@ -3,7 +3,8 @@
 import numpy as np
 
 
-def _checked(control, value):
+def checked(control, value):
+    """Return control and value as float arrays, or refuse what has no dB curve."""
     control = np.asarray(control, dtype=float)
     value = np.asarray(value, dtype=float)
 
@@ -23,7 +24,11 @@ def _checked(control, value):
     step = np.diff(control)
     if not (np.all(step > 0) or np.all(step < 0)):
         raise ValueError("control axis is not strictly monotonic")
+    return control, value
 
+
+def _checked(control, value):
+    control, value = checked(control, value)
     return control, 20 * np.log10(value)
 
 

@@ -69,7 +69,7 @@ def test_largest_difference_in_either_order(first, second):
 
 
 def test_a_sweep_that_leaves_no_fit_is_refused():
-    print("triode fit: no points above the overdrive limit, a K of zero, one overdrive only")
+    print("triode fit: no points above the overdrive limit, a K of zero, one overdrive only, a negative 1/alpha")
     with pytest.raises(FitError, match="at least 3 are needed"):
         fit(synthetic(threshold=3.0), 1e-4)
     with pytest.raises(FitError, match="K = 0 A/V2 is not positive"):
@@ -78,6 +78,15 @@ def test_a_sweep_that_leaves_no_fit_is_refused():
     flat = dataclasses.replace(flat, gate=np.full(flat.gate.size, 2.0))
     with pytest.raises(FitError, match="same overdrive"):
         fit(flat, 1e-4)
+
+    # a current that makes K (V_GS - V_TH) V_DS / i_D = 2 (V_GS - V_TH) - 0.5 gives a negative 1/alpha
+    steep = synthetic()
+    overdrive = steep.overdrive
+    with np.errstate(divide="ignore", invalid="ignore"):
+        current = np.where(overdrive > 0.3, 1e-4 * overdrive * steep.drain / (2 * overdrive - 0.5), 1e-12)
+    steep = dataclasses.replace(steep, current=current)
+    with pytest.raises(FitError, match="1/alpha = -0.5"):
+        fit(steep, 1e-4)
 
 
 @pytest.fixture(scope="module")

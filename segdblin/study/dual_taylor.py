@@ -22,7 +22,7 @@ TABLE_III = {
     "G2": (-1.95, -2.74, 1.0, 8.73, 10.2, 7.6),
 }
 
-# x of the composite curve, sampled finely enough that an edge found by interpolation is good to 1e-4
+# samples of the composite curve
 TABLE_STEP = 0.0005
 TABLE_REACH = 3.0
 
@@ -144,18 +144,7 @@ class Range:
 
 
 def _checked(x, y) -> tuple[np.ndarray, np.ndarray]:
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.ndim != 1 or y.ndim != 1:
-        raise ValueError("x and y must be one-dimensional")
-    if x.size != y.size:
-        raise ValueError(f"unequal lengths: {x.size} x values, {y.size} y values")
-    if x.size < 3:
-        raise ValueError(f"{x.size} points, at least 3 are needed")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise ValueError("x or y holds a non-finite value")
-    if np.any(y <= 0):
-        raise ValueError(f"y at or below zero ({y.min():g}) has no exponential to compare with")
+    x, y = measure.checked(x, y)
     if not np.all(np.diff(x) > 0):
         raise ValueError("x is not strictly increasing")
     return x, y
