@@ -128,10 +128,6 @@ class Fit:
     worst_gate: float
     worst_drain: float
 
-    def current(self, overdrive, drain):
-        """i_D of the thesis's equation 3.17 with the fitted theta and alpha."""
-        return self.alpha * self.k * overdrive * drain / (1 + self.theta * overdrive)
-
 
 def fit(sweep: Sweep, k: float) -> Fit:
     """Fit theta and alpha to the points whose overdrive is at least OVERDRIVE_MIN, with K fixed.
@@ -155,14 +151,13 @@ def fit(sweep: Sweep, k: float) -> Fit:
         raise FitError(f"the fit gives 1/alpha = {intercept:.4g}, which is not positive")
 
     # find the point furthest from the fitted equation
-    result = Fit(theta=float(slope / intercept), alpha=float(1 / intercept), k=k, points=int(overdrive.size),
-                 overdrive_low=float(overdrive.min()), overdrive_high=float(overdrive.max()),
-                 drain_low=float(drain.min()), drain_high=float(drain.max()),
-                 worst_error=0.0, worst_gate=0.0, worst_drain=0.0)
-    error = result.current(overdrive, drain) / current - 1
+    theta, alpha = float(slope / intercept), float(1 / intercept)
+    error = alpha * k * overdrive * drain / (1 + theta * overdrive) / current - 1
     worst = int(np.argmax(np.abs(error)))
-    return dataclasses.replace(result, worst_error=float(error[worst]),
-                               worst_gate=float(sweep.gate[kept][worst]), worst_drain=float(drain[worst]))
+    return Fit(theta=theta, alpha=alpha, k=k, points=int(overdrive.size),
+               overdrive_low=float(overdrive.min()), overdrive_high=float(overdrive.max()),
+               drain_low=float(drain.min()), drain_high=float(drain.max()), worst_error=float(error[worst]),
+               worst_gate=float(sweep.gate[kept][worst]), worst_drain=float(drain[worst]))
 
 
 def card_k(card: ModelBin) -> float:
