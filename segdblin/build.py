@@ -19,9 +19,9 @@ from .units import um
 
 SAMPLE_NFET = Mosfet("nfet_g5v0d10v5", um(2), um(1), 4)
 SAMPLE_PFET = Mosfet("pfet_g5v0d10v5", um(2), um(1), 4)
-SAMPLE_PAIR = DiffPair(Mosfet("nfet_g5v0d10v5", um(2), um(1), 2))
-SAMPLE_PAIR_P = DiffPair(Mosfet("pfet_g5v0d10v5", um(2), um(1), 2))
-SAMPLE_QUAD = Quad(Mosfet("nfet_g5v0d10v5", um(2), um(1), 2))
+SAMPLE_PAIR = DiffPair(Mosfet("nfet_g5v0d10v5", um(2), um(1), 4))
+SAMPLE_PAIR_P = DiffPair(Mosfet("pfet_g5v0d10v5", um(2), um(1), 4))
+SAMPLE_QUAD = Quad(Mosfet("nfet_g5v0d10v5", um(2), um(1), 2), deep_nwell=True)
 SAMPLE_MIRROR = Mirror(Mosfet("nfet_g5v0d10v5", um(2), um(1), 2), (1, 4))
 SAMPLE_MIRROR_P = Mirror(Mosfet("pfet_g5v0d10v5", um(2), um(1), 2), (2, 3))
 SAMPLE_MIM = MimArray(MimCap(um(8), um(8)), 2, 2)
@@ -50,7 +50,7 @@ def all_cells() -> dict[str, tuple[Cell, Subcircuit]]:
         lambda: mosfet_sample(SAMPLE_PFET),
         lambda: pair_cell("sample_pair", SAMPLE_PAIR),
         lambda: pair_cell("sample_pair_p", SAMPLE_PAIR_P),
-        lambda: quad_cell("sample_quad_dnw", SAMPLE_QUAD, deep_nwell=True),
+        lambda: quad_cell("sample_quad_dnw", SAMPLE_QUAD),
         lambda: mirror_cell("sample_mirror", SAMPLE_MIRROR),
         lambda: mirror_cell("sample_mirror_p", SAMPLE_MIRROR_P),
         lambda: mim_cell("sample_mim", SAMPLE_MIM),

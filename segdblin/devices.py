@@ -52,6 +52,29 @@ def check_kit(kit: str) -> str:
     return kit
 
 
+@dataclass(frozen=True)
+class Junctions:
+    """Drain and source diffusion of one finger, as a SPICE line gives them (um2 and um).
+
+    A perimeter includes the gate edge, as the kit's models (perMod = 1) and Magic's extraction take it.
+    """
+
+    ad: float
+    as_: float
+    pd: float
+    ps: float
+
+    def __post_init__(self):
+        for name in ("ad", "as_", "pd", "ps"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
+                raise ValueError(f"{name.rstrip('_')}: expected a size of at least 0, got {value!r}")
+
+    @property
+    def spice(self) -> str:
+        return f"ad={self.ad:.6g} as={self.as_:.6g} pd={self.pd:.6g} ps={self.ps:.6g}"
+
+
 def _within(field: str, value: Length, low: Length, high: Length, what: str):
     if value < low:
         raise ValueError(f"{field}: {value} is below {low}, the smallest {what}")
@@ -93,11 +116,11 @@ class Mosfet:
     def total_width(self) -> Length:
         return self.w * self.fingers
 
-    def spice_line(self, name: str, drain: str, gate: str, source: str, body: str) -> str:
-        return (
-            f"X{name} {drain} {gate} {source} {body} {self.kind.model} "
-            f"L={self.l.microns:g} W={self.w.microns:g} nf=1"
-        )
+    def spice_line(self, name: str, drain: str, gate: str, source: str, body: str,
+                   junctions: Junctions | None = None) -> str:
+        line = (f"X{name} {drain} {gate} {source} {body} {self.kind.model} "
+                f"L={self.l.microns:g} W={self.w.microns:g} nf=1")
+        return f"{line} {junctions.spice}" if junctions else line
 
 
 @dataclass(frozen=True)

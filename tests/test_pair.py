@@ -1,7 +1,7 @@
 import pytest
 
 from segdblin.devices import Mosfet
-from segdblin.layout.geometry import Cell
+from segdblin.layout.geometry import Cell, Rect
 from segdblin.layout.pair import (PAIR_SIDES, QUAD_SIDES, DiffPair, Quad, centroids, column_nets, pair_cell,
                                   quad_cell, rings_text)
 from segdblin.layout.ring import Box, draw_guard_ring, draw_tap_ring, strip_width
@@ -9,22 +9,25 @@ from segdblin.tech.sky130 import rule
 from segdblin.units import um
 
 NFET = Mosfet("nfet_g5v0d10v5", um(2), um(1), 2)
+PAIR_NFET = Mosfet("nfet_g5v0d10v5", um(2), um(1), 4)
 
 
-def test_pair_columns_share_the_source_between_a_and_b():
-    print("pair: ABBA of one finger a half, dummies shorted to their neighbour")
-    order = DiffPair(NFET).rows[0]
-    assert order == [None, "A", "B", "B", "A", None]
-    assert column_nets(order, PAIR_SIDES) == ["DA", "DA", "S", "DB", "S", "DA", "DA"]
+def test_pair_columns_end_on_the_source():
+    print("pair: AABB over BBAA, both ends and the dummies on S")
+    lower, upper = DiffPair(PAIR_NFET).rows
+    assert upper == [None, "A", "A", "B", "B", None]
+    assert lower == [None, "B", "B", "A", "A", None]
+    assert column_nets(upper, PAIR_SIDES) == ["S", "S", "DA", "S", "DB", "S", "S"]
+    assert column_nets(lower, PAIR_SIDES) == ["S", "S", "DB", "S", "DA", "S", "S"]
 
 
-def test_quad_rows_share_sources_and_the_middle_drain():
-    print("quad: both rows run through without a break")
+def test_quad_rows_end_on_s1_with_one_column_a_drain():
+    print("quad: both rows run from S1 to S1, D1 and D2 each on one inner column a row")
     lower, upper = Quad(NFET).rows
-    assert upper == [None, "1A", "1B", "2A", "2B", None]
-    assert lower == [None, "2B", "2A", "1B", "1A", None]
-    assert column_nets(upper, QUAD_SIDES) == ["D1", "D1", "S1", "D2", "S2", "D1", "D1"]
-    assert column_nets(lower, QUAD_SIDES) == ["D1", "D1", "S2", "D2", "S1", "D1", "D1"]
+    assert upper == [None, "1B", "2A", "2B", "1A", None]
+    assert lower == [None, "1A", "2B", "2A", "1B", None]
+    assert column_nets(upper, QUAD_SIDES) == ["S1", "S1", "D2", "S2", "D1", "S1", "S1"]
+    assert column_nets(lower, QUAD_SIDES) == ["S1", "S1", "D1", "S2", "D2", "S1", "S1"]
 
 
 def test_rows_that_cannot_share_a_column_are_refused():
@@ -33,31 +36,49 @@ def test_rows_that_cannot_share_a_column_are_refused():
         Quad(Mosfet("nfet_g5v0d10v5", um(2), um(1), 4))
     with pytest.raises(ValueError, match="share no net"):
         column_nets(["1A", "1A", "2A"], QUAD_SIDES)
-    with pytest.raises(ValueError, match="two equal halves"):
-        DiffPair(Mosfet("nfet_g5v0d10v5", um(2), um(1), 3))
     with pytest.raises(ValueError, match="no device"):
         column_nets([None, None], PAIR_SIDES)
 
 
-def test_pair_centroid_against_hand_calculation():
-    cell, _ = pair_cell("p", DiffPair(NFET))
-    (diff,) = cell.on("diff")
+@pytest.mark.parametrize("fingers", [2, 3, 6])
+def test_pair_that_would_end_on_a_drain_is_refused(fingers):
+    print(f"pair: {fingers} fingers a side is no multiple of 4, refused")
+    with pytest.raises(ValueError, match="multiple of 4"):
+        DiffPair(Mosfet("nfet_g5v0d10v5", um(2), um(1), fingers))
 
-    # A holds the second and fifth of six 1 um fingers at a pitch of 1 + 0.055 * 2 + 0.17 = 1.28 um;
-    # the first gate starts 0.06 + 0.17 + 0.055 = 0.285 um from the diffusion's left edge
+
+@pytest.mark.parametrize("order, says", [
+    ([None, "A", "B", "B", "A", None], "share no net"),
+    ([None, "A", "A", "B", None], "not a source"),
+    (["A", "A", None, "B", "B"], "between devices"),
+])
+def test_rows_that_would_put_a_dummy_on_a_drain_are_refused(order, says):
+    print(f"row {order}: refused with '{says}'")
+    with pytest.raises(ValueError, match=says):
+        column_nets(order, PAIR_SIDES)
+
+
+def test_pair_centroid_against_hand_calculation():
+    cell, _ = pair_cell("p", DiffPair(PAIR_NFET))
+    lower, upper = sorted(cell.on("diff"), key=lambda r: r.y0)
+
+    # A holds fingers 3 and 4 of the lower row and 1 and 2 of the upper, B the others, of six
+    # 1 um fingers a row at a pitch of 1 + 0.055 * 2 + 0.17 = 1.28 um; the first gate starts
+    # 0.06 + 0.17 + 0.055 = 0.285 um from the diffusion's left edge
     pitch, first = 1.28, 0.285
-    hand_a = diff.x0 / 1000 + first + 0.5 + (1 + 4) / 2 * pitch
-    hand_b = diff.x0 / 1000 + first + 0.5 + (2 + 3) / 2 * pitch
-    hand_y = diff.y0 / 1000 + 1.0
+    hand_a = lower.x0 / 1000 + first + 0.5 + (3 + 4 + 1 + 2) / 4 * pitch
+    hand_b = lower.x0 / 1000 + first + 0.5 + (1 + 2 + 3 + 4) / 4 * pitch
+    hand_y = (lower.y0 + upper.y0) / 2000 + 1.0
     drawn = centroids(cell)
     print(f"pair: drawn A {drawn['MA']}, B {drawn['MB']}; hand {hand_a:.3f}, {hand_b:.3f}, y {hand_y:.3f} um")
+    assert upper.x0 == lower.x0
     assert drawn["MA"] == pytest.approx((hand_a, hand_y), abs=1e-6)
     assert drawn["MB"] == pytest.approx((hand_b, hand_y), abs=1e-6)
-    assert hand_a == pytest.approx(diff.x0 / 1000 + 3.985)
+    assert hand_a == pytest.approx(lower.x0 / 1000 + 3.985)
 
 
 def test_quad_devices_share_one_centroid():
-    cell, _ = quad_cell("q", Quad(NFET), deep_nwell=True)
+    cell, _ = quad_cell("q", Quad(NFET, deep_nwell=True))
     drawn = centroids(cell)
     print(f"quad: {drawn}")
     assert set(drawn) == {"M1A", "M1B", "M2A", "M2B"}
@@ -70,34 +91,37 @@ def test_quad_devices_share_one_centroid():
         assert sorted(gate.y0 for gate in need.gates) == rows, f"{name} has a finger in each row"
 
 
-def test_pair_netlist_repeats_instances_with_shorted_dummies():
-    _, subcircuit = pair_cell("p", DiffPair(NFET))
+def test_pair_netlist_repeats_instances_with_dummies_on_the_source():
+    _, subcircuit = pair_cell("p", DiffPair(PAIR_NFET))
     print("\n".join(subcircuit.lines))
     assert subcircuit.ports == ["DA", "DB", "GA", "GB", "S", "B"]
     words = [line.split() for line in subcircuit.lines]
-    assert sum(w[0].startswith("XMA_") for w in words) == 2
-    assert sum(w[0].startswith("XMB_") for w in words) == 2
+    assert sum(w[0].startswith("XMA_") for w in words) == 4
+    assert sum(w[0].startswith("XMB_") for w in words) == 4
     dummies = [w for w in words if w[0].startswith("XDUM_")]
-    assert len(dummies) == 2
-    assert all(w[1] == w[3] == "DA" and w[2] == w[4] == "B" for w in dummies)
+    assert len(dummies) == 4
+    assert all(w[1] == w[3] == "S" and w[2] == w[4] == "B" for w in dummies)
     assert not any("m=" in line.lower() for line in subcircuit.lines)
 
 
 def test_ring_declaration_lists_every_gate():
-    cell, _ = pair_cell("p", DiffPair(NFET))
+    cell, _ = pair_cell("p", DiffPair(PAIR_NFET))
     text = rings_text(cell)
     lines = [line.split() for line in text.splitlines() if not line.startswith("#")]
     print(text)
-    assert [line[:2] for line in lines] == [["MA", "n"]] * 2 + [["MB", "n"]] * 2
-    gates = [r for need in cell.rings.values() for r in need.gates]
+    assert [line[:2] for line in lines] == [["MA", "n"]] * 4 + [["MB", "n"]] * 4
+    assert len({line[3] for line in lines}) == 2, "two rows of gates"
+    gates = [r for _, need in sorted(cell.rings.items()) for r in need.gates]
     for line, gate in zip(lines, gates):
         assert [float(v) for v in line[2:]] == pytest.approx([gate.x0 / 1000, gate.y0 / 1000,
                                                              gate.x1 / 1000, gate.y1 / 1000])
 
 
 def test_ring_clears_the_diffusion_and_stays_closed():
-    cell, _ = pair_cell("p", DiffPair(NFET))
-    (diff,) = cell.on("diff")
+    cell, _ = pair_cell("p", DiffPair(PAIR_NFET))
+    diffs = cell.on("diff")
+    diff = Rect("diff", min(r.x0 for r in diffs), min(r.y0 for r in diffs), max(r.x1 for r in diffs),
+                max(r.y1 for r in diffs))
     taps = cell.on("tap")
     x0, y0 = min(r.x0 for r in taps), min(r.y0 for r in taps)
     x1, y1 = max(r.x1 for r in taps), max(r.y1 for r in taps)
@@ -132,17 +156,19 @@ def test_ring_licons_keep_li_on_two_adjacent_edges(size):
 
 
 def test_pfet_ring_sits_in_its_well():
-    cell, _ = pair_cell("pp", DiffPair(Mosfet("pfet_g5v0d10v5", um(2), um(1), 2)))
-    (well,) = cell.on("nwell")
+    cell, _ = pair_cell("pp", DiffPair(Mosfet("pfet_g5v0d10v5", um(2), um(1), 4)))
+    wells = cell.on("nwell")
+    well = max(wells, key=lambda r: r.width * r.height)
     taps = cell.on("tap")
     print(f"pfet pair: well {well}")
-    assert well.net == "B"
+    assert {r.net for r in wells} == {"B"}
+    assert all(well.x0 <= r.x0 and r.x1 <= well.x1 and well.y0 <= r.y0 and r.y1 <= well.y1 for r in wells)
     assert min(r.x0 for r in taps) - well.x0 >= rule("nwell.enclose_mv_ntap")
     assert cell.on("nsdm") and not cell.on("hvntm")
 
 
 def test_deep_nwell_ring_overlaps_the_well_edge():
-    cell, _ = quad_cell("q", Quad(NFET), deep_nwell=True)
+    cell, _ = quad_cell("q", Quad(NFET, deep_nwell=True))
     (deep,) = cell.on("dnwell")
     wells = cell.on("nwell")
     outer_x0 = min(r.x0 for r in wells)
@@ -187,9 +213,14 @@ def test_ring_inner_takes_each_side_from_the_layer_that_needs_most(flip):
 
 
 def test_every_finger_carries_the_same_poly():
-    cell, _ = pair_cell("p", DiffPair(NFET))
-    (diff,) = cell.on("diff")
-    fingers = [r for r in cell.on("poly") if r.y0 < diff.y0 < diff.y1 < r.y1 and r.net in ("GA", "GB")]
+    cell, _ = pair_cell("p", DiffPair(PAIR_NFET))
+    fingers = [r for r in cell.on("poly") for diff in cell.on("diff")
+               if r.y0 < diff.y0 < diff.y1 < r.y1 and r.net in ("GA", "GB")]
     print(f"pair: poly of the real fingers {sorted((r.net, r.y0, r.y1) for r in fingers)}")
-    assert len(fingers) == 4
-    assert len({(r.y0, r.y1, r.width) for r in fingers}) == 1
+    assert len(fingers) == 8
+    for diff in cell.on("diff"):
+        row = {(r.y0 - diff.y0, r.y1 - diff.y0, r.width) for r in fingers if r.y0 < diff.y0 < diff.y1 < r.y1}
+        flipped = {(diff.y1 - r.y1, diff.y1 - r.y0, r.width) for r in fingers if r.y0 < diff.y0 < diff.y1 < r.y1}
+        assert len(row) == 1 or len(flipped) == 1
+    heights = {(r.y1 - r.y0, r.width) for r in fingers}
+    assert len(heights) == 1, f"fingers of unequal poly {heights}"

@@ -107,8 +107,8 @@ def test_layout_ports_gates_and_ring(device):
     taps = cell.on("tap")
     assert len(taps) == 4
     if device.polarity == "p":
-        (well,) = cell.on("nwell")
-        assert well.net == "B"
+        wells = cell.on("nwell")
+        assert {r.net for r in wells} == {"B"}
         assert cell.on("nsdm") and not cell.on("hvntm")
     else:
         assert not cell.on("nwell") and cell.on("hvntm")

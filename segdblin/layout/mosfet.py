@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..devices import Mosfet
+from ..devices import Junctions, Mosfet
 from ..tech.sky130 import rule
 from .geometry import Cell
 
@@ -24,6 +24,47 @@ def cut_row(start: int, stop: int, size: int, space: int) -> list[int]:
     used = count * size + (count - 1) * space
     offset = (room - used) // 2 // 5 * 5
     return [start + offset + index * (size + space) for index in range(count)]
+
+
+@dataclass(frozen=True)
+class Fingers:
+    """Gate positions along one diffusion that runs from 0 to right, in nm."""
+
+    gates: tuple[int, ...]
+    length: int
+    right: int
+
+    @classmethod
+    def contacted(cls, device: Mosfet, count: int) -> Fingers:
+        """count gates with a contacted column between each two and at both ends."""
+        contact = rule("licon.size")
+        gate_space = rule("licon.space_gate")
+        end_enclosure = rule("licon.diff_enclosure_one_way")
+        pitch = device.l.nm + 2 * gate_space + contact
+        gates = tuple(end_enclosure + contact + gate_space + index * pitch for index in range(count))
+        return cls(gates, device.l.nm, 2 * end_enclosure + contact + count * pitch)
+
+    def junctions(self, width: int, drain_left: list[bool]) -> list[Junctions]:
+        """ad, as, pd and ps of every finger, each diffusion region split equally between the fingers beside it.
+
+        A region's perimeter takes its gate edges, and at the ends of the diffusion its end edge too.
+        """
+        if len(drain_left) != len(self.gates):
+            raise ValueError(f"drain_left: {len(drain_left)} entries for {len(self.gates)} fingers")
+        edges = [0, *(x for gate in self.gates for x in (gate, gate + self.length)), self.right]
+        regions = []
+        for index in range(len(self.gates) + 1):
+            span = edges[2 * index + 1] - edges[2 * index]
+            end = index in (0, len(self.gates))
+            sharing = 1 if end else 2
+            perimeter = 2 * span + sharing * width + (width if end else 0)
+            regions.append((span * width / 1e6 / sharing, perimeter / 1e3 / sharing))
+        result = []
+        for finger, left_is_drain in enumerate(drain_left):
+            left, right = regions[finger], regions[finger + 1]
+            drain, source = (left, right) if left_is_drain else (right, left)
+            result.append(Junctions(drain[0], source[0], drain[1], source[1]))
+        return result
 
 
 @dataclass(frozen=True)
@@ -63,6 +104,22 @@ class Column:
         return self.mcon_rows[-1] + rule("mcon.size") + rule("met1.mcon_enclosure_one_way")
 
 
+def mark_thick_oxide(cell: Cell, polarity: str, x0: int, y0: int, x1: int, y1: int, body: str):
+    """Implant markers, HVI and for a p device its n-well, over a diffusion from (x0, y0) to (x1, y1).
+
+    They go with the devices, so a device drawn without its ring is still the thick-oxide device that
+    the netlist names.
+    """
+    margin = rule("hvi.enclose_mv_difftap")
+    cell.add("hvi", x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+    if polarity == "n":
+        margin = rule("hvntm.enclose_mv_ndiff")
+        cell.add("hvntm", x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+    else:
+        margin = rule("nwell.enclose_mv_pdiff")
+        cell.add("nwell", x0 - margin, y0 - margin, x1 + margin, y1 + margin, body)
+
+
 @dataclass(frozen=True)
 class MosfetLayout:
     """Drawn positions of one device, for routing at the level above."""
@@ -87,20 +144,18 @@ def draw_mosfet(device: Mosfet, name: str, nets: dict[str, str] | None = None) -
 
     length, width, fingers = device.l.nm, device.w.nm, device.fingers
     contact = rule("licon.size")
-    gate_space = rule("licon.space_gate")
     end_enclosure = rule("licon.diff_enclosure_one_way")
-    pitch = length + 2 * gate_space + contact
-    diff_right = 2 * end_enclosure + contact + fingers * pitch
+    pitch = length + 2 * rule("licon.space_gate") + contact
+    placed = Fingers.contacted(device, fingers)
+    diff_right = placed.right
 
     # diffusion and gates
     cell.add("diff", 0, 0, diff_right, width)
     licon_y0 = width + GATE_CONTACT_GAP
     poly_bus_y0 = licon_y0 - rule("licon.poly_enclosure_one_way")
     poly_bus_y1 = licon_y0 + contact + rule("licon.poly_enclosure_one_way")
-    gate_x = []
-    for finger in range(fingers):
-        x0 = end_enclosure + contact + gate_space + finger * pitch
-        gate_x.append(x0)
+    gate_x = list(placed.gates)
+    for x0 in gate_x:
         cell.add("poly", x0, -rule("poly.endcap"), x0 + length, poly_bus_y0, gate)
     cell.add("poly", gate_x[0], poly_bus_y0, gate_x[-1] + length, poly_bus_y1, gate)
 
@@ -196,6 +251,11 @@ def draw_mosfet(device: Mosfet, name: str, nets: dict[str, str] | None = None) -
 
 
 def finger_lines(device: Mosfet, name: str, drain: str, gate: str, source: str, body: str) -> list[str]:
-    """One kit instance a finger, in the order the fingers are drawn."""
-    return [device.spice_line(f"{name}_{finger}", drain, gate, source, body)
-            for finger in range(device.fingers)]
+    """One kit instance a finger, in the order draw_mosfet draws them, with its share of the columns.
+
+    Columns alternate source and drain from a source at the left.
+    """
+    junctions = Fingers.contacted(device, device.fingers).junctions(
+        device.w.nm, [finger % 2 == 1 for finger in range(device.fingers)])
+    return [device.spice_line(f"{name}_{finger}", drain, gate, source, body, shares)
+            for finger, shares in enumerate(junctions)]

@@ -2,13 +2,13 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
-from ..devices import Mosfet
+from ..devices import Junctions, Mosfet
 from ..netlist import Subcircuit
 from ..tech.sky130 import rule
 from .geometry import Cell, Rect, RingNeed
-from .mosfet import GATE_CONTACT_GAP, Column
+from .mosfet import GATE_CONTACT_GAP, Column, Fingers, mark_thick_oxide
 from .ring import Box, draw_guard_ring, ring_inner
 from .route import STUB_HEIGHT, Terminal, route_trunks
 
@@ -39,29 +39,41 @@ class RowDrawn:
 
 
 def column_nets(order: list[str | None], sides: dict[str, Side]) -> list[str]:
-    """Net of every diffusion column of a row, dummies (None) shorted to their neighbour."""
+    """Net of every diffusion column of a row, from a source at the left end to a source at the right.
+
+    A dummy (None) at either end repeats the source column beside it on both its sides, so no dummy
+    ever adds diffusion to a drain.
+    """
     real = [key for key in order if key is not None]
     if not real:
         raise ValueError("row: no device in it")
-    for first in (sides[real[0]].drain, sides[real[0]].source):
-        columns = [first]
-        for key in real:
-            side = sides[key]
-            if columns[-1] == side.source:
-                columns.append(side.drain)
-            elif columns[-1] == side.drain:
-                columns.append(side.source)
-            else:
-                break
+    columns = [sides[real[0]].source]
+    for key in real:
+        side = sides[key]
+        if columns[-1] == side.source:
+            columns.append(side.drain)
+        elif columns[-1] == side.drain:
+            columns.append(side.source)
         else:
-            break
-    else:
-        raise ValueError(f"row {order}: neighbouring fingers share no net, so the diffusion can't run through")
+            raise ValueError(f"row {order}: neighbouring fingers share no net, so the diffusion can't run through")
+    sources = {sides[key].source for key in real}
+    if columns[-1] not in sources:
+        raise ValueError(f"row {order}: the right end is on {columns[-1]}, not a source, so a dummy "
+                         f"there would add diffusion to a drain")
 
     # dummies repeat the column next to them
     leading = order.index(real[0])
     trailing = len(order) - 1 - max(i for i, key in enumerate(order) if key is not None)
+    if None in order[leading:len(order) - trailing]:
+        raise ValueError(f"row {order}: a dummy between devices would sit on a drain or join two nets")
     return [columns[0]] * leading + columns + [columns[-1]] * trailing
+
+
+def row_junctions(device: Mosfet, order: list[str | None], sides: dict[str, Side]) -> list[Junctions]:
+    """ad, as, pd and ps of every finger of a row as draw_row draws it; a dummy's drain is its left column."""
+    columns = column_nets(order, sides)
+    drain_left = [key is None or columns[finger] == sides[key].drain for finger, key in enumerate(order)]
+    return Fingers.contacted(device, len(order)).junctions(device.w.nm, drain_left)
 
 
 def draw_row(cell: Cell, device: Mosfet, order: list[str | None], sides: dict[str, Side],
@@ -75,24 +87,22 @@ def draw_row(cell: Cell, device: Mosfet, order: list[str | None], sides: dict[st
     """
     length, width = device.l.nm, device.w.nm
     contact = rule("licon.size")
-    gate_space = rule("licon.space_gate")
     end_enclosure = rule("licon.diff_enclosure_one_way")
-    pitch = length + 2 * gate_space + contact
+    pitch = length + 2 * rule("licon.space_gate") + contact
+    placed = Fingers.contacted(device, len(order))
     columns = column_nets(order, sides)
     drains = list(dict.fromkeys(sides[k].drain for k in order if k is not None))
     sources = list(dict.fromkeys(sides[k].source for k in order if k is not None))
     gate_nets = list(dict.fromkeys(sides[k].gate for k in order if k is not None))
     drawn = RowDrawn()
 
-    # diffusion and implants
-    diff_right = 2 * end_enclosure + contact + len(order) * pitch
+    # diffusion, implants and thick-oxide markers
+    diff_right = placed.right
     cell.add("diff", 0, y, diff_right, y + width)
     implant = rule("implant.enclose_difftap")
     well_implant = "nsdm" if device.polarity == "n" else "psdm"
     cell.add(well_implant, -implant, y - implant, diff_right + implant, y + width + implant)
-    if device.polarity == "n":
-        margin = rule("hvntm.enclose_mv_ndiff")
-        cell.add("hvntm", -margin, y - margin, diff_right + margin, y + width + margin)
+    mark_thick_oxide(cell, device.polarity, 0, y, diff_right, y + width, body)
 
     # rail and bus heights
     rail_licon = [y + width + GATE_CONTACT_GAP + index * RAIL_PITCH for index in range(len(gate_nets))]
@@ -105,8 +115,7 @@ def draw_row(cell: Cell, device: Mosfet, order: list[str | None], sides: dict[st
     poly_one_way = rule("licon.poly_enclosure_one_way")
     gate_licons: dict[str, list[int]] = {net: [] for net in gate_nets}
     dummy_heads = []
-    for finger, key in enumerate(order):
-        x0 = end_enclosure + contact + gate_space + finger * pitch
+    for key, x0 in zip(order, placed.gates):
         cx = x0 + (length - contact) // 2 // 5 * 5
         if key is None:
             cell.add("poly", x0, dummy_licon - poly_one_way, x0 + length, y + width + rule("poly.endcap"), body)
@@ -178,24 +187,43 @@ def draw_row(cell: Cell, device: Mosfet, order: list[str | None], sides: dict[st
     return drawn
 
 
+def place_row(cell: Cell, scratch: Cell, drawn: RowDrawn, dy: int, flip: bool) -> RowDrawn:
+    """Copy a row drawn at y = 0 into cell, moved up by dy and first turned upside down if flip."""
+    def moved(shape: Rect) -> Rect:
+        if flip:
+            return replace(shape, y0=dy - shape.y1, y1=dy - shape.y0)
+        return shape.moved(0, dy)
+
+    cell.rects.extend(moved(shape) for shape in scratch.rects)
+    box = drawn.box
+    return RowDrawn(
+        gates={key: [moved(gate) for gate in gates] for key, gates in drawn.gates.items()},
+        terminals=[replace(t, y=dy - t.y if flip else dy + t.y) for t in drawn.terminals],
+        dummy_straps=[moved(strap) for strap in drawn.dummy_straps],
+        box=Box(box.x0, dy - box.y1, box.x1, dy - box.y0) if flip else Box(box.x0, box.y0 + dy, box.x1, box.y1 + dy),
+    )
+
+
 @dataclass(frozen=True)
 class DiffPair:
-    """Two matched devices A and B in one ABBA row, a dummy at each end.
+    """Two matched devices A and B crossed on two rows, AB above BA, a dummy at each row end.
 
-    device gives each side's finger width, length and finger count, which must be even so that
-    each side has one half left of the centre and one right of it.
+    device gives each side's finger width, length and finger count. Half of each side's fingers sit
+    in each row, and the half must be even so that every row starts and ends on the source.
     """
 
     device: Mosfet
 
     def __post_init__(self):
-        if self.device.fingers % 2:
-            raise ValueError(f"fingers: {self.device.fingers} can't be split into two equal halves")
+        if self.device.fingers % 4:
+            raise ValueError(f"fingers: {self.device.fingers} is not a multiple of 4, so a row would end on a drain "
+                             f"or a side would not split into two equal halves")
 
     @property
     def rows(self) -> list[list[str | None]]:
         half = self.device.fingers // 2
-        return [[None] + ["A"] * half + ["B"] * 2 * half + ["A"] * half + [None]]
+        upper = ["A"] * half + ["B"] * half
+        return [[None] + upper[::-1] + [None], [None] + upper + [None]]
 
 
 @dataclass(frozen=True)
@@ -203,13 +231,15 @@ class Quad:
     """Two pairs cross-coupled as in a Gilbert cell, on two rows with one common centroid.
 
     Pair 1 (1A, 1B) has source S1, pair 2 (2A, 2B) source S2. Gates: 1A and 2A on G1, 1B and
-    2B on G2. Drains: 1A and 2B on D1, 1B and 2A on D2. The upper row holds 1A 1B 2A 2B and
-    the lower row the same turned end for end, so every device has its centroid at the centre.
-    Each device has device.fingers fingers, half in each row; the half must be odd so that
-    neighbouring units share a column.
+    2B on G2. Drains: 1A and 2B on D1, 1B and 2A on D2. The upper row holds 1B 2A 2B 1A and
+    the lower row the same turned end for end, so every device has its centroid at the centre and
+    both rows start and end on S1. Each device has device.fingers fingers, half in each row; the half
+    must be odd so that neighbouring units share a column. With deep_nwell the quad sits in a p-well
+    over deep n-well, whose n-well ring is the port NW.
     """
 
     device: Mosfet
+    deep_nwell: bool = False
 
     def __post_init__(self):
         half, odd = divmod(self.device.fingers, 2)
@@ -219,7 +249,7 @@ class Quad:
     @property
     def rows(self) -> list[list[str | None]]:
         half = self.device.fingers // 2
-        upper = ["1A"] * half + ["1B"] * half + ["2A"] * half + ["2B"] * half
+        upper = ["1B"] * half + ["2A"] * half + ["2B"] * half + ["1A"] * half
         return [[None] + upper[::-1] + [None], [None] + upper + [None]]
 
 
@@ -232,36 +262,52 @@ QUAD_PORTS = ["D1", "D2", "G1", "G2", "S1", "S2", "B"]
 
 def matched_subcircuit(name: str, device: Mosfet, rows: list[list[str | None]], sides: dict[str, Side],
                        ports: list[str], title: str) -> Subcircuit:
-    """One kit instance a finger, dummies with drain and source on the column beside them."""
+    """One kit instance a finger with its share of the columns, dummies with drain and source on the source beside them."""
     subcircuit = Subcircuit(name, list(ports), title=title)
     count: dict[str, int] = {}
     for order in rows:
         columns = column_nets(order, sides)
-        for finger, key in enumerate(order):
+        for finger, (key, shares) in enumerate(zip(order, row_junctions(device, order, sides))):
             label = "DUM" if key is None else f"M{key}"
             index = count.get(label, 0)
             count[label] = index + 1
             if key is None:
                 net = columns[finger]
-                subcircuit.add(device.spice_line(f"{label}_{index}", net, "B", net, "B"))
+                subcircuit.add(device.spice_line(f"{label}_{index}", net, "B", net, "B", shares))
             else:
                 side = sides[key]
-                subcircuit.add(device.spice_line(f"{label}_{index}", side.drain, side.gate, side.source, "B"))
+                subcircuit.add(device.spice_line(f"{label}_{index}", side.drain, side.gate, side.source, "B", shares))
     return subcircuit
+
+
+def trunk_order(ports: list[str], sides: dict[str, Side]) -> tuple[list[str], tuple[str, ...]]:
+    """Trunks left to right with the drains together between the gates, and the drains to match.
+
+    With two drains each then has a gate trunk on its outer side, so both see the same neighbours.
+    """
+    drains = [port for port in ports if port in {side.drain for side in sides.values()}]
+    gates = [port for port in ports if port in {side.gate for side in sides.values()} and port not in drains]
+    rest = [port for port in ports if port not in drains + gates + ["B", "NW"]]
+    split = (len(gates) + 1) // 2
+    return gates[:split] + drains + gates[split:] + rest, tuple(drains) if len(drains) == 2 else ()
 
 
 def draw_matched(name: str, device: Mosfet, rows: list[list[str | None]], sides: dict[str, Side],
                  ports: list[str], deep_nwell: bool = False) -> Cell:
-    """Rows stacked upward in a guard ring on B, every other port on a met3 trunk at the right."""
+    """Rows stacked upward in a guard ring on B, every other port on a met3 trunk at the right.
+
+    Every second row is turned upside down, so two rows face each other with their drain buses and
+    each drain bus has the same neighbours in its row as its partner has in the other.
+    """
     cell = Cell(name, list(ports))
     drawn_rows = []
-    y = 0
     for index, order in enumerate(rows):
-        scratch = Cell("scratch")
-        depth = draw_row(scratch, device, order, sides, "B", 0).box.y0
-        if index:
-            y = drawn_rows[-1].box.y1 + ROW_GAP - depth
-        drawn_rows.append(draw_row(cell, device, order, sides, "B", y))
+        scratch = Cell("row")
+        drawn = draw_row(scratch, device, order, sides, "B", 0)
+        flip = index % 2 == 1
+        bottom = -drawn.box.y1 if flip else drawn.box.y0
+        y = drawn_rows[-1].box.y1 + ROW_GAP - bottom if index else 0
+        drawn_rows.append(place_row(cell, scratch, drawn, y, flip))
 
     # guard ring, and the dummy gate straps run on to it
     devices = device.polarity
@@ -282,8 +328,8 @@ def draw_matched(name: str, device: Mosfet, rows: list[list[str | None]], sides:
     if deep_nwell:
         right = max(r.x1 for r in cell.on("nwell")) + TRUNK_GAP
     terminals = [t for drawn in drawn_rows for t in drawn.terminals]
-    trunk_nets = [port for port in ports if port not in ("B", "NW")]
-    trunks = route_trunks(cell, terminals, right, trunk_nets)
+    trunk_nets, matched = trunk_order(ports, sides)
+    trunks = route_trunks(cell, terminals, right, trunk_nets, matched)
     for port in trunk_nets:
         cell.label(port, trunks[port])
     cell.label("B", max(ring.metal, key=lambda r: r.x1))
@@ -305,10 +351,10 @@ def pair_cell(name: str, pair: DiffPair) -> tuple[Cell, Subcircuit]:
             matched_subcircuit(name, pair.device, pair.rows, PAIR_SIDES, PAIR_PORTS, title))
 
 
-def quad_cell(name: str, quad: Quad, deep_nwell: bool = False) -> tuple[Cell, Subcircuit]:
-    ports = QUAD_PORTS + (["NW"] if deep_nwell else [])
+def quad_cell(name: str, quad: Quad) -> tuple[Cell, Subcircuit]:
+    ports = QUAD_PORTS + (["NW"] if quad.deep_nwell else [])
     title = f"{name}: cross-coupled quad, {quad.device.fingers} fingers a device of {quad.device.w} by {quad.device.l}"
-    return (draw_matched(name, quad.device, quad.rows, QUAD_SIDES, ports, deep_nwell),
+    return (draw_matched(name, quad.device, quad.rows, QUAD_SIDES, ports, quad.deep_nwell),
             matched_subcircuit(name, quad.device, quad.rows, QUAD_SIDES, ports, title))
 
 

@@ -43,13 +43,20 @@ def landing(shape: Rect) -> tuple[int, int]:
     return x, y
 
 
-def route_trunks(cell: Cell, terminals: list[Terminal], x0: int, order: list[str]) -> dict[str, Rect]:
-    """Run each terminal right on met2 to its net's met3 trunk, trunks left to right in order."""
+def route_trunks(cell: Cell, terminals: list[Terminal], x0: int, order: list[str],
+                 matched: tuple[str, ...] = ()) -> dict[str, Rect]:
+    """Run each terminal right on met2 to its net's met3 trunk, trunks left to right in order.
+
+    The trunks of the matched nets all run over the span of the longest of them, so the stubs of
+    other nets cross each of them alike.
+    """
     pitch = TRUNK_WIDTH + rule("met3.space")
     trunk_x = {net: x0 + index * pitch for index, net in enumerate(order)}
     missing = {t.net for t in terminals} - set(order)
     if missing:
         raise ValueError(f"no trunk for {', '.join(sorted(missing))}")
+    if set(matched) - set(order):
+        raise ValueError(f"matched trunks {', '.join(sorted(set(matched) - set(order)))} are not in the order")
 
     ys = sorted(t.y for t in terminals)
     for lower, upper in zip(ys, ys[1:]):
@@ -75,8 +82,9 @@ def route_trunks(cell: Cell, terminals: list[Terminal], x0: int, order: list[str
             cell.add("met2", left, terminal.y - STUB_HEIGHT // 2, right, terminal.y + STUB_HEIGHT // 2, net)
             via2(cell, centre, terminal.y, net)
         reach = via2_half + rule("met3.via2_enclosure")
-        low = min(t.y for t in mine) - reach
-        high = max(t.y for t in mine) + reach
+        spanned = [t for t in terminals if t.net in matched] if net in matched else mine
+        low = min(t.y for t in spanned) - reach
+        high = max(t.y for t in spanned) + reach
         least = -(-rule("met3.area") // TRUNK_WIDTH)
         if high - low < least:
             pad = (least - (high - low) + 9) // 10 * 5

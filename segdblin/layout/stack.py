@@ -9,7 +9,7 @@ from ..netlist import Subcircuit
 from ..tech.sky130 import rule
 from ..units import require, require_count
 from .geometry import Cell, Rect, RingNeed
-from .mosfet import GATE_CONTACT_GAP, Column
+from .mosfet import GATE_CONTACT_GAP, Column, Fingers, mark_thick_oxide
 from .pair import BUS_PITCH, TRUNK_GAP
 from .ring import Box, draw_guard_ring, ring_inner
 from .route import STUB_HEIGHT, Terminal, route_trunks
@@ -44,14 +44,25 @@ class TriodeStack:
         return ["R1", *(f"N{index}" for index in range(1, self.count)), "R2"]
 
 
+def stack_fingers(stack: TriodeStack) -> Fingers:
+    """The gates at the poly spacing, between a contacted column at each end."""
+    contact = rule("licon.size")
+    gate_space = rule("licon.space_gate")
+    end_enclosure = rule("licon.diff_enclosure_one_way")
+    length = stack.device.l.nm
+    gates = tuple(end_enclosure + contact + gate_space + index * (length + GATE_GAP) for index in range(stack.count))
+    return Fingers(gates, length, gates[-1] + length + gate_space + contact + end_enclosure)
+
+
 def stack_subcircuit(name: str, stack: TriodeStack) -> Subcircuit:
-    """One kit instance a device, each from one node of the chain to the next."""
+    """One kit instance a device, each from one node of the chain to the next, drain toward R1."""
     device = stack.device
     subcircuit = Subcircuit(name, list(PORTS),
                             title=f"{name}: triode stack of {stack.count} {device.device} of {device.w} by {device.l}")
     nodes = stack.nodes
-    for index in range(stack.count):
-        subcircuit.add(device.spice_line(f"M_{index}", nodes[index], "G", nodes[index + 1], "B"))
+    junctions = stack_fingers(stack).junctions(device.w.nm, [True] * stack.count)
+    for index, shares in enumerate(junctions):
+        subcircuit.add(device.spice_line(f"M_{index}", nodes[index], "G", nodes[index + 1], "B", shares))
     return subcircuit
 
 
@@ -79,17 +90,16 @@ def draw_stack(name: str, stack: TriodeStack) -> Cell:
     end_enclosure = rule("licon.diff_enclosure_one_way")
     cell = Cell(name, list(PORTS))
 
-    # diffusion, implant and n thick-oxide marker
+    # diffusion, implant and thick-oxide markers
+    placed = stack_fingers(stack)
     left_column = end_enclosure
-    gate_x = [left_column + contact + gate_space + index * (length + GATE_GAP) for index in range(stack.count)]
+    gate_x = list(placed.gates)
     right_column = gate_x[-1] + length + gate_space
-    diff_right = right_column + contact + end_enclosure
+    diff_right = placed.right
     diff = cell.add("diff", 0, 0, diff_right, width)
     implant = rule("implant.enclose_difftap")
     cell.add("nsdm" if device.polarity == "n" else "psdm", -implant, -implant, diff_right + implant, width + implant)
-    if device.polarity == "n":
-        margin = rule("hvntm.enclose_mv_ndiff")
-        cell.add("hvntm", -margin, -margin, diff_right + margin, width + margin)
+    mark_thick_oxide(cell, device.polarity, 0, 0, diff_right, width, "B")
 
     # gates and the poly bus over them
     licon_y0 = width + GATE_CONTACT_GAP
