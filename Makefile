@@ -7,7 +7,7 @@ export OMP_NUM_THREADS := 1
 
 SOURCES := $(shell find segdblin -name '*.py') pyproject.toml
 
-.PHONY: all build rings test signoff neg-bench study clean
+.PHONY: all build rings test signoff fault-checks neg-bench study clean
 
 all: build
 
@@ -36,6 +36,10 @@ test: $(VENV)/installed
 
 signoff: rings
 	signoff run signoff/dblin_vga.toml
+
+# the ring faults planted in copies of the project, each with its ring check, drc, lvs and pex
+fault-checks: $(VENV)/installed
+	bash tests/faults/checks.sh
 
 neg-bench: build
 	ngspice -b benches/neg.sp

@@ -7,15 +7,14 @@ import sys
 from pathlib import Path
 
 from .devices import MimCap, Mosfet
-from .layout.geometry import Cell, write_gds
-from .layout.lef import write_lef
-from .layout.mim import MimArray, mim_cell
-from .layout.mirror import Mirror, mirror_cell
-from .layout.mosfet import draw_mosfet, finger_lines
-from .layout.pair import DiffPair, Quad, centroids, pair_cell, quad_cell, rings_text
-from .layout.stack import TriodeStack, stack_cell
-from .netlist import Subcircuit, write_spice
+from .layout.geometry import Cell
+from .layout.mim import MimArray
+from .layout.mirror import Mirror
+from .layout.pair import DiffPair, Quad, centroids
+from .layout.stack import TriodeStack
+from .netlist import Subcircuit
 from .units import um
+from .views import Primitive, write_views
 
 SAMPLE_NFET = Mosfet("nfet_g5v0d10v5", um(2), um(1), 4)
 SAMPLE_PFET = Mosfet("pfet_g5v0d10v5", um(2), um(1), 4)
@@ -31,37 +30,27 @@ SAMPLE_STACK = TriodeStack(Mosfet("nfet_g5v0d10v5", um(1.5), um(6)), 4)
 SAMPLE_STACK_P = TriodeStack(Mosfet("pfet_g5v0d10v5", um(1.5), um(6)), 4)
 
 
-def mosfet_sample(device: Mosfet) -> tuple[Cell, Subcircuit]:
-    name = f"sample_{device.device}"
-    cell = draw_mosfet(device, name).cell.to_origin()
-    subcircuit = Subcircuit(name, ["D", "G", "S", "B"],
-                            title=f"{name}: {device.fingers} fingers of {device.w} by {device.l}")
-    for line in finger_lines(device, "M0", "D", "G", "S", "B"):
-        subcircuit.add(line)
-    return cell, subcircuit
+def primitives() -> dict[str, Primitive]:
+    """Every cell of the library by name, as the object that draws it."""
+    from .blocks.neg import NegSizing
+
+    return {
+        "sample_nfet_g5v0d10v5": SAMPLE_NFET,
+        "sample_pfet_g5v0d10v5": SAMPLE_PFET,
+        "sample_pair": SAMPLE_PAIR,
+        "sample_pair_p": SAMPLE_PAIR_P,
+        "sample_quad_dnw": SAMPLE_QUAD,
+        "sample_mirror": SAMPLE_MIRROR,
+        "sample_mirror_p": SAMPLE_MIRROR_P,
+        "sample_mim": SAMPLE_MIM,
+        "sample_stack": SAMPLE_STACK,
+        "sample_stack_p": SAMPLE_STACK_P,
+        "neg": NegSizing(),
+    }
 
 
 def all_cells() -> dict[str, tuple[Cell, Subcircuit]]:
-    from .blocks.neg import neg_cell
-
-    cells = {}
-    makers = (
-        lambda: mosfet_sample(SAMPLE_NFET),
-        lambda: mosfet_sample(SAMPLE_PFET),
-        lambda: pair_cell("sample_pair", SAMPLE_PAIR),
-        lambda: pair_cell("sample_pair_p", SAMPLE_PAIR_P),
-        lambda: quad_cell("sample_quad_dnw", SAMPLE_QUAD),
-        lambda: mirror_cell("sample_mirror", SAMPLE_MIRROR),
-        lambda: mirror_cell("sample_mirror_p", SAMPLE_MIRROR_P),
-        lambda: mim_cell("sample_mim", SAMPLE_MIM),
-        lambda: stack_cell("sample_stack", SAMPLE_STACK),
-        lambda: stack_cell("sample_stack_p", SAMPLE_STACK_P),
-        neg_cell,
-    )
-    for maker in makers:
-        cell, subcircuit = maker()
-        cells[cell.name] = (cell, subcircuit)
-    return cells
+    return {name: primitive.draw(name) for name, primitive in primitives().items()}
 
 
 def main(argv=None) -> int:
@@ -70,22 +59,18 @@ def main(argv=None) -> int:
     parser.add_argument("cells", nargs="*", help="only these cells")
     args = parser.parse_args(argv)
 
-    cells = all_cells()
-    unknown = [name for name in args.cells if name not in cells]
+    everything = primitives()
+    unknown = [name for name in args.cells if name not in everything]
     if unknown:
         print(f"build: unknown cell {', '.join(unknown)}", file=sys.stderr)
         return 2
-    for name, (cell, subcircuit) in cells.items():
+    for name, primitive in everything.items():
         if args.cells and name not in args.cells:
             continue
-        write_gds(cell, args.out / "gds" / f"{name}.gds")
-        write_spice(subcircuit, args.out / "spice" / f"{name}.spice")
-        write_lef(cell, args.out / "lef" / f"{name}.lef")
+        cell, subcircuit = primitive.draw(name)
+        views = write_views(cell, subcircuit, args.out)
         print(f"build: {name}: gds, spice and lef written to {args.out}")
-        if cell.rings:
-            declaration = args.out / "rings" / f"{name}.rings"
-            declaration.parent.mkdir(parents=True, exist_ok=True)
-            declaration.write_text(rings_text(cell))
+        if views.rings:
             drawn = ", ".join(f"{device} ({x:.3f}, {y:.3f})" for device, (x, y) in centroids(cell).items())
             print(f"build: {name}: {len(cell.rings)} devices in rings, centroids in um: {drawn}")
     return 0

@@ -1,6 +1,6 @@
 import pytest
 
-from segdblin.devices import KitError, MimCap, Mosfet
+from segdblin.devices import Junctions, KitError, MimCap, Mosfet
 from segdblin.units import UnitError, Voltage, nm, um
 
 
@@ -100,3 +100,16 @@ def test_spice_line_has_no_multiplier():
     line = mos(fingers=4).spice_line("M1", "d", "g", "s", "b")
     assert "m=" not in line.lower()
     assert line == "XM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1"
+
+
+def test_spice_line_carries_junctions():
+    line = mos().spice_line("M1", "d", "g", "s", "b", Junctions(0.57, 0.28, 4.57, 2.28))
+    assert line == "XM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 ad=0.57 as=0.28 pd=4.57 ps=2.28"
+
+
+@pytest.mark.parametrize("field, value", [("ad", -0.01), ("ps", "1"), ("pd", True)])
+def test_junctions_refuse_a_negative_or_non_number(field, value):
+    sizes = {"ad": 0.1, "as_": 0.1, "pd": 1.0, "ps": 1.0}
+    sizes[field] = value
+    with pytest.raises(ValueError, match=f"{field}: expected a size of at least 0"):
+        Junctions(**sizes)

@@ -137,3 +137,36 @@ def test_trunks_take_met2_bus_ends_without_a_via1():
     assert len(cell.on("via2")) == 2
     with pytest.raises(ValueError, match="neither on met1 nor on met2"):
         route_trunks(Cell("d", ["A"]), [Terminal("A", 0, 0, "li")], 2000, ["A"])
+
+
+def junction_words(line: str) -> dict[str, float]:
+    return {key: float(value) for key, value in (word.split("=") for word in line.split()[6:])
+            if key in ("ad", "as", "pd", "ps")}
+
+
+def test_finger_junctions_against_hand_calculation():
+    # Three 2 by 1 um fingers: end columns 0.06 + 0.17 + 0.055 = 0.285 um wide, inner columns
+    # 0.17 + 2 * 0.055 = 0.28 um shared by two fingers. Columns run S D S D from the left.
+    # End: 0.285 * 2 = 0.57 um2 and 2 * 0.285 + 2 + 2 = 4.57 um. Inner half: 0.28 um2 and
+    # (2 * 0.28 + 2 * 2) / 2 = 2.28 um.
+    lines = finger_lines(Mosfet("nfet_g5v0d10v5", um(2), um(1), 3), "M", "d", "g", "s", "b")
+    found = [junction_words(line) for line in lines]
+    print("\n".join(lines))
+    assert found == [
+        {"ad": 0.28, "as": 0.57, "pd": 2.28, "ps": 4.57},
+        {"ad": 0.28, "as": 0.28, "pd": 2.28, "ps": 2.28},
+        {"ad": 0.57, "as": 0.28, "pd": 4.57, "ps": 2.28},
+    ]
+
+
+def test_drawn_columns_are_the_ones_the_junctions_count():
+    device = Mosfet("nfet_g5v0d10v5", um(1.5), um(0.8), 4)
+    layout = draw_mosfet(device, "m")
+    (diff,) = layout.cell.on("diff")
+    gates = sorted(r.x0 for r in layout.cell.on("poly") if r.y0 < diff.y0 and r.y1 > diff.y1)
+    edges = [diff.x0, *(x for gate in gates for x in (gate, gate + device.l.nm)), diff.x1]
+    widths = [(edges[2 * i + 1] - edges[2 * i]) / 1000 for i in range(len(gates) + 1)]
+    lines = finger_lines(device, "M", "d", "g", "s", "b")
+    area = sum(junction_words(line)["ad"] + junction_words(line)["as"] for line in lines)
+    print(f"columns {widths} um, summed ad and as {area:.4f} um2")
+    assert area == pytest.approx(sum(widths) * 1.5, rel=1e-9)

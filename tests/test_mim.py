@@ -13,7 +13,7 @@ from segdblin import build
 from segdblin.devices import KitError, MimCap, Mosfet
 from segdblin.handcalc import HandCalcError, agree, read_figures, run_bench
 from segdblin.layout.lef import lef_text
-from segdblin.layout.mim import BUS_GAP, PORTS, MimArray, mim_cell, strap_half
+from segdblin.layout.mim import BUS_GAP, PORTS, MimArray, strap_half
 from segdblin.tech.sky130 import rule
 from segdblin.units import Capacitance, UnitError, nm, um
 
@@ -93,7 +93,7 @@ def test_wrong_device_kit_and_unit_refused():
 
 @pytest.mark.parametrize("array", ARRAYS, ids=array_id)
 def test_drawn_capm_equals_the_netlist_w_and_l(array):
-    cell, subcircuit = mim_cell("m", array)
+    cell, subcircuit = array.draw("m")
     drawn = Counter((r.width, r.height) for r in cell.on("capm"))
     listed = Counter()
     for line in subcircuit.lines:
@@ -106,7 +106,7 @@ def test_drawn_capm_equals_the_netlist_w_and_l(array):
 
 @pytest.mark.parametrize("array", ARRAYS, ids=array_id)
 def test_one_instance_a_unit_top_plate_first(array):
-    _, subcircuit = mim_cell("m", array)
+    _, subcircuit = array.draw("m")
     print("\n".join(subcircuit.lines))
     assert subcircuit.ports == PORTS == ["TOP", "BOT"]
     assert len(subcircuit.lines) == array.count == array.columns * array.rows
@@ -118,7 +118,7 @@ def test_one_instance_a_unit_top_plate_first(array):
 
 @pytest.mark.parametrize("array", ARRAYS, ids=array_id)
 def test_ports_agree_across_the_views(array):
-    cell, subcircuit = mim_cell("m", array)
+    cell, subcircuit = array.draw("m")
     labels = {label.text: label for label in cell.labels}
     print(f"mim {array_id(array)}: labels {sorted(labels)}")
     assert cell.ports == subcircuit.ports
@@ -136,7 +136,7 @@ def test_ports_agree_across_the_views(array):
 
 @pytest.mark.parametrize("array", ARRAYS, ids=array_id)
 def test_drawn_inside_the_mim_rules(array):
-    cell, _ = mim_cell("m", array)
+    cell, _ = array.draw("m")
     capms = cell.on("capm")
     vias = cell.on("via3")
     met3 = cell.on("met3")
@@ -305,7 +305,7 @@ def test_measurement_holds_only_the_plate_to_plate_wiring(extracted_sample, meas
 def test_half_the_units_is_refused(pdk_root, tmp_path):
     tools_present()
     half = plate_capacitance(CASES / "mim_half.spice", "sample_mim", tmp_path)
-    assert half.value == pytest.approx(HAND.value / 2, rel=1e-4)
+    assert half.value == pytest.approx(HAND.value / 2, rel=1e-4, abs=0)
     with pytest.raises(HandCalcError, match="tolerance 2 %"):
         check_against_hand(half, HAND)
 

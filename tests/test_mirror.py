@@ -6,7 +6,7 @@ import pytest
 from segdblin import build
 from segdblin.devices import KitError, Mosfet
 from segdblin.handcalc import agree, read_figures, run_bench
-from segdblin.layout.mirror import Mirror, mirror_cell
+from segdblin.layout.mirror import Mirror
 from segdblin.layout.pair import centroids
 from segdblin.tech.sky130 import rule
 from segdblin.units import um
@@ -62,7 +62,7 @@ def test_units_are_interleaved_about_the_centre(ratio, order):
 @pytest.mark.parametrize("ratio", [(1, 4), (2, 3), (3, 6), (2, 4, 6), (1, 8)])
 def test_every_device_gets_its_units_and_one_centroid(ratio):
     mirror = Mirror(UNIT, ratio)
-    cell, subcircuit = mirror_cell("m", mirror)
+    cell, subcircuit = mirror.draw("m")
     found = centroids(cell)
     print(f"{ratio}: {' '.join(mirror.units)}, centroids {found}")
     for device, count in zip(["REF", *mirror.outputs], ratio):
@@ -75,7 +75,7 @@ def test_every_device_gets_its_units_and_one_centroid(ratio):
 
 def test_uneven_pair_centroids_against_hand_calculation():
     # (1, 1) can only be OUT REF: two fingers of each, so the centroids are two finger pitches apart
-    cell, _ = mirror_cell("m", Mirror(UNIT, (1, 1)))
+    cell, _ = Mirror(UNIT, (1, 1)).draw("m")
     pitch = UNIT.l.nm + 2 * rule("licon.space_gate") + rule("licon.size")
     found = centroids(cell)
     apart = found["MREF"][0] - found["MOUT"][0]
@@ -84,7 +84,7 @@ def test_uneven_pair_centroids_against_hand_calculation():
 
 
 def test_netlist_is_diode_connected_with_shorted_dummies():
-    _, subcircuit = mirror_cell("m", Mirror(UNIT, (1, 2, 3)))
+    _, subcircuit = Mirror(UNIT, (1, 2, 3)).draw("m")
     print(subcircuit.text())
     assert subcircuit.ports == ["IN", "OUT1", "OUT2", "S", "B"]
     for line in subcircuit.lines:

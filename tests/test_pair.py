@@ -1,9 +1,8 @@
 import pytest
 
 from segdblin.devices import Mosfet
-from segdblin.layout.geometry import Cell, Rect
-from segdblin.layout.pair import (PAIR_SIDES, QUAD_SIDES, DiffPair, Quad, centroids, column_nets, pair_cell,
-                                  quad_cell, rings_text)
+from segdblin.layout.geometry import Cell, Rect, rings_text
+from segdblin.layout.pair import PAIR_SIDES, QUAD_SIDES, DiffPair, Quad, centroids, column_nets, draw_row
 from segdblin.layout.ring import Box, draw_guard_ring, draw_tap_ring, strip_width
 from segdblin.tech.sky130 import rule
 from segdblin.units import um
@@ -59,7 +58,7 @@ def test_rows_that_would_put_a_dummy_on_a_drain_are_refused(order, says):
 
 
 def test_pair_centroid_against_hand_calculation():
-    cell, _ = pair_cell("p", DiffPair(PAIR_NFET))
+    cell, _ = DiffPair(PAIR_NFET).draw("p")
     lower, upper = sorted(cell.on("diff"), key=lambda r: r.y0)
 
     # A holds fingers 3 and 4 of the lower row and 1 and 2 of the upper, B the others, of six
@@ -78,7 +77,7 @@ def test_pair_centroid_against_hand_calculation():
 
 
 def test_quad_devices_share_one_centroid():
-    cell, _ = quad_cell("q", Quad(NFET, deep_nwell=True))
+    cell, _ = Quad(NFET, deep_nwell=True).draw("q")
     drawn = centroids(cell)
     print(f"quad: {drawn}")
     assert set(drawn) == {"M1A", "M1B", "M2A", "M2B"}
@@ -92,7 +91,7 @@ def test_quad_devices_share_one_centroid():
 
 
 def test_pair_netlist_repeats_instances_with_dummies_on_the_source():
-    _, subcircuit = pair_cell("p", DiffPair(PAIR_NFET))
+    _, subcircuit = DiffPair(PAIR_NFET).draw("p")
     print("\n".join(subcircuit.lines))
     assert subcircuit.ports == ["DA", "DB", "GA", "GB", "S", "B"]
     words = [line.split() for line in subcircuit.lines]
@@ -105,7 +104,7 @@ def test_pair_netlist_repeats_instances_with_dummies_on_the_source():
 
 
 def test_ring_declaration_lists_every_gate():
-    cell, _ = pair_cell("p", DiffPair(PAIR_NFET))
+    cell, _ = DiffPair(PAIR_NFET).draw("p")
     text = rings_text(cell)
     lines = [line.split() for line in text.splitlines() if not line.startswith("#")]
     print(text)
@@ -118,7 +117,7 @@ def test_ring_declaration_lists_every_gate():
 
 
 def test_ring_clears_the_diffusion_and_stays_closed():
-    cell, _ = pair_cell("p", DiffPair(PAIR_NFET))
+    cell, _ = DiffPair(PAIR_NFET).draw("p")
     diffs = cell.on("diff")
     diff = Rect("diff", min(r.x0 for r in diffs), min(r.y0 for r in diffs), max(r.x1 for r in diffs),
                 max(r.y1 for r in diffs))
@@ -156,7 +155,7 @@ def test_ring_licons_keep_li_on_two_adjacent_edges(size):
 
 
 def test_pfet_ring_sits_in_its_well():
-    cell, _ = pair_cell("pp", DiffPair(Mosfet("pfet_g5v0d10v5", um(2), um(1), 4)))
+    cell, _ = DiffPair(Mosfet("pfet_g5v0d10v5", um(2), um(1), 4)).draw("pp")
     wells = cell.on("nwell")
     well = max(wells, key=lambda r: r.width * r.height)
     taps = cell.on("tap")
@@ -168,7 +167,7 @@ def test_pfet_ring_sits_in_its_well():
 
 
 def test_deep_nwell_ring_overlaps_the_well_edge():
-    cell, _ = quad_cell("q", Quad(NFET, deep_nwell=True))
+    cell, _ = Quad(NFET, deep_nwell=True).draw("q")
     (deep,) = cell.on("dnwell")
     wells = cell.on("nwell")
     outer_x0 = min(r.x0 for r in wells)
@@ -213,7 +212,7 @@ def test_ring_inner_takes_each_side_from_the_layer_that_needs_most(flip):
 
 
 def test_every_finger_carries_the_same_poly():
-    cell, _ = pair_cell("p", DiffPair(PAIR_NFET))
+    cell, _ = DiffPair(PAIR_NFET).draw("p")
     fingers = [r for r in cell.on("poly") for diff in cell.on("diff")
                if r.y0 < diff.y0 < diff.y1 < r.y1 and r.net in ("GA", "GB")]
     print(f"pair: poly of the real fingers {sorted((r.net, r.y0, r.y1) for r in fingers)}")
@@ -224,3 +223,22 @@ def test_every_finger_carries_the_same_poly():
         assert len(row) == 1 or len(flipped) == 1
     heights = {(r.y1 - r.y0, r.width) for r in fingers}
     assert len(heights) == 1, f"fingers of unequal poly {heights}"
+
+
+@pytest.mark.parametrize("device", ["nfet_g5v0d10v5", "pfet_g5v0d10v5"])
+def test_a_row_carries_its_own_thick_oxide_marker(device):
+    print(f"{device}: a row drawn without any ring is still marked thick-oxide")
+    cell = Cell("row")
+    draw_row(cell, Mosfet(device, um(2), um(1), 1), [None, "A", "A", None], PAIR_SIDES, "B", 0)
+    (diff,) = cell.on("diff")
+
+    def encloses(shapes, margin):
+        return any(r.x0 <= diff.x0 - margin and r.y0 <= diff.y0 - margin and
+                   r.x1 >= diff.x1 + margin and r.y1 >= diff.y1 + margin for r in shapes)
+
+    assert encloses(cell.on("hvi"), rule("hvi.enclose_mv_difftap"))
+    if device.startswith("n"):
+        assert encloses(cell.on("hvntm"), rule("hvntm.enclose_mv_ndiff")) and not cell.on("nwell")
+    else:
+        assert encloses(cell.on("nwell", "B"), rule("nwell.enclose_mv_pdiff")) and not cell.on("hvntm")
+    assert not cell.on("tap")

@@ -8,7 +8,7 @@ from segdblin.devices import Mosfet
 from segdblin.handcalc import HandCalcError, agree, read_figures, run_bench
 from segdblin.layout.geometry import Rect
 from segdblin.layout.ring import Box, strip_width
-from segdblin.layout.stack import GATE_GAP, PORTS, TriodeStack, draw_stack, farthest_from_ring, stack_cell
+from segdblin.layout.stack import GATE_GAP, PORTS, TriodeStack, draw_stack, farthest_from_ring
 from segdblin.study.modelcard import read_bin
 from segdblin.tech.sky130 import rule
 from segdblin.units import um
@@ -56,7 +56,7 @@ def test_fingers_and_device_refused():
 @pytest.mark.parametrize("device", [NFET, PFET], ids=["nfet", "pfet"])
 @pytest.mark.parametrize("count", [1, 2, 4])
 def test_subcircuit_chains_the_devices(device, count):
-    subcircuit = stack_cell("s", TriodeStack(device, count))[1]
+    subcircuit = TriodeStack(device, count).draw("s")[1]
     print("\n".join(subcircuit.lines))
     assert subcircuit.ports == ["R1", "R2", "G", "B"] == PORTS
     words = [line.split() for line in subcircuit.lines]
@@ -122,6 +122,21 @@ def test_trunks_carry_the_three_other_ports():
     assert set(trunks) == {"R1", "R2", "G"}
     assert all(r.x0 > ring_right for r in trunks.values())
     assert sorted(label.text for label in cell.labels if label.layer == "met3_label") == ["G", "R1", "R2"]
+
+
+def test_stack_junctions_against_hand_calculation():
+    # The end columns are 0.06 + 0.17 + 0.055 = 0.285 um wide, the nodes between the gates 0.21 um
+    # (poly.2) shared by two devices: 0.285 * 1.5 = 0.4275 um2 and 0.57 + 2 * 1.5 = 3.57 um at an
+    # end, 0.21 * 1.5 / 2 = 0.1575 um2 and (0.42 + 2 * 1.5) / 2 = 1.71 um a side inside.
+    lines = TriodeStack(NFET, 3).draw("s")[1].lines
+    print("\n".join(lines))
+    found = [{key: float(value) for key, value in (word.split("=") for word in line.split()[6:])
+              if key in ("ad", "as", "pd", "ps")} for line in lines]
+    end, inner = (0.4275, 3.57), (0.1575, 1.71)
+    expected = [(end, inner), (inner, inner), (inner, end)]
+    for line, sizes, (drain, source) in zip(lines, found, expected):
+        assert (sizes["ad"], sizes["pd"]) == pytest.approx(drain), line
+        assert (sizes["as"], sizes["ps"]) == pytest.approx(source), line
 
 
 @pytest.mark.parametrize("flip", [False, True])

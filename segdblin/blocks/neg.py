@@ -10,6 +10,7 @@ from ..layout.mosfet import draw_mosfet, finger_lines
 from ..layout.route import Terminal, landing, route_trunks
 from ..netlist import Subcircuit
 from ..units import um
+from ..views import Primitive
 
 PORTS = ["VREG", "VSS", "VCTRL", "VBIAS", "VX", "VY"]
 GAP = 1000
@@ -17,10 +18,13 @@ GAP = 1000
 
 # Sizes of attempt a5 of the corner probe (doc/neg_probe.rst)
 @dataclass(frozen=True)
-class NegSizing:
+class NegSizing(Primitive):
     bias: Mosfet = Mosfet("nfet_g5v0d10v5", um(2), um(1.45), 1)
     control: Mosfet = Mosfet("nfet_g5v0d10v5", um(1.4), um(2), 2)
     load: Mosfet = Mosfet("pfet_g5v0d10v5", um(1.45), um(2), 2)
+
+    def draw(self, name: str) -> tuple[Cell, Subcircuit]:
+        return neg_layout(self, name), neg_subcircuit(self, name)
 
 
 def neg_subcircuit(sizing: NegSizing = NegSizing(), name: str = "neg") -> Subcircuit:
@@ -67,7 +71,3 @@ def neg_layout(sizing: NegSizing = NegSizing(), name: str = "neg") -> Cell:
     for port in PORTS:
         cell.label(port, trunks[port])
     return cell.to_origin()
-
-
-def neg_cell(sizing: NegSizing = NegSizing()) -> tuple[Cell, Subcircuit]:
-    return neg_layout(sizing), neg_subcircuit(sizing)

@@ -124,6 +124,17 @@ class Cell:
         return self.translated(-x0, -y0)
 
 
+def rings_text(cell: Cell) -> str:
+    """The ring declaration that segdblin.ringcheck reads, one line a gate."""
+    lines = [f"# guard rings that {cell.name} needs, written with the cell's views",
+             "# device polarity x0 y0 x1 y1 (um), one line a gate"]
+    for device, need in sorted(cell.rings.items()):
+        for gate in need.gates:
+            lines.append(f"{device} {need.polarity} {gate.x0 / 1000:.3f} {gate.y0 / 1000:.3f} "
+                         f"{gate.x1 / 1000:.3f} {gate.y1 / 1000:.3f}")
+    return "\n".join(lines) + "\n"
+
+
 def write_gds(cell: Cell, path: Path):
     """Write one flat cell, with same-layer shapes merged except cuts."""
     import gdstk

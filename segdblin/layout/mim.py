@@ -8,6 +8,7 @@ from ..devices import MimCap
 from ..netlist import Subcircuit
 from ..tech.sky130 import rule
 from ..units import require, require_count
+from ..views import Primitive
 from .geometry import Cell
 from .mosfet import cut_row
 
@@ -18,7 +19,7 @@ BUS_GAP = 1000
 
 
 @dataclass(frozen=True)
-class MimArray:
+class MimArray(Primitive):
     """columns by rows cap_mim_m3_1 units on one met3 bottom plate, top plates strapped in met4."""
 
     unit: MimCap
@@ -33,6 +34,9 @@ class MimArray:
     @property
     def count(self) -> int:
         return self.columns * self.rows
+
+    def draw(self, name: str) -> tuple[Cell, Subcircuit]:
+        return draw_mim(name, self), mim_subcircuit(name, self)
 
 
 def strap_half() -> int:
@@ -95,7 +99,3 @@ def mim_subcircuit(name: str, array: MimArray) -> Subcircuit:
     for index in range(array.count):
         subcircuit.add(unit.spice_line(f"C_{index}", "TOP", "BOT"))
     return subcircuit
-
-
-def mim_cell(name: str, array: MimArray) -> tuple[Cell, Subcircuit]:
-    return draw_mim(name, array), mim_subcircuit(name, array)

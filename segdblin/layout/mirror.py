@@ -9,6 +9,7 @@ from numbers import Real
 from ..devices import Mosfet
 from ..netlist import Subcircuit
 from .geometry import Cell
+from ..views import Primitive
 from .pair import Side, draw_matched, matched_subcircuit
 
 REFERENCE = "REF"
@@ -27,7 +28,7 @@ def whole_units(field: str, value) -> int:
 
 
 @dataclass(frozen=True)
-class Mirror:
+class Mirror(Primitive):
     """A diode-connected reference and its outputs, each a whole number of equal units.
 
     unit gives the finger width, length and fingers of one unit. ratio lists the units of the
@@ -92,11 +93,10 @@ class Mirror:
         fingers = [key for key in self.units for _ in range(self.unit.fingers)]
         return [[None] + fingers + [None]]
 
-
-def mirror_cell(name: str, mirror: Mirror) -> tuple[Cell, Subcircuit]:
-    unit = mirror.unit
-    ratio = ":".join(str(count) for count in mirror.ratio)
-    title = (f"{name}: {ratio} mirror, units of {unit.fingers} fingers of {unit.w} by {unit.l}, "
-             f"order {' '.join(mirror.units)}")
-    return (draw_matched(name, unit, mirror.rows, mirror.sides, mirror.ports),
-            matched_subcircuit(name, unit, mirror.rows, mirror.sides, mirror.ports, title))
+    def draw(self, name: str) -> tuple[Cell, Subcircuit]:
+        unit = self.unit
+        ratio = ":".join(str(count) for count in self.ratio)
+        title = (f"{name}: {ratio} mirror, units of {unit.fingers} fingers of {unit.w} by {unit.l}, "
+                 f"order {' '.join(self.units)}")
+        return (draw_matched(name, unit, self.rows, self.sides, self.ports),
+                matched_subcircuit(name, unit, self.rows, self.sides, self.ports, title))

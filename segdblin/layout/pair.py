@@ -6,6 +6,7 @@ from dataclasses import dataclass, field, replace
 
 from ..devices import Junctions, Mosfet
 from ..netlist import Subcircuit
+from ..views import Primitive
 from ..tech.sky130 import rule
 from .geometry import Cell, Rect, RingNeed
 from .mosfet import GATE_CONTACT_GAP, Column, Fingers, mark_thick_oxide
@@ -205,7 +206,7 @@ def place_row(cell: Cell, scratch: Cell, drawn: RowDrawn, dy: int, flip: bool) -
 
 
 @dataclass(frozen=True)
-class DiffPair:
+class DiffPair(Primitive):
     """Two matched devices A and B crossed on two rows, AB above BA, a dummy at each row end.
 
     device gives each side's finger width, length and finger count. Half of each side's fingers sit
@@ -225,9 +226,15 @@ class DiffPair:
         upper = ["A"] * half + ["B"] * half
         return [[None] + upper[::-1] + [None], [None] + upper + [None]]
 
+    def draw(self, name: str) -> tuple[Cell, Subcircuit]:
+        device = self.device
+        title = f"{name}: common-centroid pair, {device.fingers} fingers a side of {device.w} by {device.l}"
+        return (draw_matched(name, device, self.rows, PAIR_SIDES, PAIR_PORTS),
+                matched_subcircuit(name, device, self.rows, PAIR_SIDES, PAIR_PORTS, title))
+
 
 @dataclass(frozen=True)
-class Quad:
+class Quad(Primitive):
     """Two pairs cross-coupled as in a Gilbert cell, on two rows with one common centroid.
 
     Pair 1 (1A, 1B) has source S1, pair 2 (2A, 2B) source S2. Gates: 1A and 2A on G1, 1B and
@@ -251,6 +258,13 @@ class Quad:
         half = self.device.fingers // 2
         upper = ["1B"] * half + ["2A"] * half + ["2B"] * half + ["1A"] * half
         return [[None] + upper[::-1] + [None], [None] + upper + [None]]
+
+    def draw(self, name: str) -> tuple[Cell, Subcircuit]:
+        device = self.device
+        ports = QUAD_PORTS + (["NW"] if self.deep_nwell else [])
+        title = f"{name}: cross-coupled quad, {device.fingers} fingers a device of {device.w} by {device.l}"
+        return (draw_matched(name, device, self.rows, QUAD_SIDES, ports, self.deep_nwell),
+                matched_subcircuit(name, device, self.rows, QUAD_SIDES, ports, title))
 
 
 PAIR_SIDES = {"A": Side("DA", "GA", "S"), "B": Side("DB", "GB", "S")}
@@ -345,19 +359,6 @@ def draw_matched(name: str, device: Mosfet, rows: list[list[str | None]], sides:
     return cell.to_origin()
 
 
-def pair_cell(name: str, pair: DiffPair) -> tuple[Cell, Subcircuit]:
-    title = f"{name}: common-centroid pair, {pair.device.fingers} fingers a side of {pair.device.w} by {pair.device.l}"
-    return (draw_matched(name, pair.device, pair.rows, PAIR_SIDES, PAIR_PORTS),
-            matched_subcircuit(name, pair.device, pair.rows, PAIR_SIDES, PAIR_PORTS, title))
-
-
-def quad_cell(name: str, quad: Quad) -> tuple[Cell, Subcircuit]:
-    ports = QUAD_PORTS + (["NW"] if quad.deep_nwell else [])
-    title = f"{name}: cross-coupled quad, {quad.device.fingers} fingers a device of {quad.device.w} by {quad.device.l}"
-    return (draw_matched(name, quad.device, quad.rows, QUAD_SIDES, ports, quad.deep_nwell),
-            matched_subcircuit(name, quad.device, quad.rows, QUAD_SIDES, ports, title))
-
-
 def centroids(cell: Cell) -> dict[str, tuple[float, float]]:
     """Drawn centroid of each ringed device, the mean of its gate centres, in um."""
     result = {}
@@ -366,14 +367,3 @@ def centroids(cell: Cell) -> dict[str, tuple[float, float]]:
         ys = [gate.centre[1] for gate in need.gates]
         result[device] = (sum(xs) / len(xs) / 1000, sum(ys) / len(ys) / 1000)
     return result
-
-
-def rings_text(cell: Cell) -> str:
-    """The ring declaration that segdblin.ringcheck reads, one line a gate."""
-    lines = [f"# guard rings that {cell.name} needs, written by segdblin.build",
-             "# device polarity x0 y0 x1 y1 (um), one line a gate"]
-    for device, need in sorted(cell.rings.items()):
-        for gate in need.gates:
-            lines.append(f"{device} {need.polarity} {gate.x0 / 1000:.3f} {gate.y0 / 1000:.3f} "
-                         f"{gate.x1 / 1000:.3f} {gate.y1 / 1000:.3f}")
-    return "\n".join(lines) + "\n"

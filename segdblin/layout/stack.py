@@ -8,6 +8,7 @@ from ..devices import Mosfet
 from ..netlist import Subcircuit
 from ..tech.sky130 import rule
 from ..units import require, require_count
+from ..views import Primitive
 from .geometry import Cell, Rect, RingNeed
 from .mosfet import GATE_CONTACT_GAP, Column, Fingers, mark_thick_oxide
 from .pair import BUS_PITCH, TRUNK_GAP
@@ -22,7 +23,7 @@ GATE_GAP = rule("poly.space")
 
 
 @dataclass(frozen=True)
-class TriodeStack:
+class TriodeStack(Primitive):
     """count devices in series on one diffusion, every gate on G, used as a resistor from R1 to R2.
 
     device gives the width and length of each device, and has one finger.
@@ -42,6 +43,9 @@ class TriodeStack:
     def nodes(self) -> list[str]:
         """R1, the inner nodes from R1's side, then R2."""
         return ["R1", *(f"N{index}" for index in range(1, self.count)), "R2"]
+
+    def draw(self, name: str) -> tuple[Cell, Subcircuit]:
+        return draw_stack(name, self), stack_subcircuit(name, self)
 
 
 def stack_fingers(stack: TriodeStack) -> Fingers:
@@ -169,7 +173,3 @@ def draw_stack(name: str, stack: TriodeStack) -> Cell:
     cell.rings["M"] = RingNeed(device.polarity,
                                tuple(Rect("poly", x0, 0, x0 + length, width, "G") for x0 in gate_x))
     return cell.to_origin()
-
-
-def stack_cell(name: str, stack: TriodeStack) -> tuple[Cell, Subcircuit]:
-    return draw_stack(name, stack), stack_subcircuit(name, stack)
