@@ -1,7 +1,7 @@
 segdblin user guide
 ===================
 
-segdblin draws sky130 devices and the analog blocks built from them, from the same Python objects that write their netlists. Each cell writes three views into ``build/``: a SPICE subcircuit (``spice/``), a flat GDS cell (``gds/``) and a LEF abstract (``lef/``). ``make`` writes all of them, and ``make signoff`` judges them with ``signoff run signoff/dblin_vga.toml``.
+segdblin draws sky130 devices and the analog blocks built from them, from the same Python objects that write their netlists. Each cell writes three views: a SPICE subcircuit (``spice/``), a flat GDS cell (``gds/``) and a LEF abstract (``lef/``), and a cell with guard rings also writes their declaration (``rings/``). ``make`` writes every cell of the library into ``build/``, and ``make signoff`` judges them with ``signoff run signoff/dblin_vga.toml``.
 
 Units
 -----
@@ -32,7 +32,22 @@ Kit devices
      - 1 to 20 µm a side (capm.1, and capm.6 of the kit's sky130A.lydrc deck)
      -
 
-A refusal names the field and the limit, for example ``l: 0.91 um is above 0.905 um, the largest length of a nfet_03v3_nvt model bin``. A device writes one kit instance a finger (``nf=1``), so the model bin is chosen by the finger width and no instance carries ``m=``.
+A refusal names the field and the limit, for example ``l: 0.91 um is above 0.905 um, the largest length of a nfet_03v3_nvt model bin``. A device writes one kit instance a finger (``nf=1``), so the model bin is chosen by the finger width and no instance carries ``m=``. Each drawn finger's line also carries ``ad``, ``as``, ``pd`` and ``ps``, worked out from the diffusion columns that the layout draws beside it. A column between two gates is split equally between them, and a perimeter includes the gate edge, as in the kit's models (perMod = 1) and in Magic's extraction. The column between two 1 µm gates of a 2 µm wide finger, for example, is 0.28 µm wide, so each of the two fingers gets 0.28 µm² and 2.28 µm, and a column at the end of the diffusion (0.285 µm) gives its one finger 0.57 µm² and 4.57 µm. ``tests/test_sample_drains.py`` compares the summed areas and perimeters of each net of ``sample_pair`` and ``sample_nfet_g5v0d10v5`` with the netlist that ``signoff extract`` writes, within 1 %, and shows that a schematic with drain and source swapped, or with doubled areas, does not pass.
+
+Writing a cell's views
+----------------------
+
+Every primitive (``Mosfet``, ``DiffPair``, ``Quad``, ``Mirror``, ``TriodeStack`` and ``MimArray``) draws itself with ``draw(name)``, which returns the cell and its subcircuit, and writes its views with ``write_views(folder, name)``. The views go to ``folder/gds/NAME.gds``, ``folder/spice/NAME.spice``, ``folder/lef/NAME.lef`` and, for a cell with rings, ``folder/rings/NAME.rings``, and the method returns their paths. ``make`` calls the same method for every cell of ``segdblin/build.py``. This script writes a pair of eight 3 by 0.8 µm fingers a side into ``my_pair/``::
+
+    from segdblin.devices import Mosfet
+    from segdblin.layout.pair import DiffPair
+    from segdblin.units import um
+
+    pair = DiffPair(Mosfet("nfet_g5v0d10v5", w=um(3), l=um(0.8), fingers=8))
+    views = pair.write_views("my_pair", "my_pair")
+    print(views.gds, views.spice, views.lef, views.rings)
+
+You can then check its ring with ``python -m segdblin.ringcheck my_pair/gds/my_pair.gds my_pair/rings/my_pair.rings``. ``tests/test_views.py`` runs this script as it stands here, and writes the views of every cell of the library through the same method.
 
 Rules
 -----
@@ -42,7 +57,7 @@ Rules
 Drawing a MOSFET
 ----------------
 
-``draw_mosfet(device, name)`` draws the fingers side by side on one diffusion, with contacted source and drain columns between them. The gates meet in a poly bus above the diffusion, strapped in li to a met1 pad on the left. The source columns run down in met1 to a source bus, and the drain columns run up to a drain bus. The body tap runs the width of the device under the source bus. An nfet_g5v0d10v5 gets a p tap, HVNTM and HVI, and a pfet_g5v0d10v5 sits with its n tap in one n-well that HVI covers. The body is a port of its own, so a block can tie a PMOS well to any net.
+``Mosfet(...).draw(name)`` draws the fingers side by side on one diffusion, with contacted source and drain columns between them. The gates meet in a poly bus above the diffusion, strapped in li to a met1 pad on the left. The source columns run down in met1 to a source bus, and the drain columns run up to a drain bus. The body tap runs the width of the device under the source bus. An nfet_g5v0d10v5 gets a p tap, HVNTM and HVI, and a pfet_g5v0d10v5 sits with its n tap in one n-well that HVI covers. The body is a port of its own, so a block can tie a PMOS well to any net.
 
 .. list-table::
    :header-rows: 1
@@ -65,11 +80,13 @@ Blocks are routed with horizontal met2 stubs from each terminal to a vertical me
 Pairs and quads
 ---------------
 
-``pair_cell(name, DiffPair(device))`` draws two matched devices, A and B, on one diffusion in the order dummy, A, B, B, A, dummy, with half of each side's fingers on either side of the centre. ``device.fingers`` is the finger count of each side and must be even. A and B share the source columns between them. Each dummy has its drain and source on the column beside it and its gate on the body, so it is off and shorted, and it gives the outer fingers the same poly neighbours as the inner ones.
+``DiffPair(device).draw(name)`` draws two matched devices, A and B, crossed on two rows: A A B B in the upper row and B B A A in the lower, each row between two dummies. ``device.fingers`` is the finger count of each side and must be a multiple of 4, because half of each side sits in each row and that half must start and end on the source. Every row therefore ends on a source column, and each dummy has its gate on the body and both diffusions on that source, so it is off, adds no diffusion to a drain, and gives the outer fingers the same poly neighbours as the inner ones.
 
-``quad_cell(name, Quad(device), deep_nwell)`` draws the two pairs of a Gilbert cell on two rows. Pair 1 (1A, 1B) has source S1 and pair 2 (2A, 2B) has source S2. 1A and 2A take G1, 1B and 2B take G2, and the drains are cross-coupled: 1A and 2B on D1, 1B and 2A on D2. The upper row holds 1A 1B 2A 2B, and the lower row holds the same units end for end, so all four devices have one centroid. Each device has ``device.fingers`` fingers, half in each row, and that half must be odd so that neighbouring units share a column.
+``Quad(device, deep_nwell).draw(name)`` draws the two pairs of a Gilbert cell on two rows. Pair 1 (1A, 1B) has source S1 and pair 2 (2A, 2B) has source S2. 1A and 2A take G1, 1B and 2B take G2, and the drains are cross-coupled: 1A and 2B on D1, 1B and 2A on D2. The upper row holds 1B 2A 2B 1A and the lower row the same units end for end, so all four devices have one centroid and both rows start and end on S1. Each device has ``device.fingers`` fingers, half in each row, and that half must be odd so that neighbouring units share a column. With ``deep_nwell=True`` the quad sits in a p-well over deep n-well, with the port NW on its n-well ring.
 
-In both, each gate net has an li rail above the diffusion, which ends in a met1 pad at the right. Every finger runs in poly past the top rail and contacts its own, so A and B carry the same poly. Drain columns run up in met1 to a met2 bus for each drain, and source columns run down to a met2 bus for each source. Every column runs to the outermost bus on its side, whichever bus it lands on, so the two sides carry the same metal. The buses and pads run right to met3 trunks, where the ports are labelled. The body is the guard ring.
+In both, each gate net has an li rail beside the diffusion, which ends in a met1 pad at the right. Every finger runs in poly past the outer rail and contacts its own, so A and B carry the same poly. Drain columns run in met1 to a met2 bus for each drain, and source columns run the other way to a met2 bus for each source. Every column runs to the outermost bus on its side, whichever bus it lands on, so the two sides carry the same metal. The upper row is drawn upside down, so the drain buses of the two rows face each other and each drain bus has the neighbours that its partner has in the other row. The buses and pads run right to met3 trunks, where the ports are labelled. The two drain trunks sit side by side between the gate trunks and run the same length, so each has a gate trunk on its outer side and the stubs of other nets cross both alike. The body is the guard ring.
+
+The two drains therefore carry the same capacitance. ``tests/test_sample_drains.py`` builds and extracts ``sample_pair``, ``sample_pair_p`` and ``sample_quad_dnw`` and runs ``python -m segdblin.drains``, which adds each drain's junction capacitance (from ``ad``, ``as``, ``pd`` and ``ps`` of its device lines and the zero-bias cjs, cjsws and cjswgs of the kit's tt bin) and its wiring capacitance, and holds the two totals within 3 %. In the run of this commit's tests the drains differed by 1.26 % (``sample_pair``, 6.15 and 6.23 fF), 1.12 % (``sample_pair_p``) and 1.10 % (``sample_quad_dnw``, 6.98 and 7.06 fF). The junction figure agrees with ngspice's capbd and capbs of one device within 0.2 % at 27 °C, the rest being the temperature coefficients that the count leaves out (``tests/test_drains.py``).
 
 .. list-table::
    :header-rows: 1
@@ -84,12 +101,12 @@ In both, each gate net has an li rail above the diffusion, which ends in a met1 
      - D1 D2 G1 G2 S1 S2 B, and NW over deep n-well
      - ``XM1A_n``, ``XM1B_n``, ``XM2A_n``, ``XM2B_n`` and ``XDUM_n``
 
-``make`` prints the drawn centroid of every device of a pair or quad, the mean of its gate centres. For ``sample_pair`` (two 2 by 1 µm fingers a side) both A and B sit 3.985 µm right of the diffusion's left edge, which ``tests/test_pair.py`` compares with a hand calculation of the finger positions.
+``make`` prints the drawn centroid of every device of a pair or quad, the mean of its gate centres. For ``sample_pair`` (four 2 by 1 µm fingers a side) both A and B sit 3.985 µm right of the diffusions' left edge and midway between the rows, which ``tests/test_pair.py`` compares with a hand calculation of the finger positions.
 
 Current mirrors
 ---------------
 
-``mirror_cell(name, Mirror(unit, ratio))`` draws a ratioed mirror on one diffusion. ``unit`` is one unit device (finger width, length and finger count), and ``ratio`` lists whole numbers of units, the reference first and then each output. ``Mirror(unit, (1, 4))`` is a 1:4 mirror, and ``(2, 3, 3)`` gives two outputs of 1.5 times the reference. A ratio that can't be built from whole units (``(1, 2.5)``), a count below 1 or a lone reference is refused. A unit must have an even number of fingers, so that it starts and ends on a source column and any two units can sit side by side.
+``Mirror(unit, ratio).draw(name)`` draws a ratioed mirror on one diffusion. ``unit`` is one unit device (finger width, length and finger count), and ``ratio`` lists whole numbers of units, the reference first and then each output. ``Mirror(unit, (1, 4))`` is a 1:4 mirror, and ``(2, 3, 3)`` gives two outputs of 1.5 times the reference. A ratio that can't be built from whole units (``(1, 2.5)``), a count below 1 or a lone reference is refused. A unit must have an even number of fingers, so that it starts and ends on a source column and any two units can sit side by side.
 
 The reference (``REF``) is diode-connected, and every gate is on ``IN``. Half of each device's units are spread evenly over the left half of the row, the units that are left over sit in the middle with the reference at the centre, and the right half mirrors the left. Where at most one device has an odd count, every device has its centroid at the centre of the row. The title line of the netlist gives the order, for example ``OUT OUT REF OUT OUT`` for 1:4. A dummy sits at each end, and routing, trunks and the guard ring are those of the pair.
 
@@ -112,7 +129,7 @@ The samples are ``sample_mirror``, a 1:4 nfet_g5v0d10v5 mirror, and ``sample_mir
 Triode resistor stacks
 ----------------------
 
-``stack_cell(name, TriodeStack(device, count))`` draws ``count`` devices of ``device`` (one finger each) in series on one diffusion, every gate on ``G``, to be used in triode as a resistor from ``R1`` to ``R2``. Only the two ends are contacted. The nodes between the gates are plain diffusion, with the gates at the poly spacing (0.21 µm, poly.2), which both decks accept for thick-oxide gates. The gates meet in a poly bus above the diffusion, strapped in li to a met1 pad. R1's column runs down to a met2 bus and R2's up to one, the pad and buses run right to met3 trunks, and the stack sits in a guard ring on ``B``. A count below 1 or not a whole number, more than one finger, or a width that puts diffusion more than 15 µm from the ring (LU.2 and LU.3) is refused.
+``TriodeStack(device, count).draw(name)`` draws ``count`` devices of ``device`` (one finger each) in series on one diffusion, every gate on ``G``, to be used in triode as a resistor from ``R1`` to ``R2``. Only the two ends are contacted. The nodes between the gates are plain diffusion, with the gates at the poly spacing (0.21 µm, poly.2), which both decks accept for thick-oxide gates. The gates meet in a poly bus above the diffusion, strapped in li to a met1 pad. R1's column runs down to a met2 bus and R2's up to one, the pad and buses run right to met3 trunks, and the stack sits in a guard ring on ``B``. A count below 1 or not a whole number, more than one finger, or a width that puts diffusion more than 15 µm from the ring (LU.2 and LU.3) is refused.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +150,7 @@ The samples are ``sample_stack`` and ``sample_stack_p``, four devices of 1.5 by 
 MiM arrays
 ----------
 
-``mim_cell(name, MimArray(unit, columns, rows))`` draws ``columns`` by ``rows`` cap_mim_m3_1 units of ``MimCap(w, l)``. The units sit at the capm spacing (0.84 µm, capm.2a) on one met3 plate, which is the bottom plate and runs 0.14 µm past every unit (capm.3). Each unit is contacted by one via3 column down its middle, and a met4 strap over each column runs up to a met4 bus 1 µm above the plate, so the bus adds no met4 over met3. No via2 is drawn, which keeps Magic's via2 to capm rule out of play. Each unit side is 1 to 20 µm, and a count below 1 or not a whole number is refused.
+``MimArray(unit, columns, rows).draw(name)`` draws ``columns`` by ``rows`` cap_mim_m3_1 units of ``MimCap(w, l)``. The units sit at the capm spacing (0.84 µm, capm.2a) on one met3 plate, which is the bottom plate and runs 0.14 µm past every unit (capm.3). Each unit is contacted by one via3 column down its middle, and a met4 strap over each column runs up to a met4 bus 1 µm above the plate, so the bus adds no met4 over met3. No via2 is drawn, which keeps Magic's via2 to capm rule out of play. Each unit side is 1 to 20 µm, and a count below 1 or not a whole number is refused.
 
 .. list-table::
    :header-rows: 1
