@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of ``dblin_vga`` went through a design review before any design work, and every finding changed the plan. R1 to R12 come from that review and R13 from the first review of landed work, which the plan now also holds. This table keeps each finding with the test or run that shows it closed. A finding stays on the pending list (``segdblin:review:R<n>``) until that test or run exists and passes. The second table holds the cases of a later review of the plan, which was made by reading only.
+The plan of ``dblin_vga`` went through a design review before any design work, and every finding changed the plan. R1 to R12 come from that review, R13 from the first review of landed work and R14 to R20 from the second, which the plan now also holds. This table keeps each finding with the test or run that shows it closed. A finding stays on the pending list (``segdblin:review:R<n>``) until that test or run exists and passes. The second table holds the cases of a later review of the plan, which was made by reading only.
 
 Findings
 --------
@@ -39,7 +39,7 @@ Findings
      - The primitives declare which devices need a ring, and the check fails on a ring that is missing, open or not enclosing its devices.
      - blocks the fault list
      - own tests of the ring check (missing, open, gap just past the limit, not enclosing, garbled input); the ring-removed fault
-     - met: ``tests/test_ringcheck.py`` covers each case and passes, ``make rings`` passes on the three ringed samples, and the fault ``ring_removed`` fails the check with ``missing: no p-tap``
+     - met: ``tests/test_ringcheck.py`` covers each case and passes, ``make rings`` passes on every ringed sample, and the fault ``ring_removed`` fails the check with ``missing: no p-tap``. What the finding says of LVS holds only inside a block; R14 records which checks see a removed or opened ring in a sample cell.
    * - R5
      - An opened Gilbert gate voids the run instead of moving the gain, because the thick-oxide models have no gate leakage and the operating point becomes singular.
      - Every simulation carries ``rshunt = 1e12``, so a floating gate settles at VSS. The gate to open is chosen by a simulation that shows the gain leaving the table.
@@ -94,6 +94,49 @@ Findings
      - threatens the mismatch row
      - a fixed-seed mismatch run of the converter cell (40 samples at tt, the kit's tt_mm section), as a row of ``signoff/dblin_vga.toml`` that bounds the generator's worst error at 0.8 dB
      - not built yet. The converter is not drawn, and the review's run was made outside the project.
+
+   * - R14
+     - The ring-removed fault did not show what only the ring check sees. On a copy with ``tests/faults/ring_removed.patch``, ``sample_pair`` failed Magic's LU.2 and LVS, because the thick-oxide marker went with the ring, and with the marker put back LVS still failed on three bodies on an untied substrate net. Extraction passed. What R4 said of LVS holds only inside a block, where other taps are near.
+     - The thick-oxide marker (and a PMOS row's n-well) is drawn with the devices. The docs say which check sees which ring fault, from runs on patched copies. A second fault, ``ring_opened``, cuts a 1 µm gap through the top side of the pair's ring.
+     - the plan and the docs claimed more than was shown
+     - ``make fault-checks`` (``tests/faults/checks.sh``), which runs the ring check, drc, lvs and pex on a copy with each patch; the fault entries ``ring_removed`` and ``ring_opened`` of ``signoff/dblin_vga.toml``
+     - met. ``make fault-checks`` on 01de0fc: with the ring removed, ``sample_pair`` fails the ring check (``missing: no p-tap``), drc (Magic's LU.2 at 14 points, the KLayout deck finds nothing) and lvs (port B lacks three bodies, which land on an untied substrate net), and passes pex. With the ring opened it fails the ring check only (``open: the p-tap around it ... is not a closed loop of tap``) and passes drc, lvs and pex. The signoff run of the same commit passes both fault entries.
+   * - R15
+     - A servo that holds V_yx at the window centre to its tt, 27 °C value lands inside the V_bias band at only 4 of 15 points of the planning probe. At fs, -40 °C it picks 1.60 V against a band of 1.41 to 1.44 V (0.98 dB of error), and at sf, 125 °C 0.94 V against 1.01 to 1.04 V. The best V_bias makes the curve symmetric in dB about the window centre instead.
+     - A fallback holds V_yx,mid² = V_yx,lo V_yx,hi with three replicas. Chosen by that condition alone, V_bias lands in the band at 14 of 15 points (fs, 125 °C 10 mV above it), with errors of 0.23 to 0.38 dB.
+     - the fallback as first written would not save the gain law at sf and fs
+     - the bias issue's 45-point run, which prints the symmetry figure (lo to centre minus centre to hi, in dB) beside V_bias and the band at every point
+     - not built yet
+   * - R16
+     - The error budget left the two Gilbert cells less than they add. At fs the drawn generator has 0.344 dB of V_cpn error, and two cells each adding up to 0.16 dB give 2 × (0.344 + 0.16) = 1.01 dB, with nothing left for layout, supply or the bias landing off its best value.
+     - V_cpn within 0.35 dB at the delivered bias, at most 0.1 dB added by each cell, and 0.1 dB for layout, supply and the bias landing.
+     - blocks the error row at fs
+     - the Gilbert cells' run, which prints each cell's added error at every point
+     - not built yet
+   * - R17
+     - The plan's V_bias slope of -0.8 mV/K is too shallow for the drawn NEG. At tt the best V_bias is 1.32 V at -40 °C and 1.12 V at 125 °C (-1.21 mV/K). A branch at -0.8 mV/K anchored at 1.24 V gives 1.294 and 1.162 V, 0.49 and 0.47 dB of V_yx error and about 0.95 dB of gain error from the generator alone.
+     - The plan gives the drawn NEG's slope (-1.21 to -1.33 mV/K) and the 10 mV bands at sf, -40 °C and fs, 125 °C.
+     - blocks the error row at both temperature ends
+     - the bias issue's 45-point run of V_bias against the band
+     - not built yet
+   * - R18
+     - The three-replica fallback needs absolute copies of the window voltages that nothing in the block provides. The symmetry figure moves 35.6 dB/V with the centre copy, so a centre copy 10 mV off moves V_bias 13 mV. Copies taken from V_reg would be 7.6 % off at sf, -40 °C (1.28 dB of gain error) and 9.4 % off at fs, 125 °C (1.58 dB).
+     - The fallback includes a reference within 1 % over PVT and one resistor string for the three copies.
+     - blocks the error row if the fallback is taken
+     - the fallback's own review and benches, if it is taken
+     - not built; the row goes when the bias holds the band without the fallback, or when the fallback is built with its reference
+   * - R19
+     - The replicas' mismatch moves the servo's V_bias by more than the band. At the drawn sizes σ of V_bias is 11.7 mV, and the third-worst of 40 seeds costs 0.30 dB of gain. A log stage's offset adds 9 mV of V_bias a millivolt.
+     - Replicas at sixteen times the NEG's area, the comparator's offset budgeted, and the replicas and servo in the 40-seed row.
+     - takes most of the mismatch row's margin if the fallback is taken
+     - the 40-seed row, if the fallback is taken
+     - not built; the row goes when the bias holds the band without the fallback, or when the fallback's replicas run in the 40-seed row
+   * - R20
+     - A dominant pole at the load gate needs an error amplifier of about 1 µS once the loads are current sources. At cell 2, tt, 125 °C and V_ctrl,hi the outputs see about 59 kΩ and 1.3 pF (a 2 MHz pole), the loads give a gain of 40, and with 4 pF at the gate 50° of margin allows about 1.1 µS, against about 0.3 mS for an undegenerated amplifier on its budget.
+     - The loop is designed for current-source loads at the smallest tail sum, hot: a degenerated amplifier, or the output as the dominant pole.
+     - blocks the stability row (common-mode overshoot), hot, at V_ctrl,hi
+     - the common-mode phase-margin row of the Gilbert issue; the stability row of the step bench
+     - not built yet
 
 Cases of the second review
 --------------------------

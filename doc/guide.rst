@@ -86,7 +86,7 @@ Pairs and quads
 
 In both, each gate net has an li rail beside the diffusion, which ends in a met1 pad at the right. Every finger runs in poly past the outer rail and contacts its own, so A and B carry the same poly. Drain columns run in met1 to a met2 bus for each drain, and source columns run the other way to a met2 bus for each source. Every column runs to the outermost bus on its side, whichever bus it lands on, so the two sides carry the same metal. The upper row is drawn upside down, so the drain buses of the two rows face each other and each drain bus has the neighbours that its partner has in the other row. The buses and pads run right to met3 trunks, where the ports are labelled. The two drain trunks sit side by side between the gate trunks and run the same length, so each has a gate trunk on its outer side and the stubs of other nets cross both alike. The body is the guard ring.
 
-The two drains therefore carry the same capacitance. ``tests/test_sample_drains.py`` builds and extracts ``sample_pair``, ``sample_pair_p`` and ``sample_quad_dnw`` and runs ``python -m segdblin.drains``, which adds each drain's junction capacitance (from ``ad``, ``as``, ``pd`` and ``ps`` of its device lines and the zero-bias cjs, cjsws and cjswgs of the kit's tt bin) and its wiring capacitance, and holds the two totals within 3 %. In the run of this commit's tests the drains differed by 1.26 % (``sample_pair``, 6.15 and 6.23 fF), 1.12 % (``sample_pair_p``) and 1.10 % (``sample_quad_dnw``, 6.98 and 7.06 fF). The junction figure agrees with ngspice's capbd and capbs of one device within 0.2 % at 27 °C, the rest being the temperature coefficients that the count leaves out (``tests/test_drains.py``).
+The two drains therefore carry the same capacitance. ``tests/test_sample_drains.py`` builds and extracts ``sample_pair``, ``sample_pair_p`` and ``sample_quad_dnw`` and runs ``python -m segdblin.drains``, which adds each drain's junction capacitance (from ``ad``, ``as``, ``pd`` and ``ps`` of its device lines and the zero-bias cjs, cjsws and cjswgs of the kit's tt bin) and its wiring capacitance, and holds the two totals within 3 %. In a run of that test on 01de0fc the drains differed by 1.26 % (``sample_pair``, 6.15 and 6.23 fF), 1.12 % (``sample_pair_p``, 6.88 and 6.96 fF) and 1.10 % (``sample_quad_dnw``, 6.98 and 7.06 fF). In the same run the junction count of one device came within 0.14 % of ngspice's capbd and capbs at 27 °C (``tests/test_drains.py``, which holds 1 %). The difference is the temperature coefficients from the card's 30 °C, which the count leaves out.
 
 .. list-table::
    :header-rows: 1
@@ -167,13 +167,36 @@ The netlist holds one ``sky130_fd_pr__cap_mim_m3_1`` instance a unit, top plate 
 Guard rings
 -----------
 
-``draw_guard_ring(cell, content, devices, net)`` draws a closed ring of tap around the box ``content``: p tap for n devices, and n tap in an n-well on ``net`` for p devices. The tap carries a row of licons under an li loop and a row of mcons under a met1 loop of the same width. With ``deep_nwell=True`` an n-device ring sits in a p-well isolated by deep n-well, inside an n-well ring on ``well_net`` that overlaps the deep n-well's edge by 0.4 µm outside and 1.03 µm inside (Magic's nwell.5a and nwell.7, and nwell.6 of the KLayout deck), with a contacted n tap of its own. HVI covers the whole ring. ``ring_inner`` gives the smallest content box that keeps every layer inside clear of the tap by its rule, which for thick-oxide n diffusion is 0.37 µm (diff/tap.15b). The n tap of a deep n-well ring keeps 0.76 µm from the p tap (diff/tap.20 with diff/tap.17 and 19).
+``draw_guard_ring(cell, content, devices, net)`` draws a closed ring of tap around the box ``content``: p tap for n devices, and n tap in an n-well on ``net`` for p devices. The tap carries a row of licons under an li loop and a row of mcons under a met1 loop of the same width. With ``deep_nwell=True`` an n-device ring sits in a p-well isolated by deep n-well, inside an n-well ring on ``well_net`` that overlaps the deep n-well's edge by 0.4 µm outside and 1.03 µm inside (Magic's nwell.5a and nwell.7, and nwell.6 of the KLayout deck), with a contacted n tap of its own. HVI covers the whole ring, as it covers each row of devices. ``ring_inner`` gives the smallest content box that keeps every layer inside clear of the tap by its rule, which for thick-oxide n diffusion is 0.37 µm (diff/tap.15b). The n tap of a deep n-well ring keeps 0.76 µm from the p tap (diff/tap.20 with diff/tap.17 and 19).
 
 Each pair, quad and mirror declares that all of its devices need a ring. ``make`` writes the declaration to ``build/rings/CELL.rings``, one line for each gate: the device, its polarity and the gate's rectangle in µm. ``make rings`` then runs the library's ring check on every declared cell::
 
     python -m segdblin.ringcheck build/gds/sample_pair.gds build/rings/sample_pair.rings
 
-The check reads the drawn GDS. For each declared gate it finds the poly over diffusion there, checks its implant against the polarity, and counts the closed loops of tap under li and met1 that hold the gate in their hole. A ring counts only if every point of it lies within 1 µm of a licon on its tap and of an mcon on it. Exactly one such loop of the right tap type must hold each gate, and all gates of one device must sit in the same loop. No gap is closed by any tolerance, so a cut just 5 nm wider than the tap spacing rule (0.27 µm) opens the ring. The check prints a line for each device and ends with ``ring check: PASS`` or ``ring check: FAIL``. A failing gate is named with its place and the reason (missing, open in tap, li or met1, does not enclose, uncontacted, or enclosed by two rings). A missing or garbled GDS or declaration fails as well, with exit status 2. LVS and extraction cannot see a missing ring, because the body still reaches VSS through the substrate, so this check is the only one that does.
+The check reads the drawn GDS. For each declared gate it finds the poly over diffusion there, checks its implant against the polarity, and counts the closed loops of tap under li and met1 that hold the gate in their hole. A ring counts only if every point of it lies within 1 µm of a licon on its tap and of an mcon on it. Exactly one such loop of the right tap type must hold each gate, and all gates of one device must sit in the same loop. No gap is closed by any tolerance, so a cut just 5 nm wider than the tap spacing rule (0.27 µm) opens the ring. The check prints a line for each device and ends with ``ring check: PASS`` or ``ring check: FAIL``. A failing gate is named with its place and the reason (missing, open in tap, li or met1, does not enclose, uncontacted, or enclosed by two rings). A missing or garbled GDS or declaration fails as well, with exit status 2.
+
+``make fault-checks`` plants the two ring faults of ``tests/faults/`` in copies of the project and runs the ring check, drc, lvs and pex on ``sample_pair`` in each. In its run on 01de0fc they were seen as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - ring check
+     - drc
+     - lvs
+     - pex
+   * - ``ring_removed``, the ring not drawn
+     - fails (``missing: no p-tap``)
+     - fails (Magic's LU.2 at 14 points; the KLayout deck finds nothing)
+     - fails (port B lacks three bodies, which land on an untied substrate net)
+     - passes
+   * - ``ring_opened``, a 1 µm gap through the top side
+     - fails (``open: the p-tap around it``)
+     - passes
+     - passes
+     - passes
+
+A removed ring is seen by drc and lvs only in a cell as small as the sample, where no other tap lies within 15 µm and the substrate under the devices is a net of its own. Inside a block, where other taps lie within 15 µm and the substrate is one net, neither is expected to see it, but no block has been run with a ring removed yet. An opened ring passes every check but the ring check even in the sample, and extraction sees neither fault. The thick-oxide marker, HVNTM and a PMOS row's n-well are drawn with the devices, not with the ring, so the devices without their ring still extract as the thick-oxide devices of the netlist.
 
 Negative exponential generator
 ------------------------------
@@ -248,4 +271,4 @@ The gain, noise and step benches of the specification are not built yet. These r
 Sign-off
 --------
 
-``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p``, ``sample_quad_dnw``, ``sample_mirror``, ``sample_mirror_p``, ``sample_stack``, ``sample_stack_p`` and ``sample_mim``), each part cell of the block, and the top cell ``dblin_vga``, which has no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg`` at every corner. The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.
+``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p``, ``sample_quad_dnw``, ``sample_mirror``, ``sample_mirror_p``, ``sample_stack``, ``sample_stack_p`` and ``sample_mim``), each part cell of the block, and the top cell ``dblin_vga``, which has no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg`` at every corner. The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. The fault ``ring_opened`` applies ``tests/faults/ring_opened.patch``, which cuts a 1 µm gap through the top side of the ring, and expects ``open: the p-tap around it``. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.

@@ -116,7 +116,7 @@ for fault in "${faults[@]}"; do
     fi
 
     # judge sample_pair alone with signoff
-    # The run leaves out the lock check, so the copy needs no ../shared beside it.
+    # The run leaves out the lock check, so the copy needs nothing from outside the project.
     cat >"$copy/signoff/fault_pair.toml" <<'EOF'
 # sample_pair alone, for the fault checks
 include = "signoff/dblin_vga.limits.toml"

@@ -1,6 +1,6 @@
 # segdblin
 
-segdblin is a Python 3.11 library of typed layout primitives for the sky130 process, and the analog blocks that are built from them. Every primitive is a frozen dataclass whose lengths are whole nanometres on the 5 nm grid, and each one writes a SPICE subcircuit, a GDS cell and a LEF abstract from the same object. The first block is `dblin_vga`, a thick-oxide dB-linear variable gain amplifier for photodiode receivers on a 3.0 to 3.6 V supply from -40 to 125 °C. Its specification is `signoff/dblin_vga.limits.toml`.
+segdblin is a Python 3.11 library of typed layout primitives for the sky130 process, and the analog blocks that are built from them. Every primitive is a frozen dataclass whose lengths are whole nanometres on the 5 nm grid, and each one writes a SPICE subcircuit, a GDS cell and a LEF abstract from the same object with its `write_views` method. The first block is `dblin_vga`, a thick-oxide dB-linear variable gain amplifier for photodiode receivers on a 3.0 to 3.6 V supply from -40 to 125 °C. Its specification is `signoff/dblin_vga.limits.toml`.
 
 ## Running it on a fresh machine
 
@@ -34,6 +34,7 @@ Both commands create a virtual environment in `.venv` and install the package wi
 | `make rings` | builds, then runs the guard ring check on every cell that declares rings (`build/rings/`) |
 | `make test` | runs pytest |
 | `make signoff` | builds, then runs `signoff run signoff/dblin_vga.toml` |
+| `make fault-checks` | plants each ring fault of `tests/faults/` in a copy of the project under `build/faults/` and runs the ring check, DRC, LVS and extraction on `sample_pair` in each |
 | `make neg-bench` | runs the schematic bench of the negative exponential generator, `benches/neg.sp` |
 | `make study` | runs the first two steps of the sizing study, the triode fit and the dual-Taylor x ranges (`doc/study.rst`) |
 | `make clean` | removes `build/` |
