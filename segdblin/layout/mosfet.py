@@ -44,6 +44,12 @@ class Fingers:
         gates = tuple(end_enclosure + contact + gate_space + index * pitch for index in range(count))
         return cls(gates, device.l.nm, 2 * end_enclosure + contact + count * pitch)
 
+    def contact_x(self, region: int) -> int:
+        """Left edge of the contacts of a diffusion region, region 0 left of the first gate."""
+        if region == 0:
+            return rule("licon.diff_enclosure_one_way")
+        return self.gates[region - 1] + self.length + rule("licon.space_gate")
+
     def junctions(self, width: int, drain_left: list[bool]) -> list[Junctions]:
         """ad, as, pd and ps of every finger, each diffusion region split equally between the fingers beside it.
 
@@ -145,7 +151,6 @@ def draw_mosfet(device: Mosfet, name: str, nets: dict[str, str] | None = None) -
     length, width, fingers = device.l.nm, device.w.nm, device.fingers
     contact = rule("licon.size")
     end_enclosure = rule("licon.diff_enclosure_one_way")
-    pitch = length + 2 * rule("licon.space_gate") + contact
     placed = Fingers.contacted(device, fingers)
     diff_right = placed.right
 
@@ -186,7 +191,7 @@ def draw_mosfet(device: Mosfet, name: str, nets: dict[str, str] | None = None) -
     source_bus_y1 = column_bottom - rule("met1.space")
     column_x = []
     for column in range(fingers + 1):
-        x0 = end_enclosure + column * pitch
+        x0 = placed.contact_x(column)
         column_x.append(x0)
         net = source if column % 2 == 0 else drain
         cuts.draw(cell, x0, net)

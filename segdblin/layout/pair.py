@@ -88,8 +88,6 @@ def draw_row(cell: Cell, device: Mosfet, order: list[str | None], sides: dict[st
     """
     length, width = device.l.nm, device.w.nm
     contact = rule("licon.size")
-    end_enclosure = rule("licon.diff_enclosure_one_way")
-    pitch = length + 2 * rule("licon.space_gate") + contact
     placed = Fingers.contacted(device, len(order))
     columns = column_nets(order, sides)
     drains = list(dict.fromkeys(sides[k].drain for k in order if k is not None))
@@ -140,7 +138,7 @@ def draw_row(cell: Cell, device: Mosfet, order: list[str | None], sides: dict[st
     bottom = min(source_bus.values()) - via_reach
     column_x = []
     for index, net in enumerate(columns):
-        x0 = end_enclosure + index * pitch
+        x0 = placed.contact_x(index)
         centre = x0 + contact // 2
         column_x.append(centre)
         cuts.draw(cell, x0, net)

@@ -90,15 +90,11 @@ def draw_stack(name: str, stack: TriodeStack) -> Cell:
     device = stack.device
     length, width = device.l.nm, device.w.nm
     contact = rule("licon.size")
-    gate_space = rule("licon.space_gate")
-    end_enclosure = rule("licon.diff_enclosure_one_way")
     cell = Cell(name, list(PORTS))
 
     # diffusion, implant and thick-oxide markers
     placed = stack_fingers(stack)
-    left_column = end_enclosure
     gate_x = list(placed.gates)
-    right_column = gate_x[-1] + length + gate_space
     diff_right = placed.right
     diff = cell.add("diff", 0, 0, diff_right, width)
     implant = rule("implant.enclose_difftap")
@@ -127,7 +123,7 @@ def draw_stack(name: str, stack: TriodeStack) -> Cell:
     rail_centre = licon_y0 + contact // 2
     bus_y = {"R1": -(GATE_CONTACT_GAP + contact // 2) - BUS_PITCH, "R2": rail_centre + BUS_PITCH}
     centres = {}
-    for net, x0 in (("R1", left_column), ("R2", right_column)):
+    for net, x0 in (("R1", placed.contact_x(0)), ("R2", placed.contact_x(stack.count))):
         cuts.draw(cell, x0, net)
         centre = x0 + contact // 2
         centres[net] = centre
