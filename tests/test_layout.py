@@ -3,7 +3,7 @@ import pytest
 from segdblin.devices import Mosfet
 from segdblin.layout.geometry import Cell, Rect
 from segdblin.layout.lef import lef_text
-from segdblin.layout.mosfet import cut_row, draw_mosfet, finger_lines
+from segdblin.layout.mosfet import Fingers, cut_row, draw_mosfet, finger_lines
 from segdblin.layout.route import Terminal, landing, route_trunks
 from segdblin.netlist import Subcircuit
 from segdblin.tech.sky130 import rule
@@ -170,3 +170,20 @@ def test_drawn_columns_are_the_ones_the_junctions_count():
     area = sum(junction_words(line)["ad"] + junction_words(line)["as"] for line in lines)
     print(f"columns {widths} um, summed ad and as {area:.4f} um2")
     assert area == pytest.approx(sum(widths) * 1.5, rel=1e-9)
+
+
+def test_matched_trunks_run_over_the_longest_span():
+    print("trunks: A and B matched, so both run from 0 to 3000 nm; C keeps its own span")
+    cell = Cell("t", ["A", "B", "C"])
+    terminals = [Terminal("A", 0, 0), Terminal("B", 0, 1000), Terminal("A", 0, 3000), Terminal("C", 0, 2000)]
+    trunks = route_trunks(cell, terminals, 2000, ["A", "B", "C"], matched=("A", "B"))
+    assert (trunks["A"].y0, trunks["A"].y1) == (trunks["B"].y0, trunks["B"].y1)
+    assert trunks["A"].y0 < 0 < 3000 < trunks["A"].y1
+    assert trunks["C"].y1 - trunks["C"].y0 < trunks["A"].y1 - trunks["A"].y0
+    with pytest.raises(ValueError, match="matched trunks D are not in the order"):
+        route_trunks(Cell("u", ["A"]), [Terminal("A", 0, 0)], 2000, ["A"], matched=("A", "D"))
+
+
+def test_junctions_need_one_side_a_finger():
+    with pytest.raises(ValueError, match="drain_left: 1 entries for 2 fingers"):
+        Fingers.contacted(Mosfet("nfet_g5v0d10v5", um(2), um(1), 2), 2).junctions(2000, [True])

@@ -242,3 +242,18 @@ def test_a_row_carries_its_own_thick_oxide_marker(device):
     else:
         assert encloses(cell.on("nwell", "B"), rule("nwell.enclose_mv_pdiff")) and not cell.on("hvntm")
     assert not cell.on("tap")
+
+
+def test_drain_trunks_sit_together_between_the_gates():
+    from segdblin.layout.pair import PAIR_PORTS, QUAD_PORTS, trunk_order
+    print("trunks: GA DA DB GB S for the pair, G1 D1 D2 G2 S1 S2 for the quad")
+    assert trunk_order(PAIR_PORTS, PAIR_SIDES) == (["GA", "DA", "DB", "GB", "S"], ("DA", "DB"))
+    assert trunk_order(QUAD_PORTS + ["NW"], QUAD_SIDES) == (["G1", "D1", "D2", "G2", "S1", "S2"], ("D1", "D2"))
+
+
+def test_every_second_row_is_drawn_upside_down():
+    cell, _ = Quad(NFET).draw("q")
+    lower, upper = sorted(cell.on("diff"), key=lambda r: r.y0)
+    drains = [r for r in cell.on("met2") if r.net in ("D1", "D2") and r.x0 < lower.x1]
+    print(f"quad: drain buses at {sorted((r.net, r.y0) for r in drains)}, rows at {lower.y0} and {upper.y0}")
+    assert drains and all(lower.y1 < r.y0 and r.y1 < upper.y0 for r in drains)
