@@ -14,7 +14,7 @@ from .layout.pair import DiffPair, Quad, centroids
 from .layout.stack import TriodeStack
 from .netlist import Subcircuit
 from .units import um
-from .views import Primitive, write_views
+from .views import Primitive
 
 SAMPLE_NFET = Mosfet("nfet_g5v0d10v5", um(2), um(1), 4)
 SAMPLE_PFET = Mosfet("pfet_g5v0d10v5", um(2), um(1), 4)
@@ -67,12 +67,11 @@ def main(argv=None) -> int:
     for name, primitive in everything.items():
         if args.cells and name not in args.cells:
             continue
-        cell, subcircuit = primitive.draw(name)
-        views = write_views(cell, subcircuit, args.out)
+        views = primitive.write_views(args.out, name)
         print(f"build: {name}: gds, spice and lef written to {args.out}")
         if views.rings:
-            drawn = ", ".join(f"{device} ({x:.3f}, {y:.3f})" for device, (x, y) in centroids(cell).items())
-            print(f"build: {name}: {len(cell.rings)} devices in rings, centroids in um: {drawn}")
+            drawn = ", ".join(f"{device} ({x:.3f}, {y:.3f})" for device, (x, y) in centroids(views.cell).items())
+            print(f"build: {name}: {len(views.cell.rings)} devices in rings, centroids in um: {drawn}")
     return 0
 
 

@@ -12,8 +12,9 @@ from .netlist import Subcircuit, write_spice
 
 @dataclass(frozen=True)
 class Views:
-    """Where the views of one cell were written; rings is None for a cell that needs no ring."""
+    """The cell drawn and where its views were written; rings is None for a cell that needs no ring."""
 
+    cell: Cell
     gds: Path
     spice: Path
     lef: Path
@@ -25,7 +26,7 @@ def write_views(cell: Cell, subcircuit: Subcircuit, folder: Path) -> Views:
     folder = Path(folder)
     if cell.name != subcircuit.name:
         raise ValueError(f"views: the cell is {cell.name} but the subcircuit is {subcircuit.name}")
-    views = Views(folder / "gds" / f"{cell.name}.gds", folder / "spice" / f"{cell.name}.spice",
+    views = Views(cell, folder / "gds" / f"{cell.name}.gds", folder / "spice" / f"{cell.name}.spice",
                   folder / "lef" / f"{cell.name}.lef", folder / "rings" / f"{cell.name}.rings" if cell.rings else None)
     write_gds(cell, views.gds)
     write_spice(subcircuit, views.spice)
