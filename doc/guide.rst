@@ -37,7 +37,7 @@ A refusal names the field and the limit, for example ``l: 0.91 um is above 0.905
 Writing a cell's views
 ----------------------
 
-Every primitive (``Mosfet``, ``DiffPair``, ``Quad``, ``Mirror``, ``TriodeStack`` and ``MimArray``) draws itself with ``draw(name)``, which returns the cell and its subcircuit, and writes its views with ``write_views(folder, name)``. The views go to ``folder/gds/NAME.gds``, ``folder/spice/NAME.spice``, ``folder/lef/NAME.lef`` and, for a cell with rings, ``folder/rings/NAME.rings``, and the method returns their paths. ``make`` calls the same method for every cell of ``segdblin/build.py``. This script writes a pair of eight 3 by 0.8 µm fingers a side into ``my_pair/``::
+Every primitive (``Mosfet``, ``DiffPair``, ``Quad``, ``Mirror``, ``TriodeStack`` and ``MimArray``) draws itself with ``draw(name)``, which returns the cell and its subcircuit, and writes its views with ``write_views(folder, name)``. The views go to ``folder/gds/NAME.gds``, ``folder/spice/NAME.spice``, ``folder/lef/NAME.lef`` and, for a cell with rings, ``folder/rings/NAME.rings``, and the method returns the drawn cell with their paths. ``make`` calls the same method for every cell of ``segdblin/build.py``. This script writes a pair of eight 3 by 0.8 µm fingers a side into ``my_pair/``::
 
     from segdblin.devices import Mosfet
     from segdblin.layout.pair import DiffPair
