@@ -5,6 +5,8 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
+KIT_PREFIX = "sky130_fd_pr__"
+
 
 @dataclass
 class Subcircuit:
@@ -19,6 +21,24 @@ class Subcircuit:
         if " m=" in line.lower() or line.lower().startswith("m="):
             raise ValueError(f"{self.name}: '{line}' carries m=; repeat the instance instead")
         self.lines.append(line)
+
+    def renamed(self, prefix: str, nets: dict[str, str]) -> list[str]:
+        """Every instance line with prefix on its name, each port on its net in nets and inner nets under prefix.
+
+        A net is every word between the instance name and the first kit model.
+        """
+        missing = [port for port in self.ports if port not in nets]
+        if missing:
+            raise ValueError(f"{self.name}: no net for port {', '.join(missing)}")
+        lines = []
+        for line in self.lines:
+            words = line.split()
+            models = [index for index, word in enumerate(words) if word.startswith(KIT_PREFIX)]
+            if not words or not words[0].upper().startswith("X") or not models:
+                raise ValueError(f"{self.name}: '{line}' is not an instance of a kit device")
+            renamed = [nets.get(word, f"{prefix}.{word}") for word in words[1:models[0]]]
+            lines.append(" ".join([f"X{prefix}{words[0][1:]}", *renamed, *words[models[0]:]]))
+        return lines
 
     def text(self) -> str:
         head = [f"* {self.title or self.name}"]
