@@ -14,6 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from segdblin import measure
+from segdblin.blocks.rail import rail_subcircuit
 from segdblin.blocks.neg import NegSizing
 from segdblin.blocks.neg import neg_subcircuit as library_neg_subcircuit
 from segdblin.devices import Mosfet
@@ -24,6 +25,7 @@ from segdblin.units import um
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)
 VDD = 3.3
+SUPPLIES = (3.0, 3.3, 3.6)
 
 SPAN_MIN_DB = 12.0
 ERROR_MAX_DB = 0.4
@@ -192,12 +194,39 @@ def converter_subcircuit(sizing):
     return "\n".join(lines) + "\n"
 
 
-def table_name(temperature):
-    return f"t{temperature}.txt"
+def table_name(temperature, supply=None):
+    return f"t{temperature}.txt" if supply is None else f"t{temperature}_v{supply:.1f}.txt"
 
 
-def deck(sizing, corner, temperatures=TEMPERATURES, signoff=None):
-    """The probe deck; signoff is (header, cells) when signoff supplies the models and the NEG."""
+def ideal_rail(sizing):
+    lines = [
+        "* build the rail from the core voltage and a diode matched to M3",
+        f"VDD vdd 0 {VDD:g}",
+        f"VCORE core 0 {sizing.core:g}",
+        f"IREF vdd rep {sizing.reference:g}",
+    ]
+    lines += sizing.m3.instances("XMR", "core", "core", "rep", "rep", PFET)
+    return lines + [
+        "* follow the diode with an ideal source in this probe only",
+        "EREG vreg 0 rep 0 1",
+    ]
+
+
+def transistor_rail(sizing, supplies):
+    return [
+        "* the regulated rail on its ideal core voltage and reference current",
+        f"VDD vdd 0 {supplies[0]:g}",
+        f"VCORE core 0 {sizing.core:g}",
+        f"IREF vdd iref {sizing.reference:g}",
+        "XRAIL vdd 0 core iref vreg rail",
+    ]
+
+
+def deck(sizing, corner, temperatures=TEMPERATURES, signoff=None, supplies=None):
+    """The probe deck; signoff is (header, cells) when signoff supplies the models and the cells.
+
+    With supplies the library's rail replaces the ideal follower and every supply is run.
+    """
     control = sizing.control_points()
     bias = sizing.bias_points()
     if signoff:
@@ -205,20 +234,14 @@ def deck(sizing, corner, temperatures=TEMPERATURES, signoff=None):
         models = [f".include {header}", f".include {cells}"]
     else:
         models = [f".lib {library_path()} {corner}", ".option rshunt=1e12", "", neg_subcircuit(sizing)]
+        if supplies:
+            models.append(rail_subcircuit().text())
     saved = columns(sizing, extracted=bool(signoff))
     lines = [
         f"NEG and converter corner probe, attempt {sizing.name}, corner {corner}",
         *models,
         converter_subcircuit(sizing),
-        "* build the rail from the core voltage and a diode matched to M3",
-        f"VDD vdd 0 {VDD:g}",
-        f"VCORE core 0 {sizing.core:g}",
-        f"IREF vdd rep {sizing.reference:g}",
-    ]
-    lines += sizing.m3.instances("XMR", "core", "core", "rep", "rep", PFET)
-    lines += [
-        "* follow the diode with an ideal source in this probe only",
-        "EREG vreg 0 rep 0 1",
+        *(transistor_rail(sizing, supplies) if supplies else ideal_rail(sizing)),
         "",
         "VNEG vreg reg_neg 0",
         "VCONVERTER vreg reg_converter 0",
@@ -233,9 +256,21 @@ def deck(sizing, corner, temperatures=TEMPERATURES, signoff=None):
         "save all " + " ".join(name for name in saved if name.startswith("@")),
         f"foreach temperature {' '.join(str(each) for each in temperatures)}",
         "  option temp=$temperature",
-        f"  dc VCTRL {control[0]:.3f} {control[-1]:.3f} {CONTROL_STEP:g}"
-        f" VBIAS {bias[0]:.3f} {bias[-1]:.3f} {BIAS_STEP:g}",
-        "  wrdata t{$temperature}.txt " + " ".join(saved),
+    ]
+    sweep = (f"dc VCTRL {control[0]:.3f} {control[-1]:.3f} {CONTROL_STEP:g}"
+             f" VBIAS {bias[0]:.3f} {bias[-1]:.3f} {BIAS_STEP:g}")
+    if supplies:
+        lines += [
+            f"  foreach supply {' '.join(f'{each:.1f}' for each in supplies)}",
+            "    alter VDD $supply",
+            f"    {sweep}",
+            "    wrdata t{$temperature}_v{$supply}.txt " + " ".join(saved),
+            '    echo "probe.point = $temperature $supply"',
+            "  end",
+        ]
+    else:
+        lines += [f"  {sweep}", "  wrdata t{$temperature}.txt " + " ".join(saved)]
+    lines += [
         '  echo "probe.temperature = $temperature"',
         "end",
         "echo probe.end",
@@ -245,12 +280,15 @@ def deck(sizing, corner, temperatures=TEMPERATURES, signoff=None):
     return "\n".join(lines) + "\n"
 
 
-def check_log(text, temperatures=TEMPERATURES):
+def check_log(text, temperatures=TEMPERATURES, supplies=None):
     """Raise RunError on an error line or a missing end marker in the ngspice log."""
     check_errors(text)
     for temperature in temperatures:
         if f"probe.temperature = {temperature}" not in text:
             raise RunError(f"ngspice log has no result line for {temperature} C")
+        for supply in supplies or ():
+            if f"probe.point = {temperature} {supply:.1f}" not in text:
+                raise RunError(f"ngspice log has no result line for {temperature} C and {supply:.1f} V")
     if "probe.end" not in text:
         raise RunError("ngspice log ends before probe.end")
 
@@ -264,11 +302,13 @@ def check_grid(table, sizing, path):
         raise OutputError(f"{path}: bias sweep does not match the deck")
 
 
-def run_corner(sizing, corner, folder, temperatures=TEMPERATURES, signoff=None):
+def run_corner(sizing, corner, folder, temperatures=TEMPERATURES, signoff=None, supplies=None):
+    """Run one corner; return its tables by temperature, or by (temperature, supply) with supplies."""
     folder.mkdir(parents=True, exist_ok=True)
-    for temperature in temperatures:
-        (folder / table_name(temperature)).unlink(missing_ok=True)
-    (folder / "probe.sp").write_text(deck(sizing, corner, temperatures, signoff))
+    keys = [(temperature, supply) for temperature in temperatures for supply in supplies] if supplies else temperatures
+    for key in keys:
+        (folder / table_name(*key if supplies else (key,))).unlink(missing_ok=True)
+    (folder / "probe.sp").write_text(deck(sizing, corner, temperatures, signoff, supplies))
 
     # run one ngspice on one thread
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -281,17 +321,17 @@ def run_corner(sizing, corner, folder, temperatures=TEMPERATURES, signoff=None):
     if result.returncode != 0:
         raise RunError(f"{corner}: ngspice exited with {result.returncode}, see {folder / 'probe.log'}")
     try:
-        check_log(log, temperatures)
+        check_log(log, temperatures, supplies)
     except RunError as error:
         raise RunError(f"{corner}: {error}, see {folder / 'probe.log'}") from None
 
     # read the tables
     rows = sizing.control_points().size * sizing.bias_points().size
     tables = {}
-    for temperature in temperatures:
-        path = folder / table_name(temperature)
-        tables[temperature] = parse_table(path, rows, columns(sizing, extracted=bool(signoff)))
-        check_grid(tables[temperature], sizing, path)
+    for key in keys:
+        path = folder / table_name(*key if supplies else (key,))
+        tables[key] = parse_table(path, rows, columns(sizing, extracted=bool(signoff)))
+        check_grid(tables[key], sizing, path)
     return tables, time.monotonic() - started
 
 
@@ -312,6 +352,7 @@ class Point:
     tail_v: float
     overdrive_v: float
     band: tuple
+    supply: float = VDD
 
     @property
     def meets(self):
@@ -325,7 +366,7 @@ class Point:
         )
 
 
-def evaluate(table, sizing, corner, temperature):
+def evaluate(table, sizing, corner, temperature, supply=VDD):
     """Find the bias with the smallest V_cpn error among those that keep span, currents and tail B."""
     control = sizing.control_points()
     bias = sizing.bias_points()
@@ -395,6 +436,7 @@ def evaluate(table, sizing, corner, temperature):
         tail_v=best["tail"],
         overdrive_v=best["overdrive"],
         band=band,
+        supply=supply,
     )
 
 
@@ -402,7 +444,7 @@ def format_point(point):
     bias = "none" if point.bias is None else f"{point.bias:.2f}"
     band = f"{point.band[0]:.2f}-{point.band[1]:.2f}" if point.band else "none"
     return (
-        f"{point.corner:>6} {point.temperature:>5} {point.span_db:7.2f} {point.error_db:6.3f} "
+        f"{point.corner:>6} {point.temperature:>5} {point.supply:4.1f} {point.span_db:7.2f} {point.error_db:6.3f} "
         f"{bias:>5} {band:>9} {point.overdrive_v * 1e3:5.0f} {point.neg_a * 1e6:6.1f} {point.converter_a * 1e6:6.1f} "
         f"{point.rail_v:6.3f} {point.cpn_low_v * 1e3:5.0f} {point.cpn_high_v * 1e3:5.0f} {point.tail_v * 1e3:5.0f} "
         f"{point.yx_span_db:7.2f} {point.yx_error_db:6.3f} {'yes' if point.meets else 'no':>5}"
@@ -410,16 +452,16 @@ def format_point(point):
 
 
 HEADER = (
-    f"{'corner':>6} {'temp':>5} {'span':>7} {'error':>6} {'vbias':>5} {'band':>9} {'m1ov':>5} "
+    f"{'corner':>6} {'temp':>5} {'vdd':>4} {'span':>7} {'error':>6} {'vbias':>5} {'band':>9} {'m1ov':>5} "
     f"{'ineg':>6} {'iconv':>6} {'vreg':>6} {'cpnlo':>5} {'cpnhi':>5} {'tailb':>5} "
     f"{'yxspan':>7} {'yxerr':>6} {'meets':>5}\n"
-    f"{'':>6} {'C':>5} {'dB':>7} {'dB':>6} {'V':>5} {'V':>9} {'mV':>5} "
+    f"{'':>6} {'C':>5} {'V':>4} {'dB':>7} {'dB':>6} {'V':>5} {'V':>9} {'mV':>5} "
     f"{'uA':>6} {'uA':>6} {'V':>6} {'mV':>5} {'mV':>5} {'mV':>5} "
     f"{'dB':>7} {'dB':>6} {'':>5}"
 )
 
 
-def describe(sizing):
+def describe(sizing, supplies=None):
     devices = ", ".join(
         f"{name} {getattr(sizing, name.lower()).text()}" for name in ("M1", "M2", "M3", "M4", "M5", "M6", "M7")
     )
@@ -427,27 +469,33 @@ def describe(sizing):
         f"attempt {sizing.name}: {sizing.change}\n"
         f"  W/L in um x fingers: {devices}\n"
         f"  window {sizing.control_low:.2f} to {sizing.control_high:.2f} V, core {sizing.core:.2f} V, "
-        f"reference {sizing.reference * 1e6:g} uA, VDD {VDD:g} V"
+        f"reference {sizing.reference * 1e6:g} uA, "
+        + (f"VDD {', '.join(f'{each:.1f}' for each in supplies)} V on the library's rail" if supplies
+           else f"VDD {VDD:g} V on an ideal rail follower")
     )
 
 
-def probe(sizing, root, corners=CORNERS, temperatures=TEMPERATURES):
+def probe(sizing, root, corners=CORNERS, temperatures=TEMPERATURES, supplies=None):
     """Run every corner of one sizing, two at a time, and return its points."""
-    print(describe(sizing), flush=True)
+    print(describe(sizing, supplies), flush=True)
+    folder = root / (f"{sizing.name}_rail" if supplies else sizing.name)
 
     def one(corner):
         print(f"  {sizing.name} {corner}: running", flush=True)
-        tables, seconds = run_corner(sizing, corner, root / sizing.name / corner, temperatures)
+        tables, seconds = run_corner(sizing, corner, folder / corner, temperatures, supplies=supplies)
         print(f"  {sizing.name} {corner}: finished in {seconds:.1f} s", flush=True)
-        return [evaluate(tables[each], sizing, corner, each) for each in temperatures]
+        if not supplies:
+            return [evaluate(tables[each], sizing, corner, each) for each in temperatures]
+        return [evaluate(tables[(temperature, supply)], sizing, corner, temperature, supply)
+                for temperature in temperatures for supply in supplies]
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         results = list(pool.map(one, corners))
     return [point for points in results for point in points]
 
 
-def report(sizing, points):
-    lines = [describe(sizing), HEADER] + [format_point(point) for point in points]
+def report(sizing, points, supplies=None):
+    lines = [describe(sizing, supplies), HEADER] + [format_point(point) for point in points]
     meeting = sum(point.meets for point in points)
     lines.append(f"  {meeting} of {len(points)} points meet the budget")
     return "\n".join(lines) + "\n"
@@ -491,10 +539,53 @@ def worst_figures(points):
     }
 
 
+def band_text(band):
+    return f"{band[0]:.2f}-{band[1]:.2f}" if band else "none"
+
+
+def compare_bands(ideal, rail):
+    """One line a rail point with the band of the ideal follower at its corner and temperature."""
+    reference = {(point.corner, point.temperature): point for point in ideal}
+    lines = [f"{'corner':>6} {'temp':>5} {'vdd':>4} {'band':>9} {'ideal':>9} {'vbias':>5} {'error':>6} "
+             f"{'span':>6} {'vreg':>6} {'meets':>5}"]
+    for point in rail:
+        follower = reference[(point.corner, point.temperature)]
+        bias = "none" if point.bias is None else f"{point.bias:.2f}"
+        lines.append(f"{point.corner:>6} {point.temperature:>5} {point.supply:4.1f} {band_text(point.band):>9} "
+                     f"{band_text(follower.band):>9} {bias:>5} {point.error_db:6.3f} {point.span_db:6.2f} "
+                     f"{point.rail_v:6.3f} {'yes' if point.meets else 'no':>5}")
+    return "\n".join(lines) + "\n"
+
+
+def rail_probe(root):
+    """The design on the ideal follower at 3.3 V and on the library's rail at every supply, and its verdict."""
+    sizing = ATTEMPTS[-1]
+    root.mkdir(parents=True, exist_ok=True)
+    try:
+        ideal = probe(sizing, root)
+        rail = probe(sizing, root, supplies=SUPPLIES)
+    except (RunError, OutputError) as error:
+        print(f"neg_corners: {error}", file=sys.stderr)
+        return 1
+    text = report(sizing, rail, SUPPLIES) + "\nV_bias band on the rail beside the ideal follower's at 3.3 V\n"
+    text += compare_bands(ideal, rail)
+    print(text, flush=True)
+    (root / "rail_summary.txt").write_text(text)
+
+    missing = [f"{point.corner} {point.temperature} C {point.supply:.1f} V" for point in rail if not point.meets]
+    if missing:
+        print(f"neg_corners: the rail misses the budget at {', '.join(missing)}")
+        return 2
+    print(f"neg_corners: the rail meets the budget at all {len(rail)} points")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m segdblin.study.neg_corners")
     parser.add_argument("--attempt", action="append", help="run only this attempt (repeatable)")
     parser.add_argument("--out", default="build/probe/neg_corners", help="output folder")
+    parser.add_argument("--rail", action="store_true",
+                        help="run the design on the library's rail at 3.0, 3.3 and 3.6 V beside the ideal follower")
     parser.add_argument("--signoff", action="store_true",
                         help="run the design once as a signoff bench, at the corner and on the netlist it gives")
     arguments = parser.parse_args(argv)
@@ -508,6 +599,9 @@ def main(argv=None):
     if not library_path().is_file():
         print(f"neg_corners: model library {library_path()} not found", file=sys.stderr)
         return 1
+
+    if arguments.rail:
+        return rail_probe(pathlib.Path(arguments.out))
 
     # pick the attempts
     known = {sizing.name: sizing for sizing in ATTEMPTS}

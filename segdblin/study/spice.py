@@ -57,8 +57,12 @@ def run_deck(folder: pathlib.Path, name: str, text: str, end: str) -> str:
     return log
 
 
-def parse_table(path, rows, names):
-    """Read one wrdata table of the named vectors and return it as arrays."""
+def parse_table(path, rows, names, scale="v-sweep"):
+    """Read one wrdata table of the named vectors and return it as arrays.
+
+    rows is the row count the deck must have written, or None for any count of at least 2; the
+    scale (the sweep or time) is returned under its own name when rows is None.
+    """
     path = pathlib.Path(path)
     if not path.is_file():
         raise OutputError(f"{path}: no such output")
@@ -68,7 +72,7 @@ def parse_table(path, rows, names):
 
     # check the header
     header = text[0].split()
-    if header != ["v-sweep", *names]:
+    if header != [scale, *names]:
         raise OutputError(f"{path}:1: unexpected header {text[0].strip()!r}")
 
     # read every row
@@ -84,11 +88,16 @@ def parse_table(path, rows, names):
         if not all(math.isfinite(each) for each in row):
             raise OutputError(f"{path}:{number}: non-finite value in {line.strip()!r}")
         values.append(row)
-    if len(values) != rows:
+    if rows is None and len(values) < 2:
+        raise OutputError(f"{path}: {len(values)} rows, at least 2 are needed")
+    if rows is not None and len(values) != rows:
         raise OutputError(f"{path}: {len(values)} rows, expected {rows}")
 
     array = np.array(values)
-    return {name: array[:, index + 1] for index, name in enumerate(names)}
+    table = {name: array[:, index + 1] for index, name in enumerate(names)}
+    if rows is None:
+        table[scale] = array[:, 0]
+    return table
 
 
 def read_printed(text: str, names: list[str]) -> dict[str, np.ndarray]:

@@ -1,0 +1,262 @@
+"""Regulated rail bench"""
+
+import argparse
+import dataclasses
+import math
+import os
+import re
+import pathlib
+import sys
+
+import numpy as np
+
+from segdblin import settle
+from segdblin.blocks.neg import neg_subcircuit
+from segdblin.blocks.rail import rail_subcircuit
+from segdblin.study.neg_corners import ATTEMPTS, converter_subcircuit
+from segdblin.study.spice import OutputError, RunError, library_path, parse_table, run_deck
+
+DESIGN = ATTEMPTS[-1]
+WINDOW = (DESIGN.control_low, DESIGN.control_high)
+SUPPLY_LOW = 3.0
+SUPPLY_HIGH = 3.6
+SUPPLY_REFERENCE = 3.3
+SWEEP = (2.4, 3.6, 0.005)
+DROPOUT_TOLERANCE_V = 0.010
+RAMP_S = 100e-6
+RECORD_S = 30e-6
+SETTLE_TOLERANCE = 0.01
+STEP_V = 0.1
+EDGE_S = 10e-9
+STEP_AT_S = 1e-6
+STEP_HOLD_S = 10e-6
+
+# V_bias with the least V_cpn error at each corner and temperature, from the corner probe's results
+# (doc/neg_probe.rst, attempt a5 on the ideal follower at 3.3 V); the bias circuit replaces it
+BEST_BIAS = {
+    ("tt", -40): 1.32, ("tt", 27): 1.24, ("tt", 125): 1.12,
+    ("ss", -40): 1.36, ("ss", 27): 1.28, ("ss", 125): 1.16,
+    ("ff", -40): 1.28, ("ff", 27): 1.20, ("ff", 125): 1.07,
+    ("sf", -40): 1.22, ("sf", 27): 1.14, ("sf", 125): 1.02,
+    ("fs", -40): 1.43, ("fs", 27): 1.34, ("fs", 125): 1.21,
+}
+
+POINT = ("v(vreg)", "i(vdd)", "i(vload)")
+POINT_LINE = re.compile(r"^rail\.point (lo|hi) (\S+) (\S+) (\S+)\s*$", re.M)
+
+
+@dataclasses.dataclass(frozen=True)
+class Run:
+    corner: str
+    temperature: int
+    supply: float
+
+    @property
+    def bias(self) -> float:
+        key = (self.corner, self.temperature)
+        if key not in BEST_BIAS:
+            raise RunError(f"no V_bias for {self.corner} at {self.temperature} C in the probe's table")
+        return BEST_BIAS[key]
+
+    @property
+    def step(self) -> float:
+        """The supply step, toward the middle of the range so that both levels lie within it."""
+        return STEP_V if self.supply + STEP_V <= SUPPLY_HIGH + 1e-9 else -STEP_V
+
+
+def step_points(run: Run) -> list[tuple[float, float]]:
+    high = run.supply + run.step
+    first, second = STEP_AT_S, STEP_AT_S + STEP_HOLD_S
+    return [(0, run.supply), (first, run.supply), (first + EDGE_S, high), (second, high),
+            (second + EDGE_S, run.supply), (second + STEP_HOLD_S, run.supply)]
+
+
+def pwl(points) -> str:
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def deck(run: Run, models: list[str]) -> str:
+    """One deck: the operating point and supply sweep at both window ends, the ramp, and the steps."""
+    low, high = WINDOW
+    start, stop, step = SWEEP
+    ramp = [(0, 0), (RAMP_S, run.supply)]
+    lines = [
+        f"Regulated rail bench, {run.corner}, {run.temperature} C, {run.supply:.2f} V",
+        *models,
+        converter_subcircuit(DESIGN),
+        f"VDD vdd 0 dc {run.supply:g} pwl({pwl(ramp)})",
+        f"VCORE core 0 {DESIGN.core:g}",
+        f"IREF vdd iref {DESIGN.reference:g}",
+        f"VBIAS vbias 0 {run.bias:g}",
+        f"VCTRL vctrl 0 {low:g}",
+        "XRAIL vdd 0 core iref vreg rail",
+        "VLOAD vreg load 0",
+        "XNEG load 0 vctrl vbias vx vy neg",
+        "XCONVERTER load 0 vx vy vcn vcp converter",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"option temp={run.temperature}",
+        "",
+        "* operating point and supply sweep at both window ends",
+        "foreach control lo hi",
+        '  if $control eq "lo"',
+        f"    alter VCTRL {low:g}",
+        "  else",
+        f"    alter VCTRL {high:g}",
+        "  end",
+        "  op",
+        '  echo "rail.point $control $&v(vreg) $&i(vdd) $&i(vload)"',
+        f"  dc VDD {start:g} {stop:g} {step:g}",
+        "  wrdata sweep_{$control}.txt v(vreg)",
+        "end",
+        "",
+        "* VDD ramp from zero",
+        f"alter VCTRL {low:g}",
+        f"tran 20n {RAMP_S + RECORD_S:g} 0 50n",
+        "wrdata ramp.txt v(vreg) v(vdd)",
+        "",
+        "* supply steps",
+        f"alter @VDD[pwl] = [ {pwl(step_points(run))} ]",
+        f"tran 2n {STEP_AT_S + 2 * STEP_HOLD_S:g} 0 5n",
+        "wrdata step.txt v(vreg) v(vdd)",
+        "echo rail.end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def own_models(run: Run) -> list[str]:
+    return [f".lib {library_path()} {run.corner}", ".option rshunt=1e12",
+            neg_subcircuit().text(), rail_subcircuit().text()]
+
+
+def signoff_models() -> list[str]:
+    return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+
+
+@dataclasses.dataclass(frozen=True)
+class Figures:
+    vreg_v: float
+    quiescent_ua: float
+    dropout_v: float
+    dropout_margin_mv: float
+    line_mv: float
+    startup_us: float
+    overshoot_pct: float
+
+
+def read_points(log: str) -> dict[str, dict[str, float]]:
+    """The operating point at each window end, from the lines that the deck echoes."""
+    points = {}
+    for match in POINT_LINE.finditer(log):
+        control = match.group(1)
+        if control in points:
+            raise OutputError(f"operating point at V_ctrl,{control} printed twice")
+        try:
+            values = [float(word) for word in match.groups()[1:]]
+        except ValueError:
+            raise OutputError(f"cannot read {match.group(0).strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise OutputError(f"non-finite value in {match.group(0).strip()!r}")
+        points[control] = dict(zip(POINT, values))
+    missing = [control for control in ("lo", "hi") if control not in points]
+    if missing:
+        raise OutputError(f"no operating point at V_ctrl,{' or '.join(missing)}")
+    return points
+
+
+def figures(folder: pathlib.Path, log: str) -> Figures:
+    """The rail's figures from the log and the tables that one deck wrote."""
+    points = read_points(log)
+    vreg, quiescent, dropout, line = [], [], [], []
+    for control in ("lo", "hi"):
+        point = points[control]
+        vreg.append(point["v(vreg)"])
+
+        # count the reference current, not the NEG and converter
+        quiescent.append(-point["i(vdd)"] - point["i(vload)"])
+        sweep = parse_table(folder / f"sweep_{control}.txt", None, ["v(vreg)"])
+        dropout.append(settle.dropout_supply(sweep["v-sweep"], sweep["v(vreg)"], SUPPLY_REFERENCE,
+                                             DROPOUT_TOLERANCE_V))
+        line.append(settle.line_change(sweep["v-sweep"], sweep["v(vreg)"], SUPPLY_LOW, SUPPLY_HIGH))
+
+    # settle after the ramp to the operating point at V_ctrl,lo
+    ramp = parse_table(folder / "ramp.txt", None, ["v(vreg)", "v(vdd)"], scale="time")
+    startup = settle.settle_time(ramp["time"], ramp["v(vreg)"], RAMP_S, SETTLE_TOLERANCE, final=vreg[0])
+
+    # judge each edge against the level it settles to before the next
+    step = parse_table(folder / "step.txt", None, ["v(vreg)", "v(vdd)"], scale="time")
+    overshoot = []
+    edges = [STEP_AT_S, STEP_AT_S + STEP_HOLD_S, STEP_AT_S + 2 * STEP_HOLD_S]
+    for begin, end in zip(edges, edges[1:]):
+        inside = (step["time"] >= begin) & (step["time"] <= end)
+        overshoot.append(settle.overshoot_pct(step["time"][inside], step["v(vreg)"][inside], step["time"][inside][0]))
+
+    worst_dropout = max(dropout)
+    return Figures(
+        vreg_v=max(vreg),
+        quiescent_ua=max(quiescent) * 1e6,
+        dropout_v=worst_dropout,
+        dropout_margin_mv=(SUPPLY_LOW - worst_dropout) * 1e3,
+        line_mv=max(line) * 1e3,
+        startup_us=startup * 1e6,
+        overshoot_pct=max(overshoot),
+    )
+
+
+def run_bench(run: Run, folder: pathlib.Path, models: list[str]) -> Figures:
+    for name in ("sweep_lo.txt", "sweep_hi.txt", "ramp.txt", "step.txt"):
+        (folder / name).unlink(missing_ok=True)
+    log = run_deck(folder, "rail.sp", deck(run, models), "rail.end")
+    return figures(folder, log)
+
+
+def print_figures(result: Figures):
+    for field in dataclasses.fields(result):
+        print(f"{field.name} = {getattr(result, field.name):.6g}", flush=True)
+
+
+def signoff_bench() -> int:
+    names = ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"railbench: {', '.join(missing)} not set; --signoff runs under signoff", file=sys.stderr)
+        return 1
+    try:
+        run = Run(os.environ["SIGNOFF_PROCESS"], int(float(os.environ["SIGNOFF_TEMP"])),
+                  float(os.environ["SIGNOFF_VDD"]))
+        result = run_bench(run, pathlib.Path(os.environ["SIGNOFF_DIR"]), signoff_models())
+    except (RunError, OutputError, ValueError) as error:
+        print(f"railbench: {error}", file=sys.stderr)
+        return 1
+    print_figures(result)
+    return 0
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m segdblin.railbench")
+    parser.add_argument("--signoff", action="store_true", help="run under signoff, on the netlists it gives")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=int, default=27)
+    parser.add_argument("--vdd", type=float, default=SUPPLY_REFERENCE)
+    parser.add_argument("--out", default="build/bench/rail", type=pathlib.Path)
+    arguments = parser.parse_args(argv)
+    if arguments.signoff:
+        return signoff_bench()
+
+    # run on the library's own netlists
+    run = Run(arguments.corner, arguments.temp, arguments.vdd)
+    try:
+        result = run_bench(run, arguments.out, own_models(run))
+    except (RunError, OutputError, ValueError) as error:
+        print(f"railbench: {error}", file=sys.stderr)
+        return 1
+    print_figures(result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
