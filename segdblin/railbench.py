@@ -190,9 +190,9 @@ def figures(folder: pathlib.Path, log: str) -> Figures:
     # judge each edge against the level it settles to before the next
     step = parse_table(folder / "step.txt", None, ["v(vreg)", "v(vdd)"], scale="time")
     overshoot = []
-    edges = [STEP_AT_S, STEP_AT_S + STEP_HOLD_S, STEP_AT_S + 2 * STEP_HOLD_S]
+    edges = [STEP_AT_S, STEP_AT_S + STEP_HOLD_S, math.inf]
     for begin, end in zip(edges, edges[1:]):
-        inside = (step["time"] >= begin) & (step["time"] <= end)
+        inside = (step["time"] >= begin) & (step["time"] < end)
         overshoot.append(settle.overshoot_pct(step["time"][inside], step["v(vreg)"][inside], step["time"][inside][0]))
 
     worst_dropout = max(dropout)
