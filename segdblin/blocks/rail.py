@@ -62,10 +62,13 @@ class RailSizing(Primitive):
         return rail_layout(self, name), rail_subcircuit(self, name)
 
 
-def rail_subcircuit(sizing: RailSizing = RailSizing(), name: str = "rail") -> Subcircuit:
-    subcircuit = Subcircuit(name, list(PORTS), title=f"{name}: regulated generator rail")
+def rail_subcircuit(sizing: RailSizing = RailSizing(), name: str = "rail", feedback: str = "VREG") -> Subcircuit:
+    """The rail's netlist; a feedback net other than VREG opens the loop at the pair's gate and adds it as a port."""
+    ports = list(PORTS) + ([] if feedback == "VREG" else [feedback])
+    subcircuit = Subcircuit(name, ports, title=f"{name}: regulated generator rail")
     for part in sizing.parts():
         _, child = part.primitive.draw(f"{name}_{part.prefix.lower()}")
-        for line in child.renamed(part.prefix, part.nets):
+        nets = {port: feedback if net == "VREG" and port == "GB" else net for port, net in part.nets.items()}
+        for line in child.renamed(part.prefix, nets):
             subcircuit.add(line)
     return subcircuit
