@@ -34,9 +34,12 @@ def test_device_counts_follow_the_parts():
 
 
 def test_replica_matches_m3_with_its_well_on_its_source():
+    # four copies of M3 at four times the reference current run at the corner probe's density
     sizing = RailSizing()
-    assert (sizing.replica.w, sizing.replica.l, sizing.replica.fingers) == (
-        NegSizing().load.w, NegSizing().load.l, NegSizing().load.fingers)
+    load = NegSizing().load
+    copies = sizing.replica.fingers // load.fingers
+    assert (sizing.replica.w, sizing.replica.l, sizing.replica.fingers) == (load.w, load.l, copies * load.fingers)
+    assert sizing.source.ratio[1] / sizing.source.ratio[0] == copies
     replica = [words for words in instances(rail_subcircuit(sizing).text()) if words[0].startswith("XMRM")]
     print(replica)
     assert replica and all(words[1:5] == ["VCORE", "VCORE", "REP", "REP"] for words in replica)

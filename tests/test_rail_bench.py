@@ -191,9 +191,9 @@ def test_vreg_against_the_ideal_follower(cold, tmp_path):
 
 
 def test_quiescent_against_the_mirror_ratios(cold):
-    # the reference, two tail units, the PMOS mirror's input and the replica, each one reference current
+    # the reference, two tail units and the PMOS mirror's input at one reference current each, the replica at four
     result, _ = cold
-    hand = 5 * ATTEMPTS[-1].reference * 1e6
+    hand = 8 * ATTEMPTS[-1].reference * 1e6
     print(f"quiescent {result.quiescent_ua:.3f} uA, hand {hand:.3f} uA")
     assert result.quiescent_ua == pytest.approx(hand, rel=0.1)
 

@@ -24,21 +24,22 @@ class Part:
     nets: dict[str, str]
 
 
-# Sizes of the rail (doc/rail.rst). The replica is M3 of the NEG (NegSizing.load).
+# Sizes of attempt m2 of the rail's mismatch study (doc/rail.rst). The replica is four copies of M3 of the
+# NEG (NegSizing.load) at four times the corner probe's 1.5 uA, so V_reg is the probe's rail.
 @dataclass(frozen=True)
 class RailSizing(Primitive):
     """A PMOS-pass regulator that holds VREG at VCORE plus the V_SG of a replica of M3.
 
     IREF takes the reference current in; an NMOS mirror copies it twice to the amplifier's tail and
-    once to a PMOS mirror, which feeds the replica from VDD. The NMOS pair compares the replica's
+    once to a PMOS mirror, which feeds the replica from VDD at four times the reference. The NMOS pair compares the replica's
     source REP with VREG, and its PMOS mirror load drives the gate GP of the pass device. CC from GP
     to VREG splits the poles, and CL decouples VREG to VSS.
     """
 
     reference: Mirror = Mirror(Mosfet("nfet_g5v0d10v5", um(2), um(4), 2), (1, 2, 1))
-    source: Mirror = Mirror(Mosfet("pfet_g5v0d10v5", um(2), um(4), 2), (1, 1))
-    replica: Mosfet = Mosfet("pfet_g5v0d10v5", um(1.45), um(2), 2)
-    pair: DiffPair = DiffPair(Mosfet("nfet_g5v0d10v5", um(2), um(2), 4))
+    source: Mirror = Mirror(Mosfet("pfet_g5v0d10v5", um(2), um(4), 2), (1, 4))
+    replica: Mosfet = Mosfet("pfet_g5v0d10v5", um(1.45), um(2), 8)
+    pair: DiffPair = DiffPair(Mosfet("nfet_g5v0d10v5", um(2), um(2), 8))
     load: Mirror = Mirror(Mosfet("pfet_g5v0d10v5", um(2), um(2), 2), (1, 1))
     pass_device: Mosfet = Mosfet("pfet_g5v0d10v5", um(4), um(0.5), 4)
     miller: MimArray = MimArray(MimCap(um(20), um(20)), 2, 2)
