@@ -253,11 +253,11 @@ def test_startup_against_a_second_run_and_the_slew(tmp_path):
     measured = (printed(log, "check.entered") - railbench.RAMP_S) * 1e6
 
     # slew the rail up by the core step at the tail current into CC, then settle 1 % at the loop's crossover
-    # (1.48 MHz at tt, -40 C, 3.0 V and V_ctrl,lo in python -m segdblin.study.rail_loop)
+    # (1.66 MHz at tt, -40 C, 3.0 V and V_ctrl,lo in python -m segdblin.study.rail_loop)
     sizing = RailSizing()
     tail = 2 * ATTEMPTS[-1].reference
     miller = sizing.miller.count * 2e-15 * (sizing.miller.unit.w.nm / 1e3) * (sizing.miller.unit.l.nm / 1e3)
-    hand = (ATTEMPTS[-1].core * miller / tail + np.log(100) / (2 * np.pi * 1.48e6)) * 1e6
+    hand = (ATTEMPTS[-1].core * miller / tail + np.log(100) / (2 * np.pi * 1.66e6)) * 1e6
     print(f"start-up {first.startup_us:.3f} us, second run {measured:.3f} us, hand {hand:.2f} us")
     assert first.startup_us == pytest.approx(measured, abs=0.1)
     assert first.startup_us == pytest.approx(hand, rel=0.4)

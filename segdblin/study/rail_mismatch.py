@@ -9,17 +9,20 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from segdblin import measure
 from segdblin.blocks.neg import neg_subcircuit
 from segdblin.blocks.rail import RailSizing, rail_subcircuit
 from segdblin.devices import Mosfet
 from segdblin.layout.mirror import Mirror
 from segdblin.layout.pair import DiffPair
 from segdblin.railbench import BEST_BIAS, DESIGN, WINDOW
+from segdblin.study import neg_corners
 from segdblin.study.neg_corners import converter_subcircuit
 from segdblin.study.spice import OutputError, RunError, library_path, run_deck
 from segdblin.units import um
 
 SEEDS = range(1, 41)
+CORE_SHIFTS = (-0.02, -0.01, 0.0, 0.01, 0.02)
 SUPPLY = 3.3
 TEMPERATURE = 27
 RESULT = re.compile(r"^rail\.result (\S+) (\S+) (\S+)\s*$", re.M)
@@ -112,9 +115,30 @@ def spread(nominal, samples) -> dict[str, float]:
     }
 
 
+def core_cost(root: pathlib.Path, shifts=CORE_SHIFTS) -> list[tuple[float, float, float]]:
+    """V_cpn error at the tt, 27 C best V_bias and the best V_bias itself, with the rail moved by each shift.
+
+    The probe's ideal follower carries the shift through its core voltage.
+    """
+    bias = BEST_BIAS[("tt", TEMPERATURE)]
+    results = []
+    for shift in shifts:
+        sizing = dataclasses.replace(DESIGN, core=DESIGN.core + shift, name=f"shift{shift * 1e3:+.0f}mV")
+        tables, _ = neg_corners.run_corner(sizing, "tt", root / "cost" / sizing.name, (TEMPERATURE,))
+        table = tables[TEMPERATURE]
+        control, levels = sizing.control_points(), sizing.bias_points()
+        cpn = (table["v(vcn)"] - table["v(vcp)"]).reshape(levels.size, control.size)
+        index = int(np.argmin(np.abs(levels - bias)))
+        best = neg_corners.evaluate(table, sizing, "tt", TEMPERATURE)
+        results.append((shift, measure.error_db(control, cpn[index]), best.bias))
+    return results
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m segdblin.study.rail_mismatch")
     parser.add_argument("--out", default="build/study/rail_mismatch", type=pathlib.Path)
+    parser.add_argument("--cost", action="store_true",
+                        help="also run the probe with the rail moved, to price a shift of V_reg in dB")
     arguments = parser.parse_args(argv)
     print(f"{len(SEEDS)} seeds at tt, {TEMPERATURE} C, {SUPPLY:g} V, V_ctrl {WINDOW[0]:g} V", flush=True)
     for attempt in ATTEMPTS:
@@ -126,6 +150,15 @@ def main(argv=None) -> int:
         print(f"attempt {attempt.name}: {attempt.change}", flush=True)
         for name, value in figures.items():
             print(f"  {name} = {value:.4g}", flush=True)
+    if arguments.cost:
+        try:
+            results = core_cost(arguments.out)
+        except (RunError, OutputError) as error:
+            print(f"rail_mismatch: {error}", file=sys.stderr)
+            return 1
+        print(f"V_cpn error at tt, {TEMPERATURE} C and V_bias {BEST_BIAS[('tt', TEMPERATURE)]:g} V with V_reg moved")
+        for shift, error, best in results:
+            print(f"  shift {shift * 1e3:+.0f} mV: error {error:.3f} dB, best V_bias {best:.2f} V", flush=True)
     return 0
 
 

@@ -1,0 +1,105 @@
+Regulated generator rail
+========================
+
+The NEG and the converter run from the rail VREG, not from VDD. VREG is a core voltage plus the V_SG of a pfet_g5v0d10v5 diode that is a replica of M3, so that the PMOS threshold that the gain law sees (V_reg - \|V_thp\|) follows the core voltage and not the supply (findings R1 and R2 of ``design_review.rst``). The cell ``rail`` holds the regulator that makes it. The library draws it from its primitives with ``RailSizing`` in ``segdblin/blocks/rail.py``.
+
+Circuit
+-------
+
+The replica MR sits with its gate and drain on VCORE and its source and n-well on REP, and a PMOS mirror feeds it from VDD. The error amplifier is an NMOS pair with a PMOS mirror load. Its gate on the mirror's diode side takes VREG and its other gate takes REP, so its output GP rises when VREG rises. GP drives the gate of the pass device MP, which sources the NEG and converter current from VDD into VREG. CC from GP to VREG splits the poles of the two stages, and CL decouples VREG to VSS. An NMOS mirror takes the reference current at IREF and copies it twice to the pair's tail and once to the PMOS mirror, which gives the replica four times the reference.
+
+=====  ===========================================================
+port   use
+=====  ===========================================================
+VDD    supply, 3.0 to 3.6 V
+VSS    ground
+VCORE  core voltage, 1.2 V, on the replica's gate and drain
+IREF   reference current in, 1.5 µA, into the NMOS mirror's diode
+VREG   the rail, to the NEG and the converter
+=====  ===========================================================
+
+==========  ==================================  ===========================  =========================================
+part        primitive                           size                         nets
+==========  ==================================  ===========================  =========================================
+MN          NMOS mirror 1:2:1                   units of 2 x 2/4 µm          IN IREF, outputs TAIL and PB, on VSS
+MS          PMOS mirror 1:4                     units of 2 x 2/4 µm          IN PB, output REP, on VDD
+MR          pfet_g5v0d10v5, replica of M3       8 x 1.45/2 µm                D and G on VCORE, S and B on REP
+MA          NMOS common-centroid pair           8 x 2/2 µm a side            drains GP and DB, gates REP and VREG, TAIL
+ML          PMOS mirror 1:1                     units of 2 x 2/2 µm          IN DB, output GP, on VDD
+MP          pfet_g5v0d10v5, pass device         4 x 4/0.5 µm                 D VREG, G GP, S and B on VDD
+CC          MiM array, 2 by 2                   units of 20 x 20 µm          top GP, bottom VREG
+CL          MiM array, 3 by 2                   units of 20 x 20 µm          top VREG, bottom VSS
+==========  ==================================  ===========================  =========================================
+
+The quiescent current is eight reference currents, 12 µA: the reference itself, two in the tail, one in the PMOS mirror's input and four in the replica. The NEG and the converter draw 11 to 28 µA more through MP.
+
+The core voltage and the reference current come from the constant-gm bias, which is the next part of the block and is not built yet. Until it is, every bench holds VCORE at 1.2 V and drives IREF from an ideal 1.5 µA source on VDD, and the NEG's V_bias is the probe's best value at each corner and temperature. These are the only ideal sources in the benches besides VDD and V_ctrl.
+
+The corner probe on the rail
+----------------------------
+
+The corner probe of ``neg_probe.rst`` runs the NEG and converter with the library's rail in place of the ideal follower at 3.0, 3.3 and 3.6 V, which is 45 points. You run it with::
+
+    python3 -m segdblin.study.neg_corners --rail
+
+It runs the design on the ideal follower at 3.3 V first and then on the rail at the three supplies, five corners at a time two in parallel, and prints both bands side by side. It exits with 0 when every point meets the generator's budget and with 2 when one misses.
+
+The table is from a run on commit b49149b, which took 2 min 15 s on two cores. All 45 points meet the budget. The worst error is 0.331 dB (fs, -40 °C, 3.0 V) and the least span 12.01 dB (fs, 125 °C). Each band is the lowest and highest V_bias in 10 mV steps that meets the whole budget. On the rail, the band is the same at the three supplies at 13 of the 15 corners and temperatures. At ff, -40 °C and at fs, -40 °C it moves by one step at one end. Against the ideal follower it moves by one step at one end at five points, and never by more, so the rail closes the supply part of R1's probe. V_reg rises by 1.5 to 3 mV from 3.0 to 3.6 V and stays at or below 2.562 V.
+
+TABLE
+
+
+Loop gain
+---------
+
+``python3 -m segdblin.study.rail_loop`` opens the loop at the gate of the pair that takes VREG (1 TH closes it for DC, and 1 TF feeds the AC source in), with the NEG and converter as the load, and prints the DC loop gain, the 0 dB crossover and the phase margin at every corner, at -40 and 125 °C, at 3.0 and 3.6 V and at both window ends. It exits with 2 when any margin is below 45°.
+
+On commit b49149b the DC loop gain was 65.4 to 75.0 dB, the crossover 0.98 to 1.74 MHz and the phase margin 63.4 to 72.6° over the 40 loops. The least margin is at sf, 125 °C, 3.0 V and V_ctrl,hi, where the NEG draws least current and the pass device's transconductance, which sets the output pole at gm/CL, is lowest.
+
+Mismatch
+--------
+
+``python3 -m segdblin.study.rail_mismatch`` runs the rail with the NEG and converter at tt, 27 °C and 3.3 V with the kit's tt_mm section and 40 fixed seeds (1 to 40), and prints the spread of V_reg and of the amplifier's offset (V_reg - V_rep) for every attempt in its list.
+
+=======  ===========================================================  ==================  =============  ==================  ====================  =============
+attempt  change                                                       σ of V_reg (mV)     worst shift    offset mean (mV)    σ of offset (mV)      VDD current
+=======  ===========================================================  ==================  =============  ==================  ====================  =============
+m1       replica of 2 x 1.45/2 µm at 1.5 µA, pair of 4 x 2/2 µm a side  9.91                19.95 mV       0.58                4.79                  21.2 µA
+m2       replica of 8 x 1.45/2 µm at 6 µA, pair of 8 x 2/2 µm a side    6.53                15.69 mV       2.18                3.71                  25.8 µA
+=======  ===========================================================  ==================  =============  ==================  ====================  =============
+
+Both attempts ran on commit b49149b, 2.5 min each on two cores. The VDD current includes the NEG and converter. In m1 the replica's own mismatch was the larger part, so m2 takes four copies of it at four times the current, which keeps its current density and V_reg, and doubles the pair. m2 is the design. The offset's mean of 2.2 mV is systematic, and it is part of every figure of the rail below.
+
+What this costs the gain law was read from the corner probe at tt and 27 °C on the ideal follower, with the core voltage moved in 10 mV steps and V_bias held at 1.24 V. The error of V_cpn rose from 0.272 dB to 0.318 and 0.282 dB at -10 and +10 mV, and to 0.364 and 0.314 dB at -20 and +20 mV, while the best V_bias moved by about half of the rail's shift. m2's worst shift of 15.7 mV therefore costs about 0.07 dB at a fixed V_bias. That is the same size as the 0.1 dB that the plan leaves for layout, supply and the bias landing (R16), so the converter's 40-seed row must run with the rail in place.
+
+Bench and rows
+--------------
+
+The bench ``rail`` of ``signoff/dblin_vga.toml`` runs ``python -m segdblin.railbench --signoff`` on the extracted ``rail`` with the extracted ``neg`` and the probe's converter as its load. At each run it takes the operating point and a supply sweep from 2.4 to 3.6 V in 5 mV steps at both window ends, a 100 µs VDD ramp from zero, and two 100 mV supply steps with 10 ns edges. The steps go up from 3.0 and 3.3 V and down from 3.6 V, so that both levels stay within the supply range, and each is followed by a step back. ``python -m segdblin.railbench --corner ss --temp -40 --vdd 3.0`` runs the same deck on the library's netlists.
+
+===================  ===========================================================================================  ==========  ============================
+figure               definition                                                                                   limit       at
+===================  ===========================================================================================  ==========  ============================
+``vreg_v``           V_reg at the operating point, the larger of both window ends                                 2.6 V       -40, 27, 125 °C; 3.0, 3.3, 3.6 V
+``quiescent_ua``     VDD current less the current into the NEG and converter, reference included                  50 µA       -40, 27, 125 °C; 3.0, 3.3, 3.6 V
+``dropout_margin_mv`` 3.0 V minus the lowest supply from which V_reg stays within 10 mV of its 3.3 V value         at least 100 mV  -40 °C; 3.0 V
+``line_mv``          largest minus smallest V_reg over the supply from 3.0 to 3.6 V                              10 mV       -40, 27, 125 °C; 3.3 V
+``startup_us``       time after the ramp ends until V_reg stays within 1 % of its operating point                 20 µs       -40, 125 °C; 3.0, 3.6 V
+``overshoot_pct``    swing back past the final value after each step, against the first peak (``guide.rst``)     20 %        -40, 125 °C; 3.0, 3.6 V
+===================  ===========================================================================================  ==========  ============================
+
+The rows are ``rail_level``, ``rail_quiescent``, ``rail_dropout``, ``rail_line``, ``rail_startup`` and ``rail_overshoot``, each at every corner. The 100 mV of dropout margin keeps V_reg regulated through a 100 mV step down from 3.0 V. The 10 mV of line change is four times what the schematic shows, and in the probe on the rail no V_bias band moved by more than one 10 mV step between 3.0 and 3.6 V.
+
+BENCH_RESULTS
+
+Checks of the figures
+---------------------
+
+``tests/test_rail_bench.py`` runs the bench on the schematic at tt, -40 °C and 3.0 V and compares every figure at that point with a second simulation or a hand calculation.
+
+CHECK_RESULTS
+
+Limits of these runs
+--------------------
+
+The core voltage, the reference current and V_bias are ideal, so the start-up row times the rail alone, which has settled before the ramp ends at every point. The start-up of the block is set by the bias and is timed by the block's own row. The converter is the probe's schematic until it is drawn. The mismatch run covers tt and 27 °C only, and its V_reg spread is not yet part of a gain-law row.
