@@ -7,7 +7,7 @@ export OMP_NUM_THREADS := 1
 
 SOURCES := $(shell find segdblin -name '*.py') pyproject.toml
 
-.PHONY: all build rings test signoff fault-checks neg-bench study clean
+.PHONY: all build rings test signoff fault-checks neg-bench study rail-study clean
 
 all: build
 
@@ -43,6 +43,12 @@ fault-checks: $(VENV)/installed
 
 neg-bench: build
 	ngspice -b benches/neg.sp
+
+# the NEG and converter on the rail at three supplies, the rail's loop gain and its mismatch
+rail-study: $(VENV)/installed
+	$(PYTHON) -m segdblin.study.neg_corners --rail --out build/probe/neg_corners
+	$(PYTHON) -m segdblin.study.rail_loop --out build/study/rail_loop
+	$(PYTHON) -m segdblin.study.rail_mismatch --cost --out build/study/rail_mismatch
 
 # sizing study, steps 1 and 2
 study: $(VENV)/installed

@@ -21,13 +21,13 @@ Findings
      - V_reg is a core voltage plus the V_SG of a pfet_g5v0d10v5 diode matched to M3, and M3 to M5 sit in an n-well tied to V_reg.
      - blocks span and error
      - ``tests/test_build.py::test_neg_topology`` (M3's well on VREG); a schematic probe of the NEG and converter at fs, 125 °C and sf, -40 °C at 3.0 and 3.6 V on the real rail; the gain bench at every corner
-     - M3's well is tied to VREG in ``neg``. The corner probe of ``doc/neg_probe.rst`` ran on a rail built as in this fix, but with an ideal follower and at 3.3 V only. The probe on the real rail at 3.0 and 3.6 V and the gain bench are not built yet.
+     - M3's well is tied to VREG in ``neg``. ``python -m segdblin.study.neg_corners --rail`` ran the probe on the library's rail at every corner and temperature at 3.0, 3.3 and 3.6 V (commit b49149b, ``doc/rail.rst``). All 45 points meet the generator's budget, and every V_bias band is within one 10 mV step of the ideal follower's. The gain bench is not built yet.
    * - R2
      - A native follower cannot hold the rail at 3.0 V when cold. nfet_03v3_nvt with its body on VSS has 0.35 to 0.46 V of threshold at 2.4 V of source voltage, so at fs or ss, -40 °C and 3.0 V its gate would need 2.9 to 3.08 V.
      - The rail is a regulator with a pfet_g5v0d10v5 pass device and an error amplifier, and V_reg stays at or below 2.6 V at every corner.
      - blocks span and error at 3.0 V
      - a rail bench at ss and fs, -40 °C, 3.0 V that prints the dropout margin; the startup row
-     - not built yet
+     - RAIL_STATE
    * - R3
      - The library's n-well spacing was not the rule that sign-off applies. The KLayout deck checks 1.27 µm (nwell.2a), but Magic's full rules apply 2.0 µm (nwell.8) to a well holding thick-oxide diffusion, so a layout at 1.5 µm passes the library and fails sign-off.
      - The rule table takes the stricter value of both decks and cites both rule names.

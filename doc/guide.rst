@@ -243,9 +243,16 @@ M1 (bias) and M2 (control) are nfet_g5v0d10v5 devices with their bodies on VSS. 
      - 2.0 µm
      - 2
 
-The sizes and the control window, 1.38 to 2.23 V, come from the corner probe in ``neg_probe.rst``, which sized the NEG together with its converter for an ideal V_bias at every corner and temperature. They will be revisited when the bias and the rail are built.
+The sizes and the control window, 1.38 to 2.23 V, come from the corner probe in ``neg_probe.rst``, which sized the NEG together with its converter for an ideal V_bias at every corner and temperature. The probe on the library's rail at 3.0, 3.3 and 3.6 V kept them (``rail.rst``), and they will be revisited when the bias is built.
 
 ``make neg-bench`` runs ``benches/neg.sp`` at tt and 27 °C, with VREG held at 2.380 V and V_bias at 1.24 V. It prints V_yx against V_ctrl from 0.6 to 3.0 V in 5 mV steps, then the figures of V_yx over the window: ``span_db = 13.3646``, ``error_db = 0.276299`` and ``slope_db_per_v = -16.3726``. The same deck runs at any corner, on the schematic or on the extracted cell, with ``signoff sim signoff/dblin_vga.toml neg --corner ss``. In sign-off it is judged at tt only, by the rows ``neg_vyx_span`` and ``neg_vyx_error``, because its rail and V_bias are the tt values. The layout stacks M1, M2 and M3 from the bottom, with each port on a met3 trunk at the right edge.
+
+Regulated rail
+--------------
+
+``RailSizing`` in ``segdblin/blocks/rail.py`` draws the cell ``rail``, which holds VREG at a 1.2 V core voltage plus the V_SG of a replica of M3 (``rail.rst``). Its ports are VDD, VSS, VCORE, IREF (1.5 µA in) and VREG. Each part is one of the library's primitives, placed with its ports on the rail's nets, and the netlist is made of the primitives' own netlists with their nets renamed, dummies included.
+
+``make rail-study`` runs the corner probe of the NEG and converter on the rail at 3.0, 3.3 and 3.6 V, the rail's loop gain at every corner and its 40-seed mismatch run. ``python -m segdblin.railbench --corner sf --temp -40 --vdd 3.0`` runs the rail's bench on the library's netlists and prints its figures.
 
 Sizing study
 ------------
@@ -265,10 +272,10 @@ A bench is a plain ngspice deck with a title line. It instantiates cells by name
 The gain, noise and step benches of the specification are not built yet. These rules hold for them when they are.
 
 * The gain bench drives INP and INN at both ends of the stated input common-mode range for the supply of each run, sweeps the control window at each, and prints the worse value of every figure.
-* ``step.overshoot_pct`` is the largest excursion past the final value, on the side opposite the first peak, as a percentage of the first peak's distance from the final value. A node that is pushed away and returns without ringing reads close to 0 %, whatever its operating value.
+* ``step.overshoot_pct`` is the largest excursion past the final value, on the side opposite the first peak, as a percentage of the first peak's distance from the final value. The first peak is the first swing that reaches a tenth of the largest distance from the final value, so the small offset between the levels before and after a step does not count as a peak. A node that is pushed away and returns without ringing reads close to 0 %, whatever its operating value. ``segdblin.settle.overshoot_pct`` computes it, and the rail's bench uses it for V_reg after each supply step.
 * The step bench injects the common-mode current step at the outputs of both Gilbert cells, at V_ctrl,lo and at V_ctrl,hi, and reports the largest overshoot of every loop together with that of V_reg after the supply step.
 
 Sign-off
 --------
 
-``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p``, ``sample_quad_dnw``, ``sample_mirror``, ``sample_mirror_p``, ``sample_stack``, ``sample_stack_p`` and ``sample_mim``), each part cell of the block, and the top cell ``dblin_vga``, which has no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg`` at every corner. The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. The fault ``ring_opened`` applies ``tests/faults/ring_opened.patch``, which cuts a 1 µm gap through the top side of the ring, and expects ``open: the p-tap around it``. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.
+``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p``, ``sample_quad_dnw``, ``sample_mirror``, ``sample_mirror_p``, ``sample_stack``, ``sample_stack_p`` and ``sample_mim``), each part cell of the block (``neg`` and ``rail`` so far), and the top cell ``dblin_vga``, which has no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg`` at every corner, and for the rail (``rail_level``, ``rail_quiescent``, ``rail_dropout``, ``rail_line``, ``rail_startup`` and ``rail_overshoot``), which run the rail's bench on the extracted ``rail`` and ``neg`` (``rail.rst``). The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. The fault ``ring_opened`` applies ``tests/faults/ring_opened.patch``, which cuts a 1 µm gap through the top side of the ring, and expects ``open: the p-tap around it``. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.

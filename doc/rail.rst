@@ -68,9 +68,9 @@ m1       replica of 2 x 1.45/2 µm at 1.5 µA, pair of 4 x 2/2 µm a side  9.91 
 m2       replica of 8 x 1.45/2 µm at 6 µA, pair of 8 x 2/2 µm a side    6.53                15.69 mV       2.18                3.71                  25.8 µA
 =======  ===========================================================  ==================  =============  ==================  ====================  =============
 
-Both attempts ran on commit b49149b, 2.5 min each on two cores. The VDD current includes the NEG and converter. In m1 the replica's own mismatch was the larger part, so m2 takes four copies of it at four times the current, which keeps its current density and V_reg, and doubles the pair. m2 is the design. The offset's mean of 2.2 mV is systematic, and it is part of every figure of the rail below.
+The table is from ``python3 -m segdblin.study.rail_mismatch --cost`` on commit 2ea3739, which took 2.5 min an attempt on two cores. The VDD current includes the NEG and converter. In m1 the replica's own mismatch was the larger part, so m2 takes four copies of it at four times the current, which keeps its current density and V_reg, and doubles the pair. m2 is the design. The offset's mean of 2.2 mV is systematic, and it is part of every figure of the rail below.
 
-What this costs the gain law was read from the corner probe at tt and 27 °C on the ideal follower, with the core voltage moved in 10 mV steps and V_bias held at 1.24 V. The error of V_cpn rose from 0.272 dB to 0.318 and 0.282 dB at -10 and +10 mV, and to 0.364 and 0.314 dB at -20 and +20 mV, while the best V_bias moved by about half of the rail's shift. m2's worst shift of 15.7 mV therefore costs about 0.07 dB at a fixed V_bias. That is the same size as the 0.1 dB that the plan leaves for layout, supply and the bias landing (R16), so the converter's 40-seed row must run with the rail in place.
+With ``--cost`` the same command prices a shift of V_reg. It runs the corner probe at tt and 27 °C on the ideal follower with the core voltage moved in 10 mV steps, and reads the error at V_bias = 1.24 V. The error of V_cpn rose from 0.272 dB to 0.318 and 0.282 dB at -10 and +10 mV, and to 0.364 and 0.314 dB at -20 and +20 mV, while the best V_bias moved by about half of the rail's shift. m2's worst shift, -15.7 mV, therefore costs about 0.07 dB at a fixed V_bias. That is the same size as the 0.1 dB that the plan leaves for layout, supply and the bias landing (R16), so the converter's 40-seed row must run with the rail in place.
 
 Bench and rows
 --------------
@@ -97,7 +97,19 @@ Checks of the figures
 
 ``tests/test_rail_bench.py`` runs the bench on the schematic at tt, -40 °C and 3.0 V and compares every figure at that point with a second simulation or a hand calculation.
 
-CHECK_RESULTS
+==============================  ===========  ==========================================================================  ===========  =========
+figure                          bench        second figure                                                               value        tolerance
+==============================  ===========  ==========================================================================  ===========  =========
+V_reg                           2.4735 V     the replica alone at 1.5 µA on VCORE, as the probe's ideal follower         2.4742 V     5 mV
+quiescent current               11.967 µA    eight reference currents by hand                                            12.000 µA    10 %
+line change, 3.0 to 3.6 V       2.505 mV     two operating points, at 3.0 and 3.6 V                                      2.470 mV     0.2 mV
+dropout supply                  2.6570 V     a supply falling from 3.3 to 2.4 V in 1 ms, 10 mV below the 3.3 V level     2.6555 V     10 mV
+start-up, VCORE late            1.512 µs     a second run on a 5 ns step, by a measure of the last entry into the band   1.510 µs     0.1 µs
+start-up, VCORE late, by hand   1.512 µs     slew of 1.2 V at 3 µA into CC, then 1 % settling at the 1.66 MHz crossover  1.72 µs      40 %
+overshoot, 0.2 pF Miller cap    70.08 %      a second run on a 1 ns step, by measures of peak, swing back and final      69.89 %      10 %
+==============================  ===========  ==========================================================================  ===========  =========
+
+The two start-up lines start the core voltage only at the end of the ramp, so that the rail's own settling is timed, and the overshoot line uses a rail whose Miller capacitor is one 10 by 10 µm unit, so that it rings. Both variants are made in the test, not in the library. The values are from a run of the test on commit COMMIT.
 
 Limits of these runs
 --------------------

@@ -36,6 +36,7 @@ Both commands create a virtual environment in `.venv` and install the package wi
 | `make signoff` | builds, then runs `signoff run signoff/dblin_vga.toml` |
 | `make fault-checks` | plants each ring fault of `tests/faults/` in a copy of the project under `build/faults/` and runs the ring check, DRC, LVS and extraction on `sample_pair` in each |
 | `make neg-bench` | runs the schematic bench of the negative exponential generator, `benches/neg.sp` |
+| `make rail-study` | runs the NEG and converter corner probe on the regulated rail at 3.0, 3.3 and 3.6 V, the rail's loop gain and its mismatch run (`doc/rail.rst`) |
 | `make study` | runs the first two steps of the sizing study, the triode fit and the dual-Taylor x ranges (`doc/study.rst`) |
 | `make clean` | removes `build/` |
 
