@@ -61,12 +61,12 @@ Mismatch
 
 ``python3 -m segdblin.study.rail_mismatch`` runs the rail with the NEG and converter at tt, 27 °C and 3.3 V with the kit's tt_mm section and 40 fixed seeds (1 to 40), and prints the spread of V_reg and of the amplifier's offset (V_reg - V_rep) for every attempt in its list.
 
-=======  ===========================================================  ==================  =============  ==================  ====================  =============
-attempt  change                                                       σ of V_reg (mV)     worst shift    offset mean (mV)    σ of offset (mV)      VDD current
-=======  ===========================================================  ==================  =============  ==================  ====================  =============
-m1       replica of 2 x 1.45/2 µm at 1.5 µA, pair of 4 x 2/2 µm a side  9.91                19.95 mV       0.58                4.79                  21.2 µA
-m2       replica of 8 x 1.45/2 µm at 6 µA, pair of 8 x 2/2 µm a side    6.53                15.69 mV       2.18                3.71                  25.8 µA
-=======  ===========================================================  ==================  =============  ==================  ====================  =============
+=======  =============================================================  ==========  ===========  ===========  ===========  ===========
+attempt  change                                                         σ of V_reg  worst shift  offset mean  σ of offset  VDD current
+=======  =============================================================  ==========  ===========  ===========  ===========  ===========
+m1       replica of 2 x 1.45/2 µm at 1.5 µA, pair of 4 x 2/2 µm a side  9.91 mV     19.95 mV     0.58 mV      4.79 mV      21.2 µA
+m2       replica of 8 x 1.45/2 µm at 6 µA, pair of 8 x 2/2 µm a side    6.53 mV     15.69 mV     2.18 mV      3.71 mV      25.8 µA
+=======  =============================================================  ==========  ===========  ===========  ===========  ===========
 
 The table is from ``python3 -m segdblin.study.rail_mismatch --cost`` on commit 2ea3739, which took 2.5 min an attempt on two cores. The VDD current includes the NEG and converter. In m1 the replica's own mismatch was the larger part, so m2 takes four copies of it at four times the current, which keeps its current density and V_reg, and doubles the pair. m2 is the design. The offset's mean of 2.2 mV is systematic, and it is part of every figure of the rail below.
 
@@ -77,16 +77,16 @@ Bench and rows
 
 The bench ``rail`` of ``signoff/dblin_vga.toml`` runs ``python -m segdblin.railbench --signoff`` on the extracted ``rail`` with the extracted ``neg`` and the probe's converter as its load. At each run it takes the operating point and a supply sweep from 2.4 to 3.6 V in 5 mV steps at both window ends, a 100 µs VDD ramp from zero, and two 100 mV supply steps with 10 ns edges. The steps go up from 3.0 and 3.3 V and down from 3.6 V, so that both levels stay within the supply range, and each is followed by a step back. ``python -m segdblin.railbench --corner ss --temp -40 --vdd 3.0`` runs the same deck on the library's netlists.
 
-===================  ===========================================================================================  ==========  ============================
-figure               definition                                                                                   limit       at
-===================  ===========================================================================================  ==========  ============================
-``vreg_v``           V_reg at the operating point, the larger of both window ends                                 2.6 V       -40, 27, 125 °C; 3.0, 3.3, 3.6 V
-``quiescent_ua``     VDD current less the current into the NEG and converter, reference included                  50 µA       -40, 27, 125 °C; 3.0, 3.3, 3.6 V
-``dropout_margin_mv`` 3.0 V minus the lowest supply from which V_reg stays within 10 mV of its 3.3 V value         at least 100 mV  -40 °C; 3.0 V
-``line_mv``          largest minus smallest V_reg over the supply from 3.0 to 3.6 V                              10 mV       -40, 27, 125 °C; 3.3 V
-``startup_us``       time after the ramp ends until V_reg stays within 1 % of its operating point                 20 µs       -40, 125 °C; 3.0, 3.6 V
-``overshoot_pct``    swing back past the final value after each step, against the first peak (``guide.rst``)     20 %        -40, 125 °C; 3.0, 3.6 V
-===================  ===========================================================================================  ==========  ============================
+=====================  ===================================================================================  ===============  ================================
+figure                 definition                                                                           limit            at
+=====================  ===================================================================================  ===============  ================================
+``vreg_v``             V_reg at the operating point, the larger of both window ends                         at most 2.6 V    -40, 27, 125 °C; 3.0, 3.3, 3.6 V
+``quiescent_ua``       VDD current less the current into the NEG and converter, reference included          at most 50 µA    -40, 27, 125 °C; 3.0, 3.3, 3.6 V
+``dropout_margin_mv``  3.0 V less the lowest supply from which V_reg stays within 10 mV of its 3.3 V value  at least 100 mV  -40 °C; 3.0 V
+``line_mv``            largest less smallest V_reg over the supply from 3.0 to 3.6 V                        at most 10 mV    -40, 27, 125 °C; 3.3 V
+``startup_us``         time after the ramp ends until V_reg stays within 1 % of its operating point         at most 20 µs    -40, 125 °C; 3.0, 3.6 V
+``overshoot_pct``      swing back past the final value after each step, against the first peak              at most 20 %     -40, 125 °C; 3.0, 3.6 V
+=====================  ===================================================================================  ===============  ================================
 
 The rows are ``rail_level``, ``rail_quiescent``, ``rail_dropout``, ``rail_line``, ``rail_startup`` and ``rail_overshoot``, each at every corner. The 100 mV of dropout margin keeps V_reg regulated through a 100 mV step down from 3.0 V. The 10 mV of line change is four times what the schematic shows, and in the probe on the rail no V_bias band moved by more than one 10 mV step between 3.0 and 3.6 V.
 
