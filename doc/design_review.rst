@@ -153,8 +153,8 @@ These cases were found by reading the plan and the specification. Each was enter
      - state
    * - 1
      - Overshoot had no stated reference. Taken against the operating value, 20 % of a 2.6 V rail is 520 mV, so a ringing rail passes, and a ringing output of 80 mV on 2 V reads 4 %.
-     - ``step.overshoot_pct`` is the largest excursion past the final value on the side opposite the first peak, as a percentage of the first peak's distance from the final value (``doc/guide.rst``, benches).
-     - the step bench is not built yet; listed under ``segdblin:review:R6``
+     - ``step.overshoot_pct`` is the largest excursion past the final value on the side opposite the first peak, as a percentage of the first peak's distance from the final value (``doc/guide.rst``, benches). The first peak is the first swing that reaches a tenth of the largest distance from the final value.
+     - ``segdblin.settle.overshoot_pct`` computes it, with tests of a damped sine, a case on each side of 20 %, both signs of the first peak, and a small offset before the step on each side of a tenth. The rail's row ``rail_overshoot`` uses it for V_reg after a supply step (``doc/rail.rst``). The step bench is not built yet; listed under ``segdblin:review:R6``
    * - 2
      - With an ideal V_bias chosen for each corner and temperature, four of 15 points of the planning probe missed the error budget, and a servo on V_bias alone cannot do better than that search.
      - The NEG and converter are sized with an ideal V_bias before the bias is designed, and must meet the generator's budget (12 dB of V_cpn span within 0.4 dB) at all 15 points over one window. The rows ``neg_probe_error``, ``neg_probe_span`` and ``neg_probe_missed`` of ``signoff/dblin_vga.toml`` run that probe at every corner on the extracted ``neg``.
