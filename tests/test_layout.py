@@ -4,7 +4,7 @@ from segdblin.devices import Mosfet
 from segdblin.layout.geometry import Cell, Rect
 from segdblin.layout.lef import lef_text
 from segdblin.layout.mosfet import Fingers, cut_row, draw_mosfet, finger_lines
-from segdblin.layout.route import Terminal, landing, route_trunks
+from segdblin.layout.route import Terminal, landing, route_tracks, route_trunks
 from segdblin.netlist import Subcircuit
 from segdblin.tech.sky130 import rule
 from segdblin.units import um
@@ -137,6 +137,35 @@ def test_trunks_take_met2_bus_ends_without_a_via1():
     assert len(cell.on("via2")) == 2
     with pytest.raises(ValueError, match="neither on met1 nor on met2"):
         route_trunks(Cell("d", ["A"]), [Terminal("A", 0, 0, "li")], 2000, ["A"])
+
+
+def test_tracks_join_columns_from_above_and_below():
+    print("tracks: A from a met3 end below and a met1 landing above, B from a met3 end above")
+    cell = Cell("t", ["A", "B"])
+    terminals = [Terminal("A", 0, -2000, "met3"), Terminal("A", 3000, 4000), Terminal("B", 1500, 5000, "met3")]
+    tracks = route_tracks(cell, terminals, 500, ["A", "B"])
+    assert tracks["B"].centre[1] - tracks["A"].centre[1] == 280 + rule("met2.space")
+    assert tracks["A"].x0 < 0 and tracks["A"].x1 > 3000
+    columns = {(r.net, r.x0): r for r in cell.on("met3")}
+    assert columns[("A", -165)].y0 == -2000 and columns[("A", -165)].y1 > 500
+    assert columns[("A", 2835)].y0 < 500 and columns[("A", 2835)].y1 > 4000
+    assert columns[("B", 1335)].y0 < 920 < 5000 == columns[("B", 1335)].y1
+    assert len(cell.on("via")) == 1 and len(cell.on("via2")) == 4
+
+
+def test_tracks_refuse_clashes_and_pads_in_the_channel():
+    with pytest.raises(ValueError, match="columns of A and B clash"):
+        route_tracks(Cell("c", ["A", "B"]), [Terminal("A", 0, 3000, "met3"), Terminal("B", 500, 3000, "met3")],
+                     0, ["A", "B"])
+    with pytest.raises(ValueError, match="met2 pad would touch the tracks"):
+        route_tracks(Cell("c", ["A"]), [Terminal("A", 0, 300)], 0, ["A"])
+    with pytest.raises(ValueError, match="no track for C"):
+        route_tracks(Cell("c", ["A"]), [Terminal("C", 0, 3000, "met3")], 0, ["A"])
+    with pytest.raises(ValueError, match="track B has no terminal"):
+        route_tracks(Cell("c", ["A", "B"]), [Terminal("A", 0, 3000, "met3")], 0, ["A", "B"])
+    with pytest.raises(ValueError, match="neither on met1 nor on met3"):
+        route_tracks(Cell("c", ["A"]), [Terminal("A", 0, 3000, "met2")], 0, ["A"])
+    print("tracks: a clash, a pad on the tracks, an unknown net, an empty track and a met2 terminal refused")
 
 
 def junction_words(line: str) -> dict[str, float]:

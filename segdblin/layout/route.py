@@ -1,4 +1,4 @@
-"""Stubs on met2 and trunks on met3"""
+"""Stubs and tracks on met2, trunks and columns on met3"""
 
 from __future__ import annotations
 
@@ -13,7 +13,7 @@ TRUNK_WIDTH = 330
 
 @dataclass(frozen=True)
 class Terminal:
-    """Where a net leaves a device: a met1 landing with its via's centre, or the end of a met2 bus."""
+    """Where a net leaves a device: a met1 landing with its via's centre, or the end of a met2 bus or a met3 trunk."""
 
     net: str
     x: int
@@ -91,3 +91,68 @@ def route_trunks(cell: Cell, terminals: list[Terminal], x0: int, order: list[str
             low, high = low - pad, high + pad
         trunks[net] = cell.add("met3", trunk_x[net], low, trunk_x[net] + TRUNK_WIDTH, high, net)
     return trunks
+
+
+def route_tracks(cell: Cell, terminals: list[Terminal], y0: int, order: list[str]) -> dict[str, Rect]:
+    """Run each terminal up or down on met3 to its net's met2 track, tracks from y0 upward in order.
+
+    A met3 terminal is the end of a met3 shape, which its column continues. A met1 terminal gets a
+    via1 and a via2 stacked on a met2 pad, which must stay clear of the tracks.
+    """
+    pitch = STUB_HEIGHT + rule("met2.space")
+    track_y = {net: y0 + index * pitch for index, net in enumerate(order)}
+    missing = {t.net for t in terminals} - set(order)
+    if missing:
+        raise ValueError(f"no track for {', '.join(sorted(missing))}")
+
+    # run a column from every terminal to its track
+    half = TRUNK_WIDTH // 2
+    reach = rule("via2.size") // 2 + rule("met3.via2_enclosure")
+    pad_half = rule("via2.size") // 2 + rule("met2.via2_enclosure_one_way")
+    band_low = y0 - STUB_HEIGHT // 2 - rule("met2.space")
+    band_high = y0 + (len(order) - 1) * pitch + STUB_HEIGHT // 2 + rule("met2.space")
+    columns = []
+    for terminal in terminals:
+        track = track_y[terminal.net]
+        if terminal.layer == "met1":
+            if terminal.y - STUB_HEIGHT // 2 < band_high and terminal.y + STUB_HEIGHT // 2 > band_low:
+                raise ValueError(f"terminal {terminal}: its met2 pad would touch the tracks")
+            via1(cell, terminal.x, terminal.y, terminal.net)
+            cell.add("met2", terminal.x - pad_half, terminal.y - STUB_HEIGHT // 2, terminal.x + pad_half,
+                     terminal.y + STUB_HEIGHT // 2, terminal.net)
+            via2(cell, terminal.x, terminal.y, terminal.net)
+            low, high = min(terminal.y, track) - reach, max(terminal.y, track) + reach
+        elif terminal.layer == "met3":
+            low, high = min(terminal.y, track - reach), max(terminal.y, track + reach)
+        else:
+            raise ValueError(f"terminal {terminal}: neither on met1 nor on met3")
+        columns.append(Rect("met3", terminal.x - half, low, terminal.x + half, high, terminal.net))
+        via2(cell, terminal.x, track, terminal.net)
+
+    # refuse columns of two nets that come too close
+    space = rule("met3.space")
+    for index, first in enumerate(columns):
+        for second in columns[index + 1:]:
+            if first.net == second.net:
+                continue
+            if (first.x0 < second.x1 + space and second.x0 < first.x1 + space
+                    and first.y0 < second.y1 + space and second.y0 < first.y1 + space):
+                where = first.centre[0] / 1000
+                raise ValueError(f"columns of {first.net} and {second.net} clash near x = {where:g} um")
+    cell.rects.extend(columns)
+
+    # lay one track a net over the span of its columns
+    end = rule("via2.size") // 2 + rule("met2.via2_enclosure_one_way")
+    tracks = {}
+    for net in order:
+        xs = [t.x for t in terminals if t.net == net]
+        if not xs:
+            raise ValueError(f"track {net} has no terminal")
+        left, right = min(xs) - end, max(xs) + end
+        least = -(-rule("met2.area") // STUB_HEIGHT)
+        if right - left < least:
+            pad = (least - (right - left) + 9) // 10 * 5
+            left, right = left - pad, right + pad
+        y = track_y[net]
+        tracks[net] = cell.add("met2", left, y - STUB_HEIGHT // 2, right, y + STUB_HEIGHT // 2, net)
+    return tracks
