@@ -33,6 +33,7 @@ SAMPLE_STACK_P = TriodeStack(Mosfet("pfet_g5v0d10v5", um(1.5), um(6)), 4)
 def primitives() -> dict[str, Primitive]:
     """Every cell of the library by name, as the object that draws it."""
     from .blocks.neg import NegSizing
+    from .blocks.rail import RailSizing
 
     return {
         "sample_nfet_g5v0d10v5": SAMPLE_NFET,
@@ -46,6 +47,7 @@ def primitives() -> dict[str, Primitive]:
         "sample_stack": SAMPLE_STACK,
         "sample_stack_p": SAMPLE_STACK_P,
         "neg": NegSizing(),
+        "rail": RailSizing(),
     }
 
 
