@@ -77,6 +77,8 @@ A device wider than 15 µm less the distance to its tap is refused, because no d
 
 Blocks are routed with horizontal met2 stubs from each terminal to a vertical met3 trunk for each net, at the right edge of the block. The ports of a block are labelled on those trunks.
 
+A block of several primitives joins their trunks with ``route_tracks``, which runs a met3 column from each trunk end or met1 landing to a horizontal met2 track for each net, in a channel between two rows of cells. Columns of two nets that would come closer than the met3 spacing are refused, as is a landing whose met2 pad would touch the tracks.
+
 Pairs and quads
 ---------------
 
@@ -246,6 +248,62 @@ M1 (bias) and M2 (control) are nfet_g5v0d10v5 devices with their bodies on VSS. 
 The sizes and the control window, 1.38 to 2.23 V, come from the corner probe in ``neg_probe.rst``, which sized the NEG together with its converter for an ideal V_bias at every corner and temperature. They will be revisited when the bias and the rail are built.
 
 ``make neg-bench`` runs ``benches/neg.sp`` at tt and 27 °C, with VREG held at 2.380 V and V_bias at 1.24 V. It prints V_yx against V_ctrl from 0.6 to 3.0 V in 5 mV steps, then the figures of V_yx over the window: ``span_db = 13.3646``, ``error_db = 0.276299`` and ``slope_db_per_v = -16.3726``. The same deck runs at any corner, on the schematic or on the extracted cell, with ``signoff sim signoff/dblin_vga.toml neg --corner ss``. In sign-off it is judged at tt only, by the rows ``neg_vyx_span`` and ``neg_vyx_error``, because its rail and V_bias are the tt values. The layout stacks M1, M2 and M3 from the bottom, with each port on a met3 trunk at the right edge.
+
+Regulated rail
+--------------
+
+``rail`` is a PMOS-pass regulator that holds VREG at VCORE plus the V_SG of MR, a replica of the NEG's M3. ``RailSizing().draw(name)`` draws every part with its own primitive and places it with its ports on the rail's nets. The netlist is built the same way, from each primitive's own netlist with its dummies, so LVS compares the drawn cell with exactly the devices that the primitives draw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - primitive
+     - nets
+   * - MN
+     - 1:2:1 nfet_g5v0d10v5 mirror, units of 2 fingers of 2 by 4 µm
+     - IN on IREF, outputs on TAIL and PB, S and ring on VSS
+   * - MS
+     - 1:1 pfet_g5v0d10v5 mirror, units of 2 fingers of 2 by 4 µm
+     - IN on PB, OUT on REP, S and well on VDD
+   * - MR
+     - pfet_g5v0d10v5, 2 fingers of 1.45 by 2 µm
+     - drain and gate on VCORE, source and well on REP
+   * - MA
+     - nfet_g5v0d10v5 pair, 4 fingers a side of 2 by 2 µm
+     - DA on GP, DB on DB, GA on REP, GB on VREG, S on TAIL, ring on VSS
+   * - ML
+     - 1:1 pfet_g5v0d10v5 mirror, units of 2 fingers of 2 by 2 µm
+     - IN on DB, OUT on GP, S and well on VDD
+   * - MP
+     - pfet_g5v0d10v5, 4 fingers of 4 by 0.5 µm
+     - drain on VREG, gate on GP, source and well on VDD
+   * - CC
+     - 2 by 2 MiM units of 20 by 20 µm
+     - top plate on GP, bottom plate on VREG
+   * - CL
+     - 3 by 2 MiM units of 20 by 20 µm
+     - top plate on VREG, bottom plate on VSS
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - description
+   * - VDD
+     - supply, and the n-wells of MS, ML and MP
+   * - VSS
+     - ground and substrate
+   * - VCORE
+     - the voltage that VREG follows, on the drain and gate of MR
+   * - IREF
+     - reference current into MN
+   * - VREG
+     - regulated rail
+
+Each port is labelled on its met2 track. CL and CC sit side by side in the lower row, with the pair beside CC and level with their tops. MN, MS, MR, ML and MP sit in the upper row, and MR and MP are routed to met3 trunks at their right as in ``neg``. The tracks run between the two rows. Every trunk, a via stack on the side of each guard ring that faces the tracks, and each plate of the two arrays run in a met3 column to their track. A bottom-plate column rises straight from the plate. A top-plate column starts on a via3 on a met4 tab above the bus, so that it keeps the 1.34 µm from the capm that Magic requires of unrelated metal3 (capm.11). MR's n-well is on REP and the other n-wells are on VDD, and the layout refuses two n-wells closer than 2.0 µm (Magic's nwell.8) unless they overlap on one net. The cell is 125.64 by 54.155 µm.
+
+``tests/test_rail_layout.py`` checks that every port is labelled on metal of its own net, that the ring declarations of the pair and the mirrors are moved with them and pass the ring check, and that the GDS holds one gate for each MOS instance of the netlist (nfet and pfet apart) and one capm for each MiM instance.
 
 Sizing study
 ------------
