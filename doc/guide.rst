@@ -77,6 +77,8 @@ A device wider than 15 µm less the distance to its tap is refused, because no d
 
 Blocks are routed with horizontal met2 stubs from each terminal to a vertical met3 trunk for each net, at the right edge of the block. The ports of a block are labelled on those trunks.
 
+A block of several primitives joins their trunks with ``route_tracks``, which runs a met3 column from each trunk end or met1 landing to a horizontal met2 track for each net, in a channel between two rows of cells. Columns of two nets that would come closer than the met3 spacing are refused, as is a landing whose met2 pad would touch the tracks.
+
 Pairs and quads
 ---------------
 
@@ -253,6 +255,10 @@ Regulated rail
 ``RailSizing`` in ``segdblin/blocks/rail.py`` draws the cell ``rail``, which holds VREG at a 1.2 V core voltage plus the V_SG of a replica of M3 (``rail.rst``). Its ports are VDD, VSS, VCORE, IREF (1.5 µA in) and VREG. Each part is one of the library's primitives, placed with its ports on the rail's nets, and the netlist is made of the primitives' own netlists with their nets renamed, dummies included.
 
 ``make rail-study`` runs the corner probe of the NEG and converter on the rail at 3.0, 3.3 and 3.6 V, the rail's loop gain at every corner and its 40-seed mismatch run. ``python -m segdblin.railbench --corner sf --temp -40 --vdd 3.0`` runs the rail's bench on the library's netlists and prints its figures.
+
+Each port is labelled on its met2 track. CL and CC sit side by side in the lower row, with the pair beside CC and level with their tops. MN, MS, MR, ML and MP sit in the upper row, and MR and MP are routed to met3 trunks at their right as in ``neg``. The tracks run between the two rows. Every trunk, a via stack on the side of each guard ring that faces the tracks, and each plate of the two arrays run in a met3 column to their track. A bottom-plate column rises straight from the plate. A top-plate column starts on a via3 on a met4 tab above the bus, so that it keeps the 1.34 µm from the capm that Magic requires of unrelated metal3 (capm.11). MR's n-well is on REP and the other n-wells are on VDD, and the layout refuses two n-wells closer than 2.0 µm (Magic's nwell.8) unless they overlap on one net. The cell is 125.64 by 54.155 µm.
+
+``tests/test_rail_layout.py`` checks that every port is labelled on metal of its own net, that the ring declarations of the pair and the mirrors are moved with them and pass the ring check, and that the GDS holds one gate for each MOS instance of the netlist (nfet and pfet apart) and one capm for each MiM instance.
 
 Sizing study
 ------------
