@@ -256,7 +256,7 @@ Regulated rail
 
 ``make rail-study`` runs the corner probe of the NEG and converter on the rail at 3.0, 3.3 and 3.6 V, the rail's loop gain at every corner and its 40-seed mismatch run. ``python -m segdblin.railbench --corner sf --temp -40 --vdd 3.0`` runs the rail's bench on the library's netlists and prints its figures.
 
-Each port is labelled on its met2 track. CL and CC sit side by side in the lower row, with the pair beside CC and level with their tops. MN, MS, MR, ML and MP sit in the upper row, and MR and MP are routed to met3 trunks at their right as in ``neg``. The tracks run between the two rows. Every trunk, a via stack on the side of each guard ring that faces the tracks, and each plate of the two arrays run in a met3 column to their track. A bottom-plate column rises straight from the plate. A top-plate column starts on a via3 on a met4 tab above the bus, so that it keeps the 1.34 µm from the capm that Magic requires of unrelated metal3 (capm.11). MR's n-well is on REP and the other n-wells are on VDD, and the layout refuses two n-wells closer than 2.0 µm (Magic's nwell.8) unless they overlap on one net. The cell is 125.64 by 54.155 µm.
+Each port is labelled on its met2 track. CL and CC sit side by side in the lower row, with the pair beside CC and level with their tops. MN, MS, MR, ML and MP sit in the upper row, and MR and MP are routed to met3 trunks at their right as in ``neg``. The tracks run between the two rows. Every trunk, a via stack on the side of each guard ring that faces the tracks, and each plate of the two arrays run in a met3 column to their track. A bottom-plate column rises straight from the plate. A top-plate column starts on a via3 on a met4 tab above the bus, so that it keeps the 1.34 µm from the capm that Magic requires of unrelated metal3 (capm.11). MR's n-well is on REP and the other n-wells are on VDD, and the layout refuses two n-wells closer than 2.0 µm (Magic's nwell.8) unless they overlap on one net. The cell is 155.39 by 54.155 µm (8415 µm²).
 
 ``tests/test_rail_layout.py`` checks that every port is labelled on metal of its own net, that the ring declarations of the pair and the mirrors are moved with them and pass the ring check, and that the GDS holds one gate for each MOS instance of the netlist (nfet and pfet apart) and one capm for each MiM instance.
 

@@ -30,6 +30,9 @@ STEP_V = 0.1
 EDGE_S = 10e-9
 STEP_AT_S = 1e-6
 STEP_HOLD_S = 10e-6
+RAMP_STEP_S = 100e-9
+STEP_STEP_S = 10e-9
+ANALYSES = ("sweep", "ramp", "step")
 
 # V_bias with the least V_cpn error at each corner and temperature, from the corner probe's results
 # (doc/neg_probe.rst, attempt a5 on the ideal follower at 3.3 V); the bias circuit replaces it
@@ -75,8 +78,8 @@ def pwl(points) -> str:
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def deck(run: Run, models: list[str]) -> str:
-    """One deck: the operating point and supply sweep at both window ends, the ramp, and the steps."""
+def deck(run: Run, models: list[str], analyses=ANALYSES) -> str:
+    """One deck: the operating point at both window ends, and the supply sweep, the ramp and the steps as asked."""
     low, high = WINDOW
     start, stop, step = SWEEP
     ramp = [(0, 0), (RAMP_S, run.supply)]
@@ -99,7 +102,7 @@ def deck(run: Run, models: list[str]) -> str:
         "set wr_vecnames",
         f"option temp={run.temperature}",
         "",
-        "* operating point and supply sweep at both window ends",
+        "* operating point at both window ends",
         "foreach control lo hi",
         '  if $control eq "lo"',
         f"    alter VCTRL {low:g}",
@@ -108,23 +111,24 @@ def deck(run: Run, models: list[str]) -> str:
         "  end",
         "  op",
         '  echo "rail.point $control $&v(vreg) $&i(vdd) $&i(vload)"',
-        f"  dc VDD {start:g} {stop:g} {step:g}",
-        "  wrdata sweep_{$control}.txt v(vreg)",
-        "end",
-        "",
-        "* VDD ramp from zero",
-        f"alter VCTRL {low:g}",
-        f"tran 20n {RAMP_S + RECORD_S:g} 0 50n",
-        "wrdata ramp.txt v(vreg) v(vdd)",
-        "",
-        "* supply steps",
-        f"alter @VDD[pwl] = [ {pwl(step_points(run))} ]",
-        f"tran 2n {STEP_AT_S + 2 * STEP_HOLD_S:g} 0 5n",
-        "wrdata step.txt v(vreg) v(vdd)",
-        "echo rail.end",
-        ".endc",
-        ".end",
     ]
+    if "sweep" in analyses:
+        lines += [f"  dc VDD {start:g} {stop:g} {step:g}", "  wrdata sweep_{$control}.txt v(vreg)"]
+    lines += ["end", "", f"alter VCTRL {low:g}"]
+    if "ramp" in analyses:
+        lines += [
+            "* VDD ramp from zero",
+            f"tran 20n {RAMP_S + RECORD_S:g} 0 {RAMP_STEP_S:g}",
+            "wrdata ramp.txt v(vreg) v(vdd)",
+        ]
+    if "step" in analyses:
+        lines += [
+            "* supply steps",
+            f"alter @VDD[pwl] = [ {pwl(step_points(run))} ]",
+            f"tran 2n {STEP_AT_S + 2 * STEP_HOLD_S:g} 0 {STEP_STEP_S:g}",
+            "wrdata step.txt v(vreg) v(vdd)",
+        ]
+    lines += ["echo rail.end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -139,13 +143,15 @@ def signoff_models() -> list[str]:
 
 @dataclasses.dataclass(frozen=True)
 class Figures:
+    """The rail's figures; those of an analysis that was not run are None."""
+
     vreg_v: float
     quiescent_ua: float
-    dropout_v: float
-    dropout_margin_mv: float
-    line_mv: float
-    startup_us: float
-    overshoot_pct: float
+    dropout_v: float | None = None
+    dropout_margin_mv: float | None = None
+    line_mv: float | None = None
+    startup_us: float | None = None
+    overshoot_pct: float | None = None
 
 
 def read_points(log: str) -> dict[str, dict[str, float]]:
@@ -168,58 +174,67 @@ def read_points(log: str) -> dict[str, dict[str, float]]:
     return points
 
 
-def figures(folder: pathlib.Path, log: str) -> Figures:
+def figures(folder: pathlib.Path, log: str, analyses=ANALYSES) -> Figures:
     """The rail's figures from the log and the tables that one deck wrote."""
     points = read_points(log)
-    vreg, quiescent, dropout, line = [], [], [], []
-    for control in ("lo", "hi"):
-        point = points[control]
-        vreg.append(point["v(vreg)"])
+    vreg = [points[control]["v(vreg)"] for control in ("lo", "hi")]
 
-        # count the reference current, not the NEG and converter
-        quiescent.append(-point["i(vdd)"] - point["i(vload)"])
-        sweep = parse_table(folder / f"sweep_{control}.txt", None, ["v(vreg)"])
-        dropout.append(settle.dropout_supply(sweep["v-sweep"], sweep["v(vreg)"], SUPPLY_REFERENCE,
-                                             DROPOUT_TOLERANCE_V))
-        line.append(settle.line_change(sweep["v-sweep"], sweep["v(vreg)"], SUPPLY_LOW, SUPPLY_HIGH))
+    # count the reference current, not the NEG and converter
+    quiescent = [-points[control]["i(vdd)"] - points[control]["i(vload)"] for control in ("lo", "hi")]
+    result = Figures(vreg_v=max(vreg), quiescent_ua=max(quiescent) * 1e6)
+
+    if "sweep" in analyses:
+        dropout, line = [], []
+        for control in ("lo", "hi"):
+            sweep = parse_table(folder / f"sweep_{control}.txt", None, ["v(vreg)"])
+            dropout.append(settle.dropout_supply(sweep["v-sweep"], sweep["v(vreg)"], SUPPLY_REFERENCE,
+                                                 DROPOUT_TOLERANCE_V))
+            line.append(settle.line_change(sweep["v-sweep"], sweep["v(vreg)"], SUPPLY_LOW, SUPPLY_HIGH))
+        result = dataclasses.replace(result, dropout_v=max(dropout), dropout_margin_mv=(SUPPLY_LOW - max(dropout)) * 1e3,
+                                     line_mv=max(line) * 1e3)
 
     # settle after the ramp to the operating point at V_ctrl,lo
-    ramp = parse_table(folder / "ramp.txt", None, ["v(vreg)", "v(vdd)"], scale="time")
-    startup = settle.settle_time(ramp["time"], ramp["v(vreg)"], RAMP_S, SETTLE_TOLERANCE, final=vreg[0])
+    if "ramp" in analyses:
+        ramp = parse_table(folder / "ramp.txt", None, ["v(vreg)", "v(vdd)"], scale="time")
+        startup = settle.settle_time(ramp["time"], ramp["v(vreg)"], RAMP_S, SETTLE_TOLERANCE, final=vreg[0])
+        result = dataclasses.replace(result, startup_us=startup * 1e6)
 
     # judge each edge against the level it settles to before the next
-    step = parse_table(folder / "step.txt", None, ["v(vreg)", "v(vdd)"], scale="time")
-    overshoot = []
-    edges = [STEP_AT_S, STEP_AT_S + STEP_HOLD_S, math.inf]
-    for begin, end in zip(edges, edges[1:]):
-        inside = (step["time"] >= begin) & (step["time"] < end)
-        overshoot.append(settle.overshoot_pct(step["time"][inside], step["v(vreg)"][inside], step["time"][inside][0]))
-
-    worst_dropout = max(dropout)
-    return Figures(
-        vreg_v=max(vreg),
-        quiescent_ua=max(quiescent) * 1e6,
-        dropout_v=worst_dropout,
-        dropout_margin_mv=(SUPPLY_LOW - worst_dropout) * 1e3,
-        line_mv=max(line) * 1e3,
-        startup_us=startup * 1e6,
-        overshoot_pct=max(overshoot),
-    )
+    if "step" in analyses:
+        step = parse_table(folder / "step.txt", None, ["v(vreg)", "v(vdd)"], scale="time")
+        overshoot = []
+        edges = [STEP_AT_S, STEP_AT_S + STEP_HOLD_S, math.inf]
+        for begin, end in zip(edges, edges[1:]):
+            inside = (step["time"] >= begin) & (step["time"] < end)
+            overshoot.append(settle.overshoot_pct(step["time"][inside], step["v(vreg)"][inside],
+                                                  step["time"][inside][0]))
+        result = dataclasses.replace(result, overshoot_pct=max(overshoot))
+    return result
 
 
-def run_bench(run: Run, folder: pathlib.Path, models: list[str]) -> Figures:
+def run_bench(run: Run, folder: pathlib.Path, models: list[str], analyses=ANALYSES) -> Figures:
     for name in ("sweep_lo.txt", "sweep_hi.txt", "ramp.txt", "step.txt"):
         (folder / name).unlink(missing_ok=True)
-    log = run_deck(folder, "rail.sp", deck(run, models), "rail.end")
-    return figures(folder, log)
+    log = run_deck(folder, "rail.sp", deck(run, models, analyses), "rail.end")
+    return figures(folder, log, analyses)
 
 
 def print_figures(result: Figures):
     for field in dataclasses.fields(result):
-        print(f"{field.name} = {getattr(result, field.name):.6g}", flush=True)
+        value = getattr(result, field.name)
+        if value is not None:
+            print(f"{field.name} = {value:.6g}", flush=True)
 
 
-def signoff_bench() -> int:
+def analyses_of(text: str) -> tuple[str, ...]:
+    chosen = tuple(word for word in text.split(",") if word)
+    unknown = [word for word in chosen if word not in ANALYSES]
+    if unknown or not chosen:
+        raise argparse.ArgumentTypeError(f"analyses: expected some of {', '.join(ANALYSES)}, got {text!r}")
+    return chosen
+
+
+def signoff_bench(analyses=ANALYSES) -> int:
     names = ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -228,7 +243,7 @@ def signoff_bench() -> int:
     try:
         run = Run(os.environ["SIGNOFF_PROCESS"], int(float(os.environ["SIGNOFF_TEMP"])),
                   float(os.environ["SIGNOFF_VDD"]))
-        result = run_bench(run, pathlib.Path(os.environ["SIGNOFF_DIR"]), signoff_models())
+        result = run_bench(run, pathlib.Path(os.environ["SIGNOFF_DIR"]), signoff_models(), analyses)
     except (RunError, OutputError, ValueError) as error:
         print(f"railbench: {error}", file=sys.stderr)
         return 1
@@ -243,14 +258,16 @@ def main(argv=None) -> int:
     parser.add_argument("--temp", type=int, default=27)
     parser.add_argument("--vdd", type=float, default=SUPPLY_REFERENCE)
     parser.add_argument("--out", default="build/bench/rail", type=pathlib.Path)
+    parser.add_argument("--analyses", default=",".join(ANALYSES), type=analyses_of,
+                        help="comma-separated, of sweep, ramp and step; the operating point always runs")
     arguments = parser.parse_args(argv)
     if arguments.signoff:
-        return signoff_bench()
+        return signoff_bench(arguments.analyses)
 
     # run on the library's own netlists
     run = Run(arguments.corner, arguments.temp, arguments.vdd)
     try:
-        result = run_bench(run, arguments.out, own_models(run))
+        result = run_bench(run, arguments.out, own_models(run), arguments.analyses)
     except (RunError, OutputError, ValueError) as error:
         print(f"railbench: {error}", file=sys.stderr)
         return 1

@@ -132,6 +132,35 @@ def test_rail_that_never_settles_fails(tmp_path):
         railbench.figures(tmp_path, LOG)
 
 
+def test_each_bench_reads_only_its_own_analyses(tmp_path, capsys):
+    synthetic(tmp_path)
+    (tmp_path / "ramp.txt").unlink()
+    (tmp_path / "step.txt").unlink()
+    swept = railbench.figures(tmp_path, LOG, ("sweep",))
+    railbench.print_figures(swept)
+    printed_names = re.findall(r"^(\w+) = ", capsys.readouterr().out, re.M)
+    print("sweep bench prints", printed_names)
+    assert printed_names == ["vreg_v", "quiescent_ua", "dropout_v", "dropout_margin_mv", "line_mv"]
+    assert swept.startup_us is None and swept.overshoot_pct is None
+    with pytest.raises(OutputError, match="no such output"):
+        railbench.figures(tmp_path, LOG, ("ramp", "step"))
+
+
+@pytest.mark.parametrize("text, chosen", [("sweep", ("sweep",)), ("ramp,step", ("ramp", "step")),
+                                          ("noise", None), ("", None), ("sweep,,tran", None)])
+def test_analyses_option(text, chosen):
+    print(f"--analyses {text!r}")
+    if chosen is None:
+        with pytest.raises(railbench.argparse.ArgumentTypeError, match="expected some of"):
+            railbench.analyses_of(text)
+    else:
+        assert railbench.analyses_of(text) == chosen
+        deck = railbench.deck(COLD, [], chosen)
+        assert ("dc VDD" in deck) is ("sweep" in chosen)
+        assert ("wrdata ramp.txt" in deck) is ("ramp" in chosen)
+        assert ("wrdata step.txt" in deck) is ("step" in chosen)
+
+
 def test_steps_stay_inside_the_supply_range():
     for supply, step in ((3.0, 0.1), (3.3, 0.1), (3.6, -0.1)):
         run = railbench.Run("tt", 27, supply)
@@ -242,8 +271,9 @@ def test_startup_against_a_second_run_and_the_slew(tmp_path):
     first, _ = rerun(circuit, "wrdata ramp.txt", "wrdata ramp.txt", tmp_path / "first")
 
     # find the last entry into the 1 % band on a finer time step
-    finer = circuit.replace(f"tran 20n {railbench.RAMP_S + railbench.RECORD_S:g} 0 50n",
-                            f"tran 5n {railbench.RAMP_S + railbench.RECORD_S:g} 0 5n")
+    coarse = f"tran 20n {railbench.RAMP_S + railbench.RECORD_S:g} 0 {railbench.RAMP_STEP_S:g}"
+    assert coarse in circuit
+    finer = circuit.replace(coarse, f"tran 5n {railbench.RAMP_S + railbench.RECORD_S:g} 0 5n")
     second, log = rerun(finer, "wrdata ramp.txt v(vreg) v(vdd)", "\n".join([
         "wrdata ramp.txt v(vreg) v(vdd)",
         f"meas tran level find v(vreg) at={railbench.RAMP_S + railbench.RECORD_S - 1e-7:g}",
@@ -284,7 +314,9 @@ def test_overshoot_against_a_second_run(tmp_path):
             f"meas tran back{index} {back} v(vreg) from={edge:g} to={end:g}",
             f'echo "edge{index} = $&final{index} $&peak{index} $&back{index}"',
         ]
-    finer = circuit.replace(f"tran 2n {railbench.STEP_AT_S + 2 * railbench.STEP_HOLD_S:g} 0 5n",
+    coarse = f"tran 2n {railbench.STEP_AT_S + 2 * railbench.STEP_HOLD_S:g} 0 {railbench.STEP_STEP_S:g}"
+    assert coarse in circuit
+    finer = circuit.replace(coarse,
                             f"tran 1n {railbench.STEP_AT_S + 2 * railbench.STEP_HOLD_S:g} 0 1n")
     second, log = rerun(finer, "wrdata step.txt v(vreg) v(vdd)", "\n".join(lines), tmp_path / "second")
     ratios = []
