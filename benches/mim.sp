@@ -11,6 +11,8 @@ VBOT bot 0 dc 0
 XMIM top bot sample_mim
 
 .control
+* one thread a run
+set num_threads=1
 ac lin 1 1meg 1meg
 let plate = imag(i(vbot)) / (2 * pi * 1e6)
 echo "plate_cap_f = $&plate"

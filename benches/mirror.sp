@@ -12,6 +12,8 @@ VOUT copy out 0
 XMIRROR in out 0 0 sample_mirror
 
 .control
+* one thread a run
+set num_threads=1
 op
 let iout = i(vout)
 let ratio = iout / 10u

@@ -12,6 +12,8 @@ VOUT out copy 0
 XMIRROR in out vdd vdd sample_mirror_p
 
 .control
+* one thread a run
+set num_threads=1
 op
 let iout = i(vout)
 let ratio = iout / 10u

@@ -11,6 +11,8 @@ VCTRL vctrl 0 1.38
 XNEG vreg 0 vctrl vbias vx vy neg
 
 .control
+* one thread a run
+set num_threads=1
 set height=1000
 set width=120
 

@@ -10,6 +10,8 @@ VGATE gate 0 1.8
 XSTACK 0 high gate 0 sample_stack
 
 .control
+* one thread a run
+set num_threads=1
 op
 let resistance = v(high) / (-i(vhigh))
 let bottom = @m.xstack.xm_0.msky130_fd_pr__nfet_g5v0d10v5[vth]

@@ -75,7 +75,7 @@ With ``--cost`` the same command prices a shift of V_reg. It runs the corner pro
 Bench and rows
 --------------
 
-The bench ``rail`` of ``signoff/dblin_vga.toml`` runs ``python -m segdblin.railbench --signoff`` on the extracted ``rail`` with the extracted ``neg`` and the probe's converter as its load. At each run it takes the operating point and a supply sweep from 2.4 to 3.6 V in 5 mV steps at both window ends, a 100 µs VDD ramp from zero, and two 100 mV supply steps with 10 ns edges. The steps go up from 3.0 and 3.3 V and down from 3.6 V, so that both levels stay within the supply range, and each is followed by a step back. ``python -m segdblin.railbench --corner ss --temp -40 --vdd 3.0`` runs the same deck on the library's netlists.
+The benches ``rail`` and ``railstep`` of ``signoff/dblin_vga.toml`` run ``python -m segdblin.railbench --signoff`` on the extracted ``rail`` with the extracted ``neg`` and the probe's converter as its load. Each run takes the operating point at both window ends. ``rail`` adds a supply sweep from 2.4 to 3.6 V in 5 mV steps at both ends (``--analyses sweep``), and ``railstep`` a 100 µs VDD ramp from zero and two 100 mV supply steps with 10 ns edges (``--analyses ramp,step``), at most 100 ns and 10 ns a time step. The steps go up from 3.0 and 3.3 V and down from 3.6 V, so that both levels stay within the supply range, and each is followed by a step back. ``python -m segdblin.railbench --corner ss --temp -40 --vdd 3.0`` runs the same deck on the library's netlists.
 
 =====================  ===================================================================================  ===============  ================================
 figure                 definition                                                                           limit            at
@@ -104,12 +104,12 @@ V_reg                           2.4735 V     the replica alone at 1.5 µA on VCO
 quiescent current               11.967 µA    eight reference currents by hand                                            12.000 µA    10 %
 line change, 3.0 to 3.6 V       2.505 mV     two operating points, at 3.0 and 3.6 V                                      2.470 mV     0.2 mV
 dropout supply                  2.6570 V     a supply falling from 3.3 to 2.4 V in 1 ms, 10 mV below the 3.3 V level     2.6555 V     10 mV
-start-up, VCORE late            1.512 µs     a second run on a 5 ns step, by a measure of the last entry into the band   1.510 µs     0.1 µs
-start-up, VCORE late, by hand   1.512 µs     slew of 1.2 V at 3 µA into CC, then 1 % settling at the 1.66 MHz crossover  1.72 µs      40 %
-overshoot, 0.2 pF Miller cap    70.08 %      a second run on a 1 ns step, by measures of peak, swing back and final      69.89 %      10 %
+start-up, VCORE late            1.518 µs     a second run on a 20 ns step, by a measure of the last entry into the band  1.510 µs     0.1 µs
+start-up, VCORE late, by hand   1.518 µs     slew of 1.2 V at 3 µA into CC, then 1 % settling at the 1.66 MHz crossover  1.72 µs      40 %
+overshoot, 0.2 pF Miller cap    70.46 %      a second run on a 2 ns step, by measures of peak, swing back and final      69.94 %      10 %
 ==============================  ===========  ==========================================================================  ===========  =========
 
-The two start-up lines start the core voltage only at the end of the ramp, so that the rail's own settling is timed, and the overshoot line uses a rail whose Miller capacitor is one 10 by 10 µm unit, so that it rings. Both variants are made in the test, not in the library. The values are from a run of the test on commit a05361d.
+The two start-up lines start the core voltage only at the end of the ramp, so that the rail's own settling is timed, and the overshoot line uses a rail whose Miller capacitor is one 10 by 10 µm unit, so that it rings. Both variants are made in the test, not in the library. The values are from a run of the test on commit 550fdde.
 
 Limits of these runs
 --------------------

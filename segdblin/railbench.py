@@ -14,7 +14,7 @@ from segdblin import settle
 from segdblin.blocks.neg import neg_subcircuit
 from segdblin.blocks.rail import rail_subcircuit
 from segdblin.study.neg_corners import ATTEMPTS, converter_subcircuit
-from segdblin.study.spice import OutputError, RunError, library_path, parse_table, run_deck
+from segdblin.study.spice import ONE_THREAD, OutputError, RunError, library_path, parse_table, run_deck
 
 DESIGN = ATTEMPTS[-1]
 WINDOW = (DESIGN.control_low, DESIGN.control_high)
@@ -98,6 +98,7 @@ def deck(run: Run, models: list[str], analyses=ANALYSES) -> str:
         "XCONVERTER load 0 vx vy vcn vcp converter",
         "",
         ".control",
+        ONE_THREAD,
         "set wr_singlescale",
         "set wr_vecnames",
         f"option temp={run.temperature}",

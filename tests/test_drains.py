@@ -6,7 +6,7 @@ import pytest
 
 from segdblin.drains import DrainError, balance, balanced, drain_capacitance, junction, main, read_netlist
 from segdblin.study.modelcard import read_bin
-from segdblin.study.spice import library_path, run_deck
+from segdblin.study.spice import ONE_THREAD, library_path, run_deck
 from segdblin.units import Capacitance, um
 
 CASES = Path(__file__).parent / "cases/drains"
@@ -177,6 +177,7 @@ def test_junction_against_ngspice(pdk_root, tmp_path):
         "VD d 0 0",
         "VS s 0 0",
         ".control",
+        ONE_THREAD,
         "op",
         f"print {probe}[capbd]",
         f"print {probe}[capbs]",

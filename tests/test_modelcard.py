@@ -8,6 +8,7 @@ import pytest
 
 from segdblin.devices import KitError
 from segdblin.study.modelcard import CardFiles, ModelCardError, Scope, assignments, read_bin
+from segdblin.study.spice import ONE_THREAD
 from segdblin.units import Length, um
 
 CASES = Path(__file__).parent / "cases"
@@ -112,7 +113,7 @@ def test_bins_agree_with_ngspice(pdk_root, tmp_path):
         lines.append(f"X{index} d g 0 0 sky130_fd_pr__{device} L={l} W={w} nf=1")
         shows.append(f"showmod m.x{index}.msky130_fd_pr__{device} : vth0")
         expected.append(read_bin(device, um(l), um(w)).model)
-    deck = "\n".join(lines + [".control", "op", *shows, ".endc", ".end", ""])
+    deck = "\n".join(lines + [".control", ONE_THREAD, "op", *shows, ".endc", ".end", ""])
     taken = showmod_models(deck, tmp_path, len(expected))
     for size, mine, theirs in zip(SIZES * 2, expected, taken):
         print(f"{size}: reader {mine}, ngspice {theirs}")
@@ -123,7 +124,7 @@ def test_bins_agree_with_ngspice(pdk_root, tmp_path):
                                             ("modelcard_overlap_reversed.spice", "nmod.1")])
 def test_shared_edge_agrees_with_ngspice(name, expected, tmp_path):
     deck = "\n".join([f"Shared bin edge, {name}", ".option scale=1e-6", f".include {CASES / name}",
-                      "X1 d d 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=2 w=1.5", "V1 d 0 1", ".control", "op",
+                      "X1 d d 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=2 w=1.5", "V1 d 0 1", ".control", ONE_THREAD, "op",
                       "showmod m.x1.msky130_fd_pr__nfet_g5v0d10v5 : vth0", ".endc", ".end", ""])
     assert showmod_models(deck, tmp_path, 1) == [expected]
 

@@ -12,7 +12,7 @@ from segdblin.blocks.rail import RailSizing, rail_subcircuit
 from segdblin.devices import MimCap
 from segdblin.layout.mim import MimArray
 from segdblin.study.neg_corners import ATTEMPTS
-from segdblin.study.spice import OutputError, RunError, library_path, run_deck
+from segdblin.study.spice import ONE_THREAD, OutputError, RunError, library_path, run_deck
 from segdblin.units import um
 
 COLD = railbench.Run("tt", -40, 3.0)
@@ -196,7 +196,7 @@ def cold(tmp_path_factory):
 
 def small_deck(title, lines, control):
     header = [title, f".lib {library_path()} tt", ".option rshunt=1e12"]
-    return "\n".join(header + lines + [".control", f"option temp={COLD.temperature}", *control,
+    return "\n".join(header + lines + [".control", ONE_THREAD, f"option temp={COLD.temperature}", *control,
                                        "echo check.end", ".endc", ".end"]) + "\n"
 
 
@@ -230,7 +230,7 @@ def test_quiescent_against_the_mirror_ratios(cold):
 def second_deck(run, control):
     """The bench's circuit on the library's netlists with its own control section."""
     circuit = railbench.deck(run, railbench.own_models(run)).split(".control")[0]
-    return circuit + "\n".join([".control", f"option temp={run.temperature}", *control,
+    return circuit + "\n".join([".control", ONE_THREAD, f"option temp={run.temperature}", *control,
                                  "echo check.end", ".endc", ".end"]) + "\n"
 
 
@@ -257,29 +257,29 @@ def test_dropout_against_a_falling_supply(cold, tmp_path):
     assert result.dropout_v == pytest.approx(supply, abs=0.01)
 
 
-def rerun(circuit, old, new, tmp_path):
+def rerun(circuit, old, new, tmp_path, analyses):
     """Run the bench's deck with one line replaced, and return its figures and log."""
     assert old in circuit
     log = run_deck(tmp_path, "rail.sp", circuit.replace(old, new), "rail.end")
-    return railbench.figures(tmp_path, log), log
+    return railbench.figures(tmp_path, log, analyses), log
 
 
 def test_startup_against_a_second_run_and_the_slew(tmp_path):
     # start the core voltage at the end of the ramp, so that the rail's own settling is timed
-    circuit = railbench.deck(COLD, railbench.own_models(COLD)).replace(
+    circuit = railbench.deck(COLD, railbench.own_models(COLD), ("ramp",)).replace(
         "VCORE core 0 1.2", f"VCORE core 0 dc 1.2 pwl(0 0 {railbench.RAMP_S:g} 0 {railbench.RAMP_S + 1e-8:g} 1.2)")
-    first, _ = rerun(circuit, "wrdata ramp.txt", "wrdata ramp.txt", tmp_path / "first")
+    first, _ = rerun(circuit, "wrdata ramp.txt", "wrdata ramp.txt", tmp_path / "first", ("ramp",))
 
-    # find the last entry into the 1 % band on a finer time step
+    # find the last entry into the 1 % band on a time step five times finer
     coarse = f"tran 20n {railbench.RAMP_S + railbench.RECORD_S:g} 0 {railbench.RAMP_STEP_S:g}"
     assert coarse in circuit
-    finer = circuit.replace(coarse, f"tran 5n {railbench.RAMP_S + railbench.RECORD_S:g} 0 5n")
+    finer = circuit.replace(coarse, f"tran 5n {railbench.RAMP_S + railbench.RECORD_S:g} 0 20n")
     second, log = rerun(finer, "wrdata ramp.txt v(vreg) v(vdd)", "\n".join([
         "wrdata ramp.txt v(vreg) v(vdd)",
         f"meas tran level find v(vreg) at={railbench.RAMP_S + railbench.RECORD_S - 1e-7:g}",
         "let lower = 0.99 * level",
         "meas tran entered when v(vreg)=lower rise=last",
-        'echo "check.entered = $&entered"']), tmp_path / "second")
+        'echo "check.entered = $&entered"']), tmp_path / "second", ("ramp",))
     measured = (printed(log, "check.entered") - railbench.RAMP_S) * 1e6
 
     # slew the rail up by the core step at the tail current into CC, then settle 1 % at the loop's crossover
@@ -298,10 +298,11 @@ def test_overshoot_against_a_second_run(tmp_path):
     light = replace(RailSizing(), miller=MimArray(MimCap(um(10), um(10)), 1, 1))
     models = [f".lib {library_path()} tt", ".option rshunt=1e12", neg_subcircuit().text(),
               rail_subcircuit(light).text()]
-    circuit = railbench.deck(COLD, models)
-    first, _ = rerun(circuit, "wrdata step.txt", "wrdata step.txt", tmp_path / "first")
+    circuit = railbench.deck(COLD, models, ("step",))
+    first, _ = rerun(circuit, "wrdata step.txt", "wrdata step.txt", tmp_path / "first", ("step",))
 
-    # measure each edge's peak, the largest swing back past final and the final level on a finer time step;
+    # measure each edge's peak, the largest swing back past final and the final level on a time step five
+    # times finer;
     # the swing back is taken over the whole edge, which holds while it is far above the 0.5 mV that the
     # level before the edge sits from final
     lines = ["wrdata step.txt v(vreg) v(vdd)"]
@@ -317,8 +318,8 @@ def test_overshoot_against_a_second_run(tmp_path):
     coarse = f"tran 2n {railbench.STEP_AT_S + 2 * railbench.STEP_HOLD_S:g} 0 {railbench.STEP_STEP_S:g}"
     assert coarse in circuit
     finer = circuit.replace(coarse,
-                            f"tran 1n {railbench.STEP_AT_S + 2 * railbench.STEP_HOLD_S:g} 0 1n")
-    second, log = rerun(finer, "wrdata step.txt v(vreg) v(vdd)", "\n".join(lines), tmp_path / "second")
+                            f"tran 1n {railbench.STEP_AT_S + 2 * railbench.STEP_HOLD_S:g} 0 2n")
+    second, log = rerun(finer, "wrdata step.txt v(vreg) v(vdd)", "\n".join(lines), tmp_path / "second", ("step",))
     ratios = []
     for index in range(2):
         final, peak, back = map(float, re.search(rf"^edge{index} = (\S+) (\S+) (\S+)", log, re.M).groups())

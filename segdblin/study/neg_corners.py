@@ -19,7 +19,7 @@ from segdblin.blocks.neg import NegSizing
 from segdblin.blocks.neg import neg_subcircuit as library_neg_subcircuit
 from segdblin.devices import Mosfet
 from segdblin.layout.mosfet import finger_lines
-from segdblin.study.spice import OutputError, RunError, check_errors, library_path, parse_table
+from segdblin.study.spice import ONE_THREAD, OutputError, RunError, check_errors, library_path, parse_table
 from segdblin.units import um
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -251,6 +251,7 @@ def deck(sizing, corner, temperatures=TEMPERATURES, signoff=None, supplies=None)
         f"VBIAS vbias 0 {bias[0]:.3f}",
         "",
         ".control",
+        ONE_THREAD,
         "set wr_singlescale",
         "set wr_vecnames",
         "save all " + " ".join(name for name in saved if name.startswith("@")),

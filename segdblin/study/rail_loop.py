@@ -12,7 +12,7 @@ from segdblin.blocks.neg import neg_subcircuit
 from segdblin.blocks.rail import rail_subcircuit
 from segdblin.railbench import BEST_BIAS, DESIGN, WINDOW
 from segdblin.study.neg_corners import CORNERS, converter_subcircuit
-from segdblin.study.spice import OutputError, RunError, library_path, parse_table, run_deck
+from segdblin.study.spice import ONE_THREAD, OutputError, RunError, library_path, parse_table, run_deck
 
 TEMPERATURES = (-40, 125)
 SUPPLIES = (3.0, 3.6)
@@ -53,6 +53,7 @@ def deck(corner: str) -> str:
         "XNEG vreg 0 vctrl vbias vx vy neg",
         "XCONVERTER vreg 0 vx vy vcn vcp converter",
         ".control",
+        ONE_THREAD,
         "set wr_singlescale",
         "set wr_vecnames",
     ]

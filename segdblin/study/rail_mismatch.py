@@ -18,7 +18,7 @@ from segdblin.layout.pair import DiffPair
 from segdblin.railbench import BEST_BIAS, DESIGN, WINDOW
 from segdblin.study import neg_corners
 from segdblin.study.neg_corners import converter_subcircuit
-from segdblin.study.spice import OutputError, RunError, library_path, run_deck
+from segdblin.study.spice import ONE_THREAD, OutputError, RunError, library_path, run_deck
 from segdblin.units import um
 
 SEEDS = range(1, 41)
@@ -65,6 +65,7 @@ def deck(attempt: Attempt, seed: int | None) -> str:
         "XNEG vreg 0 vctrl vbias vx vy neg",
         "XCONVERTER vreg 0 vx vy vcn vcp converter",
         ".control",
+        ONE_THREAD,
         f"option temp={TEMPERATURE}",
         "op",
         'echo "rail.result $&v(vreg) $&v(xrail.rep) $&i(vdd)"',

@@ -20,6 +20,11 @@ class RunError(RuntimeError):
     """An ngspice run that did not finish cleanly."""
 
 
+# The machine's ngspice runs two OpenMP threads unless told otherwise, and its second thread only spins,
+# so every deck sets one thread first in its control section
+ONE_THREAD = "set num_threads=1"
+
+
 def library_path() -> pathlib.Path:
     return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 

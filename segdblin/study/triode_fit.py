@@ -13,7 +13,7 @@ import numpy as np
 from segdblin.blocks.neg import NegSizing
 from segdblin.devices import Mosfet
 from segdblin.study.modelcard import ModelBin, ModelCardError, read_bin
-from segdblin.study.spice import OutputError, RunError, library_path, parse_table, run_deck
+from segdblin.study.spice import ONE_THREAD, OutputError, RunError, library_path, parse_table, run_deck
 
 # published values of the thesis, section 3.3.1
 THESIS_THETA = 0.54
@@ -68,6 +68,7 @@ def deck(device: Mosfet) -> str:
         "VGS g 0 0",
         "",
         ".control",
+        ONE_THREAD,
         "set wr_singlescale",
         "set wr_vecnames",
         f"save all {threshold_vector(device)}",

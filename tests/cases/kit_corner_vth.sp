@@ -8,6 +8,8 @@ VGN gn 0 1.5
 VDP dp 0 -0.1
 VGP gp 0 -1.5
 .control
+* one thread a run
+set num_threads=1
 op
 let nvth = @m.xn.msky130_fd_pr__nfet_g5v0d10v5[vth]
 let pvth = @m.xp.msky130_fd_pr__pfet_g5v0d10v5[vth]
