@@ -275,6 +275,8 @@ Benches
 
 A bench is a plain ngspice deck with a title line. It instantiates cells by name and prints its figures as ``name = number``. ``signoff`` supplies the models, the corner, the temperature and the cells, so you can run any listed bench at a corner with ``signoff sim signoff/dblin_vga.toml BENCH --corner ss``, on the extracted netlist or, with ``--schematic``, on the schematic.
 
+``signoff`` runs ngspice with its own ``.spiceinit``, which sets one thread and the HSPICE-compatible mode (``ngbehavior=hsa``) that the kit's models expect. In that mode a dc sweep of the rail with the NEG needed about 40 times as many Newton iterations as in the default mode, while transient runs took the same time, so the rail's bench sweeps its supply as a slow transient (``rail.rst``).
+
 The gain, noise and step benches of the specification are not built yet. These rules hold for them when they are.
 
 * The gain bench drives INP and INN at both ends of the stated input common-mode range for the supply of each run, sweeps the control window at each, and prints the worse value of every figure.

@@ -75,7 +75,7 @@ With ``--cost`` the same command prices a shift of V_reg. It runs the corner pro
 Bench and rows
 --------------
 
-The benches ``rail`` and ``railstep`` of ``signoff/dblin_vga.toml`` run ``python -m segdblin.railbench --signoff`` on the extracted ``rail`` with the extracted ``neg`` and the probe's converter as its load. Each run takes the operating point at both window ends. ``rail`` adds a supply sweep from 2.4 to 3.6 V in 5 mV steps at both ends (``--analyses sweep``), and ``railstep`` a 100 µs VDD ramp from zero and two 100 mV supply steps with 10 ns edges (``--analyses ramp,step``), at most 100 ns and 10 ns a time step. The steps go up from 3.0 and 3.3 V and down from 3.6 V, so that both levels stay within the supply range, and each is followed by a step back. ``python -m segdblin.railbench --corner ss --temp -40 --vdd 3.0`` runs the same deck on the library's netlists.
+The benches ``rail`` and ``railstep`` of ``signoff/dblin_vga.toml`` run ``python -m segdblin.railbench --signoff`` on the extracted ``rail`` with the extracted ``neg`` and the probe's converter as its load. Each run takes the operating point at both window ends. ``rail`` adds a supply that falls from 3.6 to 2.4 V in 1.2 ms at both ends, which is slow enough to read as a sweep (``--analyses sweep``), and ``railstep`` a 100 µs VDD ramp from zero and two 100 mV supply steps with 10 ns edges (``--analyses ramp,step``), at most 100 ns and 10 ns a time step. The steps go up from 3.0 and 3.3 V and down from 3.6 V, so that both levels stay within the supply range, and each is followed by a step back. ``python -m segdblin.railbench --corner ss --temp -40 --vdd 3.0`` runs the same deck on the library's netlists. The sweep is a falling supply rather than a dc sweep because ``signoff`` runs ngspice in its HSPICE-compatible mode (``ngbehavior=hsa``), where a dc sweep of this circuit took 24965 Newton iterations and 12 s at tt, 27 °C and 3.3 V, against 614 iterations and 0.8 s in the default mode (ngspice's ``rusage`` on the extracted netlist of the sign-off run of 550fdde).
 
 =====================  ===================================================================================  ===============  ================================
 figure                 definition                                                                           limit            at
@@ -102,8 +102,8 @@ figure                          bench        second figure                      
 ==============================  ===========  ==========================================================================  ===========  =========
 V_reg                           2.4735 V     the replica alone at 1.5 µA on VCORE, as the probe's ideal follower         2.4742 V     5 mV
 quiescent current               11.967 µA    eight reference currents by hand                                            12.000 µA    10 %
-line change, 3.0 to 3.6 V       2.505 mV     two operating points, at 3.0 and 3.6 V                                      2.470 mV     0.2 mV
-dropout supply                  2.6570 V     a supply falling from 3.3 to 2.4 V in 1 ms, 10 mV below the 3.3 V level     2.6555 V     10 mV
+line change, 3.0 to 3.6 V       2.597 mV     two operating points, at 3.0 and 3.6 V                                      2.470 mV     0.2 mV
+dropout supply                  2.6571 V     a dc sweep of the supply, where V_reg rises to 10 mV below its 3.3 V level  2.6554 V     10 mV
 start-up, VCORE late            1.518 µs     a second run on a 20 ns step, by a measure of the last entry into the band  1.510 µs     0.1 µs
 start-up, VCORE late, by hand   1.518 µs     slew of 1.2 V at 3 µA into CC, then 1 % settling at the 1.66 MHz crossover  1.72 µs      40 %
 overshoot, 0.2 pF Miller cap    70.46 %      a second run on a 2 ns step, by measures of peak, swing back and final      69.94 %      10 %

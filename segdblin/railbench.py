@@ -21,7 +21,10 @@ WINDOW = (DESIGN.control_low, DESIGN.control_high)
 SUPPLY_LOW = 3.0
 SUPPLY_HIGH = 3.6
 SUPPLY_REFERENCE = 3.3
-SWEEP = (2.4, 3.6, 0.005)
+# The supply sweep is a slow fall, because under signoff's HSPICE-compatible mode a dc sweep of this
+# circuit takes about 100 Newton iterations a point and runs ten times longer
+FALL = (3.6, 2.4, 1.2e-3)
+FALL_STEP_S = 2e-6
 DROPOUT_TOLERANCE_V = 0.010
 RAMP_S = 100e-6
 RECORD_S = 30e-6
@@ -81,7 +84,7 @@ def pwl(points) -> str:
 def deck(run: Run, models: list[str], analyses=ANALYSES) -> str:
     """One deck: the operating point at both window ends, and the supply sweep, the ramp and the steps as asked."""
     low, high = WINDOW
-    start, stop, step = SWEEP
+    start, stop, duration = FALL
     ramp = [(0, 0), (RAMP_S, run.supply)]
     lines = [
         f"Regulated rail bench, {run.corner}, {run.temperature} C, {run.supply:.2f} V",
@@ -103,7 +106,8 @@ def deck(run: Run, models: list[str], analyses=ANALYSES) -> str:
         "set wr_vecnames",
         f"option temp={run.temperature}",
         "",
-        "* operating point at both window ends",
+        "* operating point and falling supply at both window ends",
+        f"alter @VDD[pwl] = [ {pwl([(0, start), (duration, stop)])} ]",
         "foreach control lo hi",
         '  if $control eq "lo"',
         f"    alter VCTRL {low:g}",
@@ -114,11 +118,12 @@ def deck(run: Run, models: list[str], analyses=ANALYSES) -> str:
         '  echo "rail.point $control $&v(vreg) $&i(vdd) $&i(vload)"',
     ]
     if "sweep" in analyses:
-        lines += [f"  dc VDD {start:g} {stop:g} {step:g}", "  wrdata sweep_{$control}.txt v(vreg)"]
+        lines += [f"  tran 1u {duration:g} 0 {FALL_STEP_S:g}", "  wrdata sweep_{$control}.txt v(vreg) v(vdd)"]
     lines += ["end", "", f"alter VCTRL {low:g}"]
     if "ramp" in analyses:
         lines += [
             "* VDD ramp from zero",
+            f"alter @VDD[pwl] = [ {pwl(ramp)} ]",
             f"tran 20n {RAMP_S + RECORD_S:g} 0 {RAMP_STEP_S:g}",
             "wrdata ramp.txt v(vreg) v(vdd)",
         ]
@@ -187,10 +192,11 @@ def figures(folder: pathlib.Path, log: str, analyses=ANALYSES) -> Figures:
     if "sweep" in analyses:
         dropout, line = [], []
         for control in ("lo", "hi"):
-            sweep = parse_table(folder / f"sweep_{control}.txt", None, ["v(vreg)"])
-            dropout.append(settle.dropout_supply(sweep["v-sweep"], sweep["v(vreg)"], SUPPLY_REFERENCE,
-                                                 DROPOUT_TOLERANCE_V))
-            line.append(settle.line_change(sweep["v-sweep"], sweep["v(vreg)"], SUPPLY_LOW, SUPPLY_HIGH))
+            # turn the falling supply into a rising axis
+            fall = parse_table(folder / f"sweep_{control}.txt", None, ["v(vreg)", "v(vdd)"], scale="time")
+            supply, level = fall["v(vdd)"][::-1], fall["v(vreg)"][::-1]
+            dropout.append(settle.dropout_supply(supply, level, SUPPLY_REFERENCE, DROPOUT_TOLERANCE_V))
+            line.append(settle.line_change(supply, level, SUPPLY_LOW, SUPPLY_HIGH))
         result = dataclasses.replace(result, dropout_v=max(dropout), dropout_margin_mv=(SUPPLY_LOW - max(dropout)) * 1e3,
                                      line_mv=max(line) * 1e3)
 

@@ -19,9 +19,11 @@ COLD = railbench.Run("tt", -40, 3.0)
 LOG = "rail.point lo 2.47 -2.6e-05 1.9e-05\nrail.point hi 2.48 -2.7e-05 1.9e-05\n"
 
 
-def write_sweep(path, supply, value):
-    rows = "\n".join(f" {s:.6e}  {v:.6e}" for s, v in zip(supply, value))
-    path.write_text(" v-sweep          v(vreg)\n" + rows + "\n")
+def write_fall(path, supply, value):
+    """A record of the supply falling from its highest to its lowest value, as the bench writes it."""
+    time = np.linspace(0, 1.2e-3, supply.size)
+    rows = "\n".join(f" {t:.6e}  {v:.6e}  {s:.6e}" for t, s, v in zip(time, supply[::-1], value[::-1]))
+    path.write_text(" time             v(vreg)          v(vdd)\n" + rows + "\n")
 
 
 def write_record(path, time, value):
@@ -38,7 +40,7 @@ def synthetic(folder, dropouts=(2.7, 2.7), slopes=(0.0, 0.0), log=LOG):
     """Tables for figures(): sweeps with the given dropouts and line slopes, a ramp and settled steps."""
     supply = np.round(np.arange(2.4, 3.6001, 0.005), 6)
     for control, dropout, slope in zip(("lo", "hi"), dropouts, slopes):
-        write_sweep(folder / f"sweep_{control}.txt", supply, regulated(supply, dropout) + slope * (supply - 3.0))
+        write_fall(folder / f"sweep_{control}.txt", supply, regulated(supply, dropout) + slope * (supply - 3.0))
     time = np.linspace(0, 130e-6, 1301)
     write_record(folder / "ramp.txt", time, np.minimum(time / 90e-6, 1) * 2.47)
     time = np.linspace(0, 21e-6, 2101)
@@ -156,7 +158,7 @@ def test_analyses_option(text, chosen):
     else:
         assert railbench.analyses_of(text) == chosen
         deck = railbench.deck(COLD, [], chosen)
-        assert ("dc VDD" in deck) is ("sweep" in chosen)
+        assert ("wrdata sweep_" in deck) is ("sweep" in chosen)
         assert ("wrdata ramp.txt" in deck) is ("ramp" in chosen)
         assert ("wrdata step.txt" in deck) is ("step" in chosen)
 
@@ -243,17 +245,14 @@ def test_line_change_against_two_operating_points(cold, tmp_path):
     assert result.line_mv == pytest.approx(1e3 * abs(high - low), abs=0.2)
 
 
-def test_dropout_against_a_falling_supply(cold, tmp_path):
-    # let the supply fall slowly and find where the rail leaves 10 mV below its 3.3 V level
+def test_dropout_against_a_dc_sweep(cold, tmp_path):
+    # sweep the supply at V_ctrl,lo and find where the rail rises to 10 mV below its 3.3 V level
     result, _ = cold
-    control = ["tran 1u 1m 0 1u", "meas tran level find v(vreg) at=1u", "let limit = level - 0.01",
-               "meas tran left when v(vreg)=limit fall=1", 'echo "check.left = $&left"']
-    ramp = f"VDD vdd 0 dc {COLD.supply:g} pwl(0 0 {railbench.RAMP_S:g} {COLD.supply:g})"
-    deck = second_deck(COLD, control)
-    assert ramp in deck
-    log = run_deck(tmp_path, "dropout.sp", deck.replace(ramp, "VDD vdd 0 pwl(0 3.3 1m 2.4)"), "check.end")
-    supply = 3.3 - 0.9 * printed(log, "check.left") / 1e-3
-    print(f"dropout {result.dropout_v:.4f} V, falling supply {supply:.4f} V")
+    control = ["dc VDD 2.4 3.6 0.005", "meas dc level find v(vreg) at=3.3", "let limit = level - 0.01",
+               "meas dc reached when v(vreg)=limit rise=1", 'echo "check.reached = $&reached"']
+    log = run_deck(tmp_path, "dropout.sp", second_deck(COLD, control), "check.end")
+    supply = printed(log, "check.reached")
+    print(f"dropout {result.dropout_v:.4f} V, dc sweep {supply:.4f} V")
     assert result.dropout_v == pytest.approx(supply, abs=0.01)
 
 
