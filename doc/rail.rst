@@ -75,7 +75,7 @@ With ``--cost`` the same command prices a shift of V_reg. It runs the corner pro
 Bench and rows
 --------------
 
-The benches ``rail`` and ``railstep`` of ``signoff/dblin_vga.toml`` run ``python -m segdblin.railbench --signoff`` on the extracted ``rail`` with the extracted ``neg`` and the probe's converter as its load. Each run takes the operating point at both window ends. ``rail`` adds a supply that falls from 3.6 to 2.4 V in 1.2 ms at both ends, which is slow enough to read as a sweep (``--analyses sweep``), and ``railstep`` a 100 µs VDD ramp from zero and two 100 mV supply steps with 10 ns edges (``--analyses ramp,step``), at most 100 ns and 10 ns a time step. The steps go up from 3.0 and 3.3 V and down from 3.6 V, so that both levels stay within the supply range, and each is followed by a step back. ``python -m segdblin.railbench --corner ss --temp -40 --vdd 3.0`` runs the same deck on the library's netlists. The sweep is a falling supply rather than a dc sweep because ``signoff`` runs ngspice in its HSPICE-compatible mode (``ngbehavior=hsa``), where a dc sweep of this circuit took 24965 Newton iterations and 12 s at tt, 27 °C and 3.3 V, against 614 iterations and 0.8 s in the default mode (ngspice's ``rusage`` on the extracted netlist of the sign-off run of 550fdde).
+The benches ``rail`` and ``railstep`` of ``signoff/dblin_vga.toml`` run ``python -m segdblin.railbench --signoff`` on the extracted ``rail`` with the extracted ``neg`` and the probe's converter as its load. Each run takes the operating point at both window ends. ``rail`` adds a supply that falls from 3.6 to 2.4 V in 1.2 ms at both ends, which is slow enough to read as a sweep (``--analyses sweep``), and ``railstep`` a 100 µs VDD ramp from zero and two 100 mV supply steps with 10 ns edges (``--analyses ramp,step``), at most 100 ns and 10 ns a time step. The steps go up from 3.0 and 3.3 V and down from 3.6 V, so that both levels stay within the supply range, and each is followed by a step back. ``python -m segdblin.railbench --corner ss --temp -40 --vdd 3.0`` runs the same deck on the library's netlists. The sweep is a falling supply rather than a dc sweep because ``signoff`` runs ngspice in its HSPICE-compatible mode (``ngbehavior=hsa``), where a dc sweep of this circuit took 24965 Newton iterations and 12 s at tt, 27 °C and 3.3 V, against 614 iterations and 0.8 s in the default mode (ngspice's ``rusage`` on one 241-point sweep of the extracted netlist that ``signoff sim`` wrote on 3d0d53c).
 
 =====================  ===================================================================================  ===============  ================================
 figure                 definition                                                                           limit            at
