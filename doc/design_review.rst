@@ -27,7 +27,7 @@ Findings
      - The rail is a regulator with a pfet_g5v0d10v5 pass device and an error amplifier, and V_reg stays at or below 2.6 V at every corner.
      - blocks span and error at 3.0 V
      - a rail bench at ss and fs, -40 °C, 3.0 V that prints the dropout margin; the startup row
-     - RAIL_STATE
+     - met: the rail is a pfet_g5v0d10v5 pass regulator (``doc/rail.rst``). The rows ``rail_dropout`` (at least 100 mV of margin at 3.0 V and -40 °C), ``rail_level`` (V_reg at most 2.6 V at 45 points), ``rail_line``, ``rail_startup`` and ``rail_overshoot`` run on the extracted ``rail`` and ``neg`` at every corner and passed in the sign-off run of 6901531, with 290.2 mV of margin at sf and V_reg at most 2.561 V. The block's own start-up row waits for the bias and the step bench.
    * - R3
      - The library's n-well spacing was not the rule that sign-off applies. The KLayout deck checks 1.27 µm (nwell.2a), but Magic's full rules apply 2.0 µm (nwell.8) to a well holding thick-oxide diffusion, so a layout at 1.5 µm passes the library and fails sign-off.
      - The rule table takes the stricter value of both decks and cites both rule names.

@@ -90,7 +90,19 @@ figure                 definition                                               
 
 The rows are ``rail_level``, ``rail_quiescent``, ``rail_dropout``, ``rail_line``, ``rail_startup`` and ``rail_overshoot``, each at every corner. The 100 mV of dropout margin keeps V_reg regulated through a 100 mV step down from 3.0 V. The 10 mV of line change is four times what the schematic shows, and in the probe on the rail no V_bias band moved by more than one 10 mV step between 3.0 and 3.6 V.
 
-BENCH_RESULTS
+Every rail row passed at every corner in ``signoff run signoff/dblin_vga.toml`` on commit 6901531, on the R-C extracted ``rail`` and ``neg``. The table gives the worst value over the temperatures and supplies of each row at each corner.
+
+======  ============  ==================  =================  ============  ==============  ==============
+corner  V_reg (V)     quiescent (µA)      dropout margin     line (mV)     start-up (µs)   overshoot (%)
+======  ============  ==================  =================  ============  ==============  ==============
+tt      2.476         12.21               341.6 mV           2.97          0               2.94
+ss      2.521         12.19               293.7 mV           3.14          0               3.78
+ff      2.431         12.24               389.2 mV           2.83          0               2.60
+sf      2.561         12.21               290.2 mV           3.13          0               3.50
+fs      2.391         12.22               424.6 mV           2.83          0               3.19
+======  ============  ==================  =================  ============  ==============  ==============
+
+The highest V_reg is 2.561 V at sf, -40 °C and 3.6 V, 39 mV under the 2.6 V limit, and the least dropout margin 290.2 mV at sf, -40 °C. The largest overshoot, 3.78 % at ss, 125 °C and 3.6 V, is the swing back after the 0.1 V step down, where the least current flows through MP. The same points on the schematic, run with ``python -m segdblin.railbench`` on b49149b (a dc sweep then, and time steps of 50 and 5 ns), gave overshoots 0.36 to 0.81 percentage points lower, at most 3.23 %, dropout margins 1.4 to 3.7 mV higher, line changes 0.09 to 0.19 mV lower, and the same V_reg within 0.4 mV and quiescent current within 2 nA. The two benches took 37 s of the run's 41 s on this machine's eight cores.
 
 Checks of the figures
 ---------------------
