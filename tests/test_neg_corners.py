@@ -169,3 +169,33 @@ def test_evaluate_picks_the_least_error_in_either_order(bumps, chosen):
     assert result.error_db == pytest.approx(2 * 0.2 / 3, abs=1e-9)
     assert result.span_db == pytest.approx(13.0, abs=1e-9)
     assert result.meets
+
+
+def test_rail_deck_replaces_the_follower_and_runs_every_supply():
+    sizing = neg_corners.ATTEMPTS[-1]
+    text = neg_corners.deck(sizing, "tt", supplies=neg_corners.SUPPLIES)
+    print(text.split(".control")[1])
+    assert ".subckt rail " in text and "XRAIL vdd 0 core iref vreg rail" in text
+    assert "EREG" not in text and "EREG" in neg_corners.deck(sizing, "tt")
+    assert "foreach supply 3.0 3.3 3.6" in text and "wrdata t{$temperature}_v{$supply}.txt" in text
+    assert neg_corners.table_name(-40, 3.0) == "t-40_v3.0.txt"
+
+
+def test_log_check_with_supplies():
+    good = "\n".join([f"probe.point = 27 {supply:.1f}" for supply in neg_corners.SUPPLIES]
+                     + ["probe.temperature = 27", "probe.end"])
+    neg_corners.check_log(good, temperatures=(27,), supplies=neg_corners.SUPPLIES)
+    print("a log without the 3.6 V line fails")
+    with pytest.raises(neg_corners.RunError, match="27 C and 3.6 V"):
+        neg_corners.check_log(good.replace("probe.point = 27 3.6", ""), temperatures=(27,),
+                              supplies=neg_corners.SUPPLIES)
+
+
+def test_bands_beside_the_follower():
+    ideal = [point(band=(1.22, 1.25))]
+    rail = [point(supply=supply, band=band) for supply, band in ((3.0, (1.22, 1.25)), (3.6, (1.23, 1.25)))]
+    text = neg_corners.compare_bands(ideal, rail)
+    print(text)
+    assert "3.0 1.22-1.25 1.22-1.25" in text and "3.6 1.23-1.25 1.22-1.25" in text
+    with pytest.raises(neg_corners.OutputError, match="no ideal follower point at tt -40 C"):
+        neg_corners.compare_bands(ideal, [point(temperature=-40, supply=3.0)])

@@ -14,9 +14,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from segdblin import measure
-from segdblin.blocks.rail import rail_subcircuit
 from segdblin.blocks.neg import NegSizing
 from segdblin.blocks.neg import neg_subcircuit as library_neg_subcircuit
+from segdblin.blocks.rail import rail_subcircuit
 from segdblin.devices import Mosfet
 from segdblin.layout.mosfet import finger_lines
 from segdblin.study.spice import ONE_THREAD, OutputError, RunError, check_errors, library_path, parse_table
@@ -547,6 +547,9 @@ def band_text(band):
 def compare_bands(ideal, rail):
     """One line a rail point with the band of the ideal follower at its corner and temperature."""
     reference = {(point.corner, point.temperature): point for point in ideal}
+    missing = sorted({(point.corner, point.temperature) for point in rail} - set(reference))
+    if missing:
+        raise OutputError(f"no ideal follower point at {', '.join(f'{corner} {temperature} C' for corner, temperature in missing)}")
     lines = [f"{'corner':>6} {'temp':>5} {'vdd':>4} {'band':>9} {'ideal':>9} {'vbias':>5} {'error':>6} "
              f"{'span':>6} {'vreg':>6} {'meets':>5}"]
     for point in rail:
@@ -568,8 +571,12 @@ def rail_probe(root):
     except (RunError, OutputError) as error:
         print(f"neg_corners: {error}", file=sys.stderr)
         return 1
-    text = report(sizing, rail, SUPPLIES) + "\nV_bias band on the rail beside the ideal follower's at 3.3 V\n"
-    text += compare_bands(ideal, rail)
+    try:
+        bands = compare_bands(ideal, rail)
+    except OutputError as error:
+        print(f"neg_corners: {error}", file=sys.stderr)
+        return 1
+    text = report(sizing, rail, SUPPLIES) + "\nV_bias band on the rail beside the ideal follower's at 3.3 V\n" + bands
     print(text, flush=True)
     (root / "rail_summary.txt").write_text(text)
 
