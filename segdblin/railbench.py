@@ -4,11 +4,10 @@ import argparse
 import dataclasses
 import math
 import os
-import re
 import pathlib
+import re
 import sys
 
-import numpy as np
 
 from segdblin import settle
 from segdblin.blocks.neg import neg_subcircuit
@@ -22,7 +21,7 @@ SUPPLY_LOW = 3.0
 SUPPLY_HIGH = 3.6
 SUPPLY_REFERENCE = 3.3
 # The supply sweep is a slow fall, because under signoff's HSPICE-compatible mode a dc sweep of this
-# circuit takes about 100 Newton iterations a point and runs ten times longer
+# circuit takes about 100 Newton iterations a point and runs about fifteen times longer
 FALL = (3.6, 2.4, 1.2e-3)
 FALL_STEP_S = 2e-6
 DROPOUT_TOLERANCE_V = 0.010
