@@ -8,7 +8,6 @@ import pathlib
 import re
 import sys
 
-
 from segdblin import settle
 from segdblin.blocks.neg import neg_subcircuit
 from segdblin.blocks.rail import rail_subcircuit
