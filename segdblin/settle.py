@@ -2,6 +2,8 @@
 
 import numpy as np
 
+PEAK_SHARE = 0.1
+
 
 def _checked(axis, value, name, least=2):
     """Return axis and value as float arrays, or refuse a garbled record."""
@@ -76,9 +78,6 @@ def settle_time(time, value, start, tolerance=0.01, final=None):
     last_out = int(np.flatnonzero(outside)[-1])
 
     return float(_edge_crossing(time, deviation, last_out, band) - start)
-
-
-PEAK_SHARE = 0.1
 
 
 def overshoot_pct(time, value, start, final=None):
