@@ -121,7 +121,7 @@ start-up, VCORE late, by hand   1.518 µs     slew of 1.2 V at 3 µA into CC, th
 overshoot, 0.2 pF Miller cap    70.46 %      a second run on a 2 ns step, by measures of peak, swing back and final      69.94 %      10 %
 ==============================  ===========  ==========================================================================  ===========  =========
 
-The two start-up lines start the core voltage only at the end of the ramp, so that the rail's own settling is timed, and the overshoot line uses a rail whose Miller capacitor is one 10 by 10 µm unit, so that it rings. Both variants are made in the test, not in the library. The values are from a run of the test on commit 550fdde.
+The two start-up lines start the core voltage only at the end of the ramp, so that the rail's own settling is timed, and the overshoot line uses a rail whose Miller capacitor is one 10 by 10 µm unit, so that it rings. Both variants are made in the test, not in the library. The values are from a run of the test on commit 197f787.
 
 Limits of these runs
 --------------------
