@@ -79,6 +79,17 @@ def pwl(points) -> str:
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
+def references(bias: float) -> list[str]:
+    """The ideal sources that the bias will replace, and V_ctrl at the window's low end."""
+    return [f"VCORE core 0 {DESIGN.core:g}", f"IREF vdd iref {DESIGN.reference:g}", f"VBIAS vbias 0 {bias:g}",
+            f"VCTRL vctrl 0 {WINDOW[0]:g}"]
+
+
+def load(node: str) -> list[str]:
+    """The NEG and the probe's converter, fed from node."""
+    return [f"XNEG {node} 0 vctrl vbias vx vy neg", f"XCONVERTER {node} 0 vx vy vcn vcp converter"]
+
+
 def deck(run: Run, models: list[str], analyses=ANALYSES) -> str:
     """One deck: the operating point at both window ends, and the supply sweep, the ramp and the steps as asked."""
     low, high = WINDOW
@@ -89,14 +100,10 @@ def deck(run: Run, models: list[str], analyses=ANALYSES) -> str:
         *models,
         converter_subcircuit(DESIGN),
         f"VDD vdd 0 dc {run.supply:g} pwl({pwl(ramp)})",
-        f"VCORE core 0 {DESIGN.core:g}",
-        f"IREF vdd iref {DESIGN.reference:g}",
-        f"VBIAS vbias 0 {run.bias:g}",
-        f"VCTRL vctrl 0 {low:g}",
+        *references(run.bias),
         "XRAIL vdd 0 core iref vreg rail",
         "VLOAD vreg load 0",
-        "XNEG load 0 vctrl vbias vx vy neg",
-        "XCONVERTER load 0 vx vy vcn vcp converter",
+        *load("load"),
         "",
         ".control",
         ONE_THREAD,

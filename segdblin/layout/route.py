@@ -43,6 +43,15 @@ def landing(shape: Rect) -> tuple[int, int]:
     return x, y
 
 
+def stretched(low: int, high: int, width: int, area: int) -> tuple[int, int]:
+    """Widen low to high about its centre, on the 5 nm grid, until a wire of width holds area."""
+    least = -(-area // width)
+    if high - low < least:
+        pad = (least - (high - low) + 9) // 10 * 5
+        low, high = low - pad, high + pad
+    return low, high
+
+
 def route_trunks(cell: Cell, terminals: list[Terminal], x0: int, order: list[str],
                  matched: tuple[str, ...] = ()) -> dict[str, Rect]:
     """Run each terminal right on met2 to its net's met3 trunk, trunks left to right in order.
@@ -83,12 +92,8 @@ def route_trunks(cell: Cell, terminals: list[Terminal], x0: int, order: list[str
             via2(cell, centre, terminal.y, net)
         reach = via2_half + rule("met3.via2_enclosure")
         spanned = [t for t in terminals if t.net in matched] if net in matched else mine
-        low = min(t.y for t in spanned) - reach
-        high = max(t.y for t in spanned) + reach
-        least = -(-rule("met3.area") // TRUNK_WIDTH)
-        if high - low < least:
-            pad = (least - (high - low) + 9) // 10 * 5
-            low, high = low - pad, high + pad
+        low, high = stretched(min(t.y for t in spanned) - reach, max(t.y for t in spanned) + reach,
+                              TRUNK_WIDTH, rule("met3.area"))
         trunks[net] = cell.add("met3", trunk_x[net], low, trunk_x[net] + TRUNK_WIDTH, high, net)
     return trunks
 
@@ -148,11 +153,7 @@ def route_tracks(cell: Cell, terminals: list[Terminal], y0: int, order: list[str
         xs = [t.x for t in terminals if t.net == net]
         if not xs:
             raise ValueError(f"track {net} has no terminal")
-        left, right = min(xs) - end, max(xs) + end
-        least = -(-rule("met2.area") // STUB_HEIGHT)
-        if right - left < least:
-            pad = (least - (right - left) + 9) // 10 * 5
-            left, right = left - pad, right + pad
+        left, right = stretched(min(xs) - end, max(xs) + end, STUB_HEIGHT, rule("met2.area"))
         y = track_y[net]
         tracks[net] = cell.add("met2", left, y - STUB_HEIGHT // 2, right, y + STUB_HEIGHT // 2, net)
     return tracks

@@ -10,7 +10,7 @@ import numpy as np
 
 from segdblin.blocks.neg import neg_subcircuit
 from segdblin.blocks.rail import rail_subcircuit
-from segdblin.railbench import BEST_BIAS, DESIGN, WINDOW
+from segdblin.railbench import BEST_BIAS, DESIGN, WINDOW, load, references
 from segdblin.study.neg_corners import CORNERS, converter_subcircuit
 from segdblin.study.spice import ONE_THREAD, OutputError, RunError, library_path, parse_table, run_deck
 
@@ -42,16 +42,12 @@ def deck(corner: str) -> str:
         rail_subcircuit(name="rail_open", feedback="FB").text(),
         converter_subcircuit(DESIGN),
         f"VDD vdd 0 {SUPPLIES[0]:g}",
-        f"VCORE core 0 {DESIGN.core:g}",
-        f"IREF vdd iref {DESIGN.reference:g}",
-        "VBIAS vbias 0 1.2",
-        f"VCTRL vctrl 0 {WINDOW[0]:g}",
+        *references(1.2),
         "XRAIL vdd 0 core iref vreg fb rail_open",
         "LOPEN vreg fb 1T",
         "COPEN fb drive 1T",
         "VDRIVE drive 0 dc 0 ac 1",
-        "XNEG vreg 0 vctrl vbias vx vy neg",
-        "XCONVERTER vreg 0 vx vy vcn vcp converter",
+        *load("vreg"),
         ".control",
         ONE_THREAD,
         "set wr_singlescale",

@@ -15,7 +15,7 @@ from segdblin.blocks.rail import RailSizing, rail_subcircuit
 from segdblin.devices import Mosfet
 from segdblin.layout.mirror import Mirror
 from segdblin.layout.pair import DiffPair
-from segdblin.railbench import BEST_BIAS, DESIGN, WINDOW
+from segdblin.railbench import BEST_BIAS, DESIGN, WINDOW, load, references
 from segdblin.study import neg_corners
 from segdblin.study.neg_corners import converter_subcircuit
 from segdblin.study.spice import ONE_THREAD, OutputError, RunError, library_path, run_deck
@@ -57,13 +57,9 @@ def deck(attempt: Attempt, seed: int | None) -> str:
         rail_subcircuit(attempt.sizing).text(),
         converter_subcircuit(DESIGN),
         f"VDD vdd 0 {SUPPLY:g}",
-        f"VCORE core 0 {DESIGN.core:g}",
-        f"IREF vdd iref {DESIGN.reference:g}",
-        f"VBIAS vbias 0 {BEST_BIAS[('tt', TEMPERATURE)]:g}",
-        f"VCTRL vctrl 0 {WINDOW[0]:g}",
+        *references(BEST_BIAS[("tt", TEMPERATURE)]),
         "XRAIL vdd 0 core iref vreg rail",
-        "XNEG vreg 0 vctrl vbias vx vy neg",
-        "XCONVERTER vreg 0 vx vy vcn vcp converter",
+        *load("vreg"),
         ".control",
         ONE_THREAD,
         f"option temp={TEMPERATURE}",
