@@ -120,3 +120,16 @@ def test_free_column_clears_the_taken_ones():
     print("columns 630 nm apart: from 1000 past 1200 and 1830 to 2460")
     assert free_x([1200, 1830, 9000], 1000) == 2460
     assert free_x([1200], 5000) == 5000
+
+
+@pytest.mark.parametrize("gap, passes", [(1995, False), (2000, True)])
+def test_well_gap_either_side_of_nwell8(gap, passes):
+    cell = Cell("gap")
+    cell.add("nwell", 0, 0, 5000, 5000, "VDD")
+    cell.add("nwell", 5000 + gap, 0, 9000 + gap, 5000, "REP")
+    print(f"wells {gap} nm apart")
+    if passes:
+        check_wells(cell)
+    else:
+        with pytest.raises(ValueError, match="less than 2 um"):
+            check_wells(cell)
