@@ -42,7 +42,7 @@ fault-checks: $(VENV)/installed
 	bash tests/faults/checks.sh
 
 neg-bench: build
-	ngspice -b benches/neg.sp
+	$(PYTHON) -m segdblin.benches.neg
 
 # the NEG and converter on the rail at three supplies, the rail's loop gain and its mismatch
 rail-study: $(VENV)/installed

@@ -37,7 +37,7 @@ A refusal names the field and the limit, for example ``l: 0.91 um is above 0.905
 Writing a cell's views
 ----------------------
 
-Every primitive (``Mosfet``, ``DiffPair``, ``Quad``, ``Mirror``, ``TriodeStack`` and ``MimArray``) draws itself with ``draw(name)``, which returns the cell and its subcircuit, and writes its views with ``write_views(folder, name)``. The views go to ``folder/gds/NAME.gds``, ``folder/spice/NAME.spice``, ``folder/lef/NAME.lef`` and, for a cell with rings, ``folder/rings/NAME.rings``, and the method returns the drawn cell with their paths. ``make`` calls the same method for every cell of ``segdblin/build.py``. This script writes a pair of eight 3 by 0.8 µm fingers a side into ``my_pair/``::
+Every primitive (``Device``, ``DiffPair``, ``Quad``, ``Mirror``, ``TriodeStack`` and ``MimArray``) draws itself with ``draw(name)``, which returns the cell and its subcircuit, and writes its views with ``write_views(folder, name)``. The views go to ``folder/gds/NAME.gds``, ``folder/spice/NAME.spice``, ``folder/lef/NAME.lef`` and, for a cell with rings, ``folder/rings/NAME.rings``, and the method returns the drawn cell with their paths. ``make`` calls the same method for every cell of ``segdblin/build.py``. This script writes a pair of eight 3 by 0.8 µm fingers a side into ``my_pair/``::
 
     from segdblin.devices import Mosfet
     from segdblin.layout.pair import DiffPair
@@ -57,7 +57,7 @@ Rules
 Drawing a MOSFET
 ----------------
 
-``Mosfet(...).draw(name)`` draws the fingers side by side on one diffusion, with contacted source and drain columns between them. The gates meet in a poly bus above the diffusion, strapped in li to a met1 pad on the left. The source columns run down in met1 to a source bus, and the drain columns run up to a drain bus. The body tap runs the width of the device under the source bus. An nfet_g5v0d10v5 gets a p tap, HVNTM and HVI, and a pfet_g5v0d10v5 sits with its n tap in one n-well that HVI covers. The body is a port of its own, so a block can tie a PMOS well to any net.
+``Mosfet`` is the kit's device and nothing more, so that the kit does not depend on the drawing code. ``Device(Mosfet(...))`` from ``segdblin.layout.mosfet`` is the primitive that draws one alone, and ``Device(...).draw(name)`` draws the fingers side by side on one diffusion, with contacted source and drain columns between them. The gates meet in a poly bus above the diffusion, strapped in li to a met1 pad on the left. The source columns run down in met1 to a source bus, and the drain columns run up to a drain bus. The body tap runs the width of the device under the source bus. An nfet_g5v0d10v5 gets a p tap, HVNTM and HVI, and a pfet_g5v0d10v5 sits with its n tap in one n-well that HVI covers. The body is a port of its own, so a block can tie a PMOS well to any net.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +147,7 @@ Triode resistor stacks
 
 The n-well of a PMOS stack is tied to nothing else inside the cell, so a block can tie it to any net. The load stacks of the Gilbert cells must not sit in a well on VDD (design review, R10). The stack declares its gates for the ring check, like a pair.
 
-The samples are ``sample_stack`` and ``sample_stack_p``, four devices of 1.5 by 6 µm each. That size lies inside one model bin of each device, away from its edges. ``benches/stack.sp`` holds 50 mV across ``sample_stack`` with 1.8 V on the gate at tt and 27 °C, and ``tests/test_stack.py`` compares the resistance with the triode equation R = count L_eff / (K W_eff (V_GS - V_th)). K is u0 ε_ox / t_ox, and u0 and V_th are taken from the device's bin of the model card with the bin's length and width terms applied (``segdblin.study.modelcard``). A bin's printed u0 alone can be far from the device's own. In the last run the bench gave 156.7 kΩ against 136.4 kΩ by hand (+14.8 %), with K 117.7 µA/V² and V_th 0.801 V from bin 37. The equation leaves out mobility degradation, the inversion charge centroid, the series resistance and the body effect on the upper devices, which all raise the simulated figure by about 13 % at this bias by an estimate from the card, so the test holds 20 %.
+The samples are ``sample_stack`` and ``sample_stack_p``, four devices of 1.5 by 6 µm each. That size lies inside one model bin of each device, away from its edges. ``benches/stack.sp`` holds 50 mV across ``sample_stack`` with 1.8 V on the gate at tt and 27 °C, and ``tests/test_stack.py`` compares the resistance with the triode equation R = count L_eff / (K W_eff (V_GS - V_th)). K is u0 ε_ox / t_ox, and u0 and V_th are taken from the device's bin of the model card with the bin's length and width terms applied (``segdblin.modelcard``). A bin's printed u0 alone can be far from the device's own. In the last run the bench gave 156.7 kΩ against 136.4 kΩ by hand (+14.8 %), with K 117.7 µA/V² and V_th 0.801 V from bin 37. The equation leaves out mobility degradation, the inversion charge centroid, the series resistance and the body effect on the upper devices, which all raise the simulated figure by about 13 % at this bias by an estimate from the card, so the test holds 20 %.
 
 MiM arrays
 ----------
@@ -247,14 +247,14 @@ M1 (bias) and M2 (control) are nfet_g5v0d10v5 devices with their bodies on VSS. 
 
 The sizes and the control window, 1.38 to 2.23 V, come from the corner probe in ``neg_probe.rst``, which sized the NEG together with its converter for an ideal V_bias at every corner and temperature. The probe on the library's rail at 3.0, 3.3 and 3.6 V kept them (``rail.rst``), and they will be revisited when the bias is built.
 
-``make neg-bench`` runs ``benches/neg.sp`` at tt and 27 °C, with VREG held at 2.380 V and V_bias at 1.24 V. It prints V_yx against V_ctrl from 0.6 to 3.0 V in 5 mV steps, then the figures of V_yx over the window: ``span_db = 13.3646``, ``error_db = 0.276299`` and ``slope_db_per_v = -16.3726``. The same deck runs at any corner, on the schematic or on the extracted cell, with ``signoff sim signoff/dblin_vga.toml neg --corner ss``. In sign-off it is judged at tt only, by the rows ``neg_vyx_span`` and ``neg_vyx_error``, because its rail and V_bias are the tt values. The layout stacks M1, M2 and M3 from the bottom, with each port on a met3 trunk at the right edge.
+``make neg-bench`` runs ``benches/neg.sp`` at tt and 27 °C through ``python -m segdblin.benches.neg``, with VREG held at 2.380 V and V_bias at 1.24 V. It prints V_yx against V_ctrl from 0.6 to 3.0 V in 5 mV steps, then the figures of V_yx over the window: ``span_db = 13.3646``, ``error_db = 0.276299`` and ``slope_db_per_v = -16.3726``. The same deck runs at any corner, on the schematic or on the extracted cell, with ``signoff sim signoff/dblin_vga.toml neg --corner ss``. In sign-off it is judged at tt only, by the rows ``neg_vyx_span`` and ``neg_vyx_error``, because its rail and V_bias are the tt values. The layout stacks M1, M2 and M3 from the bottom, with each port on a met3 trunk at the right edge.
 
 Regulated rail
 --------------
 
 ``RailSizing`` in ``segdblin/blocks/rail.py`` draws the cell ``rail``, which holds VREG at a 1.2 V core voltage plus the V_SG of a replica of M3 (``rail.rst``). Its ports are VDD, VSS, VCORE, IREF (1.5 µA in) and VREG. Each part is one of the library's primitives, placed with its ports on the rail's nets, and the netlist is made of the primitives' own netlists with their nets renamed, dummies included.
 
-``make rail-study`` runs the corner probe of the NEG and converter on the rail at 3.0, 3.3 and 3.6 V, the rail's loop gain at every corner and its 40-seed mismatch run. ``python -m segdblin.railbench --corner sf --temp -40 --vdd 3.0`` runs the rail's bench on the library's netlists and prints its figures.
+``make rail-study`` runs the corner probe of the NEG and converter on the rail at 3.0, 3.3 and 3.6 V, the rail's loop gain at every corner and its 40-seed mismatch run. ``python -m segdblin.benches.rail --corner sf --temp -40 --vdd 3.0`` runs the rail's bench on the library's netlists and prints its figures.
 
 Each port is labelled on its met2 track. CL and CC sit side by side in the lower row, with the pair beside CC and level with their tops. MN, MS, MR, ML and MP sit in the upper row, and MR and MP are routed to met3 trunks at their right as in ``neg``. The tracks run between the two rows. Every trunk, a via stack on the side of each guard ring that faces the tracks, and each plate of the two arrays run in a met3 column to their track. A bottom-plate column rises straight from the plate. A top-plate column starts on a via3 on a met4 tab above the bus, so that it keeps the 1.34 µm from the capm that Magic requires of unrelated metal3 (capm.11). MR's n-well is on REP and the other n-wells are on VDD, and the layout refuses two n-wells closer than 2.0 µm (Magic's nwell.8) unless they overlap on one net. The cell is 155.39 by 54.155 µm (8415 µm²).
 
@@ -275,6 +275,10 @@ Benches
 
 A bench is a plain ngspice deck with a title line. It instantiates cells by name and prints its figures as ``name = number``. ``signoff`` supplies the models, the corner, the temperature and the cells, so you can run any listed bench at a corner with ``signoff sim signoff/dblin_vga.toml BENCH --corner ss``, on the extracted netlist or, with ``--schematic``, on the schematic.
 
+The decks kept as files are in ``benches/``. The Python that writes a deck, runs it and reads its figures is beside them in the package ``segdblin.benches``: ``rail`` is the rail's bench, ``neg`` runs ``benches/neg.sp``, and ``generator`` holds the NEG and converter as a load, with the ideal sources that stand in for the bias until it is built. The studies of ``segdblin.study`` take their test circuits from there.
+
+Every deck that the project writes or keeps runs through ``segdblin.ngspice.run_deck``. It writes the deck into its run folder, runs ngspice in batch on one thread with the kit found under ``PDK_ROOT``, and keeps the log beside the deck. A run fails with ``RunError`` when ngspice exits with a non-zero status, when a line of the log reports an error, or when the log lacks the line that the deck prints last. ``run_kept`` does the same for a deck of ``benches/`` with its include lines pointed at other netlists. No run has a time limit. The deck's own counts (time steps, points and ngspice's iteration limits) bound it, and a run that stops early fails because its last line is missing. ``tests/test_ngspice.py`` fails when any other file of the project starts ngspice.
+
 ``signoff`` runs ngspice with its own ``.spiceinit``, which sets one thread and the HSPICE-compatible mode (``ngbehavior=hsa``) that the kit's models expect. In that mode a dc sweep of the rail with the NEG needed about 40 times as many Newton iterations as in the default mode, while transient runs took the same time, so the rail's bench sweeps its supply as a slow transient (``rail.rst``).
 
 The gain, noise and step benches of the specification are not built yet. These rules hold for them when they are.
@@ -282,6 +286,24 @@ The gain, noise and step benches of the specification are not built yet. These r
 * The gain bench drives INP and INN at both ends of the stated input common-mode range for the supply of each run, sweeps the control window at each, and prints the worse value of every figure.
 * ``step.overshoot_pct`` is the largest excursion past the final value, on the side opposite the first peak, as a percentage of the first peak's distance from the final value. The first peak is the first swing that reaches a tenth of the largest distance from the final value, so the small offset between the levels before and after a step does not count as a peak. A node that is pushed away and returns without ringing reads close to 0 %, whatever its operating value. ``segdblin.settle.overshoot_pct`` computes it, and the rail's bench uses it for V_reg after each supply step.
 * The step bench injects the common-mode current step at the outputs of both Gilbert cells, at V_ctrl,lo and at V_ctrl,hi, and reports the largest overshoot of every loop together with that of V_reg after the supply step.
+
+Package layers
+--------------
+
+Imports run one way, from the top of this table down. A module imports from its own layer and the layers below it, and no module imports a module that imports it back. ``tests/test_imports.py`` walks every import of the package, those inside functions too, and fails on one that runs upward or in a circle.
+
+======  ========================================================================================
+layer   modules
+======  ========================================================================================
+study   ``segdblin.study``: the corner probe, the rail's loop and mismatch studies, the sizing study
+benches ``segdblin.benches``: the Python of the benches
+blocks  ``segdblin.blocks`` (the NEG, the converter and the rail with their design sizes), ``build``
+layout  ``segdblin.layout``, ``views``, ``ringcheck``
+kit     ``segdblin.tech``, ``devices``, ``modelcard``, ``ngspice``, ``drains``
+units   ``units``, ``netlist``, ``measure``, ``settle``, ``handcalc``
+======  ========================================================================================
+
+The design's sizes live in ``segdblin.blocks``, and the studies import them from there. The corner probe's last attempt, a5, is built from ``NegSizing``, ``ConverterSizing``, the control window ``WINDOW`` and the rail's ``CORE_VOLTAGE`` and ``REFERENCE_CURRENT``.
 
 Sign-off
 --------

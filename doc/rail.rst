@@ -75,7 +75,7 @@ With ``--cost`` the same command prices a shift of V_reg. It runs the corner pro
 Bench and rows
 --------------
 
-The benches ``rail`` and ``railstep`` of ``signoff/dblin_vga.toml`` run ``python -m segdblin.railbench --signoff`` on the extracted ``rail`` with the extracted ``neg`` and the probe's converter as its load. Each run takes the operating point at both window ends. ``rail`` adds a supply that falls from 3.6 to 2.4 V in 1.2 ms at both ends, which is slow enough to read as a sweep (``--analyses sweep``), and ``railstep`` a 100 µs VDD ramp from zero and two 100 mV supply steps with 10 ns edges (``--analyses ramp,step``), at most 100 ns and 10 ns a time step. The steps go up from 3.0 and 3.3 V and down from 3.6 V, so that both levels stay within the supply range, and each is followed by a step back. ``python -m segdblin.railbench --corner ss --temp -40 --vdd 3.0`` runs the same deck on the library's netlists. The sweep is a falling supply rather than a dc sweep because ``signoff`` runs ngspice in its HSPICE-compatible mode (``ngbehavior=hsa``), where a dc sweep of this circuit took 24965 Newton iterations and 12 s at tt, 27 °C and 3.3 V, against 614 iterations and 0.8 s in the default mode (ngspice's ``rusage`` on one 241-point sweep of the extracted netlist that ``signoff sim`` wrote on 3d0d53c).
+The benches ``rail`` and ``railstep`` of ``signoff/dblin_vga.toml`` run ``python -m segdblin.benches.rail --signoff`` on the extracted ``rail`` with the extracted ``neg`` and the probe's converter as its load. Each run takes the operating point at both window ends. ``rail`` adds a supply that falls from 3.6 to 2.4 V in 1.2 ms at both ends, which is slow enough to read as a sweep (``--analyses sweep``), and ``railstep`` a 100 µs VDD ramp from zero and two 100 mV supply steps with 10 ns edges (``--analyses ramp,step``), at most 100 ns and 10 ns a time step. The steps go up from 3.0 and 3.3 V and down from 3.6 V, so that both levels stay within the supply range, and each is followed by a step back. ``python -m segdblin.benches.rail --corner ss --temp -40 --vdd 3.0`` runs the same deck on the library's netlists. The sweep is a falling supply rather than a dc sweep because ``signoff`` runs ngspice in its HSPICE-compatible mode (``ngbehavior=hsa``), where a dc sweep of this circuit took 24965 Newton iterations and 12 s at tt, 27 °C and 3.3 V, against 614 iterations and 0.8 s in the default mode (ngspice's ``rusage`` on one 241-point sweep of the extracted netlist that ``signoff sim`` wrote on 3d0d53c).
 
 =====================  ===================================================================================  ===============  ================================
 figure                 definition                                                                           limit            at
@@ -102,7 +102,7 @@ sf      2.561         12.21               290.2 mV           3.13          0    
 fs      2.391         12.22               424.6 mV           2.83          0               3.19
 ======  ============  ==================  =================  ============  ==============  ==============
 
-The highest V_reg is 2.561 V at sf, -40 °C and 3.6 V, 39 mV under the 2.6 V limit, and the least dropout margin 290.2 mV at sf, -40 °C. The largest overshoot, 3.78 % at ss, 125 °C and 3.6 V, is the swing back after the 0.1 V step down, where the least current flows through MP. The same points on the schematic, run with ``python -m segdblin.railbench`` on b49149b (a dc sweep then, and time steps of 50 and 5 ns), gave overshoots 0.36 to 0.81 percentage points lower, at most 3.23 %, dropout margins 1.4 to 3.7 mV higher, line changes 0.09 to 0.19 mV lower, and the same V_reg within 0.4 mV and quiescent current within 2 nA. The two benches took 37 s of the run's 41 s on this machine's eight cores.
+The highest V_reg is 2.561 V at sf, -40 °C and 3.6 V, 39 mV under the 2.6 V limit, and the least dropout margin 290.2 mV at sf, -40 °C. The largest overshoot, 3.78 % at ss, 125 °C and 3.6 V, is the swing back after the 0.1 V step down, where the least current flows through MP. The same points on the schematic, run with ``python -m segdblin.benches.rail`` on b49149b (a dc sweep then, and time steps of 50 and 5 ns), gave overshoots 0.36 to 0.81 percentage points lower, at most 3.23 %, dropout margins 1.4 to 3.7 mV higher, line changes 0.09 to 0.19 mV lower, and the same V_reg within 0.4 mV and quiescent current within 2 nA. The two benches took 37 s of the run's 41 s on this machine's eight cores.
 
 Checks of the figures
 ---------------------

@@ -6,18 +6,21 @@ import argparse
 import sys
 from pathlib import Path
 
+from .blocks.neg import NegSizing
+from .blocks.rail import RailSizing
 from .devices import MimCap, Mosfet
 from .layout.geometry import Cell
 from .layout.mim import MimArray
 from .layout.mirror import Mirror
+from .layout.mosfet import Device
 from .layout.pair import DiffPair, Quad, centroids
 from .layout.stack import TriodeStack
 from .netlist import Subcircuit
 from .units import um
 from .views import Primitive
 
-SAMPLE_NFET = Mosfet("nfet_g5v0d10v5", um(2), um(1), 4)
-SAMPLE_PFET = Mosfet("pfet_g5v0d10v5", um(2), um(1), 4)
+SAMPLE_NFET = Device(Mosfet("nfet_g5v0d10v5", um(2), um(1), 4))
+SAMPLE_PFET = Device(Mosfet("pfet_g5v0d10v5", um(2), um(1), 4))
 SAMPLE_PAIR = DiffPair(Mosfet("nfet_g5v0d10v5", um(2), um(1), 4))
 SAMPLE_PAIR_P = DiffPair(Mosfet("pfet_g5v0d10v5", um(2), um(1), 4))
 SAMPLE_QUAD = Quad(Mosfet("nfet_g5v0d10v5", um(2), um(1), 2), deep_nwell=True)
@@ -32,9 +35,6 @@ SAMPLE_STACK_P = TriodeStack(Mosfet("pfet_g5v0d10v5", um(1.5), um(6)), 4)
 
 def primitives() -> dict[str, Primitive]:
     """Every cell of the library by name, as the object that draws it."""
-    from .blocks.neg import NegSizing
-    from .blocks.rail import RailSizing
-
     return {
         "sample_nfet_g5v0d10v5": SAMPLE_NFET,
         "sample_pfet_g5v0d10v5": SAMPLE_PFET,

@@ -5,7 +5,6 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .units import Length, require, require_count, um
-from .views import Primitive
 
 KIT = "sky130"
 
@@ -84,7 +83,7 @@ def _within(field: str, value: Length, low: Length, high: Length, what: str):
 
 
 @dataclass(frozen=True)
-class Mosfet(Primitive):
+class Mosfet:
     """One MOSFET of the kit, with the width of each finger."""
 
     device: str
@@ -122,18 +121,6 @@ class Mosfet(Primitive):
         line = (f"X{name} {drain} {gate} {source} {body} {self.kind.model} "
                 f"L={self.l.microns:g} W={self.w.microns:g} nf=1")
         return f"{line} {junctions.spice}" if junctions else line
-
-    def draw(self, name: str):
-        """The fingers side by side with their own tap, as a cell with ports D, G, S and B."""
-        # the drawing imports this module
-        from .layout.mosfet import draw_mosfet, finger_lines
-        from .netlist import Subcircuit
-
-        cell = draw_mosfet(self, name).cell.to_origin()
-        subcircuit = Subcircuit(name, ["D", "G", "S", "B"], title=f"{name}: {self.fingers} fingers of {self.w} by {self.l}")
-        for line in finger_lines(self, "M0", "D", "G", "S", "B"):
-            subcircuit.add(line)
-        return cell, subcircuit
 
 
 @dataclass(frozen=True)

@@ -11,7 +11,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from .devices import MOS_KINDS, KitError
-from .study.modelcard import SCALES, ModelCardError, read_bin
+from .modelcard import SCALES, ModelCardError, read_bin
 from .units import Capacitance, Length, require
 
 LIMIT = 0.03

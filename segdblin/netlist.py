@@ -40,10 +40,12 @@ class Subcircuit:
             lines.append(" ".join([f"X{prefix}{words[0][1:]}", *renamed, *words[models[0]:]]))
         return lines
 
+    def body(self) -> str:
+        """The subcircuit from .subckt to .ends, without its title line."""
+        return "\n".join([f".subckt {self.name} {' '.join(self.ports)}", *self.lines, f".ends {self.name}", ""])
+
     def text(self) -> str:
-        head = [f"* {self.title or self.name}"]
-        body = [f".subckt {self.name} {' '.join(self.ports)}", *self.lines, f".ends {self.name}", ""]
-        return "\n".join(head + body)
+        return f"* {self.title or self.name}\n{self.body()}"
 
 
 def write_spice(subcircuit: Subcircuit, path: Path):

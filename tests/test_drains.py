@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from segdblin.drains import DrainError, balance, balanced, drain_capacitance, junction, main, read_netlist
-from segdblin.study.modelcard import read_bin
-from segdblin.study.spice import ONE_THREAD, library_path, run_deck
+from segdblin.modelcard import read_bin
+from segdblin.ngspice import ONE_THREAD, library_path, run_deck
 from segdblin.units import Capacitance, um
 
 CASES = Path(__file__).parent / "cases/drains"

@@ -7,7 +7,7 @@ import pytest
 
 from segdblin.study import dual_taylor
 from segdblin.study.dual_taylor import FIVE_AND_A_HALF_PERCENT, LIMITS, ONE_DB, PUBLISHED, Limit, x_range
-from segdblin.study.spice import OutputError, read_printed
+from segdblin.ngspice import OutputError, read_printed
 
 X = np.linspace(-2, 2, 401)
 CENTRE = 200

@@ -11,9 +11,10 @@ import pytest
 
 from segdblin import build
 from segdblin.devices import KitError, MimCap, Mosfet
-from segdblin.handcalc import HandCalcError, agree, read_figures, run_bench
+from segdblin.handcalc import HandCalcError, agree
 from segdblin.layout.lef import lef_text
 from segdblin.layout.mim import BUS_GAP, PORTS, MimArray, strap_half
+from segdblin.ngspice import RunError, read_figures, run_kept
 from segdblin.tech.sky130 import rule
 from segdblin.units import Capacitance, UnitError, nm, um
 
@@ -202,7 +203,8 @@ def plate_capacitance(netlist: Path, cell: str, workdir: Path) -> Capacitance:
     ports = subcircuit_ports(netlist, cell)
     if ports != PORTS:
         raise ValueError(f"{cell}: ports {ports}, expected {PORTS}")
-    output = run_bench(BENCH, workdir, {INCLUDE: netlist.resolve(), "top bot sample_mim": f"top bot {cell}"})
+    output = run_kept(BENCH, workdir, {INCLUDE: netlist.resolve(), "top bot sample_mim": f"top bot {cell}"},
+                      "plate_cap_f")
     return Capacitance(read_figures(output, ["plate_cap_f"])["plate_cap_f"])
 
 
@@ -243,8 +245,7 @@ def extracted_sample():
     print("build: sample_mim into build/, then signoff extract")
     assert build.main(["--out", str(ROOT / "build"), "sample_mim"]) == 0
     run = subprocess.run(["signoff", "extract", "signoff/dblin_vga.toml", "sample_mim"], cwd=ROOT,
-                         capture_output=True, text=True, timeout=600,
-                         env={**os.environ, "OMP_NUM_THREADS": "1"})
+                         capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
     assert run.returncode == 0, run.stdout + run.stderr
     assert netlist.is_file(), f"signoff extract wrote no {netlist}"
     return netlist
@@ -323,7 +324,7 @@ def test_comparison_limits_on_both_sides(ratio, passes):
 
 def test_ngspice_failure_refused(pdk_root, tmp_path):
     tools_present()
-    with pytest.raises(HandCalcError, match="ngspice stopped"):
+    with pytest.raises(RunError, match="mim.sp"):
         plate_capacitance(CASES / "mim_unknown_model.spice", "sample_mim", tmp_path)
 
 

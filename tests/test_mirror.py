@@ -5,9 +5,10 @@ import pytest
 
 from segdblin import build
 from segdblin.devices import KitError, Mosfet
-from segdblin.handcalc import agree, read_figures, run_bench
+from segdblin.handcalc import agree
 from segdblin.layout.mirror import Mirror
 from segdblin.layout.pair import centroids
+from segdblin.ngspice import read_figures, run_kept
 from segdblin.tech.sky130 import rule
 from segdblin.units import um
 
@@ -113,7 +114,7 @@ def test_current_ratio_at_tt_against_finger_ratio(built, bench, cell, sample):
     # Every finger is the same kit instance and the output is held at the input's voltage, so only
     # the solver separates the ratio from the finger count; 1 % still catches a unit too many (25 %).
     include = f"build/spice/{cell}.spice"
-    output = run_bench(ROOT / "benches" / bench, built, {include: built / "spice" / f"{cell}.spice"})
+    output = run_kept(ROOT / "benches" / bench, built, {include: built / "spice" / f"{cell}.spice"}, "ratio")
     figures = read_figures(output, ["vin", "iout", "ratio"])
     fingers = [count * sample.unit.fingers for count in sample.ratio]
     print(f"{cell}: V_in {figures['vin']:.4f} V, I_out {figures['iout']:.4g} A, fingers {fingers}")

@@ -1,14 +1,11 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from segdblin.devices import KitError
-from segdblin.study.modelcard import CardFiles, ModelCardError, Scope, assignments, read_bin
-from segdblin.study.spice import ONE_THREAD
+from segdblin.modelcard import CardFiles, ModelCardError, Scope, assignments, read_bin
+from segdblin.ngspice import ONE_THREAD, run_deck
 from segdblin.units import Length, um
 
 CASES = Path(__file__).parent / "cases"
@@ -94,14 +91,9 @@ def test_shared_edge_takes_the_last_bin(name, expected):
 
 
 def showmod_models(deck: str, folder: Path, count: int) -> list[str]:
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    (folder / "bins.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "bins.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
-                         env={**os.environ, "OMP_NUM_THREADS": "1"})
-    assert run.returncode == 0, run.stderr
-    models = re.findall(r"^\s*model\s+\S+:(\S+)\s*$", run.stdout, re.M)
-    assert len(models) == count, run.stdout + run.stderr
+    log = run_deck(folder, "bins.sp", deck, "vth0")
+    models = re.findall(r"^\s*model\s+\S+:(\S+)\s*$", log, re.M)
+    assert len(models) == count, log
     return models
 
 

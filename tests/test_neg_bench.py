@@ -1,13 +1,11 @@
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from segdblin import build, measure
-from segdblin.handcalc import run_bench
+from segdblin.benches import neg
 
-ROOT = Path(__file__).resolve().parents[1]
 FIGURES = ("span_db", "error_db", "slope_db_per_v")
 
 
@@ -41,7 +39,7 @@ def read_bench(text: str):
 def bench_output(tmp_path_factory):
     out = tmp_path_factory.mktemp("neg_bench")
     assert build.main(["--out", str(out), "neg"]) == 0
-    return run_bench(ROOT / "benches/neg.sp", out, {".include build/spice/neg.spice": f".include {out / 'spice/neg.spice'}"})
+    return neg.run(out, out / "spice/neg.spice")
 
 
 def test_bench_figures_match_a_second_calculation(bench_output):

@@ -5,7 +5,9 @@ import pathlib
 import numpy as np
 import pytest
 
-from segdblin.blocks.neg import NegSizing, neg_subcircuit
+from segdblin.blocks.converter import ConverterSizing, converter_subcircuit
+from segdblin.blocks.neg import WINDOW, NegSizing, neg_subcircuit
+from segdblin.blocks.rail import CORE_VOLTAGE, REFERENCE_CURRENT
 from segdblin.study import neg_corners
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -84,6 +86,18 @@ def test_design_is_the_library_neg():
     print("neg: the probe's last attempt is the sizing that the library draws")
     assert neg_corners.neg_sizing(neg_corners.ATTEMPTS[-1]) == NegSizing()
     assert neg_corners.neg_subcircuit(neg_corners.ATTEMPTS[-1]) == neg_subcircuit().text()
+
+
+def test_design_takes_converter_window_and_references_from_the_blocks():
+    print("probe: attempt a5 is the converter, window, core voltage and reference current of segdblin.blocks")
+    design = neg_corners.ATTEMPTS[-1]
+    assert neg_corners.converter_sizing(design) == ConverterSizing()
+    assert neg_corners.converter_subcircuit(design) == converter_subcircuit().body()
+    assert (design.control_low, design.control_high) == (WINDOW[0].value, WINDOW[1].value) == (1.38, 2.23)
+    assert (design.core, design.reference) == (CORE_VOLTAGE.value, REFERENCE_CURRENT.value) == (1.2, 1.5e-6)
+    earlier = neg_corners.ATTEMPTS[-2]
+    assert [getattr(design, name) for name in ("m1", "m2", "m3", "m4", "m5", "m6", "m7")] == \
+        [getattr(earlier, name) for name in ("m1", "m2", "m3", "m4", "m5", "m6", "m7")]
 
 
 def test_signoff_deck_takes_its_models_and_neg_from_signoff():

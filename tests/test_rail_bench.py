@@ -6,13 +6,13 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from segdblin import railbench
+from segdblin.benches import rail as railbench
 from segdblin.blocks.neg import neg_subcircuit
 from segdblin.blocks.rail import RailSizing, rail_subcircuit
 from segdblin.devices import MimCap
 from segdblin.layout.mim import MimArray
 from segdblin.study.neg_corners import ATTEMPTS
-from segdblin.study.spice import ONE_THREAD, OutputError, RunError, library_path, run_deck
+from segdblin.ngspice import ONE_THREAD, OutputError, RunError, library_path, run_deck
 from segdblin.units import um
 
 COLD = railbench.Run("tt", -40, 3.0)

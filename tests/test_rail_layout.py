@@ -8,7 +8,8 @@ from segdblin.devices import Mosfet
 from segdblin.layout.geometry import Cell
 from segdblin.layout.mim import MimArray
 from segdblin.layout.mirror import Mirror
-from segdblin.layout.rail import check_wells, free_x
+from segdblin.layout.mosfet import Device
+from segdblin.layout.place import check_wells, free_x
 from segdblin.ringcheck import check_rings
 from segdblin.tech.sky130 import layer
 
@@ -16,8 +17,8 @@ SIZING = RailSizing()
 
 
 def unit_of(primitive) -> Mosfet:
-    if isinstance(primitive, Mosfet):
-        return primitive
+    if isinstance(primitive, Device):
+        return primitive.mosfet
     if isinstance(primitive, Mirror):
         return primitive.unit
     return primitive.device

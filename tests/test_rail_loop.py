@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from segdblin.study import rail_loop
-from segdblin.study.spice import OutputError
+from segdblin.ngspice import OutputError
 
 
 def two_poles(gain_db, first_hz, second_hz, sign=1):

@@ -3,7 +3,7 @@
 import pytest
 
 from segdblin.study import rail_mismatch
-from segdblin.study.spice import OutputError
+from segdblin.ngspice import OutputError
 
 NOMINAL = (2.38, 2.38, -20e-6)
 

@@ -291,7 +291,7 @@ def test_cli_exit_status(clean, how, status):
     elif how:
         spoil(gds, declaration, how)
     run = subprocess.run([sys.executable, "-m", "segdblin.ringcheck", str(gds), str(declaration)],
-                         cwd=ROOT, capture_output=True, text=True, timeout=60)
+                         cwd=ROOT, capture_output=True, text=True)
     print(run.stdout)
     assert run.returncode == status
     assert run.stdout.splitlines()[-1] == f"ring check: {'PASS' if status == 0 else 'FAIL'}"

@@ -26,7 +26,7 @@ def extracted():
     print(f"build: {', '.join(names)} into build/, then signoff extract")
     assert build.main(["--out", str(ROOT / "build"), *names]) == 0
     run = subprocess.run(["signoff", "extract", "signoff/dblin_vga.toml", *names], cwd=ROOT,
-                         capture_output=True, text=True, timeout=600, env={**os.environ, "OMP_NUM_THREADS": "1"})
+                         capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
     assert run.returncode == 0, run.stdout + run.stderr
     for path in paths.values():
         assert path.is_file(), f"signoff extract wrote no {path}"

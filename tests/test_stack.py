@@ -5,11 +5,12 @@ import pytest
 
 from segdblin import build
 from segdblin.devices import Mosfet
-from segdblin.handcalc import HandCalcError, agree, read_figures, run_bench
+from segdblin.handcalc import HandCalcError, agree
 from segdblin.layout.geometry import Rect
 from segdblin.layout.ring import Box, strip_width
 from segdblin.layout.stack import GATE_GAP, PORTS, TriodeStack, draw_stack, farthest_from_ring
-from segdblin.study.modelcard import read_bin
+from segdblin.modelcard import read_bin
+from segdblin.ngspice import OutputError, RunError, read_figures, run_kept
 from segdblin.tech.sky130 import rule
 from segdblin.units import um
 
@@ -191,13 +192,13 @@ def deck_output(tmp_path_factory):
     assert build.main(["--out", str(out), "sample_stack"]) == 0
     for held in (f"VHIGH high 0 {V_DS:g}", f"VGATE gate 0 {V_GS:g}"):
         assert held in BENCH.read_text(), f"{BENCH} has no '{held}'"
-    return run_bench(BENCH, out, {INCLUDE: out / "spice/sample_stack.spice"})
+    return run_kept(BENCH, out, {INCLUDE: out / "spice/sample_stack.spice"}, "vth_top")
 
 
 def read_stack(text: str) -> dict[str, float]:
     figures = read_figures(text, list(FIGURES))
     if figures["stack_resistance"] <= 0:
-        raise HandCalcError(f"stack_resistance: {figures['stack_resistance']:g} ohm is not positive")
+        raise OutputError(f"stack_resistance: {figures['stack_resistance']:g} ohm is not positive")
     return figures
 
 
@@ -237,5 +238,5 @@ def test_a_figure_inside_the_tolerance_passes(factor):
 ])
 def test_a_missing_or_garbled_output_fails(deck_output, edit, message):
     print(f"resistance output refused: {message}")
-    with pytest.raises(HandCalcError, match=re.escape(message)):
+    with pytest.raises((OutputError, RunError), match=re.escape(message)):
         read_stack(edit(deck_output))

@@ -5,7 +5,7 @@ import pytest
 
 from segdblin.devices import Mosfet
 from segdblin.study import triode_fit
-from segdblin.study.spice import OutputError, RunError, run_deck
+from segdblin.ngspice import OutputError, RunError, run_deck
 from segdblin.study.triode_fit import FitError, Sweep, fit
 
 NFET = Mosfet("nfet_g5v0d10v5", triode_fit.WIDTH, triode_fit.LENGTH)

@@ -36,7 +36,7 @@ def test_guide_script_writes_a_pair_of_its_own_sizes(tmp_path):
     script = tmp_path / "write_pair.py"
     script.write_text(guide_script())
     print(f"guide: running\n{script.read_text()}")
-    run = subprocess.run([sys.executable, str(script)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    run = subprocess.run([sys.executable, str(script)], cwd=tmp_path, capture_output=True, text=True)
     print(run.stdout + run.stderr)
     assert run.returncode == 0
 

@@ -9,11 +9,14 @@ from ..layout.geometry import Cell
 from ..layout.mosfet import draw_mosfet, finger_lines
 from ..layout.route import Terminal, landing, route_trunks
 from ..netlist import Subcircuit
-from ..units import um
+from ..units import Voltage, um
 from ..views import Primitive
 
 PORTS = ["VREG", "VSS", "VCTRL", "VBIAS", "VX", "VY"]
 GAP = 1000
+
+# control window of attempt a5 of the corner probe, over which span and error are taken
+WINDOW = (Voltage(1.38), Voltage(2.23))
 
 
 # Sizes of attempt a5 of the corner probe (doc/neg_probe.rst)

@@ -5,14 +5,33 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..devices import MimCap, Mosfet
+from ..layout.geometry import Cell
 from ..layout.mim import MimArray
 from ..layout.mirror import Mirror
+from ..layout.mosfet import Device
 from ..layout.pair import DiffPair
+from ..layout.place import (GAP, check_wells, mim_levels, mim_terminals, mosfet_terminals, ring_terminal,
+                            trunk_terminals)
+from ..layout.route import STUB_HEIGHT, Terminal, route_tracks
 from ..netlist import Subcircuit
-from ..units import um
+from ..tech.sky130 import rule
+from ..units import Current, Voltage, um
 from ..views import Primitive
 
 PORTS = ["VDD", "VSS", "VCORE", "IREF", "VREG"]
+
+# core voltage and reference current of the corner probe's attempt a5, which the bias is to deliver
+CORE_VOLTAGE = Voltage(1.2)
+REFERENCE_CURRENT = Current(1.5e-6)
+
+CHANNEL_GAP = 500
+
+# Each bottom plate keeps 1.34 um from the other array's capm (capm.11), and so more than capm.2b from its plate
+MIM_GAP = 2000
+
+LOWER = ("CL", "CC")
+UPPER = ("MN", "MS", "MR", "ML", "MP")
+TRACKS = ["VSS", "VREG", "GP", "DB", "TAIL", "REP", "PB", "IREF", "VCORE", "VDD"]
 
 
 @dataclass(frozen=True)
@@ -49,17 +68,15 @@ class RailSizing(Primitive):
         return [
             Part("MN", self.reference, {"IN": "IREF", "OUT1": "TAIL", "OUT2": "PB", "S": "VSS", "B": "VSS"}),
             Part("MS", self.source, {"IN": "PB", "OUT": "REP", "S": "VDD", "B": "VDD"}),
-            Part("MR", self.replica, {"D": "VCORE", "G": "VCORE", "S": "REP", "B": "REP"}),
+            Part("MR", Device(self.replica), {"D": "VCORE", "G": "VCORE", "S": "REP", "B": "REP"}),
             Part("MA", self.pair, {"DA": "GP", "DB": "DB", "GA": "REP", "GB": "VREG", "S": "TAIL", "B": "VSS"}),
             Part("ML", self.load, {"IN": "DB", "OUT": "GP", "S": "VDD", "B": "VDD"}),
-            Part("MP", self.pass_device, {"D": "VREG", "G": "GP", "S": "VDD", "B": "VDD"}),
+            Part("MP", Device(self.pass_device), {"D": "VREG", "G": "GP", "S": "VDD", "B": "VDD"}),
             Part("CC", self.miller, {"TOP": "GP", "BOT": "VREG"}),
             Part("CL", self.decoupling, {"TOP": "VREG", "BOT": "VSS"}),
         ]
 
-    def draw(self, name: str):
-        from ..layout.rail import rail_layout
-
+    def draw(self, name: str) -> tuple[Cell, Subcircuit]:
         return rail_layout(self, name), rail_subcircuit(self, name)
 
 
@@ -73,3 +90,63 @@ def rail_subcircuit(sizing: RailSizing = RailSizing(), name: str = "rail", feedb
         for line in child.renamed(part.prefix, nets):
             subcircuit.add(line)
     return subcircuit
+
+
+def rail_layout(sizing: RailSizing = RailSizing(), name: str = "rail") -> Cell:
+    """CL, CC and the pair in the lower row, the mirrors, MR and MP in the upper row, joined on met2 tracks between.
+
+    Every part is its own primitive's cell. The trunks of the mirrors and the pair, the trunks that MR and
+    MP are routed to, a landing on each guard ring and the two plates of each MiM array run in met3
+    columns to the tracks, one a net, where the ports are labelled.
+    """
+    cell = Cell(name, ports=list(PORTS))
+    parts = {part.prefix: part for part in sizing.parts()}
+    drawn = {prefix: part.primitive.draw(f"{name}_{prefix.lower()}")[0] for prefix, part in parts.items()}
+    terminals: list[Terminal] = []
+
+    # place the MiM arrays, then the pair level with their tops
+    origin = {}
+    x = 0
+    for prefix in LOWER:
+        origin[prefix] = (x, 0)
+        cell.place(drawn[prefix], x, 0, parts[prefix].nets, prefix)
+        x += drawn[prefix].bbox()[2] + MIM_GAP
+    top = max(drawn[prefix].bbox()[3] for prefix in LOWER)
+    pair = drawn["MA"]
+    dx, dy = x - MIM_GAP + GAP, top - pair.bbox()[3]
+    cell.place(pair, dx, dy, parts["MA"].nets, "MA")
+    terminals += trunk_terminals(pair, parts["MA"].nets, dx, dy, upward=True)
+    terminals.append(ring_terminal(pair, parts["MA"].nets, dx, dy, upward=True))
+
+    # lay the tracks above the top plates' tabs
+    tabs = max(mim_levels(drawn[prefix])[2] for prefix in LOWER)
+    y0 = max(top, tabs) + CHANNEL_GAP + STUB_HEIGHT // 2
+    upper = y0 + (len(TRACKS) - 1) * (STUB_HEIGHT + rule("met2.space")) + STUB_HEIGHT // 2 + CHANNEL_GAP
+
+    # place the upper row above the tracks
+    x = 0
+    for prefix in UPPER:
+        child, part = drawn[prefix], parts[prefix]
+        cell.place(child, x, upper, part.nets, prefix)
+        if isinstance(part.primitive, Device):
+            ends, x = mosfet_terminals(cell, child, part.nets, x, upper)
+            terminals += ends
+        else:
+            terminals += trunk_terminals(child, part.nets, x, upper, upward=False)
+            terminals.append(ring_terminal(child, part.nets, x, upper, upward=False))
+            x += child.bbox()[2]
+        x += GAP
+
+    # pick MiM columns clear of every other column
+    taken = [terminal.x for terminal in terminals]
+    for prefix in LOWER:
+        found = mim_terminals(cell, drawn[prefix], parts[prefix].nets, *origin[prefix], taken)
+        taken += [terminal.x for terminal in found]
+        terminals += found
+
+    # route to the tracks, label the ports and check the wells
+    tracks = route_tracks(cell, terminals, y0, TRACKS)
+    for port in PORTS:
+        cell.label(port, tracks[port])
+    check_wells(cell)
+    return cell.to_origin()

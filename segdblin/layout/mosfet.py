@@ -5,7 +5,9 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..devices import Junctions, Mosfet
+from ..netlist import Subcircuit
 from ..tech.sky130 import rule
+from ..views import Primitive
 from .geometry import Cell
 
 BUS_WIDTH = 290
@@ -264,3 +266,19 @@ def finger_lines(device: Mosfet, name: str, drain: str, gate: str, source: str, 
         device.w.nm, [finger % 2 == 1 for finger in range(device.fingers)])
     return [device.spice_line(f"{name}_{finger}", drain, gate, source, body, shares)
             for finger, shares in enumerate(junctions)]
+
+
+@dataclass(frozen=True)
+class Device(Primitive):
+    """One MOSFET drawn alone: its fingers side by side with their own tap, as a cell with ports D, G, S and B."""
+
+    mosfet: Mosfet
+
+    def draw(self, name: str) -> tuple[Cell, Subcircuit]:
+        cell = draw_mosfet(self.mosfet, name).cell.to_origin()
+        mosfet = self.mosfet
+        subcircuit = Subcircuit(name, ["D", "G", "S", "B"],
+                                title=f"{name}: {mosfet.fingers} fingers of {mosfet.w} by {mosfet.l}")
+        for line in finger_lines(mosfet, "M0", "D", "G", "S", "B"):
+            subcircuit.add(line)
+        return cell, subcircuit

@@ -11,8 +11,8 @@ import sys
 import numpy as np
 
 from segdblin import build, measure
-from segdblin.handcalc import HandCalcError, read_figures, run_bench
-from segdblin.study.spice import OutputError, library_path, read_printed
+from segdblin.benches import neg
+from segdblin.ngspice import OutputError, RunError, library_path, read_figures, read_printed
 
 NEPER_DB = 20 / math.log(10)
 
@@ -31,8 +31,6 @@ SLOPE_LOW = 0.5
 SLOPE_HIGH = 1.5
 SLOPE_COUNT = 1001
 
-BENCH = pathlib.Path(__file__).resolve().parents[2] / "benches/neg.sp"
-BENCH_INCLUDE = ".include build/spice/neg.spice"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -230,8 +228,8 @@ def neg_curve(folder: pathlib.Path) -> tuple[np.ndarray, np.ndarray, dict[str, f
     folder = folder.resolve()
     if build.main(["--out", str(folder), "neg"]) != 0:
         raise OutputError("the build of neg failed")
-    output = run_bench(BENCH, folder, {BENCH_INCLUDE: f".include {folder / 'spice/neg.spice'}"})
-    figures = read_figures(output, ["span_db", "error_db", "slope_db_per_v"])
+    output = neg.run(folder, folder / "spice/neg.spice")
+    figures = read_figures(output, list(neg.FIGURES))
     table = read_printed(output, ["v(vx)", "v(vy)", "vyx"])
     return table["v-sweep"], table["vyx"], figures
 
@@ -297,7 +295,7 @@ def main(argv=None) -> int:
         return 1
     try:
         neg_text = neg_report(*neg_curve(root))
-    except (HandCalcError, OutputError, ValueError) as error:
+    except (RunError, OutputError, ValueError) as error:
         print(f"dual_taylor: {error}", file=sys.stderr)
         return 1
     print(neg_text, flush=True)

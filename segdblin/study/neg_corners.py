@@ -6,7 +6,6 @@ import math
 import os
 import pathlib
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,12 +13,14 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from segdblin import measure
-from segdblin.blocks.neg import NegSizing
+from segdblin.blocks.converter import ConverterSizing
+from segdblin.blocks.converter import converter_subcircuit as library_converter_subcircuit
+from segdblin.blocks.neg import WINDOW, NegSizing
 from segdblin.blocks.neg import neg_subcircuit as library_neg_subcircuit
-from segdblin.blocks.rail import rail_subcircuit
+from segdblin.blocks.rail import CORE_VOLTAGE, REFERENCE_CURRENT, rail_subcircuit
 from segdblin.devices import Mosfet
 from segdblin.layout.mosfet import finger_lines
-from segdblin.study.spice import ONE_THREAD, OutputError, RunError, check_errors, library_path, parse_table
+from segdblin.ngspice import ONE_THREAD, OutputError, RunError, check_errors, library_path, parse_table, run_deck
 from segdblin.units import um
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -79,6 +80,10 @@ class Fet:
 
     def text(self):
         return f"{self.width:g}/{self.length:g} x{self.fingers}"
+
+    @classmethod
+    def of(cls, device):
+        return cls(device.w.microns, device.l.microns, device.fingers)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -165,13 +170,25 @@ ATTEMPTS += (
         control_high=2.2,
     ),
 )
+
+# take the design, attempt a5, from the sizes, window and references of blocks/
+DESIGN_NEG = NegSizing()
+DESIGN_CONVERTER = ConverterSizing()
 ATTEMPTS += (
-    dataclasses.replace(
-        ATTEMPTS[-1],
+    Sizing(
         name="a5",
         change="devices of a4, window moved up by 30 mV to 1.38 to 2.23 V",
-        control_low=1.38,
-        control_high=2.23,
+        m1=Fet.of(DESIGN_NEG.bias),
+        m2=Fet.of(DESIGN_NEG.control),
+        m3=Fet.of(DESIGN_NEG.load),
+        m4=Fet.of(DESIGN_CONVERTER.source_x),
+        m5=Fet.of(DESIGN_CONVERTER.source_y),
+        m6=Fet.of(DESIGN_CONVERTER.diode_n),
+        m7=Fet.of(DESIGN_CONVERTER.diode_p),
+        control_low=WINDOW[0].value,
+        control_high=WINDOW[1].value,
+        core=CORE_VOLTAGE.value,
+        reference=REFERENCE_CURRENT.value,
     ),
 )
 
@@ -184,14 +201,12 @@ def neg_subcircuit(sizing):
     return library_neg_subcircuit(neg_sizing(sizing)).text()
 
 
+def converter_sizing(sizing):
+    return ConverterSizing(sizing.m4.mosfet(PFET), sizing.m5.mosfet(PFET), sizing.m6.mosfet(NFET), sizing.m7.mosfet(NFET))
+
+
 def converter_subcircuit(sizing):
-    lines = [".subckt converter VREG VSS VX VY VCN VCP"]
-    lines += sizing.m4.instances("XM4", "VCN", "VX", "VREG", "VREG", PFET)
-    lines += sizing.m5.instances("XM5", "VCP", "VY", "VREG", "VREG", PFET)
-    lines += sizing.m6.instances("XM6", "VCN", "VCN", "VSS", "VSS", NFET)
-    lines += sizing.m7.instances("XM7", "VCP", "VCP", "VSS", "VSS", NFET)
-    lines.append(".ends converter")
-    return "\n".join(lines) + "\n"
+    return library_converter_subcircuit(converter_sizing(sizing)).body()
 
 
 def table_name(temperature, supply=None):
@@ -309,22 +324,14 @@ def run_corner(sizing, corner, folder, temperatures=TEMPERATURES, signoff=None, 
     keys = [(temperature, supply) for temperature in temperatures for supply in supplies] if supplies else temperatures
     for key in keys:
         (folder / table_name(*key if supplies else (key,))).unlink(missing_ok=True)
-    (folder / "probe.sp").write_text(deck(sizing, corner, temperatures, signoff, supplies))
 
     # run one ngspice on one thread
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     started = time.monotonic()
-    result = subprocess.run(
-        ["ngspice", "-b", "probe.sp"], cwd=folder, env=environment, capture_output=True, text=True
-    )
-    log = result.stdout + result.stderr
-    (folder / "probe.log").write_text(log)
-    if result.returncode != 0:
-        raise RunError(f"{corner}: ngspice exited with {result.returncode}, see {folder / 'probe.log'}")
     try:
+        log = run_deck(folder, "probe.sp", deck(sizing, corner, temperatures, signoff, supplies), "probe.end")
         check_log(log, temperatures, supplies)
     except RunError as error:
-        raise RunError(f"{corner}: {error}, see {folder / 'probe.log'}") from None
+        raise RunError(f"{corner}: {error}") from None
 
     # read the tables
     rows = sizing.control_points().size * sizing.bias_points().size

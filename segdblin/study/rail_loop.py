@@ -8,11 +8,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from segdblin.benches.generator import BEST_BIAS, CONTROL_WINDOW, converter, load, references
 from segdblin.blocks.neg import neg_subcircuit
 from segdblin.blocks.rail import rail_subcircuit
-from segdblin.railbench import BEST_BIAS, DESIGN, WINDOW, load, references
-from segdblin.study.neg_corners import CORNERS, converter_subcircuit
-from segdblin.study.spice import ONE_THREAD, OutputError, RunError, library_path, parse_table, run_deck
+from segdblin.ngspice import ONE_THREAD, OutputError, RunError, library_path, parse_table, run_deck
+from segdblin.study.neg_corners import CORNERS
 
 TEMPERATURES = (-40, 125)
 SUPPLIES = (3.0, 3.6)
@@ -40,7 +40,7 @@ def deck(corner: str) -> str:
         ".option rshunt=1e12",
         neg_subcircuit().text(),
         rail_subcircuit(name="rail_open", feedback="FB").text(),
-        converter_subcircuit(DESIGN),
+        converter(),
         f"VDD vdd 0 {SUPPLIES[0]:g}",
         *references(1.2),
         "XRAIL vdd 0 core iref vreg fb rail_open",
@@ -56,7 +56,7 @@ def deck(corner: str) -> str:
     for temperature in TEMPERATURES:
         lines += [f"option temp={temperature}", f"alter VBIAS {BEST_BIAS[(corner, temperature)]:g}"]
         for supply in SUPPLIES:
-            for index, control in enumerate(WINDOW):
+            for index, control in enumerate(CONTROL_WINDOW):
                 name = f"t{temperature}_v{supply:.1f}_{'lo' if index == 0 else 'hi'}.txt"
                 lines += [
                     f"alter VDD {supply:g}",
@@ -94,7 +94,7 @@ def run_corner(corner: str, root: pathlib.Path) -> list[Loop]:
     loops = []
     for temperature in TEMPERATURES:
         for supply in SUPPLIES:
-            for index, control in enumerate(WINDOW):
+            for index, control in enumerate(CONTROL_WINDOW):
                 name = f"t{temperature}_v{supply:.1f}_{'lo' if index == 0 else 'hi'}.txt"
                 table = parse_table(folder / name, None, ["mag(loop)", "cph(loop)"], scale="frequency")
                 gain, crossover, phase = margin(table["frequency"], table["mag(loop)"], table["cph(loop)"])

@@ -10,15 +10,14 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from segdblin import measure
+from segdblin.benches.generator import BEST_BIAS, CONTROL_WINDOW, converter, load, references
 from segdblin.blocks.neg import neg_subcircuit
 from segdblin.blocks.rail import RailSizing, rail_subcircuit
 from segdblin.devices import Mosfet
 from segdblin.layout.mirror import Mirror
 from segdblin.layout.pair import DiffPair
-from segdblin.railbench import BEST_BIAS, DESIGN, WINDOW, load, references
+from segdblin.ngspice import ONE_THREAD, OutputError, RunError, library_path, run_deck
 from segdblin.study import neg_corners
-from segdblin.study.neg_corners import converter_subcircuit
-from segdblin.study.spice import ONE_THREAD, OutputError, RunError, library_path, run_deck
 from segdblin.units import um
 
 SEEDS = range(1, 41)
@@ -55,7 +54,7 @@ def deck(attempt: Attempt, seed: int | None) -> str:
         f".option rshunt=1e12{seeding}",
         neg_subcircuit().text(),
         rail_subcircuit(attempt.sizing).text(),
-        converter_subcircuit(DESIGN),
+        converter(),
         f"VDD vdd 0 {SUPPLY:g}",
         *references(BEST_BIAS[("tt", TEMPERATURE)]),
         "XRAIL vdd 0 core iref vreg rail",
@@ -118,9 +117,10 @@ def core_cost(root: pathlib.Path, shifts=CORE_SHIFTS) -> list[tuple[float, float
     The probe's ideal follower carries the shift through its core voltage.
     """
     bias = BEST_BIAS[("tt", TEMPERATURE)]
+    design = neg_corners.ATTEMPTS[-1]
     results = []
     for shift in shifts:
-        sizing = dataclasses.replace(DESIGN, core=DESIGN.core + shift, name=f"shift{shift * 1e3:+.0f}mV")
+        sizing = dataclasses.replace(design, core=design.core + shift, name=f"shift{shift * 1e3:+.0f}mV")
         tables, _ = neg_corners.run_corner(sizing, "tt", root / "cost" / sizing.name, (TEMPERATURE,))
         table = tables[TEMPERATURE]
         control, levels = sizing.control_points(), sizing.bias_points()
@@ -137,7 +137,7 @@ def main(argv=None) -> int:
     parser.add_argument("--cost", action="store_true",
                         help="also run the probe with the rail moved, to price a shift of V_reg in dB")
     arguments = parser.parse_args(argv)
-    print(f"{len(SEEDS)} seeds at tt, {TEMPERATURE} C, {SUPPLY:g} V, V_ctrl {WINDOW[0]:g} V", flush=True)
+    print(f"{len(SEEDS)} seeds at tt, {TEMPERATURE} C, {SUPPLY:g} V, V_ctrl {CONTROL_WINDOW[0]:g} V", flush=True)
     for attempt in ATTEMPTS:
         try:
             figures = run_attempt(attempt, arguments.out)

@@ -12,8 +12,8 @@ import numpy as np
 
 from segdblin.blocks.neg import NegSizing
 from segdblin.devices import Mosfet
-from segdblin.study.modelcard import ModelBin, ModelCardError, read_bin
-from segdblin.study.spice import ONE_THREAD, OutputError, RunError, library_path, parse_table, run_deck
+from segdblin.modelcard import ModelBin, ModelCardError, read_bin
+from segdblin.ngspice import ONE_THREAD, OutputError, RunError, library_path, parse_table, run_deck
 
 # published values of the thesis, section 3.3.1
 THESIS_THETA = 0.54

@@ -9,8 +9,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..devices import MOS_KINDS, KitError
-from ..units import Length, require
+from .devices import MOS_KINDS, KitError
+from .units import Length, require
 
 EPSILON_0 = 8.854e-12
 CORNERS = ("tt", "ss", "ff", "sf", "fs")

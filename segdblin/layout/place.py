@@ -1,25 +1,15 @@
-"""Regulated rail layout"""
+"""Placing primitives in a block"""
 
 from __future__ import annotations
 
 import math
 
-from ..blocks.rail import PORTS, RailSizing
-from ..devices import Mosfet
 from ..tech.sky130 import rule
 from .geometry import Cell
-from .route import STUB_HEIGHT, TRUNK_WIDTH, Terminal, landing, route_tracks, route_trunks
+from .route import TRUNK_WIDTH, Terminal, landing, route_trunks
 
 GAP = 1000
 RING_INSET = 1000
-CHANNEL_GAP = 500
-
-# Each bottom plate keeps 1.34 um from the other array's capm (capm.11), and so more than capm.2b from its plate
-MIM_GAP = 2000
-
-LOWER = ("CL", "CC")
-UPPER = ("MN", "MS", "MR", "ML", "MP")
-TRACKS = ["VSS", "VREG", "GP", "DB", "TAIL", "REP", "PB", "IREF", "VCORE", "VDD"]
 
 
 def trunk_terminals(child: Cell, nets: dict[str, str], dx: int, dy: int, upward: bool) -> list[Terminal]:
@@ -109,63 +99,3 @@ def check_wells(cell: Cell):
             elif math.hypot(dx, dy) < rule("nwell.space"):
                 raise ValueError(f"n-wells of {first.net} and {second.net} are {math.hypot(dx, dy) / 1000:.3f} um "
                                  f"apart, less than {rule('nwell.space') / 1000:g} um")
-
-
-def rail_layout(sizing: RailSizing = RailSizing(), name: str = "rail") -> Cell:
-    """CL, CC and the pair in the lower row, the mirrors, MR and MP in the upper row, joined on met2 tracks between.
-
-    Every part is its own primitive's cell. The trunks of the mirrors and the pair, the trunks that MR and
-    MP are routed to, a landing on each guard ring and the two plates of each MiM array run in met3
-    columns to the tracks, one a net, where the ports are labelled.
-    """
-    cell = Cell(name, ports=list(PORTS))
-    parts = {part.prefix: part for part in sizing.parts()}
-    drawn = {prefix: part.primitive.draw(f"{name}_{prefix.lower()}")[0] for prefix, part in parts.items()}
-    terminals: list[Terminal] = []
-
-    # place the MiM arrays, then the pair level with their tops
-    origin = {}
-    x = 0
-    for prefix in LOWER:
-        origin[prefix] = (x, 0)
-        cell.place(drawn[prefix], x, 0, parts[prefix].nets, prefix)
-        x += drawn[prefix].bbox()[2] + MIM_GAP
-    top = max(drawn[prefix].bbox()[3] for prefix in LOWER)
-    pair = drawn["MA"]
-    dx, dy = x - MIM_GAP + GAP, top - pair.bbox()[3]
-    cell.place(pair, dx, dy, parts["MA"].nets, "MA")
-    terminals += trunk_terminals(pair, parts["MA"].nets, dx, dy, upward=True)
-    terminals.append(ring_terminal(pair, parts["MA"].nets, dx, dy, upward=True))
-
-    # lay the tracks above the top plates' tabs
-    tabs = max(mim_levels(drawn[prefix])[2] for prefix in LOWER)
-    y0 = max(top, tabs) + CHANNEL_GAP + STUB_HEIGHT // 2
-    upper = y0 + (len(TRACKS) - 1) * (STUB_HEIGHT + rule("met2.space")) + STUB_HEIGHT // 2 + CHANNEL_GAP
-
-    # place the upper row above the tracks
-    x = 0
-    for prefix in UPPER:
-        child, part = drawn[prefix], parts[prefix]
-        cell.place(child, x, upper, part.nets, prefix)
-        if isinstance(part.primitive, Mosfet):
-            ends, x = mosfet_terminals(cell, child, part.nets, x, upper)
-            terminals += ends
-        else:
-            terminals += trunk_terminals(child, part.nets, x, upper, upward=False)
-            terminals.append(ring_terminal(child, part.nets, x, upper, upward=False))
-            x += child.bbox()[2]
-        x += GAP
-
-    # pick MiM columns clear of every other column
-    taken = [terminal.x for terminal in terminals]
-    for prefix in LOWER:
-        found = mim_terminals(cell, drawn[prefix], parts[prefix].nets, *origin[prefix], taken)
-        taken += [terminal.x for terminal in found]
-        terminals += found
-
-    # route to the tracks, label the ports and check the wells
-    tracks = route_tracks(cell, terminals, y0, TRACKS)
-    for port in PORTS:
-        cell.label(port, tracks[port])
-    check_wells(cell)
-    return cell.to_origin()

@@ -1,4 +1,4 @@
-"""ngspice runs of the sizing study"""
+"""ngspice runs"""
 
 from __future__ import annotations
 
@@ -12,54 +12,104 @@ import subprocess
 import numpy as np
 
 
-class OutputError(ValueError):
-    """An ngspice output that cannot be read."""
-
-
 class RunError(RuntimeError):
     """An ngspice run that did not finish cleanly."""
+
+
+class OutputError(ValueError):
+    """An ngspice output that cannot be read."""
 
 
 # The machine's ngspice runs two OpenMP threads unless told otherwise, and its second thread only spins,
 # so every deck sets one thread first in its control section
 ONE_THREAD = "set num_threads=1"
 
+ERROR_LINE = re.compile(r"\berrors?\b|could not find|no convergence|no such command|simulation\(s\) aborted", re.I)
+
+
+def kit_root() -> pathlib.Path:
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
 
 def library_path() -> pathlib.Path:
-    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    return kit_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 def check_errors(text: str):
-    """Raise RunError on the first line of an ngspice log that reports an error."""
+    """Raise RunError on the first line of an ngspice log that reports an error.
+
+    The word must stand alone, so a printed figure such as error_db = 0.27 is not an error line.
+    """
     for line in text.splitlines():
-        lower = line.lower()
-        if "error" in lower or "could not find" in lower or "no convergence" in lower:
+        if ERROR_LINE.search(line):
             raise RunError(f"ngspice reported: {line.strip()}")
 
 
 def run_deck(folder: pathlib.Path, name: str, text: str, end: str) -> str:
-    """Run one deck in batch on one thread from folder, and return its log.
+    """Run one deck in batch on one thread from folder, keep its log beside it, and return the log.
 
-    The log must hold no error line and must hold the line end, which the deck echoes last.
+    The log must hold no error line, and a line that starts with end, which the deck prints last.
+    A run is bounded by the deck's own counts (time steps, points, iteration limits), never by a time.
     """
     if shutil.which("ngspice") is None:
         raise RunError("ngspice is not installed")
+    folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(text)
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+
+    # run on one thread, with the kit where the deck's library path says
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(kit_root()))
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, env=environment)
     log = result.stdout + result.stderr
     log_path = folder / f"{pathlib.Path(name).stem}.log"
     log_path.write_text(log)
+
+    # judge the log
     if result.returncode != 0:
         raise RunError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
     try:
         check_errors(log)
     except RunError as error:
         raise RunError(f"{name}: {error}, see {log_path}") from None
-    if not re.search(rf"^{re.escape(end)}\s*$", log, re.M):
+    if not re.search(rf"^\s*{re.escape(end)}(\s|$)", log, re.M):
         raise RunError(f"{name}: ngspice log ends before {end}, see {log_path}")
     return log
+
+
+def kept_deck(bench: pathlib.Path, replacements: dict[str, object]) -> str:
+    """The text of a deck of benches/ with each key replaced by its value, every key present."""
+    bench = pathlib.Path(bench)
+    if not bench.is_file():
+        raise RunError(f"{bench}: no such deck")
+    text = bench.read_text()
+    for old, new in replacements.items():
+        if old not in text:
+            raise RunError(f"{bench}: no '{old}' to replace")
+        text = text.replace(old, str(new))
+    return text
+
+
+def run_kept(bench: pathlib.Path, folder: pathlib.Path, replacements: dict[str, object], end: str) -> str:
+    """Run a deck of benches/ from folder with its replacements made, and return the log."""
+    return run_deck(folder, pathlib.Path(bench).name, kept_deck(bench, replacements), end)
+
+
+def read_figures(text: str, names: list[str]) -> dict[str, float]:
+    """Figures printed as `name = number`, each exactly once and finite, in a log with no error line."""
+    check_errors(text)
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise OutputError(f"{name}: printed {len(found)} times, expected once")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise OutputError(f"{name}: '{found[0]}' is not a number") from None
+        if not math.isfinite(value):
+            raise OutputError(f"{name}: {value} is not finite")
+        figures[name] = value
+    return figures
 
 
 def parse_table(path, rows, names, scale="v-sweep"):

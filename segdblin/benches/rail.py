@@ -8,14 +8,12 @@ import pathlib
 import re
 import sys
 
-from segdblin import settle
-from segdblin.blocks.neg import neg_subcircuit
-from segdblin.blocks.rail import rail_subcircuit
-from segdblin.study.neg_corners import ATTEMPTS, converter_subcircuit
-from segdblin.study.spice import ONE_THREAD, OutputError, RunError, library_path, parse_table, run_deck
+from .. import settle
+from ..blocks.neg import neg_subcircuit
+from ..blocks.rail import rail_subcircuit
+from ..ngspice import ONE_THREAD, OutputError, RunError, library_path, parse_table, run_deck
+from .generator import BEST_BIAS, CONTROL_WINDOW, converter, load, references
 
-DESIGN = ATTEMPTS[-1]
-WINDOW = (DESIGN.control_low, DESIGN.control_high)
 SUPPLY_LOW = 3.0
 SUPPLY_HIGH = 3.6
 SUPPLY_REFERENCE = 3.3
@@ -34,16 +32,6 @@ STEP_HOLD_S = 10e-6
 RAMP_STEP_S = 100e-9
 STEP_STEP_S = 10e-9
 ANALYSES = ("sweep", "ramp", "step")
-
-# V_bias with the least V_cpn error at each corner and temperature, from the corner probe's results
-# (doc/neg_probe.rst, attempt a5 on the ideal follower at 3.3 V); the bias circuit replaces it
-BEST_BIAS = {
-    ("tt", -40): 1.32, ("tt", 27): 1.24, ("tt", 125): 1.12,
-    ("ss", -40): 1.36, ("ss", 27): 1.28, ("ss", 125): 1.16,
-    ("ff", -40): 1.28, ("ff", 27): 1.20, ("ff", 125): 1.07,
-    ("sf", -40): 1.22, ("sf", 27): 1.14, ("sf", 125): 1.02,
-    ("fs", -40): 1.43, ("fs", 27): 1.34, ("fs", 125): 1.21,
-}
 
 POINT = ("v(vreg)", "i(vdd)", "i(vload)")
 POINT_LINE = re.compile(r"^rail\.point (lo|hi) (\S+) (\S+) (\S+)\s*$", re.M)
@@ -79,26 +67,15 @@ def pwl(points) -> str:
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def references(bias: float) -> list[str]:
-    """The ideal sources that the bias will replace, and V_ctrl at the window's low end."""
-    return [f"VCORE core 0 {DESIGN.core:g}", f"IREF vdd iref {DESIGN.reference:g}", f"VBIAS vbias 0 {bias:g}",
-            f"VCTRL vctrl 0 {WINDOW[0]:g}"]
-
-
-def load(node: str) -> list[str]:
-    """The NEG and the probe's converter, fed from node."""
-    return [f"XNEG {node} 0 vctrl vbias vx vy neg", f"XCONVERTER {node} 0 vx vy vcn vcp converter"]
-
-
 def deck(run: Run, models: list[str], analyses=ANALYSES) -> str:
     """One deck: the operating point at both window ends, and the supply sweep, the ramp and the steps as asked."""
-    low, high = WINDOW
+    low, high = CONTROL_WINDOW
     start, stop, duration = FALL
     ramp = [(0, 0), (RAMP_S, run.supply)]
     lines = [
         f"Regulated rail bench, {run.corner}, {run.temperature} C, {run.supply:.2f} V",
         *models,
-        converter_subcircuit(DESIGN),
+        converter(),
         f"VDD vdd 0 dc {run.supply:g} pwl({pwl(ramp)})",
         *references(run.bias),
         "XRAIL vdd 0 core iref vreg rail",
@@ -250,21 +227,21 @@ def signoff_bench(analyses=ANALYSES) -> int:
     names = ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        print(f"railbench: {', '.join(missing)} not set; --signoff runs under signoff", file=sys.stderr)
+        print(f"rail bench: {', '.join(missing)} not set; --signoff runs under signoff", file=sys.stderr)
         return 1
     try:
         run = Run(os.environ["SIGNOFF_PROCESS"], int(float(os.environ["SIGNOFF_TEMP"])),
                   float(os.environ["SIGNOFF_VDD"]))
         result = run_bench(run, pathlib.Path(os.environ["SIGNOFF_DIR"]), signoff_models(), analyses)
     except (RunError, OutputError, ValueError) as error:
-        print(f"railbench: {error}", file=sys.stderr)
+        print(f"rail bench: {error}", file=sys.stderr)
         return 1
     print_figures(result)
     return 0
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m segdblin.railbench")
+    parser = argparse.ArgumentParser(prog="python3 -m segdblin.benches.rail")
     parser.add_argument("--signoff", action="store_true", help="run under signoff, on the netlists it gives")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=int, default=27)
@@ -281,7 +258,7 @@ def main(argv=None) -> int:
     try:
         result = run_bench(run, arguments.out, own_models(run), arguments.analyses)
     except (RunError, OutputError, ValueError) as error:
-        print(f"railbench: {error}", file=sys.stderr)
+        print(f"rail bench: {error}", file=sys.stderr)
         return 1
     print_figures(result)
     return 0

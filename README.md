@@ -35,7 +35,7 @@ Both commands create a virtual environment in `.venv` and install the package wi
 | `make test` | runs pytest |
 | `make signoff` | builds, then runs `signoff run signoff/dblin_vga.toml` |
 | `make fault-checks` | plants each ring fault of `tests/faults/` in a copy of the project under `build/faults/` and runs the ring check, DRC, LVS and extraction on `sample_pair` in each |
-| `make neg-bench` | runs the schematic bench of the negative exponential generator, `benches/neg.sp` |
+| `make neg-bench` | runs the schematic bench of the negative exponential generator, `benches/neg.sp`, through `python -m segdblin.benches.neg` |
 | `make rail-study` | runs the NEG and converter corner probe on the regulated rail at 3.0, 3.3 and 3.6 V, the rail's loop gain and its mismatch run (`doc/rail.rst`) |
 | `make study` | runs the first two steps of the sizing study, the triode fit and the dual-Taylor x ranges (`doc/study.rst`) |
 | `make clean` | removes `build/` |
@@ -44,7 +44,7 @@ Both commands create a virtual environment in `.venv` and install the package wi
 
 | path | contents |
 |---|---|
-| `segdblin/` | units, kit devices, the sky130 rule table, device drawing, routing, blocks and the build |
+| `segdblin/` | units, kit devices, the sky130 rule table, the ngspice runner, device drawing, routing, blocks, the build, the Python of the benches (`segdblin/benches/`) and the studies (`segdblin/study/`) |
 | `benches/` | ngspice decks |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `doc/` | the user guide, the table of design review findings, the NEG corner probe and the sizing study |
