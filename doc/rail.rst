@@ -44,9 +44,57 @@ The corner probe of ``neg_probe.rst`` runs the NEG and converter with the librar
 
 It runs the design on the ideal follower at 3.3 V first and then on the rail at the three supplies, five corners at a time two in parallel, and prints both bands side by side. It exits with 0 when every point meets the generator's budget and with 2 when one misses.
 
-The table is from a run on commit b49149b, which took 2 min 15 s on two cores. All 45 points meet the budget. The worst error is 0.331 dB (fs, -40 °C, 3.0 V) and the least span 12.01 dB (fs, 125 °C). Each band is the lowest and highest V_bias in 10 mV steps that meets the whole budget. On the rail, the band is the same at the three supplies at 13 of the 15 corners and temperatures. At ff, -40 °C and at fs, -40 °C it moves by one step at one end. Against the ideal follower it moves by one step at one end at five points, and never by more, so the rail closes the supply part of R1's probe. V_reg rises by 1.5 to 3 mV from 3.0 to 3.6 V and stays at or below 2.562 V.
+The table is from ``python3 -m segdblin.study.neg_corners --rail`` on commit 982de77, which took 7 min on this machine's eight cores while a test run shared them (an earlier run of the same deck on b49149b took 2 min 15 s on two cores). The decks that the probe writes are the same, byte for byte, on the commits that moved the probe's design sizes into ``segdblin/blocks/``. All 45 points meet the budget. The worst error is 0.331 dB (fs, -40 °C, 3.0 V) and the least span 12.01 dB (fs, 125 °C, 3.3 and 3.6 V). Each band is the lowest and highest V_bias in 10 mV steps that meets the whole budget, and the ideal band is that of the ideal follower at 3.3 V. On the rail, the band is the same at the three supplies at 13 of the 15 corners and temperatures. At ff, -40 °C and at fs, -40 °C it moves by one step at one end. Against the ideal follower it moves by one step at one end at four corners and temperatures (tt, 125 °C, ff, -40 and 27 °C, and fs, -40 °C, nine of the 45 points), and never by more, so the rail closes the supply part of R1's probe. V_reg rises by 2 to 3 mV from 3.0 to 3.6 V, to the table's 1 mV, and stays at or below 2.562 V. Tail B is V_cp less the threshold of M7 at V_ctrl,lo.
 
-TABLE
+======  ===  =======  =========  ==========  ==========  =========  ==============  =========  =============  =============  ===========  ==========
+corner  °C   VDD (V)  span (dB)  error (dB)  V_bias (V)  band (V)   ideal band (V)  V_reg (V)  V_cpn lo (mV)  V_cpn hi (mV)  tail B (mV)  I_NEG (µA)
+======  ===  =======  =========  ==========  ==========  =========  ==============  =========  =============  =============  ===========  ==========
+tt      -40  3.0      13.89      0.297       1.32        1.31-1.33  1.31-1.33       2.475      220            45             174          18.4
+tt      -40  3.3      13.88      0.295       1.32        1.31-1.33  1.31-1.33       2.476      221            45             174          18.4
+tt      -40  3.6      13.87      0.298       1.32        1.31-1.33  1.31-1.33       2.477      221            45             174          18.4
+tt      27   3.0      13.22      0.271       1.24        1.22-1.25  1.22-1.25       2.381      220            48             187          13.0
+tt      27   3.3      13.22      0.265       1.24        1.22-1.25  1.22-1.25       2.383      221            48             187          13.0
+tt      27   3.6      13.21      0.259       1.24        1.22-1.25  1.22-1.25       2.384      221            48             187          13.0
+tt      125  3.0      12.32      0.237       1.12        1.10-1.15  1.10-1.14       2.245      222            54             198          8.7
+tt      125  3.3      12.31      0.232       1.12        1.10-1.15  1.10-1.14       2.246      223            54             198          8.7
+tt      125  3.6      12.31      0.237       1.12        1.10-1.15  1.10-1.14       2.247      223            54             198          8.7
+ss      -40  3.0      13.85      0.312       1.36        1.35-1.37  1.35-1.37       2.519      229            46             167          18.3
+ss      -40  3.3      13.84      0.316       1.36        1.35-1.37  1.35-1.37       2.520      229            47             167          18.3
+ss      -40  3.6      13.83      0.320       1.36        1.35-1.37  1.35-1.37       2.521      229            47             167          18.3
+ss      27   3.0      13.16      0.261       1.28        1.26-1.30  1.26-1.30       2.427      228            50             181          13.0
+ss      27   3.3      13.16      0.266       1.28        1.26-1.30  1.26-1.30       2.428      229            50             181          13.0
+ss      27   3.6      13.15      0.270       1.28        1.26-1.30  1.26-1.30       2.429      229            50             181          13.0
+ss      125  3.0      12.24      0.235       1.16        1.14-1.19  1.14-1.19       2.291      230            56             194          8.7
+ss      125  3.3      12.24      0.240       1.16        1.14-1.19  1.14-1.19       2.293      231            56             194          8.7
+ss      125  3.6      12.23      0.245       1.16        1.14-1.19  1.14-1.19       2.294      231            57             194          8.7
+ff      -40  3.0      13.93      0.321       1.28        1.27-1.28  1.27-1.28       2.430      212            43             181          18.4
+ff      -40  3.3      13.93      0.314       1.28        1.27-1.29  1.27-1.28       2.431      213            43             181          18.5
+ff      -40  3.6      13.92      0.308       1.28        1.27-1.29  1.27-1.28       2.432      213            43             181          18.5
+ff      27   3.0      13.29      0.302       1.20        1.19-1.21  1.18-1.21       2.336      212            46             192          13.1
+ff      27   3.3      13.28      0.296       1.20        1.19-1.21  1.18-1.21       2.337      213            46             192          13.1
+ff      27   3.6      13.28      0.291       1.20        1.19-1.21  1.18-1.21       2.338      213            46             192          13.1
+ff      125  3.0      12.40      0.279       1.08        1.06-1.10  1.06-1.10       2.199      215            52             202          8.8
+ff      125  3.3      12.39      0.273       1.08        1.06-1.10  1.06-1.10       2.200      215            52             202          8.8
+ff      125  3.6      12.39      0.269       1.08        1.06-1.10  1.06-1.10       2.201      216            52             202          8.8
+sf      -40  3.0      14.12      0.311       1.22        1.22-1.23  1.22-1.23       2.560      198            39             186          16.5
+sf      -40  3.3      14.11      0.316       1.22        1.22-1.23  1.22-1.23       2.561      198            39             186          16.5
+sf      -40  3.6      14.11      0.321       1.22        1.22-1.23  1.22-1.23       2.562      198            39             186          16.5
+sf      27   3.0      13.50      0.298       1.14        1.13-1.15  1.13-1.15       2.466      199            42             195          11.7
+sf      27   3.3      13.49      0.294       1.14        1.13-1.15  1.13-1.15       2.468      199            42             195          11.7
+sf      27   3.6      13.49      0.299       1.14        1.13-1.15  1.13-1.15       2.469      200            42             195          11.7
+sf      125  3.0      12.65      0.293       1.02        1.01-1.04  1.01-1.04       2.330      203            47             201          7.9
+sf      125  3.3      12.65      0.286       1.02        1.01-1.04  1.01-1.04       2.331      204            47             201          7.9
+sf      125  3.6      12.64      0.281       1.02        1.01-1.04  1.01-1.04       2.333      204            48             201          7.9
+fs      -40  3.0      13.64      0.331       1.43        1.41-1.44  1.41-1.44       2.390      243            51             160          21.0
+fs      -40  3.3      13.63      0.324       1.43        1.41-1.44  1.41-1.44       2.391      244            51             160          21.0
+fs      -40  3.6      13.62      0.322       1.43        1.42-1.44  1.41-1.44       2.392      244            51             160          21.0
+fs      27   3.0      12.95      0.288       1.34        1.32-1.36  1.32-1.36       2.296      242            55             174          14.4
+fs      27   3.3      12.94      0.292       1.34        1.32-1.36  1.32-1.36       2.298      242            55             174          14.4
+fs      27   3.6      12.90      0.294       1.35        1.32-1.36  1.32-1.36       2.299      242            55             176          14.9
+fs      125  3.0      12.02      0.296       1.21        1.20-1.21  1.20-1.21       2.160      243            61             188          9.3
+fs      125  3.3      12.01      0.300       1.21        1.20-1.21  1.20-1.21       2.161      243            61             188          9.3
+fs      125  3.6      12.01      0.304       1.21        1.20-1.21  1.20-1.21       2.163      244            61             188          9.3
+======  ===  =======  =========  ==========  ==========  =========  ==============  =========  =============  =============  ===========  ==========
 
 
 Loop gain
