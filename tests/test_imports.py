@@ -1,10 +1,15 @@
 """Import levels"""
 
 import ast
+import shutil
+import subprocess
 from collections import deque
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "imports"
 
 # levels of segdblin, lowest first
 # The root __init__.py runs before any module of the package is imported, so it is placed lowest.
@@ -190,7 +195,59 @@ def check_imports(package, levels):
     return sorted(problems) + find_cycles(edges)
 
 
+def copy_package(tmp_path):
+    copy = tmp_path / "segdblin"
+    shutil.copytree(ROOT / "segdblin", copy, ignore=shutil.ignore_patterns("__pycache__"))
+    return copy
+
+
+def apply_case(tmp_path, case):
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not installed, so the planted case cannot be applied")
+    result = subprocess.run(["patch", "-p1", "--forward", "--fuzz=0", "--no-backup-if-mismatch",
+                             "--input", str(CASES / case)],
+                            cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if result.returncode != 0:
+        pytest.fail(f"{case} does not apply:\n{result.stdout}{result.stderr}")
+
+
+def steps(line):
+    names = line.removeprefix("cycle: ").split(" -> ")
+    return set(zip(names, names[1:]))
+
+
 def test_package_keeps_its_levels():
     print("imports: segdblin imports by level, lowest first, with no cycle")
     problems = check_imports(ROOT / "segdblin", LEVELS)
     assert not problems, "\n".join(problems)
+
+
+def test_planted_upward_import_is_caught(tmp_path):
+    print("imports: an import of a study inside a function of units.py is caught")
+    package = copy_package(tmp_path)
+    planted = "segdblin/units.py: imports segdblin.study.dual_taylor (study) from units"
+    before = set(check_imports(package, LEVELS))
+    assert planted not in before
+
+    # apply the case and check again
+    apply_case(tmp_path, "units_imports_study.patch")
+    after = set(check_imports(package, LEVELS))
+    assert planted in after, "\n".join(sorted(after))
+
+    # Accept cycles that run through the planted import, because the study reaches units again.
+    for line in after - before - {planted}:
+        assert ("segdblin.units", "segdblin.study.dual_taylor") in steps(line), line
+
+
+def test_planted_cycle_is_caught(tmp_path):
+    print("imports: measure.py and settle.py importing each other is caught as a cycle")
+    package = copy_package(tmp_path)
+    planted = "cycle: segdblin.measure -> segdblin.settle -> segdblin.measure"
+    before = set(check_imports(package, LEVELS))
+    assert planted not in before
+
+    # apply the case and check again
+    apply_case(tmp_path, "measure_settle_cycle.patch")
+    after = set(check_imports(package, LEVELS))
+    assert after == before | {planted}, "\n".join(sorted(after ^ before))
+
