@@ -251,3 +251,245 @@ def test_planted_cycle_is_caught(tmp_path):
     after = set(check_imports(package, LEVELS))
     assert after == before | {planted}, "\n".join(sorted(after ^ before))
 
+
+SMALL_LEVELS = [
+    ("low", ["__init__.py", "base.py", "low/"]),
+    ("mid", ["mid/"]),
+    ("high", ["high/", "flow.py"]),
+]
+
+SMALL_FILES = ["__init__.py", "base.py", "low/__init__.py", "low/one.py", "low/two.py", "low/three.py",
+               "mid/__init__.py", "mid/cell.py", "high/__init__.py", "high/chip.py", "flow.py"]
+
+
+def small_package(tmp_path, texts=None, levels=SMALL_LEVELS):
+    """Write the small package with the given texts, the other modules empty, and check it."""
+    package = tmp_path / "pkg"
+    for relative in SMALL_FILES:
+        (package / relative).parent.mkdir(parents=True, exist_ok=True)
+        (package / relative).write_text("")
+    for relative, text in (texts or {}).items():
+        (package / relative).parent.mkdir(parents=True, exist_ok=True)
+        if isinstance(text, bytes):
+            (package / relative).write_bytes(text)
+        else:
+            (package / relative).write_text(text)
+    return check_imports(package, levels)
+
+
+def test_small_package_is_clean(tmp_path):
+    print("imports: a package of empty modules, all placed, has no problem")
+    assert small_package(tmp_path) == []
+
+
+@pytest.mark.parametrize("text", [
+    "from pkg.high.chip import run\n",
+    "import pkg.high.chip\n",
+    "import pkg.high.chip as chip\n",
+    "def run():\n    from pkg.high.chip import run\n",
+    "class Flow:\n    def run(self):\n        import pkg.high.chip\n",
+    "from typing import TYPE_CHECKING\nif TYPE_CHECKING:\n    from pkg.high.chip import run\n",
+    "try:\n    from ..high.chip import run\nexcept ImportError:\n    run = None\n",
+])
+def test_upward_import_fails(tmp_path, text):
+    print("imports: an import two levels up fails, at the top level or nested")
+    expected = ["pkg/low/one.py: imports pkg.high.chip (high) from low"]
+    assert small_package(tmp_path, {"low/one.py": text}) == expected
+
+
+@pytest.mark.parametrize("importer,text,expected", [
+    ("low/one.py", "from pkg.mid import cell\n", "pkg/low/one.py: imports pkg.mid.cell (mid) from low"),
+    ("mid/cell.py", "from ..high.chip import run\n", "pkg/mid/cell.py: imports pkg.high.chip (high) from mid"),
+    ("base.py", "from . import flow\n", "pkg/base.py: imports pkg.flow (high) from low"),
+    ("__init__.py", "from .mid.cell import run\n", "pkg/__init__.py: imports pkg.mid.cell (mid) from low"),
+])
+def test_import_one_level_up_fails(tmp_path, importer, text, expected):
+    print("imports: an import one level up fails")
+    assert small_package(tmp_path, {importer: text}) == [expected]
+
+
+@pytest.mark.parametrize("importer,text", [
+    ("low/one.py", "from . import two\nfrom pkg.low.three import run\nfrom .. import base\n"),
+    ("low/one.py", "import pkg\nfrom pkg import base\nimport pkg.low\n"),
+    ("high/chip.py", "from ..flow import run\n"),
+    ("high/__init__.py", "from . import chip\nfrom .. import flow\n"),
+])
+def test_same_level_import_passes(tmp_path, importer, text):
+    print("imports: an import of the same level passes")
+    assert small_package(tmp_path, {importer: text}) == []
+
+
+@pytest.mark.parametrize("importer,text", [
+    ("mid/cell.py", "from ..low import one\nfrom pkg.base import run\n"),
+    ("high/chip.py", "from ..mid.cell import run\nfrom pkg.low import two\n"),
+    ("flow.py", "from .mid import cell\nfrom .low.one import run\nimport pkg\n"),
+])
+def test_downward_import_passes(tmp_path, importer, text):
+    print("imports: an import of a lower level passes")
+    assert small_package(tmp_path, {importer: text}) == []
+
+
+@pytest.mark.parametrize("importer,text,expected", [
+    ("low/one.py", "from ..high.chip import run\n", "pkg.high.chip (high)"),
+    ("low/one.py", "from ..high import chip\n", "pkg.high.chip (high)"),
+    ("low/one.py", "from .. import flow\n", "pkg.flow (high)"),
+    ("low/__init__.py", "from ..high import chip\n", "pkg.high.chip (high)"),
+    ("low/__init__.py", "from .. import flow\n", "pkg.flow (high)"),
+    ("base.py", "from .mid.cell import run\n", "pkg.mid.cell (mid)"),
+])
+def test_relative_import_resolved(tmp_path, importer, text, expected):
+    print("imports: a relative import is resolved from its module's own package")
+    expected = f"pkg/{importer}: imports {expected} from low"
+    assert small_package(tmp_path, {importer: text}) == [expected]
+
+
+@pytest.mark.parametrize("importer,inside,beyond", [
+    ("low/one.py", "from .. import base\n", "from ... import base\n"),
+    ("base.py", "from . import low\n", "from .. import low\n"),
+    ("low/__init__.py", "from .. import base\n", "from ... import base\n"),
+    ("__init__.py", "from . import base\n", "from .. import base\n"),
+])
+def test_relative_import_above_package_fails(tmp_path, importer, inside, beyond):
+    print("imports: a relative import reaching one step above the package fails")
+    assert small_package(tmp_path / "inside", {importer: inside}) == []
+    expected = f'pkg/{importer}: relative import "{beyond.strip()}" reaches above the package'
+    assert small_package(tmp_path / "beyond", {importer: beyond}) == [expected]
+
+
+@pytest.mark.parametrize("text,expected", [
+    ("from pkg.high import chip\n", "pkg.high.chip (high)"),
+    ("from pkg import flow\n", "pkg.flow (high)"),
+    ("from pkg import base, flow\n", "pkg.flow (high)"),
+    ("from pkg import flow, base\n", "pkg.flow (high)"),
+    ("from pkg.high import CHIP_NAME\n", "pkg.high (high)"),
+    ("from pkg.high import *\n", "pkg.high (high)"),
+])
+def test_from_package_names_submodule(tmp_path, text, expected):
+    print("imports: from a package, a name is its submodule where that module exists")
+    texts = {"low/one.py": text, "high/__init__.py": "CHIP_NAME = 'chip'\n"}
+    assert small_package(tmp_path, texts) == [f"pkg/low/one.py: imports {expected} from low"]
+
+
+@pytest.mark.parametrize("extra", ["extra.py", "other/__init__.py", "high/deep/part.py"])
+def test_unplaced_module_fails(tmp_path, extra):
+    print("imports: a module the level table does not place fails")
+    levels = [("low", ["__init__.py", "base.py", "low/"]), ("mid", ["mid/"]),
+              ("high", ["high/__init__.py", "high/chip.py", "flow.py"])]
+    assert small_package(tmp_path, {extra: ""}, levels) == [f"pkg/{extra}: not placed in the level table"]
+
+
+def test_import_of_unplaced_module_reports_only_the_placement(tmp_path):
+    print("imports: an import of an unplaced module reports the module once, not the import")
+    texts = {"extra.py": "from .flow import run\n", "low/one.py": "from pkg import extra\n"}
+    assert small_package(tmp_path, texts) == ["pkg/extra.py: not placed in the level table"]
+
+
+@pytest.mark.parametrize("text,expected", [
+    ("def broken(:\n    pass\n", "pkg/mid/cell.py: cannot be parsed (line 1: "),
+    ("import pkg.base\nif True\n", "pkg/mid/cell.py: cannot be parsed (line 2: "),
+    (b"name = '\xff\xfe'\n", "pkg/mid/cell.py: cannot be read ("),
+    (b"name = 1\x00\n", "pkg/mid/cell.py: cannot be parsed ("),
+])
+def test_garbled_module_fails(tmp_path, text, expected):
+    print("imports: a module that cannot be read or parsed fails")
+    problems = small_package(tmp_path, {"mid/cell.py": text, "low/one.py": "from pkg.mid import cell\n"})
+    assert len(problems) == 2, problems
+    assert problems[0] == "pkg/low/one.py: imports pkg.mid.cell (mid) from low"
+    assert problems[1].startswith(expected), problems
+
+
+@pytest.mark.parametrize("text,missing", [
+    ("import pkg.gone\n", "pkg.gone"),
+    ("from pkg.gone import run\n", "pkg.gone"),
+    ("from .gone import run\n", "pkg.low.gone"),
+    ("from . import gone\n", "pkg.low.gone"),
+    ("from pkg import gone\n", "pkg.gone"),
+    ("from pkg.mid.gone import run\n", "pkg.mid.gone"),
+    ("import pkg.base.run\n", "pkg.base.run"),
+    ("def run():\n    from pkg.high import gone\n", "pkg.high.gone"),
+])
+def test_missing_module_fails(tmp_path, text, missing):
+    print("imports: an import of a module the package does not contain fails")
+    expected = f"pkg/low/one.py: imports {missing}, which is not a module of the package"
+    assert small_package(tmp_path, {"low/one.py": text}) == [expected]
+
+
+def test_name_bound_in_package_passes(tmp_path):
+    print("imports: a name bound in a package's __init__.py is not taken for a missing module")
+    texts = {"low/__init__.py": "from .one import run\nif True:\n    LIMIT = 2\n",
+             "low/two.py": "from pkg.low import run, LIMIT\nfrom . import one\n"}
+    assert small_package(tmp_path, texts) == []
+
+
+@pytest.mark.parametrize("texts,expected", [
+    ({"low/one.py": "from . import two\n", "low/two.py": "from . import three\n",
+      "low/three.py": "from . import one\n"},
+     ["cycle: pkg.low.one -> pkg.low.two -> pkg.low.three -> pkg.low.one"]),
+    ({"low/one.py": "from . import three\n", "low/three.py": "from . import two\n",
+      "low/two.py": "from . import one\n"},
+     ["cycle: pkg.low.one -> pkg.low.three -> pkg.low.two -> pkg.low.one"]),
+    ({"low/three.py": "def run():\n    import pkg.low.one\n", "low/one.py": "from pkg.low.two import run\n",
+      "low/two.py": "from .three import run\n"},
+     ["cycle: pkg.low.one -> pkg.low.two -> pkg.low.three -> pkg.low.one"]),
+])
+def test_three_module_cycle_found(tmp_path, texts, expected):
+    print("imports: a cycle through three modules of one level is found, in either direction")
+    assert small_package(tmp_path, texts) == expected
+
+
+@pytest.mark.parametrize("texts,expected", [
+    ({"low/one.py": "from . import two\n", "low/two.py": "from . import three\n"}, []),
+    ({"low/one.py": "from . import two, three\n", "low/two.py": "from . import three\n"}, []),
+    ({"low/one.py": "from . import one\n"}, ["cycle: pkg.low.one -> pkg.low.one"]),
+    ({"low/one.py": "from . import two\n", "low/two.py": "from . import one\n"},
+     ["cycle: pkg.low.one -> pkg.low.two -> pkg.low.one"]),
+    ({"low/one.py": "from . import two, three\n", "low/two.py": "from . import one\n",
+      "low/three.py": "from . import one\n"},
+     ["cycle: pkg.low.one -> pkg.low.three -> pkg.low.one", "cycle: pkg.low.one -> pkg.low.two -> pkg.low.one"]),
+    ({"low/__init__.py": "from . import one\n", "low/one.py": "from pkg.low import two\n",
+      "low/two.py": "import pkg.low\n"},
+     ["cycle: pkg.low -> pkg.low.one -> pkg.low.two -> pkg.low"]),
+])
+def test_cycle_needs_its_closing_import(tmp_path, texts, expected):
+    print("imports: a chain passes, and the import that closes it into a cycle fails")
+    assert small_package(tmp_path, texts) == expected
+
+
+def test_cycle_across_levels_reports_both_rules(tmp_path):
+    print("imports: a cycle across levels is reported as an upward import and as a cycle")
+    texts = {"low/one.py": "def run():\n    from pkg.mid import cell\n", "mid/cell.py": "from ..low import one\n"}
+    expected = ["pkg/low/one.py: imports pkg.mid.cell (mid) from low",
+                "cycle: pkg.low.one -> pkg.mid.cell -> pkg.low.one"]
+    assert small_package(tmp_path, texts) == expected
+
+
+def test_outside_imports_ignored(tmp_path):
+    print("imports: imports of other packages are ignored, even with a similar name")
+    text = ("from __future__ import annotations\nimport os\nimport numpy as np\n"
+            "import pkgx.high\nfrom pkg_tools import flow\n")
+    assert small_package(tmp_path, {"low/one.py": text}) == []
+
+
+@pytest.mark.parametrize("levels,expected", [
+    ([("low", ["__init__.py", "base.py", "low/"]), ("mid", ["mid/", "gone.py"]), ("high", ["high/", "flow.py"])],
+     ["level table: places gone.py, which is not in pkg/"]),
+    ([("low", ["__init__.py", "base.py", "low/", "low/one.py"]), ("mid", ["mid/"]), ("high", ["high/", "flow.py"])],
+     ["pkg/low/one.py: placed more than once in the level table (low/, low/one.py)"]),
+    ([("low", ["__init__.py", "base.py", "low/"]), ("mid", ["mid/", "low/one.py"]), ("high", ["high/", "flow.py"])],
+     ["pkg/low/one.py: placed more than once in the level table (low/, low/one.py)"]),
+    ([("low", ["__init__.py", "base.py", "low/"]), ("mid", ["mid/"]), ("high", ["high", "flow.py"])],
+     ["level table: places high, which is not in pkg/", "pkg/high/__init__.py: not placed in the level table",
+      "pkg/high/chip.py: not placed in the level table"]),
+])
+def test_level_table_faults_fail(tmp_path, levels, expected):
+    print("imports: a level table that places a module twice or names a missing one fails")
+    assert small_package(tmp_path, levels=levels) == expected
+
+
+def test_missing_package_fails(tmp_path):
+    print("imports: a missing or empty package directory fails")
+    package = tmp_path / "pkg"
+    assert check_imports(package, SMALL_LEVELS) == [f"{package}: no such package directory"]
+    package.mkdir()
+    (package / "notes.txt").write_text("")
+    assert check_imports(package, SMALL_LEVELS) == [f"{package}: contains no Python module"]
