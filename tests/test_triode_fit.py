@@ -6,14 +6,14 @@ import pytest
 from segdblin.devices import Mosfet
 from segdblin.study import triode_fit
 from segdblin.study.spice import OutputError, RunError, run_deck
-from segdblin.study.triode_fit import FitError, Sweep, fit
+from segdblin.study.triode_fit import FitError, Sweep, fit, fit_threshold
 
 NFET = Mosfet("nfet_g5v0d10v5", triode_fit.WIDTH, triode_fit.LENGTH)
 PFET = Mosfet("pfet_g5v0d10v5", triode_fit.WIDTH, triode_fit.LENGTH)
 
 
-def synthetic(theta=0.3, alpha=0.8, k=1e-4, threshold=0.8, scale=None):
-    """A sweep on the deck's grid whose currents follow equation 3.17 exactly."""
+def synthetic(theta=0.3, alpha=0.8, k=1e-4, threshold=0.8, scale=None, reported=None):
+    """A sweep on the deck's grid whose currents follow equation 3.17 exactly, with reported as ngspice's V_TH."""
     gate = np.repeat(triode_fit.gate_points(), len(triode_fit.DRAIN_VOLTS))
     drain = np.tile(triode_fit.DRAIN_VOLTS, triode_fit.gate_points().size)
     overdrive = gate - threshold
@@ -23,7 +23,7 @@ def synthetic(theta=0.3, alpha=0.8, k=1e-4, threshold=0.8, scale=None):
     if scale:
         for index, factor in scale.items():
             current[index] *= factor
-    return Sweep(gate, drain, current, np.full(gate.size, threshold))
+    return Sweep(gate, drain, current, np.full(gate.size, threshold if reported is None else reported))
 
 
 @pytest.mark.parametrize("theta, alpha", [(0.3, 0.8), (0.54, 0.75), (0.05, 1.1)])
@@ -89,6 +89,161 @@ def test_a_sweep_that_leaves_no_fit_is_refused():
         fit(steep, 1e-4)
 
 
+@pytest.mark.parametrize("theta, alpha, threshold, reported", [(0.15, 1.03, 0.86, 0.81), (0.5, 0.7, 1.0, 0.95)])
+def test_synthetic_threshold_is_recovered(theta, alpha, threshold, reported):
+    print(f"triode fit with V_TH: synthetic sweep with theta {theta}, alpha {alpha} and V_TH {threshold} V, "
+          f"ngspice's V_TH given as {reported} V")
+    fitted = fit_threshold(synthetic(theta, alpha, threshold=threshold, reported=reported), 1e-4)
+    assert fitted.threshold_fitted
+    assert fitted.threshold_low == fitted.threshold_high == pytest.approx(threshold, abs=1e-7)
+    assert fitted.theta == pytest.approx(theta, rel=1e-6)
+    assert fitted.alpha == pytest.approx(alpha, rel=1e-6)
+    assert abs(fitted.worst_error) < 1e-6
+    assert fitted.overdrive_low == pytest.approx(fitted.gate_low - threshold, abs=1e-7)
+
+
+def test_the_two_fits_part_when_the_reported_threshold_is_off():
+    print("triode fit: true V_TH 0.86 V, ngspice's 0.81 V; only the fit with V_TH finds theta 0.15 and alpha 1.03")
+    sweep = synthetic(0.15, 1.03, threshold=0.86, reported=0.81)
+    reported, fitted = fit(sweep, 1e-4), fit_threshold(sweep, 1e-4)
+    assert fitted.points == reported.points == np.count_nonzero(sweep.gate >= 1.31)
+
+    # the fit of theta and alpha is the straight line at exactly the reported threshold
+    kept = sweep.gate >= 1.31
+    overdrive = sweep.gate[kept] - 0.81
+    slope, intercept = np.polyfit(overdrive, 1e-4 * overdrive * sweep.drain[kept] / sweep.current[kept], 1)
+    assert reported.threshold_low == reported.threshold_high == 0.81 and not reported.threshold_fitted
+    assert reported.theta == pytest.approx(slope / intercept, rel=1e-9)
+    assert reported.alpha == pytest.approx(1 / intercept, rel=1e-9)
+    assert reported.theta < 0.13 and reported.alpha < 0.98 and abs(reported.worst_error) > 0.01
+
+    assert fitted.threshold_low == pytest.approx(0.86, abs=1e-7)
+    assert fitted.theta == pytest.approx(0.15, rel=1e-6) and fitted.alpha == pytest.approx(1.03, rel=1e-6)
+
+
+def test_the_two_fits_agree_when_the_reported_threshold_is_true():
+    print("triode fit: ngspice's V_TH equal to the true 0.86 V, both fits give theta 0.15 and alpha 1.03")
+    sweep = synthetic(0.15, 1.03, threshold=0.86)
+    for each in (fit(sweep, 1e-4), fit_threshold(sweep, 1e-4)):
+        assert each.theta == pytest.approx(0.15, rel=1e-6) and each.alpha == pytest.approx(1.03, rel=1e-6)
+        assert each.threshold_low == pytest.approx(0.86, abs=1e-7)
+
+
+@pytest.mark.parametrize("threshold, kept", [(0.8 + 1e-4, False), (0.8, True)])
+def test_the_fit_with_threshold_keeps_the_same_points(threshold, kept):
+    print(f"triode fit with V_TH: a point at {1.3 - threshold:.4f} V of overdrive by ngspice's V_TH is "
+          f"{'kept' if kept else 'left out'}")
+    sweep = synthetic(threshold=0.8)
+    at = index_of(sweep, 0.5, 0.005)
+    current = sweep.current.copy()
+    current[at] *= 2
+    sweep = dataclasses.replace(sweep, current=current, threshold=np.where(
+        np.arange(sweep.gate.size) == at, threshold, sweep.threshold))
+    fitted = fit_threshold(sweep, 1e-4)
+    assert fitted.points == fit(sweep, 1e-4).points == 204 + kept
+    if kept:
+        assert fitted.worst_gate == pytest.approx(1.3) and fitted.worst_drain == 0.005
+        assert fitted.worst_error < -0.4
+    else:
+        assert fitted.threshold_low == pytest.approx(0.8, abs=1e-7)
+        assert abs(fitted.worst_error) < 1e-6
+
+
+@pytest.mark.parametrize("first, second", [(1.01, 1.03), (1.03, 1.01)])
+def test_largest_difference_with_threshold_in_either_order(first, second):
+    print(f"triode fit with V_TH: two points off by {first - 1:.0%} and {second - 1:.0%}, the larger is reported")
+    sweep = synthetic()
+    low, high = index_of(sweep, 1.0, 0.01), index_of(sweep, 2.0, 0.02)
+    fitted = fit_threshold(synthetic(scale={low: first, high: second}), 1e-4)
+    worst_gate = sweep.gate[high] if second > first else sweep.gate[low]
+    assert fitted.worst_gate == pytest.approx(worst_gate)
+    assert abs(fitted.worst_error) == pytest.approx(0.03, abs=0.01)
+
+
+@pytest.mark.parametrize("gates", [3, 4])
+def test_the_fit_with_threshold_needs_four_gates(gates):
+    print(f"triode fit with V_TH: {gates} values of V_GS above the overdrive limit "
+          f"{'are refused' if gates < 4 else 'are fitted'}")
+    sweep = synthetic(0.15, 1.03, threshold=0.86)
+    kept = sweep.gate >= 3.30 - 0.05 * (gates - 0.5)
+    sweep = dataclasses.replace(sweep, threshold=np.where(kept, 0.86, 3.0))
+    assert np.unique(sweep.gate[sweep.overdrive >= 0.5]).size == gates
+    if gates < 4:
+        with pytest.raises(FitError, match="3 values of V_GS among the kept points, at least 4"):
+            fit_threshold(sweep, 1e-4)
+    else:
+        assert fit_threshold(sweep, 1e-4).threshold_low == pytest.approx(0.86, abs=1e-6)
+
+
+def test_the_fit_with_threshold_stops_on_its_evaluation_count():
+    print("triode fit with V_TH: the search passes with the evaluations it used and fails with one fewer")
+    sweep = synthetic(0.15, 1.03, threshold=0.86, reported=0.81)
+    used = fit_threshold(sweep, 1e-4).evaluations
+    assert 2 <= used < triode_fit.EVALUATIONS
+    assert fit_threshold(sweep, 1e-4, used).evaluations == used
+    with pytest.raises(FitError, match=f"did not converge within {used - 1} evaluations"):
+        fit_threshold(sweep, 1e-4, used - 1)
+
+
+@pytest.mark.parametrize("threshold, refused", [(0.849, False), (0.851, True)])
+def test_a_fitted_threshold_above_the_lowest_kept_gate_is_refused(threshold, refused):
+    print(f"triode fit with V_TH: a true V_TH of {threshold} V against a lowest kept V_GS of 0.85 V "
+          f"{'is refused' if refused else 'is fitted'}")
+    sweep = synthetic(0.15, 1.03, threshold=threshold, reported=0.35)
+    overdrive = sweep.gate - threshold
+    sweep = dataclasses.replace(sweep, current=1.03e-4 * overdrive * sweep.drain / (1 + 0.15 * overdrive))
+    if refused:
+        with pytest.raises(FitError, match="V_TH 0.8510 V is not below the lowest kept V_GS 0.85 V"):
+            fit_threshold(sweep, 1e-4)
+    else:
+        assert fit_threshold(sweep, 1e-4).threshold_low == pytest.approx(threshold, abs=1e-7)
+
+
+def test_garbled_or_short_data_are_refused_by_the_fit_with_threshold():
+    print("triode fit with V_TH: no points, a K of zero, a non-finite current, a negative 1/alpha")
+    with pytest.raises(FitError, match="at least 3 are needed"):
+        fit_threshold(synthetic(threshold=3.0), 1e-4)
+    with pytest.raises(FitError, match="K = 0 A/V2 is not positive"):
+        fit_threshold(synthetic(), 0)
+    for each in (fit, fit_threshold):
+        broken = synthetic()
+        current = broken.current.copy()
+        current[index_of(broken, 1.5, 0.015)] = np.nan
+        with pytest.raises(FitError, match="current holds a non-finite value"):
+            each(dataclasses.replace(broken, current=current), 1e-4)
+
+    # the currents of the negative 1/alpha case of the fit of theta and alpha fit exactly with V_TH unchanged
+    steep = synthetic()
+    overdrive = steep.overdrive
+    with np.errstate(divide="ignore", invalid="ignore"):
+        current = np.where(overdrive > 0.3, 1e-4 * overdrive * steep.drain / (2 * overdrive - 0.5), 1e-12)
+    with pytest.raises(FitError, match=r"1/alpha = -0.5, which is not positive"):
+        fit_threshold(dataclasses.replace(steep, current=current), 1e-4)
+
+
+def test_a_non_finite_search_result_is_refused(monkeypatch):
+    print("triode fit with V_TH: a search that returns a non-finite V_TH is refused")
+
+    answer = type("Answer", (), {"x": np.array([1.0, 0.15, np.nan]), "status": 1, "nfev": 3, "message": "stub"})
+    monkeypatch.setattr(triode_fit, "least_squares", lambda *arguments, **options: answer)
+    with pytest.raises(FitError, match="non-finite value"):
+        fit_threshold(synthetic(), 1e-4)
+
+
+@pytest.mark.parametrize("theta, refused", [(-1 / 2.5, True), (-1 / 2.5 + 1e-3, False)])
+def test_a_fitted_equation_with_an_infinite_current_is_refused(theta, refused):
+    print(f"triode fit: theta {theta:.4f} 1/V {'does' if refused else 'does not'} put the pole of equation 3.17 "
+          f"on the highest kept overdrive")
+    sweep = synthetic()
+    kept = triode_fit.kept_points(sweep, 1e-4)
+    if refused:
+        with pytest.raises(FitError, match="non-finite current at a kept point"):
+            triode_fit.summarize(sweep, kept, 1e-4, theta, 0.8, sweep.threshold[kept], False, None)
+    else:
+        fitted = triode_fit.summarize(sweep, kept, 1e-4, theta, 0.8, sweep.threshold[kept], False, None)
+        assert np.isfinite(fitted.worst_error) and fitted.overdrive_high == pytest.approx(2.5)
+
+
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
     folder = tmp_path_factory.mktemp("triode")
@@ -122,12 +277,30 @@ def test_one_fitted_point_against_a_hand_calculation(results, device, gate, drai
     assert 0 < fitted.theta < 1 and 0.5 < fitted.alpha < 1.2
 
 
+@pytest.mark.parametrize("device, gate, drain", [("nfet_g5v0d10v5", 2.0, 0.010), ("pfet_g5v0d10v5", 2.0, 0.010)])
+def test_one_point_of_the_fit_with_threshold_against_a_hand_calculation(results, device, gate, drain):
+    result = results[0][device]
+    sweep, fitted = result.sweep, result.threshold_fit
+    at = int(np.argmin(np.abs(sweep.gate - gate) + np.abs(sweep.drain - drain)))
+    overdrive = gate - fitted.threshold_low
+    hand = fitted.alpha * fitted.k * overdrive * drain / (1 + fitted.theta * overdrive)
+    print(f"{device}: theta {fitted.theta:.4f}, alpha {fitted.alpha:.4f}, V_TH {fitted.threshold_low:.4f} V fitted, "
+          f"ngspice's {sweep.threshold[at]:.4f} V; at V_GS {gate} V and V_DS {drain * 1e3:.0f} mV the sweep gives "
+          f"{sweep.current[at] * 1e6:.4f} uA, equation 3.17 {hand * 1e6:.4f} uA")
+    assert hand == pytest.approx(sweep.current[at], rel=0.03)
+    assert fitted.points == result.fit.points and fitted.threshold_low == fitted.threshold_high
+    assert 0 < fitted.theta < 1 and 0.5 < fitted.alpha < 1.2
+    assert abs(fitted.threshold_low - sweep.threshold[at]) < 0.1
+
+
 def test_report_names_the_method(results):
     text = triode_fit.report(results[0]["nfet_g5v0d10v5"])
     print(text)
-    assert "(thesis 0.54)" in text and "(thesis 0.75)" in text
+    assert text.count("(thesis 0.54)") == 2 and text.count("(thesis 0.75)") == 2
     assert "K 185.9 uA/V2, fixed before the fit" in text
-    assert "V_DS 5 to 25 mV" in text
+    assert "V_DS 5 to 25 mV, 200 points" in text and "both fits use these same points" in text
+    assert "fit of theta and alpha, V_TH from ngspice at each point" in text
+    assert "fit of theta, alpha and V_TH, one V_TH for the device" in text
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
