@@ -7,7 +7,7 @@ You run both steps with::
 
     make study
 
-It writes its decks, tables and logs into ``build/study/triode/`` and ``build/study/dual_taylor/``, with a ``summary.txt`` in each, and takes about 16 s. Every figure below is from ``make study`` on commit ec20f03, at tt and 27 °C.
+It writes its decks, tables and logs into ``build/study/triode/`` and ``build/study/dual_taylor/``, with a ``summary.txt`` in each, and takes about 16 s. The triode fit's figures below are from a run of ``python -m segdblin.study.triode_fit`` on commit f6511df, and the dual-Taylor figures are from ``make study`` on commit ec20f03. Every figure is at tt and 27 °C.
 
 Triode fit
 ----------
@@ -16,19 +16,39 @@ Equation 3.17 of the thesis models a device in triode with mobility degradation:
 
     i_D = αK (V_GS - V_TH) V_DS / (1 + θ (V_GS - V_TH))
 
-α appears only in the product αK, so K is fixed first and only θ and α are fitted (design review, R9). K is u0 ε_ox / t_ox × W_eff / L_eff from the device's bin of the model card, with u0 at its length and width terms (``segdblin.study.modelcard``). ``segdblin.study.triode_fit`` sweeps one device of each kind at the size of M1 of the NEG (W 2 µm, L 1.45 µm, one finger), with source and body on ground. V_DS runs from 5 to 25 mV in 5 mV steps and V_GS from 0.8 to 3.3 V in 50 mV steps. V_TH is the threshold that ngspice reports at each point. Only points with at least 0.5 V of overdrive are fitted, so V_DS is at most 1/20 of the overdrive and the V_DS²/2 term that equation 3.17 leaves out stays below 2.5 %. Rearranged, K (V_GS - V_TH) V_DS / i_D = 1/α + (θ/α)(V_GS - V_TH) is a straight line in the overdrive, so the fit is a linear least-squares fit.
+α appears only in the product αK, so K is fixed first and is never fitted (design review, R9). K is u0 ε_ox / t_ox × W_eff / L_eff from the device's bin of the model card, with u0 at its length and width terms (``segdblin.study.modelcard``). ``segdblin.study.triode_fit`` sweeps one device of each kind at the size of M1 of the NEG (W 2 µm, L 1.45 µm, one finger), with source and body on ground. V_DS runs from 5 to 25 mV in 5 mV steps and V_GS from 0.8 to 3.3 V in 50 mV steps. Only points with at least 0.5 V of overdrive by the threshold that ngspice reports are fitted, so V_DS is at most 1/20 of that overdrive and the V_DS²/2 term that equation 3.17 leaves out stays below 2.5 %.
 
-==============  ========  ======  ==========  ===========  =====================  ===================
-device          θ (1/V)   α       K (µA/V²)   model bin    overdrive fitted (V)   largest difference
-==============  ========  ======  ==========  ===========  =====================  ===================
-nfet_g5v0d10v5  0.099     0.921   185.9       39           0.541 to 2.491         +3.63 %
-pfet_g5v0d10v5  0.159     0.705   81.0        32           0.537 to 2.337         +2.15 %
+The study prints two fits of each device on these same points. The first takes V_TH as the threshold that ngspice reports at each point and fits θ and α. Rearranged, K (V_GS - V_TH) V_DS / i_D = 1/α + (θ/α)(V_GS - V_TH) is a straight line in the overdrive, so this fit is a linear least-squares fit. The second fits one constant V_TH for the device as a third parameter, with K still fixed from the card. It minimizes the same residual, K (V_GS - V_TH) V_DS / i_D - 1/α - (θ/α)(V_GS - V_TH), so the two fits differ only in the threshold. The search (``scipy.optimize.least_squares``, trust-region reflective) starts from ngspice's threshold averaged over the kept points and from the straight line at that threshold, and it is bounded to 200 evaluations of the residual. With one V_TH the rearranged equation depends on V_GS alone through three unknowns, so the second fit needs kept points at four values of V_GS or more. A search that stops on its count, a non-finite result, a non-positive α or a fitted V_TH at or above the lowest kept V_GS raises ``FitError``, as do too few points and a non-finite value in the sweep.
+
+The first table gives the fit with ngspice's threshold. The nfet is fitted over V_GS from 1.35 to 3.3 V (200 points) and the pfet from 1.50 to 3.3 V (185 points).
+
+==============  ========  ======  ===================  ==========  ===========  =====================  ===================
+device          θ (1/V)   α       V_TH (V)             K (µA/V²)   model bin    overdrive fitted (V)   largest difference
+==============  ========  ======  ===================  ==========  ===========  =====================  ===================
+nfet_g5v0d10v5  0.099     0.921   0.8087 to 0.8088     185.9       39           0.541 to 2.491         +3.63 %
+pfet_g5v0d10v5  0.159     0.705   0.9634 to 0.9635     81.0        32           0.537 to 2.337         +2.15 %
 thesis          0.54      0.75
-==============  ========  ======  ==========  ===========  =====================  ===================
+==============  ========  ======  ===================  ==========  ===========  =====================  ===================
 
-The largest difference of the fitted equation from the sweep is at the lowest overdrive and the highest V_DS of each device (V_GS 1.35 V for the nfet and 1.50 V for the pfet, V_DS 25 mV), where the V_DS²/2 term is largest. θ is three to five times smaller than the thesis's. The thesis fitted a 65 nm device, whose oxide is several times thinner than the 11.6 nm of nfet_g5v0d10v5, so the same overdrive gives a much stronger vertical field there. α takes up what the simple K leaves out, such as the inversion charge centroid and the series resistance.
+The second table gives the fit with V_TH as a third parameter, on the same points and with the same K. The overdrive is taken from the fitted V_TH.
 
-``tests/test_triode_fit.py`` recovers θ and α from synthetic sweeps that follow equation 3.17 exactly, and checks that a point just below 0.5 V of overdrive is left out. It computes K of both devices from the card values above (u0, toxe, W_eff and L_eff) and compares it with the fit's K within 0.2 %. At V_GS 2.0 V and V_DS 10 mV it compares equation 3.17, with the fitted θ and α, with the swept current within 3 %. A missing ngspice, a run that fails, a log without its end line and a garbled or missing table each fail.
+==============  ========  ======  ===========  ===============  =====================  ===================  ===========
+device          θ (1/V)   α       V_TH (V)     V_GS fitted (V)  overdrive fitted (V)   largest difference   evaluations
+==============  ========  ======  ===========  ===============  =====================  ===================  ===========
+nfet_g5v0d10v5  0.145     1.014   0.863        1.35 to 3.30     0.487 to 2.437         -1.71 %              3
+pfet_g5v0d10v5  0.185     0.739   0.989        1.50 to 3.30     0.511 to 2.311         -1.20 %              3
+thesis          0.54      0.75
+==============  ========  ======  ===========  ===============  =====================  ===================  ===========
+
+With ngspice's threshold the largest difference of the fitted equation from the sweep is at the lowest overdrive and the highest V_DS of each device (V_GS 1.35 V for the nfet and 1.50 V for the pfet, V_DS 25 mV), where the V_DS²/2 term is largest. With the fitted threshold it is at the same V_GS but at the lowest V_DS (5 mV), and it is about half as large. By the fitted threshold the nfet's lowest overdrive is 0.487 V, so there V_DS reaches 1/19.5 of the overdrive instead of 1/20.
+
+θ moves with the definition of the threshold. The nfet's fitted V_TH is 54 mV above the threshold that ngspice reports, and θ rises from 0.099 to 0.145 /V, by about half, while α rises from 0.921 to 1.014. The pfet's fitted V_TH is 26 mV above ngspice's, and θ rises from 0.159 to 0.185 /V, by about a sixth, while α rises from 0.705 to 0.739. Use each pair of θ and α only with the threshold it was fitted with.
+
+The NEG's design uses the threshold that ngspice reports. Its sizing and its bias tables read V_bias against the threshold that ngspice reports for M1 at its size (*NEG and converter corner probe*, sections Results and What the bias must deliver), so the first table is the one to use with the design. The second table shows how much of θ depends on that choice.
+
+With either threshold θ is 2.9 to 5.5 times smaller than the thesis's. The thesis fitted a 65 nm device, whose oxide is several times thinner than the 11.6 nm of nfet_g5v0d10v5, so the same overdrive gives a much stronger vertical field there. α takes up what the simple K leaves out, such as the inversion charge centroid and the series resistance.
+
+``tests/test_triode_fit.py`` recovers θ and α from synthetic sweeps that follow equation 3.17 exactly, and checks that a point just below 0.5 V of overdrive is left out by both fits. The fit with V_TH recovers θ, α and V_TH within 1e-6 from two synthetic sweeps (θ 0.15 /V, α 1.03, V_TH 0.86 V and θ 0.5 /V, α 0.7, V_TH 1.0 V), each with a reported threshold 50 mV below the true one. On the first of these the fit with ngspice's threshold must give the straight line at exactly the reported 0.81 V (θ 0.107 /V, α 0.943), so a fit that used the other threshold fails. With the reported threshold equal to the true one the two fits agree. The fit with V_TH is refused with kept points at three values of V_GS and accepted at four, accepted with the evaluations it used and refused with one fewer, and refused when the true V_TH is 0.851 V against a lowest kept V_GS of 0.85 V but not at 0.849 V. Both fits report the larger of two unequal differences in either order. A sweep with no kept points, a K of zero, a non-finite current, a negative 1/α, a non-finite search result and a θ that puts the pole of equation 3.17 on a kept point are each refused. The test computes K of both devices from the card values above (u0, toxe, W_eff and L_eff) and compares it with the fit's K within 0.2 %. At V_GS 2.0 V and V_DS 10 mV it compares equation 3.17, with each fit's θ, α and V_TH, with the swept current within 3 %. A missing ngspice, a run that fails, a log without its end line and a garbled or missing table each fail.
 
 Dual-Taylor x ranges
 --------------------
