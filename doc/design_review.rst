@@ -69,7 +69,7 @@ Findings
      - K is fixed first from the model card or a saturation sweep, and θ and α are fitted at V_DS well below the overdrive. The method is printed with the result.
      - makes the comparison with the thesis meaningless
      - ``tests/test_triode_fit.py``: synthetic sweeps with known θ and α are recovered, K of both devices is computed by hand from the card, and equation 3.17 with the fitted θ and α is compared with the sweep at one point; ``make study`` prints K, the V_DS range and the overdrive range with the result
-     - met: K is fixed from u0 and toxe of the device's model bin, V_DS runs from 5 to 25 mV with at least 0.5 V of overdrive, and each test passes. The figures are in ``study.rst``.
+     - met: K is fixed from u0 and toxe of the device's model bin, V_DS runs from 5 to 25 mV with at least 0.5 V of overdrive, and each test passes. The figures are in ``study.rst``. The study also fits V_TH as a third parameter on the same points, which moves the nfet's θ from 0.099 to 0.145 /V and α from 0.921 to 1.014, so θ depends on how the threshold is defined. The NEG's design uses the threshold that ngspice reports, and the three-parameter fit is tested on synthetic sweeps with a known threshold.
    * - R10
      - A PMOS triode load in a well on VDD spreads 1.65:1 between tt and sf, -40 °C, 3.6 V, which takes 3 kΩ to 4.9 kΩ and the -3 dB point to 42 MHz.
      - The load stacks do not sit in a well on VDD, and R_L is sized at sf, -40 °C, 3.6 V.

@@ -247,7 +247,7 @@ M1 (bias) and M2 (control) are nfet_g5v0d10v5 devices with their bodies on VSS. 
 
 The sizes and the control window, 1.38 to 2.23 V, come from the corner probe in ``neg_probe.rst``, which sized the NEG together with its converter for an ideal V_bias at every corner and temperature. The probe on the library's rail at 3.0, 3.3 and 3.6 V kept them (``rail.rst``), and they will be revisited when the bias is built.
 
-``make neg-bench`` runs ``benches/neg.sp`` at tt and 27 °C through ``python -m segdblin.benches.neg``, with VREG held at 2.380 V and V_bias at 1.24 V. It prints V_yx against V_ctrl from 0.6 to 3.0 V in 5 mV steps, then the figures of V_yx over the window: ``span_db = 13.3646``, ``error_db = 0.276299`` and ``slope_db_per_v = -16.3726``. The same deck runs at any corner, on the schematic or on the extracted cell, with ``signoff sim signoff/dblin_vga.toml neg --corner ss``. In sign-off it is judged at tt only, by the rows ``neg_vyx_span`` and ``neg_vyx_error``, because its rail and V_bias are the tt values. The layout stacks M1, M2 and M3 from the bottom, with each port on a met3 trunk at the right edge.
+``make neg-bench`` runs ``benches/neg.sp`` at tt and 27 °C through ``python -m segdblin.benches.neg``, with VREG held at 2.380 V and V_bias at 1.24 V. Its log in ``build/bench/neg/neg.log`` holds V_yx against V_ctrl from 0.6 to 3.0 V in 5 mV steps, and it prints the figures of V_yx over the window: ``span_db = 13.3646``, ``error_db = 0.276299`` and ``slope_db_per_v = -16.3726``. The same deck runs at any corner, on the schematic or on the extracted cell, with ``signoff sim signoff/dblin_vga.toml neg --corner ss``. In sign-off it is judged at tt only, by the rows ``neg_vyx_span`` and ``neg_vyx_error``, because its rail and V_bias are the tt values. The layout stacks M1, M2 and M3 from the bottom, with each port on a met3 trunk at the right edge.
 
 Regulated rail
 --------------
@@ -263,7 +263,7 @@ Each port is labelled on its met2 track. CL and CC sit side by side in the lower
 Sizing study
 ------------
 
-``make study`` runs the first two steps of the sizing study in ``study.rst``. The triode fit gives θ and α of the thesis's equation 3.17 for nfet_g5v0d10v5 and pfet_g5v0d10v5, with K fixed from the model card. The dual-Taylor step recomputes the x ranges of the thesis's Table III and finds the same ranges on the V_yx curve of ``benches/neg.sp``.
+``make study`` runs the first two steps of the sizing study in ``study.rst``. The triode fit gives θ and α of the thesis's equation 3.17 for nfet_g5v0d10v5 and pfet_g5v0d10v5, with K fixed from the model card, twice: once with the threshold that ngspice reports, which the NEG's design uses, and once with V_TH fitted as a third parameter. The dual-Taylor step recomputes the x ranges of the thesis's Table III and finds the same ranges on the V_yx curve of ``benches/neg.sp``.
 
 Corners of the kit
 ------------------
