@@ -57,12 +57,14 @@ def test_the_overdrive_limit_keeps_a_point_just_at_it(threshold, kept):
         assert abs(fitted.worst_error) < 1e-9
 
 
+@pytest.mark.parametrize("method", [fit, fit_threshold])
 @pytest.mark.parametrize("first, second", [(1.01, 1.03), (1.03, 1.01)])
-def test_largest_difference_in_either_order(first, second):
-    print(f"triode fit: two points off by {first - 1:.0%} and {second - 1:.0%}, the larger is reported")
+def test_largest_difference_in_either_order(method, first, second):
+    print(f"triode fit, {method.__name__}: two points off by {first - 1:.0%} and {second - 1:.0%}, "
+          f"the larger is reported")
     sweep = synthetic()
     low, high = index_of(sweep, 1.0, 0.01), index_of(sweep, 2.0, 0.02)
-    fitted = fit(synthetic(scale={low: first, high: second}), 1e-4)
+    fitted = method(synthetic(scale={low: first, high: second}), 1e-4)
     worst_gate = sweep.gate[high] if second > first else sweep.gate[low]
     assert fitted.worst_gate == pytest.approx(worst_gate)
     assert abs(fitted.worst_error) == pytest.approx(0.03, abs=0.01)
@@ -147,17 +149,6 @@ def test_the_fit_with_threshold_keeps_the_same_points(threshold, kept):
     else:
         assert fitted.threshold_low == pytest.approx(0.8, abs=1e-7)
         assert abs(fitted.worst_error) < 1e-6
-
-
-@pytest.mark.parametrize("first, second", [(1.01, 1.03), (1.03, 1.01)])
-def test_largest_difference_with_threshold_in_either_order(first, second):
-    print(f"triode fit with V_TH: two points off by {first - 1:.0%} and {second - 1:.0%}, the larger is reported")
-    sweep = synthetic()
-    low, high = index_of(sweep, 1.0, 0.01), index_of(sweep, 2.0, 0.02)
-    fitted = fit_threshold(synthetic(scale={low: first, high: second}), 1e-4)
-    worst_gate = sweep.gate[high] if second > first else sweep.gate[low]
-    assert fitted.worst_gate == pytest.approx(worst_gate)
-    assert abs(fitted.worst_error) == pytest.approx(0.03, abs=0.01)
 
 
 @pytest.mark.parametrize("gates", [3, 4])

@@ -202,7 +202,8 @@ def neg_subcircuit(sizing):
 
 
 def converter_sizing(sizing):
-    return ConverterSizing(sizing.m4.mosfet(PFET), sizing.m5.mosfet(PFET), sizing.m6.mosfet(NFET), sizing.m7.mosfet(NFET))
+    return ConverterSizing(sizing.m4.mosfet(PFET), sizing.m5.mosfet(PFET), sizing.m6.mosfet(NFET),
+                           sizing.m7.mosfet(NFET))
 
 
 def converter_subcircuit(sizing):
