@@ -277,7 +277,7 @@ A bench is a plain ngspice deck with a title line. It instantiates cells by name
 
 The decks kept as files are in ``benches/``. The Python that writes a deck, runs it and reads its figures is beside them in the package ``segdblin.benches``: ``rail`` is the rail's bench, ``neg`` runs ``benches/neg.sp``, and ``generator`` holds the NEG and converter as a load, with the ideal sources that stand in for the bias until it is built. The studies of ``segdblin.study`` take their test circuits from there.
 
-Every deck that the project writes or keeps runs through ``segdblin.ngspice.run_deck``. It writes the deck into its run folder, runs ngspice in batch on one thread with the kit found under ``PDK_ROOT``, and keeps the log beside the deck. A run fails with ``RunError`` when ngspice exits with a non-zero status, when a line of the log reports an error, or when the log lacks the line that the deck prints last. ``run_kept`` does the same for a deck of ``benches/`` with its include lines pointed at other netlists. No run has a time limit. The deck's own counts (time steps, points and ngspice's iteration limits) bound it, and a run that stops early fails because its last line is missing. ``tests/test_ngspice.py`` fails when any other file of the project starts ngspice.
+Every deck that the project writes or keeps runs through ``segdblin.ngspice.run_deck``. It writes the deck into its run folder, runs ngspice in batch on one thread with the kit found under ``PDK_ROOT``, and keeps the log beside the deck. A run fails with ``RunError`` when ngspice exits with a non-zero status, when a line of the log reports an error, or when the log lacks the line that the deck prints last. ``run_kept`` does the same for a deck of ``benches/`` with its include lines pointed at other netlists. No run has a time limit. The deck's own counts (time steps, points and ngspice's iteration limits) bound it, and a run that stops early fails because its last line is missing. ``tests/test_ngspice.py`` fails when any other Python file of the package or the tests, a test script, the Makefile or the CI script starts ngspice.
 
 ``signoff`` runs ngspice with its own ``.spiceinit``, which sets one thread and the HSPICE-compatible mode (``ngbehavior=hsa``) that the kit's models expect. In that mode a dc sweep of the rail with the NEG needed about 40 times as many Newton iterations as in the default mode, while transient runs took the same time, so the rail's bench sweeps its supply as a slow transient (``rail.rst``).
 
