@@ -40,15 +40,20 @@ def index_of(sweep, overdrive, drain):
     return int(np.argmin(np.abs(sweep.overdrive - overdrive) + np.abs(sweep.drain - drain)))
 
 
-@pytest.mark.parametrize("threshold, kept", [(0.8 + 1e-4, False), (0.8, True)])
-def test_the_overdrive_limit_keeps_a_point_just_at_it(threshold, kept):
-    print(f"triode fit: a point at {1.3 - threshold:.4f} V of overdrive is {'kept' if kept else 'left out'}")
+def doubled_at_the_limit(threshold):
+    """A sweep whose point at 0.5 V of overdrive carries twice its current and reports threshold."""
     sweep = synthetic(threshold=0.8)
     at = index_of(sweep, 0.5, 0.005)
     current = sweep.current.copy()
     current[at] *= 2
-    sweep = dataclasses.replace(sweep, current=current, threshold=np.where(
+    return dataclasses.replace(sweep, current=current, threshold=np.where(
         np.arange(sweep.gate.size) == at, threshold, sweep.threshold))
+
+
+@pytest.mark.parametrize("threshold, kept", [(0.8 + 1e-4, False), (0.8, True)])
+def test_the_overdrive_limit_keeps_a_point_just_at_it(threshold, kept):
+    print(f"triode fit: a point at {1.3 - threshold:.4f} V of overdrive is {'kept' if kept else 'left out'}")
+    sweep = doubled_at_the_limit(threshold)
     fitted = fit(sweep, 1e-4)
     if kept:
         assert fitted.worst_error == pytest.approx(-0.5, abs=0.05)
@@ -135,12 +140,7 @@ def test_the_two_fits_agree_when_the_reported_threshold_is_true():
 def test_the_fit_with_threshold_keeps_the_same_points(threshold, kept):
     print(f"triode fit with V_TH: a point at {1.3 - threshold:.4f} V of overdrive by ngspice's V_TH is "
           f"{'kept' if kept else 'left out'}")
-    sweep = synthetic(threshold=0.8)
-    at = index_of(sweep, 0.5, 0.005)
-    current = sweep.current.copy()
-    current[at] *= 2
-    sweep = dataclasses.replace(sweep, current=current, threshold=np.where(
-        np.arange(sweep.gate.size) == at, threshold, sweep.threshold))
+    sweep = doubled_at_the_limit(threshold)
     fitted = fit_threshold(sweep, 1e-4)
     assert fitted.points == fit(sweep, 1e-4).points == 204 + kept
     if kept:
