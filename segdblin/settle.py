@@ -83,31 +83,60 @@ def settle_time(time, value, start, tolerance=0.01, final=None):
 def overshoot_pct(time, value, start, final=None):
     """Return the overshoot past final opposite the first peak, in % of the first peak.
 
-    The first peak is the first swing that reaches PEAK_SHARE of the largest distance from final.
-    A smaller swing before it, such as the offset between the levels before and after a step, is
-    not a peak, and would otherwise stand as a tiny first peak and read as a huge overshoot.
+    The record is a response that starts at the disturbance's edge, so its first sample is no peak.
+    The first peak is the first turning point of the distance from final that reaches PEAK_SHARE of
+    the largest distance. A level that differs before and after the disturbance, as V_reg does by its
+    line change after a supply step, would otherwise stand as a first peak and read as a huge overshoot.
     """
     time, value = _checked(time, value, "time")
     _, _, value = _from_start(time, value, start)
     final = value[-1] if final is None else _number(final, "final")
 
-    # take the side of the first sample that moved by a share of the largest swing
+    # find the first turning point that reaches a share of the largest distance
     deviation = value - final
     largest = np.abs(deviation).max()
     if largest == 0:
         raise ValueError("value never leaves the final value, so there is no first peak")
-    moved = np.flatnonzero(np.abs(deviation) >= PEAK_SHARE * largest)
-    deviation = deviation[moved[0]:]
-    side = np.sign(deviation[0])
-
-    # take the first peak before the first sign change
-    away = side * deviation
-    crossed = np.flatnonzero(away < 0)
-    if crossed.size == 0:
+    rise = np.diff(deviation)
+    turning = np.flatnonzero(rise[:-1] * rise[1:] <= 0) + 1
+    if value.size > 1 and rise[-1] != 0:
+        turning = np.append(turning, value.size - 1)
+    peaks = [index for index in turning if abs(deviation[index]) >= PEAK_SHARE * largest and rise[index - 1] != 0]
+    if not peaks:
         return 0.0
-    first_peak = away[: crossed[0]].max()
+    first = peaks[0]
 
-    return float(100 * (-away).max() / first_peak)
+    # take the largest swing past final on the other side after it
+    side = np.sign(deviation[first])
+    beyond = (-side * deviation[first:]).max()
+    return float(100 * beyond / abs(deviation[first])) if beyond > 0 else 0.0
+
+
+def peak_excursion(time, value, start, final=None):
+    """Return the largest distance of value from final at or after start."""
+    time, value = _checked(time, value, "time")
+    _, _, value = _from_start(time, value, start)
+    final = value[-1] if final is None else _number(final, "final")
+    return float(np.abs(value - final).max())
+
+
+def rejection_db(frequency, magnitude, low, high):
+    """Return the largest 20 log10 magnitude from low to high, the ends interpolated on a log axis."""
+    frequency, magnitude = _checked(frequency, magnitude, "frequency")
+    if np.any(frequency <= 0):
+        raise ValueError("frequency axis holds a value at or below zero")
+    if np.any(magnitude <= 0):
+        raise ValueError("magnitude holds a value at or below zero, which has no dB value")
+    low = _inside(frequency, low, "low")
+    high = _inside(frequency, high, "high")
+    if low >= high:
+        raise ValueError(f"low {low:g} is not below high {high:g}")
+
+    # add the interpolated ends to the points between them
+    axis, level = np.log10(frequency), 20 * np.log10(magnitude)
+    ends = np.interp(np.log10([low, high]), axis, level)
+    between = (frequency >= low) & (frequency <= high)
+    return float(np.concatenate([ends, level[between]]).max())
 
 
 def dropout_supply(supply, value, reference, tolerance):

@@ -155,14 +155,42 @@ def test_overshoot_limit_of_20_pct(excursion, passes):
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("offset, expected", [(0.099, 5.0), (0.101, 100 / 0.101)])
-def test_overshoot_skips_a_small_offset_before_the_peak(offset, expected, sign):
-    # the level before the step sits on the other side of final; below a tenth of the peak it is no peak
+@pytest.mark.parametrize("offset", [0.099, 0.101, 0.5])
+def test_overshoot_takes_no_offset_before_the_peak(offset, sign):
+    # the level before the step sits on the other side of final, and is no peak however large
     value = 2.0 + sign * np.array([-offset, 1.0, -0.05, 0.0])
 
     result = settle.overshoot_pct(np.arange(4.0), value, 0.0)
     print(f"overshoot after an offset of {sign * -offset}: {result:.2f} %")
-    assert result == pytest.approx(expected)
+    assert result == pytest.approx(5.0)
+
+
+def test_lone_peak_after_a_level_change_is_no_overshoot():
+    # V_reg after a supply step: 0.65 mV of line change, a 5.6 mV peak and a decay without a swing back
+    time = np.linspace(0, 10e-6, 10001)
+    value = 2.5528 + 0.65e-3 + np.where(time < 10e-9, -0.65e-3, 5.6e-3 * np.exp(-(time - 10e-9) / 100e-9))
+
+    result = settle.overshoot_pct(time, value, 0.0)
+    print(f"overshoot of a lone peak after a level change: {result} %")
+    assert result == 0.0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_overshoot_after_a_dip_from_the_other_side(sign):
+    # the record starts above final, dips well below it, and swings back up by a fifth of the dip
+    value = 1.0 + sign * np.array([0.3, -1.0, 0.2, 0.0])
+
+    result = settle.overshoot_pct(np.arange(4.0), value, 0.0)
+    print(f"overshoot after a dip, sign {sign}: {result:.2f} %")
+    assert result == pytest.approx(20.0)
+
+
+def test_flat_topped_peak_is_one_peak():
+    value = np.array([0.0, 1.0, 1.0, -0.25, 0.0])
+
+    result = settle.overshoot_pct(np.arange(5.0), value, 0.0)
+    print(f"overshoot after a flat-topped peak: {result:.2f} %")
+    assert result == pytest.approx(25.0)
 
 
 def test_overshoot_uses_samples_from_start():
@@ -190,6 +218,122 @@ def test_overshoot_refusals(time, value, start, final, message):
     print("overshoot refuses:", message)
     with pytest.raises(ValueError, match=message):
         settle.overshoot_pct(time, value, start, final=final)
+
+
+# peak_excursion
+
+
+def test_excursion_of_a_decaying_peak():
+    time = np.linspace(0, 10e-6, 10001)
+    value = 2.5 + 6e-3 * np.exp(-time / 1e-6) * np.cos(2 * np.pi * 1e6 * time)
+
+    result = settle.peak_excursion(time, value, 0.0, final=2.5)
+    print(f"excursion of a decaying peak: {result * 1e3:.4f} mV")
+    assert result == pytest.approx(6e-3)
+
+
+@pytest.mark.parametrize("order", [(4e-3, -7e-3), (7e-3, -4e-3), (-7e-3, 4e-3), (-4e-3, 7e-3)])
+def test_excursion_takes_the_larger_side(order):
+    value = 1.0 + np.array([0.0, order[0], order[1], 0.0])
+
+    result = settle.peak_excursion(np.arange(4.0), value, 0.0)
+    print(f"excursion of {order}: {result * 1e3:.3f} mV")
+    assert result == pytest.approx(7e-3)
+
+
+@pytest.mark.parametrize("peak, passes", [(19.99e-3, True), (20.01e-3, False)])
+def test_excursion_limit_of_20_mv(peak, passes):
+    value = 2.4 + np.array([0.0, peak, -0.5 * peak, 0.0])
+
+    result = settle.peak_excursion(np.arange(4.0), value, 0.0)
+    print(f"excursion of a {peak * 1e3:.2f} mV peak: {result * 1e3:.3f} mV")
+    assert (result <= 20e-3) is passes
+
+
+def test_excursion_counts_the_level_change_and_skips_before_start():
+    value = np.array([9.0, 1.0, 1.003, 1.001, 1.001])
+
+    result = settle.peak_excursion(np.arange(5.0), value, 1.0)
+    print(f"excursion from start: {result * 1e3:.3f} mV")
+    assert result == pytest.approx(2e-3)
+
+
+@pytest.mark.parametrize(
+    "time, value, start, final, message",
+    [
+        ([], [], 0.0, None, "at least 2"),
+        ([0.0, 1.0], [1.0, 1.0, 1.0], 0.0, None, "unequal lengths"),
+        ([0.0, 1.0, 2.0], [1.0, np.inf, 1.0], 0.0, None, "non-finite"),
+        ([0.0, 2.0, 1.0], [0.0, 1.2, 1.0], 0.0, None, "not strictly increasing"),
+        ([0.0, 1.0, 2.0], [0.0, 1.2, 1.0], -1.0, None, "outside"),
+        ([0.0, 1.0, 2.0], [0.0, 1.2, 1.0], 0.0, np.nan, "not finite"),
+    ],
+)
+def test_excursion_refusals(time, value, start, final, message):
+    print("excursion refuses:", message)
+    with pytest.raises(ValueError, match=message):
+        settle.peak_excursion(time, value, start, final=final)
+
+
+# rejection_db
+
+
+def test_rejection_of_a_first_order_high_pass():
+    # 0.1 / (1 + f0 / jf) rises to -20 dB; at f0 it is 3 dB lower
+    frequency = np.logspace(3, 8, 501)
+    magnitude = 0.1 / np.abs(1 + 1e6 / (1j * frequency))
+
+    result = settle.rejection_db(frequency, magnitude, 1e3, 1e6)
+    print(f"largest of a high pass up to its corner: {result:.4f} dB")
+    assert result == pytest.approx(-20 - 10 * np.log10(2), abs=1e-3)
+
+
+def test_rejection_interpolates_the_band_ends():
+    frequency = np.array([1e2, 1e4, 1e6])
+    magnitude = np.array([1e-3, 1e-2, 1.0])
+
+    result = settle.rejection_db(frequency, magnitude, 1e3, 1e5)
+    print(f"largest between two points: {result:.4f} dB")
+    assert result == pytest.approx(-20.0)
+
+
+@pytest.mark.parametrize("order", [(0.05, 0.2), (0.2, 0.05)])
+def test_rejection_takes_the_largest_in_the_band(order):
+    frequency = np.array([1e2, 1e3, 1e5, 1e7, 1e8])
+    magnitude = np.array([5.0, order[0], 0.01, order[1], 5.0])
+
+    result = settle.rejection_db(frequency, magnitude, 1e3, 1e7)
+    print(f"largest of {order} inside a band with 5.0 outside it: {result:.3f} dB")
+    assert result == pytest.approx(20 * np.log10(0.2))
+
+
+@pytest.mark.parametrize("peak, passes", [(0.0999, True), (0.1001, False)])
+def test_rejection_limit_of_minus_20_db(peak, passes):
+    frequency = np.array([1e3, 1e5, 1e7])
+    magnitude = np.array([0.01, peak, 0.01])
+
+    result = settle.rejection_db(frequency, magnitude, 1e3, 1e7)
+    print(f"rejection with a peak of {peak}: {result:.4f} dB")
+    assert (result <= -20) is passes
+
+
+@pytest.mark.parametrize(
+    "frequency, magnitude, low, high, message",
+    [
+        ([], [], 1e3, 1e7, "at least 2"),
+        ([1e3, 1e7], [0.1], 1e3, 1e7, "unequal lengths"),
+        ([1e3, 1e5, 1e7], [0.1, np.nan, 0.1], 1e3, 1e7, "non-finite"),
+        ([1e3, 1e7, 1e5], [0.1, 0.1, 0.1], 1e3, 1e7, "not strictly increasing"),
+        ([0.0, 1e5, 1e7], [0.1, 0.1, 0.1], 1e3, 1e7, "at or below zero"),
+        ([1e3, 1e5, 1e7], [0.1, 0.0, 0.1], 1e3, 1e7, "no dB value"),
+        ([1e3, 1e5, 1e6], [0.1, 0.1, 0.1], 1e3, 1e7, "outside"),
+        ([1e2, 1e5, 1e8], [0.1, 0.1, 0.1], 1e7, 1e3, "not below"),
+    ],
+)
+def test_rejection_refusals(frequency, magnitude, low, high, message):
+    print("rejection refuses:", message)
+    with pytest.raises(ValueError, match=message):
+        settle.rejection_db(frequency, magnitude, low, high)
 
 
 # dropout_supply
