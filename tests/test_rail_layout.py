@@ -55,7 +55,7 @@ def test_rings_of_the_pair_and_mirrors_survive_placement(views):
     expected = {f"{part.prefix}.{device}" for part in SIZING.parts()
                 for device in part.primitive.draw("x")[0].rings}
     assert set(cell.rings) == expected
-    assert {name.split(".")[0] for name in expected} == {"MN", "MS", "MA", "ML"}
+    assert {name.split(".")[0] for name in expected} == {"MN", "MS", "MA", "MB"}
 
     # check the declaration against the drawn rings
     report = check_rings(views.gds, views.rings)

@@ -20,8 +20,12 @@ from ..views import Primitive
 
 PORTS = ["VDD", "VSS", "VCORE", "IREF", "VREG"]
 
-# core voltage and reference current of the corner probe's attempt a5, which the bias is to deliver
-CORE_VOLTAGE = Voltage(1.2)
+# The corner probe's attempt a5 found the best V_bias on an ideal follower, the replica at the reference
+# current with its gate and drain on a 1.2 V core. MR's drain is on VSS here, so VCORE is re-centred to give
+# the same V_reg, to 0.14 mV on average and 0.7 mV at worst over the five corners at -40, 27 and 125 C and
+# 3.3 V (doc/rail.rst).
+FOLLOWER_CORE = Voltage(1.2)
+CORE_VOLTAGE = Voltage(1.2045)
 REFERENCE_CURRENT = Current(1.5e-6)
 
 CHANNEL_GAP = 500
@@ -29,9 +33,11 @@ CHANNEL_GAP = 500
 # Each bottom plate keeps 1.34 um from the other array's capm (capm.11), and so more than capm.2b from its plate
 MIM_GAP = 2000
 
-LOWER = ("CL", "CC")
-UPPER = ("MN", "MS", "MR", "ML", "MP")
-TRACKS = ["VSS", "VREG", "GP", "DB", "TAIL", "REP", "PB", "IREF", "VCORE", "VDD"]
+LOWER = ("CL", "CC", "CG", "CN")
+PAIRS = ("MA", "MB")
+UPPER = ("MN", "MS", "MR", "MC", "MF", "MK", "MJ", "MD", "MV", "MW", "MP")
+TRACKS = ["VSS", "VREG", "GP", "YA", "YB", "NB", "VCN", "VM", "TAIL", "REP", "CA", "CB", "VCP", "PB", "IREF",
+          "VCORE", "VDD"]
 
 
 @dataclass(frozen=True)
@@ -43,37 +49,58 @@ class Part:
     nets: dict[str, str]
 
 
-# Sizes of attempt m2 of the rail's mismatch study (doc/rail.rst). The replica is four copies of M3 of the
-# NEG (NegSizing.load) at four times the corner probe's 1.5 uA, so V_reg is the probe's rail.
+# Sizes of attempt r5 of the rail's supply-rejection study (doc/rail.rst). The replica is four copies of M3
+# of the NEG (NegSizing.load) at four times the corner probe's 1.5 uA, so V_reg is the probe's rail.
 @dataclass(frozen=True)
 class RailSizing(Primitive):
     """A PMOS-pass regulator that holds VREG at VCORE plus the V_SG of a replica of M3.
 
-    IREF takes the reference current in; an NMOS mirror copies it twice to the amplifier's tail and
-    once to a PMOS mirror, which feeds the replica from VDD at four times the reference. The NMOS pair compares the replica's
-    source REP with VREG, and its PMOS mirror load drives the gate GP of the pass device. CC from GP
-    to VREG splits the poles, and CL decouples VREG to VSS.
+    IREF takes the reference current in. An NMOS mirror copies it to the pair's tail, to the PMOS
+    mirror's input and to the PMOS cascode bias, and the PMOS mirror feeds the replica, the two fold
+    nodes CA and CB and the NMOS cascode bias from VDD. The NMOS pair compares the replica's source REP
+    with VREG in a folded cascode, whose output GP drives the gate of the pass device. CC goes from VREG
+    to YA, the source of the NMOS cascode on the output side, and CG holds GP to VDD, so that above the
+    loop's crossover the pass gate follows the supply. CN holds the NMOS cascodes' gate VCN to VSS, because the
+    wiring couples it to nets that follow VDD, and YA, which follows VCN, would carry that through CC into VREG.
+    CL decouples VREG to VSS.
     """
 
-    reference: Mirror = Mirror(Mosfet("nfet_g5v0d10v5", um(2), um(4), 2), (1, 2, 1))
-    source: Mirror = Mirror(Mosfet("pfet_g5v0d10v5", um(2), um(4), 2), (1, 4))
+    reference: Mirror = Mirror(Mosfet("nfet_g5v0d10v5", um(2), um(4), 2), (1, 2, 1, 1))
+    source: Mirror = Mirror(Mosfet("pfet_g5v0d10v5", um(2), um(4), 2), (1, 4, 8, 8, 1))
     replica: Mosfet = Mosfet("pfet_g5v0d10v5", um(1.45), um(2), 8)
     pair: DiffPair = DiffPair(Mosfet("nfet_g5v0d10v5", um(2), um(2), 8))
-    load: Mirror = Mirror(Mosfet("pfet_g5v0d10v5", um(2), um(2), 2), (1, 1))
+    fold: Mosfet = Mosfet("pfet_g5v0d10v5", um(2), um(1), 4)
+    cascode: Mosfet = Mosfet("nfet_g5v0d10v5", um(2), um(1), 2)
+    load: DiffPair = DiffPair(Mosfet("nfet_g5v0d10v5", um(1), um(2), 4))
+    fold_bias: Mosfet = Mosfet("pfet_g5v0d10v5", um(1), um(4), 1)
+    cascode_bias: Mosfet = Mosfet("nfet_g5v0d10v5", um(2), um(2), 1)
     pass_device: Mosfet = Mosfet("pfet_g5v0d10v5", um(4), um(0.5), 4)
     miller: MimArray = MimArray(MimCap(um(20), um(20)), 2, 2)
     decoupling: MimArray = MimArray(MimCap(um(20), um(20)), 3, 2)
+    gate: MimArray = MimArray(MimCap(um(20), um(20)), 1, 1)
+    cascode_decoupling: MimArray = MimArray(MimCap(um(20), um(20)), 2, 1)
 
     def parts(self) -> list[Part]:
         return [
-            Part("MN", self.reference, {"IN": "IREF", "OUT1": "TAIL", "OUT2": "PB", "S": "VSS", "B": "VSS"}),
-            Part("MS", self.source, {"IN": "PB", "OUT": "REP", "S": "VDD", "B": "VDD"}),
-            Part("MR", Device(self.replica), {"D": "VCORE", "G": "VCORE", "S": "REP", "B": "REP"}),
-            Part("MA", self.pair, {"DA": "GP", "DB": "DB", "GA": "REP", "GB": "VREG", "S": "TAIL", "B": "VSS"}),
-            Part("ML", self.load, {"IN": "DB", "OUT": "GP", "S": "VDD", "B": "VDD"}),
+            Part("MN", self.reference, {"IN": "IREF", "OUT1": "TAIL", "OUT2": "PB", "OUT3": "VCP", "S": "VSS",
+                                        "B": "VSS"}),
+            Part("MS", self.source, {"IN": "PB", "OUT1": "REP", "OUT2": "CA", "OUT3": "CB", "OUT4": "VCN",
+                                     "S": "VDD", "B": "VDD"}),
+            Part("MR", Device(self.replica), {"D": "VSS", "G": "VCORE", "S": "REP", "B": "REP"}),
+            Part("MA", self.pair, {"DA": "CA", "DB": "CB", "GA": "REP", "GB": "VREG", "S": "TAIL", "B": "VSS"}),
+            Part("MC", Device(self.fold), {"D": "GP", "G": "VCP", "S": "CA", "B": "VDD"}),
+            Part("MF", Device(self.fold), {"D": "NB", "G": "VCP", "S": "CB", "B": "VDD"}),
+            Part("MK", Device(self.cascode), {"D": "GP", "G": "VCN", "S": "YA", "B": "VSS"}),
+            Part("MJ", Device(self.cascode), {"D": "NB", "G": "VCN", "S": "YB", "B": "VSS"}),
+            Part("MB", self.load, {"DA": "YA", "DB": "YB", "GA": "NB", "GB": "NB", "S": "VSS", "B": "VSS"}),
+            Part("MD", Device(self.fold_bias), {"D": "VCP", "G": "VCP", "S": "VDD", "B": "VDD"}),
+            Part("MV", Device(self.cascode_bias), {"D": "VCN", "G": "VCN", "S": "VM", "B": "VSS"}),
+            Part("MW", Device(self.cascode_bias), {"D": "VM", "G": "VM", "S": "VSS", "B": "VSS"}),
             Part("MP", Device(self.pass_device), {"D": "VREG", "G": "GP", "S": "VDD", "B": "VDD"}),
-            Part("CC", self.miller, {"TOP": "GP", "BOT": "VREG"}),
+            Part("CC", self.miller, {"TOP": "YA", "BOT": "VREG"}),
             Part("CL", self.decoupling, {"TOP": "VREG", "BOT": "VSS"}),
+            Part("CG", self.gate, {"TOP": "GP", "BOT": "VDD"}),
+            Part("CN", self.cascode_decoupling, {"TOP": "VCN", "BOT": "VSS"}),
         ]
 
     def draw(self, name: str) -> tuple[Cell, Subcircuit]:
@@ -93,18 +120,19 @@ def rail_subcircuit(sizing: RailSizing = RailSizing(), name: str = "rail", feedb
 
 
 def rail_layout(sizing: RailSizing = RailSizing(), name: str = "rail") -> Cell:
-    """CL, CC and the pair in the lower row, the mirrors, MR and MP in the upper row, joined on met2 tracks between.
+    """The MiM arrays and both pairs in the lower row, the mirrors and the single devices in the upper row,
+    joined on met2 tracks between.
 
-    Every part is its own primitive's cell. The trunks of the mirrors and the pair, the trunks that MR and
-    MP are routed to, a landing on each guard ring and the two plates of each MiM array run in met3
-    columns to the tracks, one a net, where the ports are labelled.
+    Every part is its own primitive's cell. The trunks of the mirrors and the pairs, the trunks that each
+    single device is routed to, a landing on each guard ring and the two plates of each MiM array run in
+    met3 columns to the tracks, one a net, where the ports are labelled.
     """
     cell = Cell(name, ports=list(PORTS))
     parts = {part.prefix: part for part in sizing.parts()}
     drawn = {prefix: part.primitive.draw(f"{name}_{prefix.lower()}")[0] for prefix, part in parts.items()}
     terminals: list[Terminal] = []
 
-    # place the MiM arrays, then the pair level with their tops
+    # place the MiM arrays, then the pairs level with their tops
     origin = {}
     x = 0
     for prefix in LOWER:
@@ -112,11 +140,14 @@ def rail_layout(sizing: RailSizing = RailSizing(), name: str = "rail") -> Cell:
         cell.place(drawn[prefix], x, 0, parts[prefix].nets, prefix)
         x += drawn[prefix].bbox()[2] + MIM_GAP
     top = max(drawn[prefix].bbox()[3] for prefix in LOWER)
-    pair = drawn["MA"]
-    dx, dy = x - MIM_GAP + GAP, top - pair.bbox()[3]
-    cell.place(pair, dx, dy, parts["MA"].nets, "MA")
-    terminals += trunk_terminals(pair, parts["MA"].nets, dx, dy, upward=True)
-    terminals.append(ring_terminal(pair, parts["MA"].nets, dx, dy, upward=True))
+    dx = x - MIM_GAP + GAP
+    for prefix in PAIRS:
+        pair = drawn[prefix]
+        dy = top - pair.bbox()[3]
+        cell.place(pair, dx, dy, parts[prefix].nets, prefix)
+        terminals += trunk_terminals(pair, parts[prefix].nets, dx, dy, upward=True)
+        terminals.append(ring_terminal(pair, parts[prefix].nets, dx, dy, upward=True))
+        dx += pair.bbox()[2] + GAP
 
     # lay the tracks above the top plates' tabs
     tabs = max(mim_levels(drawn[prefix])[2] for prefix in LOWER)

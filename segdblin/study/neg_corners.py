@@ -17,7 +17,7 @@ from segdblin.blocks.converter import ConverterSizing
 from segdblin.blocks.converter import converter_subcircuit as library_converter_subcircuit
 from segdblin.blocks.neg import WINDOW, NegSizing
 from segdblin.blocks.neg import neg_subcircuit as library_neg_subcircuit
-from segdblin.blocks.rail import CORE_VOLTAGE, REFERENCE_CURRENT, rail_subcircuit
+from segdblin.blocks.rail import CORE_VOLTAGE, FOLLOWER_CORE, REFERENCE_CURRENT, rail_subcircuit
 from segdblin.devices import Mosfet
 from segdblin.layout.mosfet import finger_lines
 from segdblin.ngspice import ONE_THREAD, OutputError, RunError, check_errors, library_path, parse_table, run_deck
@@ -187,7 +187,7 @@ ATTEMPTS += (
         m7=Fet.of(DESIGN_CONVERTER.diode_p),
         control_low=WINDOW[0].value,
         control_high=WINDOW[1].value,
-        core=CORE_VOLTAGE.value,
+        core=FOLLOWER_CORE.value,
         reference=REFERENCE_CURRENT.value,
     ),
 )
@@ -230,9 +230,9 @@ def ideal_rail(sizing):
 
 def transistor_rail(sizing, supplies):
     return [
-        "* the regulated rail on its ideal core voltage and reference current",
+        "* the regulated rail on its ideal core voltage, re-centred for the follower's V_reg, and reference current",
         f"VDD vdd 0 {supplies[0]:g}",
-        f"VCORE core 0 {sizing.core:g}",
+        f"VCORE core 0 {sizing.core + CORE_VOLTAGE.value - FOLLOWER_CORE.value:g}",
         f"IREF vdd iref {sizing.reference:g}",
         "XRAIL vdd 0 core iref vreg rail",
     ]

@@ -13,12 +13,8 @@ from segdblin import measure
 from segdblin.benches.generator import BEST_BIAS, CONTROL_WINDOW, converter, load, references
 from segdblin.blocks.neg import neg_subcircuit
 from segdblin.blocks.rail import RailSizing, rail_subcircuit
-from segdblin.devices import Mosfet
-from segdblin.layout.mirror import Mirror
-from segdblin.layout.pair import DiffPair
 from segdblin.ngspice import ONE_THREAD, OutputError, RunError, library_path, run_deck
 from segdblin.study import neg_corners
-from segdblin.units import um
 
 SEEDS = range(1, 41)
 CORE_SHIFTS = (-0.02, -0.01, 0.0, 0.01, 0.02)
@@ -34,13 +30,10 @@ class Attempt:
     sizing: RailSizing
 
 
-# list the sizing attempts, oldest first, with the design last
+# list the sizing attempts, oldest first, with the design last; m1 and m2 ran on the earlier rail with CC from
+# GP to VREG (doc/rail.rst), which the library no longer draws
 ATTEMPTS = (
-    Attempt("m1", "replica of two fingers at 1.5 uA, pair of four fingers a side",
-            dataclasses.replace(RailSizing(), source=Mirror(Mosfet("pfet_g5v0d10v5", um(2), um(4), 2), (1, 1)),
-                                replica=Mosfet("pfet_g5v0d10v5", um(1.45), um(2), 2),
-                                pair=DiffPair(Mosfet("nfet_g5v0d10v5", um(2), um(2), 4)))),
-    Attempt("m2", "replica of eight fingers at 6 uA, pair of eight fingers a side", RailSizing()),
+    Attempt("m3", "replica and pair of m2 in the folded-cascode rail", RailSizing()),
 )
 
 
