@@ -28,13 +28,18 @@ SETTLE_TOLERANCE = 0.01
 STEP_V = 0.1
 EDGE_S = 10e-9
 STEP_AT_S = 1e-6
-STEP_HOLD_S = 10e-6
-RAMP_STEP_S = 100e-9
-STEP_STEP_S = 10e-9
-ANALYSES = ("sweep", "ramp", "step")
+STEP_HOLD_S = 3e-6
+RAMP_STEP_S = 200e-9
+STEP_STEP_S = 5e-9
+REJECTION_BAND = (1e3, 10e6)
+FREQUENCIES = (1e3, 100e6, 20)
+ANALYSES = ("op", "sweep", "ramp", "step", "ac")
+
+# V_ctrl at 0 V, both window ends and VDD
+CONTROLS = ("zero", "lo", "hi", "top")
 
 POINT = ("v(vreg)", "i(vdd)", "i(vload)")
-POINT_LINE = re.compile(r"^rail\.point (lo|hi) (\S+) (\S+) (\S+)\s*$", re.M)
+POINT_LINE = re.compile(r"^rail\.point (\w+) (\S+) (\S+) (\S+)\s*$", re.M)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -49,6 +54,10 @@ class Run:
         if key not in BEST_BIAS:
             raise RunError(f"no V_bias for {self.corner} at {self.temperature} C in the probe's table")
         return BEST_BIAS[key]
+
+    def control(self, name: str) -> float:
+        levels = {"zero": 0.0, "lo": CONTROL_WINDOW[0], "hi": CONTROL_WINDOW[1], "top": self.supply}
+        return levels[name]
 
     @property
     def step(self) -> float:
@@ -68,15 +77,15 @@ def pwl(points) -> str:
 
 
 def deck(run: Run, models: list[str], analyses=ANALYSES) -> str:
-    """One deck: the operating point at both window ends, and the supply sweep, the ramp and the steps as asked."""
-    low, high = CONTROL_WINDOW
+    """One deck: the operating point at every V_ctrl, and the supply sweep, the ramp, the steps and the AC run as asked."""
     start, stop, duration = FALL
     ramp = [(0, 0), (RAMP_S, run.supply)]
+    low, high, points = FREQUENCIES
     lines = [
         f"Regulated rail bench, {run.corner}, {run.temperature} C, {run.supply:.2f} V",
         *models,
         converter(),
-        f"VDD vdd 0 dc {run.supply:g} pwl({pwl(ramp)})",
+        f"VDD vdd 0 dc {run.supply:g} ac 1 pwl({pwl(ramp)})",
         *references(run.bias),
         "XRAIL vdd 0 core iref vreg rail",
         "VLOAD vreg load 0",
@@ -87,36 +96,33 @@ def deck(run: Run, models: list[str], analyses=ANALYSES) -> str:
         "set wr_singlescale",
         "set wr_vecnames",
         f"option temp={run.temperature}",
-        "",
-        "* operating point and falling supply at both window ends",
-        f"alter @VDD[pwl] = [ {pwl([(0, start), (duration, stop)])} ]",
-        "foreach control lo hi",
-        '  if $control eq "lo"',
-        f"    alter VCTRL {low:g}",
-        "  else",
-        f"    alter VCTRL {high:g}",
-        "  end",
-        "  op",
-        '  echo "rail.point $control $&v(vreg) $&i(vdd) $&i(vload)"',
     ]
-    if "sweep" in analyses:
-        lines += [f"  tran 1u {duration:g} 0 {FALL_STEP_S:g}", "  wrdata sweep_{$control}.txt v(vreg) v(vdd)"]
-    lines += ["end", "", f"alter VCTRL {low:g}"]
-    if "ramp" in analyses:
+    for control in CONTROLS:
         lines += [
-            "* VDD ramp from zero",
-            f"alter @VDD[pwl] = [ {pwl(ramp)} ]",
-            f"tran 20n {RAMP_S + RECORD_S:g} 0 {RAMP_STEP_S:g}",
-            "wrdata ramp.txt v(vreg) v(vdd)",
+            "",
+            f"* V_ctrl {run.control(control):g} V",
+            f"alter VCTRL {run.control(control):g}",
+            f"alter @VDD[pwl] = [ {pwl([(0, start), (duration, stop)])} ]",
+            "op",
+            f'echo "rail.point {control} $&v(vreg) $&i(vdd) $&i(vload)"',
         ]
-    if "step" in analyses:
-        lines += [
-            "* supply steps",
-            f"alter @VDD[pwl] = [ {pwl(step_points(run))} ]",
-            f"tran 2n {STEP_AT_S + 2 * STEP_HOLD_S:g} 0 {STEP_STEP_S:g}",
-            "wrdata step.txt v(vreg) v(vdd)",
-        ]
-    lines += ["echo rail.end", ".endc", ".end"]
+        if "sweep" in analyses:
+            lines += [f"tran 1u {duration:g} 0 {FALL_STEP_S:g}", f"wrdata sweep_{control}.txt v(vreg) v(vdd)"]
+        if "ac" in analyses:
+            lines += [f"ac dec {points} {low:g} {high:g}", f"wrdata ac_{control}.txt mag(v(vreg))"]
+        if "ramp" in analyses:
+            lines += [
+                f"alter @VDD[pwl] = [ {pwl(ramp)} ]",
+                f"tran 20n {RAMP_S + RECORD_S:g} 0 {RAMP_STEP_S:g}",
+                f"wrdata ramp_{control}.txt v(vreg) v(vdd)",
+            ]
+        if "step" in analyses:
+            lines += [
+                f"alter @VDD[pwl] = [ {pwl(step_points(run))} ]",
+                f"tran 1n {STEP_AT_S + 2 * STEP_HOLD_S:g} 0 {STEP_STEP_S:g}",
+                f"wrdata step_{control}.txt v(vreg) v(vdd)",
+            ]
+    lines += ["", "echo rail.end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -140,6 +146,8 @@ class Figures:
     line_mv: float | None = None
     startup_us: float | None = None
     overshoot_pct: float | None = None
+    excursion_mv: float | None = None
+    rejection_db: float | None = None
 
 
 def read_points(log: str) -> dict[str, dict[str, float]]:
@@ -156,24 +164,27 @@ def read_points(log: str) -> dict[str, dict[str, float]]:
         if not all(math.isfinite(value) for value in values):
             raise OutputError(f"non-finite value in {match.group(0).strip()!r}")
         points[control] = dict(zip(POINT, values))
-    missing = [control for control in ("lo", "hi") if control not in points]
+    unknown = [control for control in points if control not in CONTROLS]
+    if unknown:
+        raise OutputError(f"operating point at an unknown V_ctrl {unknown[0]!r}")
+    missing = [control for control in CONTROLS if control not in points]
     if missing:
-        raise OutputError(f"no operating point at V_ctrl,{' or '.join(missing)}")
+        raise OutputError(f"no operating point at V_ctrl {', '.join(missing)}")
     return points
 
 
 def figures(folder: pathlib.Path, log: str, analyses=ANALYSES) -> Figures:
-    """The rail's figures from the log and the tables that one deck wrote."""
+    """The rail's figures from the log and the tables that one deck wrote, each the worst over V_ctrl."""
     points = read_points(log)
-    vreg = [points[control]["v(vreg)"] for control in ("lo", "hi")]
+    vreg = {control: points[control]["v(vreg)"] for control in CONTROLS}
 
     # count the reference current, not the NEG and converter
-    quiescent = [-points[control]["i(vdd)"] - points[control]["i(vload)"] for control in ("lo", "hi")]
-    result = Figures(vreg_v=max(vreg), quiescent_ua=max(quiescent) * 1e6)
+    quiescent = [-points[control]["i(vdd)"] - points[control]["i(vload)"] for control in CONTROLS]
+    result = Figures(vreg_v=max(vreg.values()), quiescent_ua=max(quiescent) * 1e6)
 
     if "sweep" in analyses:
         dropout, line = [], []
-        for control in ("lo", "hi"):
+        for control in CONTROLS:
             # turn the falling supply into a rising axis
             fall = parse_table(folder / f"sweep_{control}.txt", None, ["v(vreg)", "v(vdd)"], scale="time")
             supply, level = fall["v(vdd)"][::-1], fall["v(vreg)"][::-1]
@@ -182,28 +193,42 @@ def figures(folder: pathlib.Path, log: str, analyses=ANALYSES) -> Figures:
         result = dataclasses.replace(result, dropout_v=max(dropout), dropout_margin_mv=(SUPPLY_LOW - max(dropout)) * 1e3,
                                      line_mv=max(line) * 1e3)
 
-    # settle after the ramp to the operating point at V_ctrl,lo
+    # settle after the ramp to the operating point at the same V_ctrl
     if "ramp" in analyses:
-        ramp = parse_table(folder / "ramp.txt", None, ["v(vreg)", "v(vdd)"], scale="time")
-        startup = settle.settle_time(ramp["time"], ramp["v(vreg)"], RAMP_S, SETTLE_TOLERANCE, final=vreg[0])
-        result = dataclasses.replace(result, startup_us=startup * 1e6)
+        startup = []
+        for control in CONTROLS:
+            ramp = parse_table(folder / f"ramp_{control}.txt", None, ["v(vreg)", "v(vdd)"], scale="time")
+            startup.append(settle.settle_time(ramp["time"], ramp["v(vreg)"], RAMP_S, SETTLE_TOLERANCE,
+                                              final=vreg[control]))
+        result = dataclasses.replace(result, startup_us=max(startup) * 1e6)
 
     # judge each edge against the level it settles to before the next
     if "step" in analyses:
-        step = parse_table(folder / "step.txt", None, ["v(vreg)", "v(vdd)"], scale="time")
-        overshoot = []
+        overshoot, excursion = [], []
         edges = [STEP_AT_S, STEP_AT_S + STEP_HOLD_S, math.inf]
-        for begin, end in zip(edges, edges[1:]):
-            inside = (step["time"] >= begin) & (step["time"] < end)
-            overshoot.append(settle.overshoot_pct(step["time"][inside], step["v(vreg)"][inside],
-                                                  step["time"][inside][0]))
-        result = dataclasses.replace(result, overshoot_pct=max(overshoot))
+        for control in CONTROLS:
+            step = parse_table(folder / f"step_{control}.txt", None, ["v(vreg)", "v(vdd)"], scale="time")
+            for begin, end in zip(edges, edges[1:]):
+                inside = (step["time"] >= begin) & (step["time"] < end)
+                time, level = step["time"][inside], step["v(vreg)"][inside]
+                overshoot.append(settle.overshoot_pct(time, level, time[0]))
+                excursion.append(settle.peak_excursion(time, level, time[0]))
+        result = dataclasses.replace(result, overshoot_pct=max(overshoot), excursion_mv=max(excursion) * 1e3)
+
+    # V_reg over VDD from 1 kHz to 10 MHz
+    if "ac" in analyses:
+        rejection = []
+        for control in CONTROLS:
+            table = parse_table(folder / f"ac_{control}.txt", None, ["mag(v(vreg))"], scale="frequency")
+            rejection.append(settle.rejection_db(table["frequency"], table["mag(v(vreg))"], *REJECTION_BAND))
+        result = dataclasses.replace(result, rejection_db=max(rejection))
     return result
 
 
 def run_bench(run: Run, folder: pathlib.Path, models: list[str], analyses=ANALYSES) -> Figures:
-    for name in ("sweep_lo.txt", "sweep_hi.txt", "ramp.txt", "step.txt"):
-        (folder / name).unlink(missing_ok=True)
+    for control in CONTROLS:
+        for analysis in ("sweep", "ramp", "step", "ac"):
+            (folder / f"{analysis}_{control}.txt").unlink(missing_ok=True)
     log = run_deck(folder, "rail.sp", deck(run, models, analyses), "rail.end")
     return figures(folder, log, analyses)
 
@@ -248,7 +273,7 @@ def main(argv=None) -> int:
     parser.add_argument("--vdd", type=float, default=SUPPLY_REFERENCE)
     parser.add_argument("--out", default="build/bench/rail", type=pathlib.Path)
     parser.add_argument("--analyses", default=",".join(ANALYSES), type=analyses_of,
-                        help="comma-separated, of sweep, ramp and step; the operating point always runs")
+                        help="comma-separated, of op, sweep, ramp, step and ac; the operating point always runs")
     arguments = parser.parse_args(argv)
     if arguments.signoff:
         return signoff_bench(arguments.analyses)

@@ -16,7 +16,8 @@ from segdblin.study.neg_corners import CORNERS
 
 TEMPERATURES = (-40, 125)
 SUPPLIES = (3.0, 3.6)
-FREQUENCIES = (1.0, 1e9, 50)
+FREQUENCIES = (1e-3, 1e9, 50)
+CONTROLS = ("zero", "lo", "hi", "top")
 MARGIN_MIN_DEG = 45.0
 
 
@@ -29,6 +30,11 @@ class Loop:
     gain_db: float
     crossover_hz: float
     margin_deg: float
+
+
+def control_level(name: str, supply: float) -> float:
+    """V_ctrl at 0 V, at both window ends and at VDD."""
+    return {"zero": 0.0, "lo": CONTROL_WINDOW[0], "hi": CONTROL_WINDOW[1], "top": supply}[name]
 
 
 def deck(corner: str) -> str:
@@ -56,11 +62,11 @@ def deck(corner: str) -> str:
     for temperature in TEMPERATURES:
         lines += [f"option temp={temperature}", f"alter VBIAS {BEST_BIAS[(corner, temperature)]:g}"]
         for supply in SUPPLIES:
-            for index, control in enumerate(CONTROL_WINDOW):
-                name = f"t{temperature}_v{supply:.1f}_{'lo' if index == 0 else 'hi'}.txt"
+            for control in CONTROLS:
+                name = f"t{temperature}_v{supply:.1f}_{control}.txt"
                 lines += [
                     f"alter VDD {supply:g}",
-                    f"alter VCTRL {control:g}",
+                    f"alter VCTRL {control_level(control, supply):g}",
                     f"ac dec {points} {start:g} {stop:g}",
                     "let loop = -v(vreg) / v(fb)",
                     f"wrdata {name} mag(loop) cph(loop)",
@@ -94,11 +100,12 @@ def run_corner(corner: str, root: pathlib.Path) -> list[Loop]:
     loops = []
     for temperature in TEMPERATURES:
         for supply in SUPPLIES:
-            for index, control in enumerate(CONTROL_WINDOW):
-                name = f"t{temperature}_v{supply:.1f}_{'lo' if index == 0 else 'hi'}.txt"
+            for control in CONTROLS:
+                name = f"t{temperature}_v{supply:.1f}_{control}.txt"
                 table = parse_table(folder / name, None, ["mag(loop)", "cph(loop)"], scale="frequency")
                 gain, crossover, phase = margin(table["frequency"], table["mag(loop)"], table["cph(loop)"])
-                loops.append(Loop(corner, temperature, supply, control, gain, crossover, phase))
+                loops.append(Loop(corner, temperature, supply, control_level(control, supply), gain, crossover,
+                                  phase))
     return loops
 
 
