@@ -44,11 +44,13 @@ fault-checks: $(VENV)/installed
 neg-bench: build
 	$(PYTHON) -m segdblin.benches.neg
 
-# the NEG and converter on the rail at three supplies, the rail's loop gain and its mismatch
+# the NEG and converter on the rail at three supplies, the rail's loop gain, mismatch, supply rejection and ports
 rail-study: $(VENV)/installed
 	$(PYTHON) -m segdblin.study.neg_corners --rail --out build/probe/neg_corners
 	$(PYTHON) -m segdblin.study.rail_loop --out build/study/rail_loop
 	$(PYTHON) -m segdblin.study.rail_mismatch --cost --out build/study/rail_mismatch
+	$(PYTHON) -m segdblin.study.rail_rejection --out build/study/rail_rejection
+	$(PYTHON) -m segdblin.study.rail_ports --out build/study/rail_ports
 
 # sizing study, steps 1 and 2
 study: $(VENV)/installed
