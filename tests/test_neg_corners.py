@@ -95,7 +95,7 @@ def test_design_takes_converter_window_and_references_from_the_blocks():
     assert neg_corners.converter_subcircuit(design) == converter_subcircuit().body()
     assert (design.control_low, design.control_high) == (WINDOW[0].value, WINDOW[1].value) == (1.38, 2.23)
     assert (design.core, design.reference) == (FOLLOWER_CORE.value, REFERENCE_CURRENT.value) == (1.2, 1.5e-6)
-    assert CORE_VOLTAGE.value == 1.2045
+    assert CORE_VOLTAGE.value == 1.206
     earlier = neg_corners.ATTEMPTS[-2]
     assert [getattr(design, name) for name in ("m1", "m2", "m3", "m4", "m5", "m6", "m7")] == \
         [getattr(earlier, name) for name in ("m1", "m2", "m3", "m4", "m5", "m6", "m7")]

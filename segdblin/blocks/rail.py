@@ -22,10 +22,10 @@ PORTS = ["VDD", "VSS", "VCORE", "IREF", "VREG"]
 
 # The corner probe's attempt a5 found the best V_bias on an ideal follower, the replica at the reference
 # current with its gate and drain on a 1.2 V core. MR's drain is on VSS here, so VCORE is re-centred to give
-# the same V_reg, to 0.14 mV on average and 0.7 mV at worst over the five corners at -40, 27 and 125 C and
+# the same V_reg, to 0.2 mV on average and 1.1 mV at worst over the five corners at -40, 27 and 125 C and
 # 3.3 V (doc/rail.rst).
 FOLLOWER_CORE = Voltage(1.2)
-CORE_VOLTAGE = Voltage(1.2045)
+CORE_VOLTAGE = Voltage(1.206)
 REFERENCE_CURRENT = Current(1.5e-6)
 
 CHANNEL_GAP = 500
@@ -49,7 +49,7 @@ class Part:
     nets: dict[str, str]
 
 
-# Sizes of attempt r5 of the rail's supply-rejection study (doc/rail.rst). The replica is four copies of M3
+# Sizes of attempt r6 of the rail's supply-rejection study and m4 of its mismatch study (doc/rail.rst). The replica is four copies of M3
 # of the NEG (NegSizing.load) at four times the corner probe's 1.5 uA, so V_reg is the probe's rail.
 @dataclass(frozen=True)
 class RailSizing(Primitive):
@@ -65,13 +65,13 @@ class RailSizing(Primitive):
     CL decouples VREG to VSS.
     """
 
-    reference: Mirror = Mirror(Mosfet("nfet_g5v0d10v5", um(2), um(4), 2), (1, 2, 1, 1))
+    reference: Mirror = Mirror(Mosfet("nfet_g5v0d10v5", um(2), um(4), 2), (1, 4, 1, 1))
     source: Mirror = Mirror(Mosfet("pfet_g5v0d10v5", um(2), um(4), 2), (1, 4, 8, 8, 1))
     replica: Mosfet = Mosfet("pfet_g5v0d10v5", um(1.45), um(2), 8)
     pair: DiffPair = DiffPair(Mosfet("nfet_g5v0d10v5", um(2), um(2), 8))
     fold: Mosfet = Mosfet("pfet_g5v0d10v5", um(2), um(1), 4)
     cascode: Mosfet = Mosfet("nfet_g5v0d10v5", um(2), um(1), 2)
-    load: DiffPair = DiffPair(Mosfet("nfet_g5v0d10v5", um(1), um(2), 4))
+    load: DiffPair = DiffPair(Mosfet("nfet_g5v0d10v5", um(2), um(4), 4))
     fold_bias: Mosfet = Mosfet("pfet_g5v0d10v5", um(1), um(4), 1)
     cascode_bias: Mosfet = Mosfet("nfet_g5v0d10v5", um(2), um(2), 1)
     pass_device: Mosfet = Mosfet("pfet_g5v0d10v5", um(4), um(0.5), 4)

@@ -13,8 +13,12 @@ from segdblin import measure
 from segdblin.benches.generator import BEST_BIAS, CONTROL_WINDOW, converter, load, references
 from segdblin.blocks.neg import neg_subcircuit
 from segdblin.blocks.rail import RailSizing, rail_subcircuit
+from segdblin.devices import Mosfet
+from segdblin.layout.mirror import Mirror
+from segdblin.layout.pair import DiffPair
 from segdblin.ngspice import ONE_THREAD, OutputError, RunError, library_path, run_deck
 from segdblin.study import neg_corners
+from segdblin.units import um
 
 SEEDS = range(1, 41)
 CORE_SHIFTS = (-0.02, -0.01, 0.0, 0.01, 0.02)
@@ -33,7 +37,10 @@ class Attempt:
 # list the sizing attempts, oldest first, with the design last; m1 and m2 ran on the earlier rail with CC from
 # GP to VREG (doc/rail.rst), which the library no longer draws
 ATTEMPTS = (
-    Attempt("m3", "replica and pair of m2 in the folded-cascode rail", RailSizing()),
+    Attempt("m3", "replica and pair of m2 in the folded-cascode rail, 3 uA tail, NMOS mirror of 4 x 1/2 um a side",
+            dataclasses.replace(RailSizing(), reference=Mirror(Mosfet("nfet_g5v0d10v5", um(2), um(4), 2), (1, 2, 1, 1)),
+                                load=DiffPair(Mosfet("nfet_g5v0d10v5", um(1), um(2), 4)))),
+    Attempt("m4", "6 uA tail, NMOS mirror of 4 x 2/4 um a side", RailSizing()),
 )
 
 

@@ -44,14 +44,19 @@ class Attempt:
     sizing: RailSizing
 
 
+# the tail and the NMOS mirror of the attempts before the mismatch study's m4
+EARLIER = {"reference": Mirror(Mosfet("nfet_g5v0d10v5", um(2), um(4), 2), (1, 2, 1, 1)),
+           "load": DiffPair(Mosfet("nfet_g5v0d10v5", um(1), um(2), 4))}
+
 ATTEMPTS = (
     Attempt("r2", "folded cascode, CC from VREG into the NMOS cascode's source, fold nodes at 9 uA, no CG",
-            WithoutGate(source=Mirror(Mosfet("pfet_g5v0d10v5", um(2), um(4), 2), (1, 4, 6, 6, 1)),
-                        load=DiffPair(Mosfet("nfet_g5v0d10v5", um(2), um(4), 4)))),
+            WithoutGate(**{**EARLIER, "source": Mirror(Mosfet("pfet_g5v0d10v5", um(2), um(4), 2), (1, 4, 6, 6, 1)),
+                           "load": DiffPair(Mosfet("nfet_g5v0d10v5", um(2), um(4), 4))})),
     Attempt("r3", "fold nodes at 12 uA and a smaller NMOS mirror, so the cascode's source is faster, no CG",
-            WithoutGate()),
-    Attempt("r4", "CG of 20 x 20 um from the pass gate to VDD", WithoutCascodeDecoupling()),
-    Attempt("r5", "CN of two 20 x 20 um units from VCN to VSS", RailSizing()),
+            WithoutGate(**EARLIER)),
+    Attempt("r4", "CG of 20 x 20 um from the pass gate to VDD", WithoutCascodeDecoupling(**EARLIER)),
+    Attempt("r5", "CN of two 20 x 20 um units from VCN to VSS", RailSizing(**EARLIER)),
+    Attempt("r6", "a 6 uA tail and an NMOS mirror of 4 x 2/4 um a side, from the mismatch study", RailSizing()),
 )
 
 
