@@ -431,14 +431,19 @@ def test_overshoot_against_a_second_run(tmp_path):
     circuit = railbench.deck(COLD, models, ("step",))
     first, _ = rerun(circuit, "tran 1n", "tran 1n", tmp_path / "first", ("step",))
 
-    # the first peak is the far side of each edge and the swing back the near side, which holds while the swing
-    # is far above the line change that the level before the edge sits from final
-    second, log = rerun(finer_steps(circuit, edge_measures()), "tran 0.2n", "tran 0.2n", tmp_path / "second",
-                        ("step",))
+    # on a time step of 0.4 ns, take each edge's extreme in the step's direction as the peak and the opposite
+    # extreme after it as the swing back
+    rerun(finer_steps(circuit, []), "tran 0.2n", "tran 0.2n", tmp_path / "second", ("step",))
     ratios = []
-    for (control, index), (final, high, low) in edges(log).items():
-        peak, back = (high, low) if index == 0 else (low, high)
-        ratios.append(100 * (back - final) / (final - peak))
+    edges = [railbench.STEP_AT_S, railbench.STEP_AT_S + railbench.STEP_HOLD_S, np.inf]
+    for control in railbench.CONTROLS:
+        table = parse_table(tmp_path / "second" / f"step_{control}.txt", None, ["v(vreg)", "v(vdd)"], scale="time")
+        for index, (begin, end) in enumerate(zip(edges, edges[1:])):
+            inside = (table["time"] >= begin) & (table["time"] < end)
+            level = table["v(vreg)"][inside]
+            deviation = (level - level[-1]) * (1 if index == 0 else -1)
+            peak = int(np.argmax(deviation))
+            ratios.append(100 * max(-deviation[peak:].min(), 0) / deviation[peak])
     print(f"overshoot {first.overshoot_pct:.2f} %, second run {max(ratios):.2f} %")
     assert max(ratios) > 5
     assert first.overshoot_pct == pytest.approx(max(ratios), rel=0.1)
