@@ -10,7 +10,7 @@ import numpy as np
 
 from segdblin.benches.generator import BEST_BIAS, CONTROL_WINDOW, converter, load, references
 from segdblin.blocks.neg import neg_subcircuit
-from segdblin.blocks.rail import rail_subcircuit
+from segdblin.blocks.rail import RailSizing, rail_subcircuit
 from segdblin.ngspice import ONE_THREAD, OutputError, RunError, library_path, parse_table, run_deck
 from segdblin.study.neg_corners import CORNERS
 
@@ -37,7 +37,7 @@ def control_level(name: str, supply: float) -> float:
     return {"zero": 0.0, "lo": CONTROL_WINDOW[0], "hi": CONTROL_WINDOW[1], "top": supply}[name]
 
 
-def deck(corner: str) -> str:
+def deck(corner: str, sizing: RailSizing = RailSizing()) -> str:
     """Open the loop at the pair's feedback gate: 1 TH closes it for DC, 1 TF feeds the AC source in."""
     start, stop, points = FREQUENCIES
     lines = [
@@ -45,7 +45,7 @@ def deck(corner: str) -> str:
         f".lib {library_path()} {corner}",
         ".option rshunt=1e12",
         neg_subcircuit().text(),
-        rail_subcircuit(name="rail_open", feedback="FB").text(),
+        rail_subcircuit(sizing, name="rail_open", feedback="FB").text(),
         converter(),
         f"VDD vdd 0 {SUPPLIES[0]:g}",
         *references(1.2),
@@ -94,9 +94,9 @@ def margin(frequency, magnitude, phase):
     return float(gain[0]), float(crossover), float(180 + degrees)
 
 
-def run_corner(corner: str, root: pathlib.Path) -> list[Loop]:
+def run_corner(corner: str, root: pathlib.Path, sizing: RailSizing = RailSizing()) -> list[Loop]:
     folder = root / corner
-    run_deck(folder, "loop.sp", deck(corner), "loop.end")
+    run_deck(folder, "loop.sp", deck(corner, sizing), "loop.end")
     loops = []
     for temperature in TEMPERATURES:
         for supply in SUPPLIES:

@@ -13,6 +13,7 @@ from segdblin.devices import Mosfet
 from segdblin.layout.mirror import Mirror
 from segdblin.layout.pair import DiffPair
 from segdblin.ngspice import OutputError, RunError, library_path
+from segdblin.study import rail_loop
 from segdblin.units import um
 
 POINTS = (
@@ -73,9 +74,12 @@ def main(argv=None) -> int:
     parser.add_argument("--jobs", default=2, type=int)
     arguments = parser.parse_args(argv)
     jobs = [(attempt, run) for attempt in ATTEMPTS for run in POINTS]
+    corners = [(attempt, corner) for attempt in ATTEMPTS for corner in rail_loop.CORNERS]
     try:
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             results = list(pool.map(lambda job: run_point(*job, arguments.out), jobs))
+            loops = list(pool.map(lambda job: rail_loop.run_corner(job[1], arguments.out / job[0].name / "loop",
+                                                                   job[0].sizing), corners))
     except (RunError, OutputError, ValueError) as error:
         print(f"rail_rejection: {error}", file=sys.stderr)
         return 1
@@ -87,8 +91,11 @@ def main(argv=None) -> int:
               f"{result.excursion_mv:9.2f} {result.rejection_db:9.2f}")
     for attempt in ATTEMPTS:
         found = [result for (tried, _), result in zip(jobs, results) if tried is attempt]
+        margin = rail_loop.least_margin([loop for (tried, _), found_loops in zip(corners, loops) if tried is attempt
+                                         for loop in found_loops])
         print(f"{attempt.name}: {attempt.change}; worst overshoot {max(r.overshoot_pct for r in found):.1f} %, "
-              f"excursion {max(r.excursion_mv for r in found):.2f} mV, rejection {max(r.rejection_db for r in found):.1f} dB")
+              f"excursion {max(r.excursion_mv for r in found):.2f} mV, rejection {max(r.rejection_db for r in found):.1f} dB, "
+              f"least margin at the pair's gate {margin.margin_deg:.1f} deg")
     return 0
 
 
