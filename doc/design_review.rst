@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of ``dblin_vga`` went through a design review before any design work, and every finding changed the plan. R1 to R12 come from that review, R13 from the first review of landed work and R14 to R20 from the second, which the plan now also holds. This table keeps each finding with the test or run that shows it closed. A finding stays on the pending list (``segdblin:review:R<n>``) until that test or run exists and passes. The second table holds the cases of a later review of the plan, which was made by reading only.
+The plan of ``dblin_vga`` went through a design review before any design work, and every finding changed the plan. R1 to R12 come from that review, R13 from the first review of landed work, R14 to R20 from the second, which the plan now also holds, and R21 to R23 from the third. This table keeps each finding with the test or run that shows it closed. A finding stays on the pending list (``segdblin:review:R<n>``) until that test or run exists and passes. The second table holds the cases of a later review of the plan, which was made by reading only.
 
 Findings
 --------
@@ -137,6 +137,24 @@ Findings
      - blocks the stability row (common-mode overshoot), hot, at V_ctrl,hi
      - the common-mode phase-margin row of the Gilbert issue; the stability row of the step bench
      - not built yet
+   * - R21
+     - The rail passed fast supply steps straight to V_reg. At sf, -40 °C and V_ctrl,hi a 100 mV supply step with 10 ns edges lifted V_reg from 2.560 to 2.644 V and dropped it to 2.477 V on the step back, and V_reg/VDD was -5 dB at 1 MHz and +1.5 dB at 4 MHz. CC from GP to VREG held the pass gate to the output above the crossover.
+     - The amplifier is a folded cascode, CC goes from VREG into the source of the NMOS cascode (YA), CG holds the pass gate to VDD and CN holds the cascode gate VCN to VSS (``rail.rst``).
+     - costs the gain law under supply ripple
+     - the rows ``rail_excursion`` (at most 20 mV) and ``rail_rejection`` (at most -20 dB from 1 kHz to 10 MHz) at every corner, -40 and 125 °C, 3.0 and 3.6 V and V_ctrl from 0 V to VDD; ``python3 -m segdblin.study.rail_rejection``
+     - met: ``rail_excursion`` and ``rail_rejection`` pass at every corner on the extracted ``rail`` and ``neg`` in ``signoff run`` on commit 2014779, at most 6.17 mV and -22.19 dB, with every earlier rail row still passing (``rail.rst``)
+   * - R22
+     - Below the window the rail's load was too light and its loop rang. At V_ctrl 0 V the NEG and converter draw 3.6 to 3.9 µA at 125 °C, the loop kept 40.3 to 42.6° and a supply step gave up to 42.2 % overshoot.
+     - The compensation into YA keeps the margin at the lightest load, so neither a minimum load nor a clamp of V_ctrl is used (``rail.rst``).
+     - blocked the overshoot row wherever V_ctrl leaves the window
+     - the loop study and the rows ``rail_startup``, ``rail_overshoot`` and ``rail_excursion`` at V_ctrl 0 V and VDD as well as at both window ends
+     - met: on commit cb8f1c1 the loop study keeps 67.9° at V_ctrl 0 V (ss, 125 °C, 3.0 V) and 85.7° at VDD, and the step rows pass at all four V_ctrl levels on the extracted cells in the same sign-off run, with at most 12.14 % of overshoot
+   * - R23
+     - The core voltage sank the replica's current. MR's drain was on VCORE, so about 6 µA flowed into VCORE, and each kΩ of the bias's output resistance added 6 mV to V_reg.
+     - MR's drain is on VSS and VCORE drives a gate only. VCORE is re-centred to 1.206 V for the same V_reg, and the port table states what VCORE and IREF must supply.
+     - cost V_reg margin
+     - ``tests/test_rail.py::test_core_voltage_drives_gates_only``; ``python3 -m segdblin.study.rail_ports``; the rail's rows with the bias's real VCORE when the bias is built
+     - met: MR's drain is on VSS, and the port table of ``rail.rst`` gives the needs of VCORE (up to 4.17 GΩ in series) and IREF (at least 11.3 MΩ of output resistance to VDD) from ``python3 -m segdblin.study.rail_ports``; the rows on the bias's real VCORE come with the bias
 
 Cases of the second review
 --------------------------

@@ -252,11 +252,11 @@ The sizes and the control window, 1.38 to 2.23 V, come from the corner probe in 
 Regulated rail
 --------------
 
-``RailSizing`` in ``segdblin/blocks/rail.py`` draws the cell ``rail``, which holds VREG at a 1.2 V core voltage plus the V_SG of a replica of M3 (``rail.rst``). Its ports are VDD, VSS, VCORE, IREF (1.5 µA in) and VREG. Each part is one of the library's primitives, placed with its ports on the rail's nets, and the netlist is made of the primitives' own netlists with their nets renamed, dummies included.
+``RailSizing`` in ``segdblin/blocks/rail.py`` draws the cell ``rail``, which holds VREG at a 1.206 V core voltage plus the V_SG of a replica of M3 (``rail.rst``). Its ports are VDD, VSS, VCORE (a gate only), IREF (1.5 µA in) and VREG. The port table of ``rail.rst`` gives what the bias must deliver on VCORE and IREF. Each part is one of the library's primitives, placed with its ports on the rail's nets, and the netlist is made of the primitives' own netlists with their nets renamed, dummies included.
 
-``make rail-study`` runs the corner probe of the NEG and converter on the rail at 3.0, 3.3 and 3.6 V, the rail's loop gain at every corner and its 40-seed mismatch run. ``python -m segdblin.benches.rail --corner sf --temp -40 --vdd 3.0`` runs the rail's bench on the library's netlists and prints its figures.
+``make rail-study`` runs the corner probe of the NEG and converter on the rail at 3.0, 3.3 and 3.6 V, the rail's loop gain at every corner with V_ctrl at 0 V, both window ends and VDD, its 40-seed mismatch run, the supply-rejection attempts and the needs of VCORE and IREF. ``python -m segdblin.benches.rail --corner sf --temp -40 --vdd 3.0`` runs the rail's bench on the library's netlists and prints its figures.
 
-Each port is labelled on its met2 track. CL and CC sit side by side in the lower row, with the pair beside CC and level with their tops. MN, MS, MR, ML and MP sit in the upper row, and MR and MP are routed to met3 trunks at their right as in ``neg``. The tracks run between the two rows. Every trunk, a via stack on the side of each guard ring that faces the tracks, and each plate of the two arrays run in a met3 column to their track. A bottom-plate column rises straight from the plate. A top-plate column starts on a via3 on a met4 tab above the bus, so that it keeps the 1.34 µm from the capm that Magic requires of unrelated metal3 (capm.11). MR's n-well is on REP and the other n-wells are on VDD, and the layout refuses two n-wells closer than 2.0 µm (Magic's nwell.8) unless they overlap on one net. The cell is 155.39 by 54.155 µm (8415 µm²).
+Each port is labelled on its met2 track. CL, CC, CG and CN sit side by side in the lower row, with the two NMOS pairs MA and MB beside them and level with their tops. The mirrors MN and MS and the single devices MR, MC, MF, MK, MJ, MD, MV, MW and MP sit in the upper row, and each single device is routed to met3 trunks at its right as in ``neg``. The tracks run between the two rows. Every trunk, a via stack on the side of each guard ring that faces the tracks, and each plate of the four arrays run in a met3 column to their track. A bottom-plate column rises straight from the plate. A top-plate column starts on a via3 on a met4 tab above the bus, so that it keeps the 1.34 µm from the capm that Magic requires of unrelated metal3 (capm.11). MR's n-well is on REP and the other n-wells are on VDD, and the layout refuses two n-wells closer than 2.0 µm (Magic's nwell.8) unless they overlap on one net. The cell is 353.345 by 58.09 µm (20526 µm²), and the upper row sets its width.
 
 ``tests/test_rail_layout.py`` checks that every port is labelled on metal of its own net, that the ring declarations of the pair and the mirrors are moved with them and pass the ring check, and that the GDS holds one gate for each MOS instance of the netlist (nfet and pfet apart) and one capm for each MiM instance.
 
@@ -275,7 +275,7 @@ Benches
 
 A bench is a plain ngspice deck with a title line. It instantiates cells by name and prints its figures as ``name = number``. ``signoff`` supplies the models, the corner, the temperature and the cells, so you can run any listed bench at a corner with ``signoff sim signoff/dblin_vga.toml BENCH --corner ss``, on the extracted netlist or, with ``--schematic``, on the schematic.
 
-The decks kept as files are in ``benches/``. The Python that writes a deck, runs it and reads its figures is beside them in the package ``segdblin.benches``: ``rail`` is the rail's bench, ``neg`` runs ``benches/neg.sp``, and ``generator`` holds the NEG and converter as a load, with the ideal sources that stand in for the bias until it is built. The studies of ``segdblin.study`` take their test circuits from there.
+The decks kept as files are in ``benches/``. The Python that writes a deck, runs it and reads its figures is beside them in the package ``segdblin.benches``: ``rail`` is the rail's bench, with V_ctrl at 0 V, both window ends and VDD, ``neg`` runs ``benches/neg.sp``, and ``generator`` holds the NEG and converter as a load, with the ideal sources that stand in for the bias until it is built. The studies of ``segdblin.study`` take their test circuits from there.
 
 Every deck that the project writes or keeps runs through ``segdblin.ngspice.run_deck``. It writes the deck into its run folder, runs ngspice in batch on one thread with the kit found under ``PDK_ROOT``, and keeps the log beside the deck. A run fails with ``RunError`` when ngspice exits with a non-zero status, when a line of the log reports an error, or when the log lacks the line that the deck prints last. ``run_kept`` does the same for a deck of ``benches/`` with its include lines pointed at other netlists. No run has a time limit. The deck's own counts (time steps, points and ngspice's iteration limits) bound it, and a run that stops early fails because its last line is missing. ``tests/test_ngspice.py`` fails when any other Python file of the package or the tests, a test script, the Makefile or the CI script starts ngspice.
 
@@ -284,7 +284,7 @@ Every deck that the project writes or keeps runs through ``segdblin.ngspice.run_
 The gain, noise and step benches of the specification are not built yet. These rules hold for them when they are.
 
 * The gain bench drives INP and INN at both ends of the stated input common-mode range for the supply of each run, sweeps the control window at each, and prints the worse value of every figure.
-* ``step.overshoot_pct`` is the largest excursion past the final value, on the side opposite the first peak, as a percentage of the first peak's distance from the final value. The first peak is the first swing that reaches a tenth of the largest distance from the final value, so the small offset between the levels before and after a step does not count as a peak. A node that is pushed away and returns without ringing reads close to 0 %, whatever its operating value. ``segdblin.settle.overshoot_pct`` computes it, and the rail's bench uses it for V_reg after each supply step.
+* ``step.overshoot_pct`` is the largest excursion past the final value, on the side opposite the first peak, as a percentage of the first peak's distance from the final value. The record starts at the step's edge, and the first peak is the first turning point that reaches a tenth of the largest distance from the final value. The level before the edge is no peak, however far it sits from the final value, so the line change of V_reg after a supply step does not read as a first peak. A node that is pushed away and returns without ringing reads 0 %, whatever its operating value. ``segdblin.settle.overshoot_pct`` computes it, and the rail's bench uses it for V_reg after each supply step, together with ``segdblin.settle.peak_excursion``, V_reg's largest distance from its final value.
 * The step bench injects the common-mode current step at the outputs of both Gilbert cells, at V_ctrl,lo and at V_ctrl,hi, and reports the largest overshoot of every loop together with that of V_reg after the supply step.
 
 Package layers
@@ -292,20 +292,20 @@ Package layers
 
 Imports run one way, from the top of this table down. A module imports from its own layer and the layers below it, and no module imports a module that imports it back. ``tests/test_imports.py`` walks every import of the package, those inside functions too, and fails on one that runs upward or in a circle.
 
-======  ========================================================================================
-layer   modules
-======  ========================================================================================
-study   ``segdblin.study``: the corner probe, the rail's loop and mismatch studies, the sizing study
-benches ``segdblin.benches``: the Python of the benches
-blocks  ``segdblin.blocks`` (the NEG, the converter and the rail with their design sizes), ``build``
-layout  ``segdblin.layout``, ``views``, ``ringcheck``
-kit     ``segdblin.tech``, ``devices``, ``modelcard``, ``ngspice``, ``drains``
-units   ``units``, ``netlist``, ``measure``, ``settle``, ``handcalc``
-======  ========================================================================================
+=======  ========================================================================================
+layer    modules
+=======  ========================================================================================
+study    ``segdblin.study``: the corner probe, the rail's loop, mismatch, supply-rejection and port studies, the sizing study
+benches  ``segdblin.benches``: the Python of the benches
+blocks   ``segdblin.blocks`` (the NEG, the converter and the rail with their design sizes), ``build``
+layout   ``segdblin.layout``, ``views``, ``ringcheck``
+kit      ``segdblin.tech``, ``devices``, ``modelcard``, ``ngspice``, ``drains``
+units    ``units``, ``netlist``, ``measure``, ``settle``, ``handcalc``
+=======  ========================================================================================
 
-The design's sizes live in ``segdblin.blocks``, and the studies import them from there. The corner probe's last attempt, a5, is built from ``NegSizing``, ``ConverterSizing``, the control window ``WINDOW`` and the rail's ``CORE_VOLTAGE`` and ``REFERENCE_CURRENT``.
+The design's sizes live in ``segdblin.blocks``, and the studies import them from there. The corner probe's last attempt, a5, is built from ``NegSizing``, ``ConverterSizing``, the control window ``WINDOW`` and the rail's ``FOLLOWER_CORE`` and ``REFERENCE_CURRENT``. ``FOLLOWER_CORE`` (1.2 V) is the core of the probe's ideal follower, and ``CORE_VOLTAGE`` (1.206 V) the rail's VCORE, re-centred for the same V_reg.
 
 Sign-off
 --------
 
-``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p``, ``sample_quad_dnw``, ``sample_mirror``, ``sample_mirror_p``, ``sample_stack``, ``sample_stack_p`` and ``sample_mim``), each part cell of the block (``neg`` and ``rail`` so far), and the top cell ``dblin_vga``, which has no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg`` at every corner, and for the rail (``rail_level``, ``rail_quiescent``, ``rail_dropout``, ``rail_line``, ``rail_startup`` and ``rail_overshoot``), which run the rail's bench on the extracted ``rail`` and ``neg`` (``rail.rst``). The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. The fault ``ring_opened`` applies ``tests/faults/ring_opened.patch``, which cuts a 1 µm gap through the top side of the ring, and expects ``open: the p-tap around it``. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.
+``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p``, ``sample_quad_dnw``, ``sample_mirror``, ``sample_mirror_p``, ``sample_stack``, ``sample_stack_p`` and ``sample_mim``), each part cell of the block (``neg`` and ``rail`` so far), and the top cell ``dblin_vga``, which has no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg`` at every corner, and for the rail (``rail_level``, ``rail_quiescent``, ``rail_dropout``, ``rail_line``, ``rail_startup``, ``rail_overshoot``, ``rail_excursion`` and ``rail_rejection``), which run the rail's bench as the three benches ``rail``, ``railsweep`` and ``railstep`` on the extracted ``rail`` and ``neg``, with V_ctrl at 0 V, both window ends and VDD (``rail.rst``). The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. The fault ``ring_opened`` applies ``tests/faults/ring_opened.patch``, which cuts a 1 µm gap through the top side of the ring, and expects ``open: the p-tap around it``. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.
