@@ -148,7 +148,7 @@ Findings
      - The compensation into YA keeps the margin at the lightest load, so neither a minimum load nor a clamp of V_ctrl is used (``rail.rst``).
      - blocked the overshoot row wherever V_ctrl leaves the window
      - the loop study and the rows ``rail_startup``, ``rail_overshoot`` and ``rail_excursion`` at V_ctrl 0 V and VDD as well as at both window ends
-     - met: on commit cb8f1c1 the loop study keeps 67.9° at V_ctrl 0 V (ss, 125 °C, 3.0 V) and 85.7° at VDD, and the step rows pass at all four V_ctrl levels on the extracted cells in the same sign-off run, with at most 12.14 % of overshoot
+     - met: on commit cb8f1c1 the loop study keeps 67.9° at V_ctrl 0 V (ss, 125 °C, 3.0 V) and 85.7° at VDD, and the step rows pass at all four V_ctrl levels on the extracted cells in the sign-off run on commit 2014779, with at most 12.14 % of overshoot
    * - R23
      - The core voltage sank the replica's current. MR's drain was on VCORE, so about 6 µA flowed into VCORE, and each kΩ of the bias's output resistance added 6 mV to V_reg.
      - MR's drain is on VSS and VCORE drives a gate only. VCORE is re-centred to 1.206 V for the same V_reg, and the port table states what VCORE and IREF must supply.

@@ -126,7 +126,7 @@ r5       CN of two 20 x 20 µm units from VCN to VSS                            
 r6       a 6 µA tail and an NMOS mirror of 4 x 2/4 µm a side, from the mismatch study            0.3             2.60            -27.7
 =======  ======================================================================================  ==============  ==============  ================
 
-The table is from ``python3 -m segdblin.study.rail_rejection`` on the schematic, on commit 9afc3f4, which also prints each attempt's least phase margin at the pair's gate (95.4, 94.4, 78.9, 78.9 and 67.9° for r2 to r6) and took 10 min with two runs at a time while other runs shared the machine. r6 is the design. r2 and r3 kept 95.4 and 94.4° of margin at the pair's gate and still rang after every step, with 51.0 and 48.8 % of overshoot. The ringing is in the inner loop from VREG through CC, MK and GP to MP, which the loop study does not open, so the step rows judge it in closed loop on a time step of at most 5 ns. CG lowers that loop's crossover below the pole at YA. On the extracted rail r4 gave only -11.1 to -13.0 dB of rejection at every corner, at a peak near 10 MHz (``signoff run`` on this commit's parent). Deleting the extracted capacitances of one net at a time from that netlist at ss, -40 °C and 3.0 V showed that the wiring's coupling into VCN, which is two diodes at one reference current, costs most (-16.3 dB without it). YA follows VCN, and CC carries YA into VREG. 1 pF from VCN to VSS gave -22.9 dB there, and r5 draws CN. r6 takes the tail and the NMOS mirror of the mismatch study's m4 (see Mismatch), which costs 1.4 dB of rejection on the schematic.
+The table is from ``python3 -m segdblin.study.rail_rejection`` on the schematic, on commit 9afc3f4, which also prints each attempt's least phase margin at the pair's gate (95.4, 94.4, 78.9, 78.9 and 67.9° for r2 to r6) and took 10 min with two runs at a time while other runs shared the machine. r6 is the design. r2 and r3 kept 95.4 and 94.4° of margin at the pair's gate and still rang after every step, with 51.0 and 48.8 % of overshoot. The ringing is in the inner loop from VREG through CC, MK and GP to MP, which the loop study does not open, so the step rows judge it in closed loop on a time step of at most 5 ns. CG lowers that loop's crossover below the pole at YA. On the extracted rail r4 gave only -11.1 to -13.0 dB of rejection at every corner, at a peak near 10 MHz (``signoff run`` on the sources before CN was added, which were not committed in that state). Deleting the extracted capacitances of one net at a time from that netlist at ss, -40 °C and 3.0 V showed that the wiring's coupling into VCN, which is two diodes at one reference current, costs most (-16.3 dB without it). YA follows VCN, and CC carries YA into VREG. 1 pF from VCN to VSS gave -22.9 dB there, and r5 draws CN. r6 takes the tail and the NMOS mirror of the mismatch study's m4 (see Mismatch), which costs 1.4 dB of rejection on the schematic.
 
 A minimum load on VREG and a clamp of V_ctrl were both left out (finding R22). With the compensation into YA the loop keeps its margin at V_ctrl 0 V, where the NEG and converter draw 3.6 µA at 125 °C (next section), and the step rows pass there. A minimum load would cost about 6 µA of supply current and raise the pass device's transconductance, and so the inner loop's gain, which CG had to be sized against. A clamp would add a circuit in the control path that the block does not otherwise need.
 
