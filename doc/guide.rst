@@ -79,6 +79,8 @@ Blocks are routed with horizontal met2 stubs from each terminal to a vertical me
 
 A block of several primitives joins their trunks with ``route_tracks``, which runs a met3 column from each trunk end or met1 landing to a horizontal met2 track for each net, in a channel between two rows of cells. Columns of two nets that would come closer than the met3 spacing are refused, as is a landing whose met2 pad would touch the tracks.
 
+``two_row_layout`` in ``segdblin/layout/place.py`` lays out such a block from a list of ``Part`` records, each a primitive with its prefix and the block's net on each of its ports. The lower row holds the MiM arrays from x = 0, 2 µm apart, then the parts named as pairs level with the arrays' tops (from x = 0 where there is no array). The upper row holds mirrors, pairs, triode stacks and single devices, and the tracks run between the rows in the order given. A part placed twice or in neither row, a MiM array outside its place, a single device in the lower row, and a net or port without a track are refused by name. Only the MiM columns are picked clear of the others, so a column of one row can fall on one of the other; ``route_tracks`` then refuses the pair of nets, and another order of a row clears it. ``tests/test_place.py`` lays out a small block of one part of each kind with and without its MiM array.
+
 Pairs and quads
 ---------------
 

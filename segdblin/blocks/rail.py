@@ -10,11 +10,8 @@ from ..layout.mim import MimArray
 from ..layout.mirror import Mirror
 from ..layout.mosfet import Device
 from ..layout.pair import DiffPair
-from ..layout.place import (GAP, check_wells, mim_levels, mim_terminals, mosfet_terminals, ring_terminal,
-                            trunk_terminals)
-from ..layout.route import STUB_HEIGHT, Terminal, route_tracks
+from ..layout.place import Part, two_row_layout
 from ..netlist import Subcircuit
-from ..tech.sky130 import rule
 from ..units import Current, Voltage, um
 from ..views import Primitive
 
@@ -28,25 +25,11 @@ FOLLOWER_CORE = Voltage(1.2)
 CORE_VOLTAGE = Voltage(1.206)
 REFERENCE_CURRENT = Current(1.5e-6)
 
-CHANNEL_GAP = 500
-
-# Each bottom plate keeps 1.34 um from the other array's capm (capm.11), and so more than capm.2b from its plate
-MIM_GAP = 2000
-
-LOWER = ("CL", "CC", "CG", "CN")
+MIMS = ("CL", "CC", "CG", "CN")
 PAIRS = ("MA", "MB")
 UPPER = ("MN", "MS", "MR", "MC", "MF", "MK", "MJ", "MD", "MV", "MW", "MP")
 TRACKS = ["VSS", "VREG", "GP", "YA", "YB", "NB", "VCN", "VM", "TAIL", "REP", "CA", "CB", "VCP", "PB", "IREF",
           "VCORE", "VDD"]
-
-
-@dataclass(frozen=True)
-class Part:
-    """One primitive of the rail, its prefix, and the rail's net on each of its ports."""
-
-    prefix: str
-    primitive: Primitive
-    nets: dict[str, str]
 
 
 # Sizes of attempt r6 of the rail's supply-rejection study and m4 of its mismatch study (doc/rail.rst). The replica is four copies of M3
@@ -120,64 +103,5 @@ def rail_subcircuit(sizing: RailSizing = RailSizing(), name: str = "rail", feedb
 
 
 def rail_layout(sizing: RailSizing = RailSizing(), name: str = "rail") -> Cell:
-    """The MiM arrays and both pairs in the lower row, the mirrors and the single devices in the upper row,
-    joined on met2 tracks between.
-
-    Every part is its own primitive's cell. The trunks of the mirrors and the pairs, the trunks that each
-    single device is routed to, a landing on each guard ring and the two plates of each MiM array run in
-    met3 columns to the tracks, one a net, where the ports are labelled.
-    """
-    cell = Cell(name, ports=list(PORTS))
-    parts = {part.prefix: part for part in sizing.parts()}
-    drawn = {prefix: part.primitive.draw(f"{name}_{prefix.lower()}")[0] for prefix, part in parts.items()}
-    terminals: list[Terminal] = []
-
-    # place the MiM arrays, then the pairs level with their tops
-    origin = {}
-    x = 0
-    for prefix in LOWER:
-        origin[prefix] = (x, 0)
-        cell.place(drawn[prefix], x, 0, parts[prefix].nets, prefix)
-        x += drawn[prefix].bbox()[2] + MIM_GAP
-    top = max(drawn[prefix].bbox()[3] for prefix in LOWER)
-    dx = x - MIM_GAP + GAP
-    for prefix in PAIRS:
-        pair = drawn[prefix]
-        dy = top - pair.bbox()[3]
-        cell.place(pair, dx, dy, parts[prefix].nets, prefix)
-        terminals += trunk_terminals(pair, parts[prefix].nets, dx, dy, upward=True)
-        terminals.append(ring_terminal(pair, parts[prefix].nets, dx, dy, upward=True))
-        dx += pair.bbox()[2] + GAP
-
-    # lay the tracks above the top plates' tabs
-    tabs = max(mim_levels(drawn[prefix])[2] for prefix in LOWER)
-    y0 = max(top, tabs) + CHANNEL_GAP + STUB_HEIGHT // 2
-    upper = y0 + (len(TRACKS) - 1) * (STUB_HEIGHT + rule("met2.space")) + STUB_HEIGHT // 2 + CHANNEL_GAP
-
-    # place the upper row above the tracks
-    x = 0
-    for prefix in UPPER:
-        child, part = drawn[prefix], parts[prefix]
-        cell.place(child, x, upper, part.nets, prefix)
-        if isinstance(part.primitive, Device):
-            ends, x = mosfet_terminals(cell, child, part.nets, x, upper)
-            terminals += ends
-        else:
-            terminals += trunk_terminals(child, part.nets, x, upper, upward=False)
-            terminals.append(ring_terminal(child, part.nets, x, upper, upward=False))
-            x += child.bbox()[2]
-        x += GAP
-
-    # pick MiM columns clear of every other column
-    taken = [terminal.x for terminal in terminals]
-    for prefix in LOWER:
-        found = mim_terminals(cell, drawn[prefix], parts[prefix].nets, *origin[prefix], taken)
-        taken += [terminal.x for terminal in found]
-        terminals += found
-
-    # route to the tracks, label the ports and check the wells
-    tracks = route_tracks(cell, terminals, y0, TRACKS)
-    for port in PORTS:
-        cell.label(port, tracks[port])
-    check_wells(cell)
-    return cell.to_origin()
+    """The MiM arrays and both pairs in the lower row, the mirrors and the single devices in the upper row."""
+    return two_row_layout(name, PORTS, sizing.parts(), MIMS, PAIRS, UPPER, TRACKS)

@@ -3,13 +3,31 @@
 from __future__ import annotations
 
 import math
+from collections.abc import Sequence
+from dataclasses import dataclass
 
 from ..tech.sky130 import rule
+from ..views import Primitive
 from .geometry import Cell
-from .route import TRUNK_WIDTH, Terminal, landing, route_trunks
+from .mim import MimArray
+from .mosfet import Device
+from .route import STUB_HEIGHT, TRUNK_WIDTH, Terminal, landing, route_tracks, route_trunks
 
 GAP = 1000
 RING_INSET = 1000
+CHANNEL_GAP = 500
+
+# Each bottom plate keeps 1.34 um from the other array's capm (capm.11), and so more than capm.2b from its plate
+MIM_GAP = 2000
+
+
+@dataclass(frozen=True)
+class Part:
+    """One primitive of a block, its prefix, and the block's net on each of its ports."""
+
+    prefix: str
+    primitive: Primitive
+    nets: dict[str, str]
 
 
 def trunk_terminals(child: Cell, nets: dict[str, str], dx: int, dy: int, upward: bool) -> list[Terminal]:
@@ -99,3 +117,115 @@ def check_wells(cell: Cell):
             elif math.hypot(dx, dy) < rule("nwell.space"):
                 raise ValueError(f"n-wells of {first.net} and {second.net} are {math.hypot(dx, dy) / 1000:.3f} um "
                                  f"apart, less than {rule('nwell.space') / 1000:g} um")
+
+
+def check_rows(parts: dict[str, Part], mims: Sequence[str], pairs: Sequence[str], upper: Sequence[str]):
+    """Refuse rows that leave a part out, place one twice, name one that isn't there or hold one of the wrong kind."""
+    placed = [*mims, *pairs, *upper]
+    twice = sorted({prefix for prefix in placed if placed.count(prefix) > 1})
+    if twice:
+        raise ValueError(f"rows: {', '.join(twice)} placed more than once")
+    unknown = sorted(set(placed) - set(parts))
+    if unknown:
+        raise ValueError(f"rows: no part {', '.join(unknown)}")
+    left_out = sorted(set(parts) - set(placed))
+    if left_out:
+        raise ValueError(f"rows: {', '.join(left_out)} placed in neither row")
+
+    # check each part against its row
+    for prefix in mims:
+        if not isinstance(parts[prefix].primitive, MimArray):
+            raise ValueError(f"{prefix}: a {type(parts[prefix].primitive).__name__} among the MiM arrays")
+    for prefix in [*pairs, *upper]:
+        if isinstance(parts[prefix].primitive, MimArray):
+            raise ValueError(f"{prefix}: a MimArray belongs with the MiM arrays")
+    for prefix in pairs:
+        if isinstance(parts[prefix].primitive, Device):
+            raise ValueError(f"{prefix}: a single Device is routed to trunks that end below it, so it belongs "
+                             f"in the upper row")
+
+
+def check_tracks(parts: dict[str, Part], ports: Sequence[str], tracks: Sequence[str]):
+    """Refuse tracks that leave out a net of the parts or a port."""
+    owners: dict[str, list[str]] = {}
+    for prefix, part in parts.items():
+        for net in dict.fromkeys(part.nets.values()):
+            owners.setdefault(net, []).append(prefix)
+    missing = [f"{net} ({', '.join(prefixes)})" for net, prefixes in owners.items() if net not in tracks]
+    missing += [f"port {port}" for port in ports if port not in tracks]
+    if missing:
+        raise ValueError(f"tracks: no track for {', '.join(missing)}")
+
+
+def two_row_layout(name: str, ports: Sequence[str], parts: Sequence[Part], mims: Sequence[str],
+                   pairs: Sequence[str], upper: Sequence[str], tracks: Sequence[str], mim_gap: int = MIM_GAP,
+                   channel_gap: int = CHANNEL_GAP) -> Cell:
+    """A block in two rows joined on met2 tracks between them, one track a net, upward in the order of tracks.
+
+    The lower row holds the MiM arrays in mims from x = 0, mim_gap apart, then the parts in pairs
+    level with the arrays' tops, or with each other's where there is no array. The upper row holds
+    the parts in upper: mirrors, pairs, triode stacks and single devices. Each row lists the parts'
+    prefixes from left to right, and every part is its own primitive's cell. The trunks of the
+    mirrors, pairs and stacks, the trunks that each single device is routed to, a landing on each
+    guard ring and the two plates of each MiM array run in met3 columns to the tracks, where the
+    ports are labelled.
+
+    Only the MiM columns are kept clear of the others. A column of the lower row can fall on one of
+    the upper row, which route_tracks refuses, naming the two nets; another order of a row clears it.
+    """
+    cell = Cell(name, ports=list(ports))
+    parts = {part.prefix: part for part in parts}
+    check_rows(parts, mims, pairs, upper)
+    check_tracks(parts, ports, tracks)
+    drawn = {prefix: part.primitive.draw(f"{name}_{prefix.lower()}")[0] for prefix, part in parts.items()}
+    terminals: list[Terminal] = []
+
+    # place the MiM arrays, then the pairs level with their tops
+    origin = {}
+    x = 0
+    for prefix in mims:
+        origin[prefix] = (x, 0)
+        cell.place(drawn[prefix], x, 0, parts[prefix].nets, prefix)
+        x += drawn[prefix].bbox()[2] + mim_gap
+    top = max((drawn[prefix].bbox()[3] for prefix in mims or pairs), default=0)
+    dx = x - mim_gap + GAP if mims else 0
+    for prefix in pairs:
+        pair = drawn[prefix]
+        dy = top - pair.bbox()[3]
+        cell.place(pair, dx, dy, parts[prefix].nets, prefix)
+        terminals += trunk_terminals(pair, parts[prefix].nets, dx, dy, upward=True)
+        terminals.append(ring_terminal(pair, parts[prefix].nets, dx, dy, upward=True))
+        dx += pair.bbox()[2] + GAP
+
+    # lay the tracks above the top plates' tabs
+    tabs = max((mim_levels(drawn[prefix])[2] for prefix in mims), default=top)
+    y0 = max(top, tabs) + channel_gap + STUB_HEIGHT // 2
+    upper_y = y0 + (len(tracks) - 1) * (STUB_HEIGHT + rule("met2.space")) + STUB_HEIGHT // 2 + channel_gap
+
+    # place the upper row above the tracks
+    x = 0
+    for prefix in upper:
+        child, part = drawn[prefix], parts[prefix]
+        cell.place(child, x, upper_y, part.nets, prefix)
+        if isinstance(part.primitive, Device):
+            ends, x = mosfet_terminals(cell, child, part.nets, x, upper_y)
+            terminals += ends
+        else:
+            terminals += trunk_terminals(child, part.nets, x, upper_y, upward=False)
+            terminals.append(ring_terminal(child, part.nets, x, upper_y, upward=False))
+            x += child.bbox()[2]
+        x += GAP
+
+    # pick MiM columns clear of every other column
+    taken = [terminal.x for terminal in terminals]
+    for prefix in mims:
+        found = mim_terminals(cell, drawn[prefix], parts[prefix].nets, *origin[prefix], taken)
+        taken += [terminal.x for terminal in found]
+        terminals += found
+
+    # route to the tracks, label the ports and check the wells
+    routed = route_tracks(cell, terminals, y0, tracks)
+    for port in ports:
+        cell.label(port, routed[port])
+    check_wells(cell)
+    return cell.to_origin()
