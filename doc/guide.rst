@@ -262,6 +262,13 @@ Each port is labelled on its met2 track. CL, CC, CG and CN sit side by side in t
 
 ``tests/test_rail_layout.py`` checks that every port is labelled on metal of its own net, that the ring declarations of the pair and the mirrors are moved with them and pass the ring check, and that the GDS holds one gate for each MOS instance of the netlist (nfet and pfet apart) and one capm for each MiM instance.
 
+Constant-gm bias
+----------------
+
+``BiasSizing`` in ``segdblin/blocks/bias.py`` draws the cell ``bias``, a beta multiplier whose resistor is the triode stack RS, with the temperature branch that sets V_bias. Its ports are VDD, VSS, VBIAS, VCORE and IREF. It is laid out by the same ``two_row_layout`` as the rail, without MiM arrays: the NMOS mirror MN and the stack RS sit in the lower row, and the PMOS mirror MP and the single devices MM, MC, MR, MQ, MB, MU and MK in the upper row. MR and MQ have their n-well on MRS and the other n-wells are on VDD. The cell is 346.615 by 20.74 µm (7189 µm²). The upper row sets its width, and MP, 32 gates of 8 µm with its dummies, is 267 µm of it.
+
+``tests/test_bias_layout.py`` checks that every port is labelled on metal of its own net, that the netlist holds each part's devices at their model, W and L, dummies included, that the GDS holds one gate for each of them, that the n-wells are on VDD and MRS and keep their distance, and that the rings of MP, MN and RS are declared for each of their gates and pass the ring check.
+
 Sizing study
 ------------
 
@@ -299,7 +306,7 @@ layer    modules
 =======  ========================================================================================
 study    ``segdblin.study``: the corner probe, the rail's loop, mismatch, supply-rejection and port studies, the sizing study
 benches  ``segdblin.benches``: the Python of the benches
-blocks   ``segdblin.blocks`` (the NEG, the converter and the rail with their design sizes), ``build``
+blocks   ``segdblin.blocks`` (the NEG, the converter, the rail and the bias with their design sizes), ``build``
 layout   ``segdblin.layout``, ``views``, ``ringcheck``
 kit      ``segdblin.tech``, ``devices``, ``modelcard``, ``ngspice``, ``drains``
 units    ``units``, ``netlist``, ``measure``, ``settle``, ``handcalc``
@@ -310,4 +317,4 @@ The design's sizes live in ``segdblin.blocks``, and the studies import them from
 Sign-off
 --------
 
-``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p``, ``sample_quad_dnw``, ``sample_mirror``, ``sample_mirror_p``, ``sample_stack``, ``sample_stack_p`` and ``sample_mim``), each part cell of the block (``neg`` and ``rail`` so far), and the top cell ``dblin_vga``, which has no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg`` at every corner, and for the rail (``rail_level``, ``rail_quiescent``, ``rail_dropout``, ``rail_line``, ``rail_startup``, ``rail_overshoot``, ``rail_excursion`` and ``rail_rejection``), which run the rail's bench as the three benches ``rail``, ``railsweep`` and ``railstep`` on the extracted ``rail`` and ``neg``, with V_ctrl at 0 V, both window ends and VDD (``rail.rst``). The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. The fault ``ring_opened`` applies ``tests/faults/ring_opened.patch``, which cuts a 1 µm gap through the top side of the ring, and expects ``open: the p-tap around it``. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.
+``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p``, ``sample_quad_dnw``, ``sample_mirror``, ``sample_mirror_p``, ``sample_stack``, ``sample_stack_p`` and ``sample_mim``), each part cell of the block (``neg``, ``rail`` and ``bias`` so far), and the top cell ``dblin_vga``, which has no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg`` at every corner, and for the rail (``rail_level``, ``rail_quiescent``, ``rail_dropout``, ``rail_line``, ``rail_startup``, ``rail_overshoot``, ``rail_excursion`` and ``rail_rejection``), which run the rail's bench as the three benches ``rail``, ``railsweep`` and ``railstep`` on the extracted ``rail`` and ``neg``, with V_ctrl at 0 V, both window ends and VDD (``rail.rst``). The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. The fault ``ring_opened`` applies ``tests/faults/ring_opened.patch``, which cuts a 1 µm gap through the top side of the ring, and expects ``open: the p-tap around it``. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.

@@ -6,6 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from .blocks.bias import BiasSizing
 from .blocks.neg import NegSizing
 from .blocks.rail import RailSizing
 from .devices import MimCap, Mosfet
@@ -48,6 +49,7 @@ def primitives() -> dict[str, Primitive]:
         "sample_stack_p": SAMPLE_STACK_P,
         "neg": NegSizing(),
         "rail": RailSizing(),
+        "bias": BiasSizing(),
     }
 
 

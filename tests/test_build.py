@@ -16,9 +16,10 @@ def built(tmp_path_factory):
 
 
 CELLS = ["sample_nfet_g5v0d10v5", "sample_pfet_g5v0d10v5", "sample_pair", "sample_pair_p", "sample_quad_dnw",
-         "sample_mirror", "sample_mirror_p", "sample_mim", "sample_stack", "sample_stack_p", "neg", "rail"]
+         "sample_mirror", "sample_mirror_p", "sample_mim", "sample_stack", "sample_stack_p", "neg", "rail",
+         "bias"]
 RINGED = ["sample_pair", "sample_pair_p", "sample_quad_dnw", "sample_mirror", "sample_mirror_p", "sample_stack",
-          "sample_stack_p", "rail"]
+          "sample_stack_p", "rail", "bias"]
 
 
 def test_every_cell_is_built():
