@@ -132,6 +132,8 @@ def read_delivered(log, temperatures=TEMPERATURES, supplies=SUPPLIES):
             raise OutputError(f"cannot read {match.group(0).strip()!r}") from None
         if not all(math.isfinite(value) for value in values):
             raise OutputError(f"non-finite value in {match.group(0).strip()!r}")
+        if (temperature, round(supply, 2)) in points:
+            raise OutputError(f"operating point at {temperature} C {supply:.1f} V printed twice")
         points[(temperature, round(supply, 2))] = values
     missing = [f"{temperature} C {supply:.1f} V" for temperature in temperatures for supply in supplies
                if (temperature, supply) not in points]
@@ -146,6 +148,8 @@ def land(table, corner, temperature, supply, delivered):
     offsets = SIZING.bias_points()
     if not np.allclose(table["v(voff)"], np.repeat(offsets, control.size), atol=1e-6):
         raise OutputError(f"{corner} {temperature} C {supply:.1f} V: offset sweep does not match the deck")
+    if not np.allclose(table["v(vctrl)"], np.tile(control, offsets.size), atol=1e-6):
+        raise OutputError(f"{corner} {temperature} C {supply:.1f} V: control sweep does not match the deck")
     renamed = {("v(vbias)" if name == "v(voff)" else name): values for name, values in table.items()}
     point = neg_corners.evaluate(renamed, SIZING, corner, temperature, supply)
     bias, core, vreg, current = delivered

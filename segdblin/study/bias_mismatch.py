@@ -67,7 +67,7 @@ def spread(samples, band) -> dict[str, float]:
         raise OutputError("at least 2 samples of (V_bias, VCORE, V_reg) are needed")
     if not np.all(np.isfinite(values)):
         raise OutputError("a sample holds a non-finite value")
-    if not band or band[1] < band[0]:
+    if not band or not np.all(np.isfinite(band)) or band[1] <= band[0]:
         raise OutputError(f"band {band!r} has no width to judge the spread against")
     bias, core, vreg = values.T * 1e3
     return {
