@@ -4,6 +4,8 @@ from __future__ import annotations
 
 import math
 
+import numpy as np
+
 
 class HandCalcError(ValueError):
     """A figure that is further from its hand calculation than allowed, or that cannot be compared."""
@@ -27,3 +29,58 @@ def agree(name: str, simulated: float, hand: float, tolerance: float) -> str:
     if abs(difference) > tolerance:
         raise HandCalcError(line)
     return line
+
+
+def _positive(name: str, label: str, value: float):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+        raise HandCalcError(f"{name}: {label} {value!r} is not a positive finite number")
+
+
+def constant_gm_current(k: float, resistance: float, ratio: float) -> float:
+    """The square-law current of a beta multiplier, 2 (1 - 1/sqrt(m))^2 / (K R^2).
+
+    k is K = mu C_ox W/L of the diode in A/V2, resistance the resistor under the wide device in ohms, and ratio m the
+    wide device's W/L over the diode's. At that current g_m R of the diode is 2 (1 - 1/sqrt(m)).
+    """
+    _positive("constant-gm current", "K", k)
+    _positive("constant-gm current", "R", resistance)
+    _positive("constant-gm current", "m", ratio)
+    if ratio <= 1:
+        raise HandCalcError(f"constant-gm current: m {ratio} is not above 1, so the loop has no current")
+    return 2 * (1 - 1 / math.sqrt(ratio)) ** 2 / (k * resistance ** 2)
+
+
+def square_law_fit(gate_voltage, current, around: float, spread: float = 2.0) -> tuple[float, float]:
+    """K and V_th of I = K/2 (V_GS - V_th)^2 near the current around, from a saturation sweep of V_GS.
+
+    A straight line is fitted to sqrt(I) against V_GS over the points whose current lies within a factor spread of
+    around, so K is twice its slope squared and V_th where it crosses zero. The sweep must reach past both ends.
+    """
+    _positive("square-law fit", "current", around)
+    _positive("square-law fit", "spread", spread)
+    if spread <= 1:
+        raise HandCalcError(f"square-law fit: spread {spread} is not above 1")
+    voltage = np.asarray(gate_voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if voltage.ndim != 1 or voltage.shape != current.shape:
+        raise HandCalcError(f"square-law fit: {voltage.shape} gate voltages against {current.shape} currents")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise HandCalcError("square-law fit: the sweep holds a non-finite value")
+    if not np.all(np.diff(voltage) > 0):
+        raise HandCalcError("square-law fit: the gate voltage does not rise at every step")
+
+    # keep the points near the current
+    low, high = around / spread, around * spread
+    if not (current.min() < low and current.max() > high):
+        raise HandCalcError(f"square-law fit: the sweep, {current.min():.4g} to {current.max():.4g} A, "
+                            f"does not reach past {low:.4g} to {high:.4g} A")
+    kept = (current >= low) & (current <= high)
+    if np.count_nonzero(kept) < 5:
+        raise HandCalcError(f"square-law fit: {np.count_nonzero(kept)} points within {low:.4g} to {high:.4g} A, "
+                            "at least 5 are needed")
+
+    # fit the root of the current
+    slope, intercept = np.polyfit(voltage[kept], np.sqrt(current[kept]), 1)
+    if slope <= 0:
+        raise HandCalcError(f"square-law fit: sqrt(I) falls with V_GS ({slope:.4g} sqrt(A)/V)")
+    return float(2 * slope ** 2), float(-intercept / slope)
