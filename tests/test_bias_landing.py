@@ -143,6 +143,7 @@ def test_echoed_points_read_back():
     (LOG.replace(echo(27, 3.3), echo(27, 3.3).replace("1.301e+00", "inf")), "non-finite"),
     (LOG.replace(echo(27, 3.3), echo(27, 3.3).replace(" 3.2e-06", "")), "no operating point at 27 C 3.3 V"),
     (LOG + echo(27, 3.3, ("1.4", "1.206", "2.451", "3.2e-06")), "printed twice"),
+    (LOG.replace("landing.point 27 3.3 ", "landing.point 27 3.3x "), "cannot read"),
 ])
 def test_garbled_echo_fails(log, message):
     print("refused:", message)
@@ -254,3 +255,8 @@ def test_summary_counts_a_point_without_band_as_the_worst():
     print(text)
     assert "inside the band at 0 of 2 points" in text
     assert "farthest outside inf mV (fs, -40 C, 3.0 V)" in text
+
+
+def test_summary_of_no_points_fails():
+    with pytest.raises(OutputError, match="no points"):
+        bias_landing.summary([])

@@ -125,8 +125,8 @@ def read_delivered(log, temperatures=TEMPERATURES, supplies=SUPPLIES):
     """The bias's outputs at every temperature and supply, from the lines that the deck echoes."""
     points = {}
     for match in DELIVERED.finditer(log):
-        temperature, supply = int(match.group(1)), float(match.group(2))
         try:
+            temperature, supply = int(match.group(1)), float(match.group(2))
             values = [float(word) for word in match.groups()[2:]]
         except ValueError:
             raise OutputError(f"cannot read {match.group(0).strip()!r}") from None
@@ -196,6 +196,8 @@ def format_landing(point):
 
 
 def summary(points):
+    if not points:
+        raise OutputError("no points to judge")
     inside = sum(point.outside_mv == 0 for point in points)
     met = sum(point.span_db >= neg_corners.SPAN_MIN_DB and point.error_db <= neg_corners.ERROR_MAX_DB
               for point in points)
