@@ -89,10 +89,10 @@ def test_wells_of_two_nets_keep_their_distance(views):
     check_wells(views.cell)
 
 
-def test_rings_of_the_mirrors_and_stack_are_declared(views):
+def test_rings_of_the_mirrors_and_stacks_are_declared(views):
     cell = views.cell
     ringed = {part.prefix: part for part in SIZING.parts() if isinstance(part.primitive, (Mirror, TriodeStack))}
-    assert {name.split(".")[0] for name in cell.rings} == set(ringed) == {"MP", "MN", "RS"}
+    assert {name.split(".")[0] for name in cell.rings} == set(ringed) == {"MP", "MN", "RS", "RC"}
 
     # check each part's gates against its declaration
     for prefix, part in ringed.items():
