@@ -14,11 +14,15 @@ import numpy as np
 from segdblin import measure
 from segdblin.benches.generator import converter
 from segdblin.blocks.bias import BiasSizing, bias_subcircuit
+from segdblin.devices import Mosfet
+from segdblin.layout.mirror import Mirror
+from segdblin.layout.stack import TriodeStack
 from segdblin.blocks.neg import WINDOW, neg_subcircuit
 from segdblin.blocks.rail import rail_subcircuit
 from segdblin.ngspice import ONE_THREAD, OutputError, RunError, library_path, parse_table, run_deck
 from segdblin.study import neg_corners
 from segdblin.study.neg_corners import CORNERS, TEMPERATURES
+from segdblin.units import um
 
 SUPPLIES = (3.0, 3.3, 3.6)
 OFFSET = (-0.25, 0.25)
@@ -29,7 +33,39 @@ DELIVERED = re.compile(r"^landing\.point (-?\d+) (\S+) (\S+) (\S+) (\S+) (\S+)\s
 
 # the probe's design, on the V_bias offsets of this study
 SIZING = dataclasses.replace(neg_corners.ATTEMPTS[-1], bias_low=OFFSET[0], bias_high=OFFSET[1])
+DELIVERED_ONLY = dataclasses.replace(SIZING, bias_low=0.0, bias_high=0.0)
 SAVED = tuple(name if name != "v(vbias)" else "v(voff)" for name in neg_corners.columns(SIZING))
+
+
+@dataclasses.dataclass(frozen=True)
+class OnVss(BiasSizing):
+    """The core voltage diode MC with its source on VSS and no stack under it, as attempts b1 and b2 drew it."""
+
+    def parts(self):
+        return [dataclasses.replace(part, nets={**part.nets, "S": "VSS"}) if part.prefix == "MC" else part
+                for part in super().parts() if part.prefix != "RC"]
+
+
+@dataclasses.dataclass(frozen=True)
+class Attempt:
+    name: str
+    change: str
+    sizing: BiasSizing
+
+
+# list the sizing attempts, oldest first, with the design last
+ATTEMPTS = (
+    Attempt("b1", "V_bias fed by the PMOS branch alone, VCORE from a 2/2 um diode on VSS, IREF one unit of MP",
+            OnVss(source=Mirror(Mosfet("pfet_g5v0d10v5", um(2), um(8), 2), (2, 2, 6, 4, 1)),
+                  core=Mosfet("nfet_g5v0d10v5", um(2), um(2), 1))),
+    Attempt("b2", "IREF two units; MC, MQ and the core stack searched against the chain's figures at 3.3 V",
+            OnVss(source=Mirror(Mosfet("pfet_g5v0d10v5", um(2), um(8), 2), (2, 2, 6, 4, 2)),
+                  core=Mosfet("nfet_g5v0d10v5", um(2.03), um(2), 1),
+                  branch=Mosfet("pfet_g5v0d10v5", um(0.42), um(3.86), 1),
+                  resistor=TriodeStack(Mosfet("nfet_g5v0d10v5", um(1.5), um(1.875)), 2))),
+    Attempt("b3", "VCORE from an 8/2 um diode over the triode stack RC, so that it is nearly flat in temperature",
+            BiasSizing()),
+)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -71,10 +107,10 @@ def symmetry_db(control, yx, centre=CENTRE):
     return float((level[0] - mid) - (mid - level[-1]))
 
 
-def deck(corner, sizing=BiasSizing(), temperatures=TEMPERATURES, supplies=SUPPLIES):
+def deck(corner, sizing=BiasSizing(), temperatures=TEMPERATURES, supplies=SUPPLIES, grid=SIZING):
     """The bias, the rail, the NEG and the probe's converter, with V_bias the bias's output plus a swept offset."""
-    control = SIZING.control_points()
-    offsets = SIZING.bias_points()
+    control = grid.control_points()
+    offsets = grid.bias_points()
     lines = [
         f"Bias landing, {corner}",
         f".lib {library_path()} {corner}",
@@ -142,16 +178,16 @@ def read_delivered(log, temperatures=TEMPERATURES, supplies=SUPPLIES):
     return points
 
 
-def land(table, corner, temperature, supply, delivered):
+def land(table, corner, temperature, supply, delivered, grid=SIZING):
     """The band around the delivered V_bias, and span, error and symmetry at it."""
-    control = SIZING.control_points()
-    offsets = SIZING.bias_points()
+    control = grid.control_points()
+    offsets = grid.bias_points()
     if not np.allclose(table["v(voff)"], np.repeat(offsets, control.size), atol=1e-6):
         raise OutputError(f"{corner} {temperature} C {supply:.1f} V: offset sweep does not match the deck")
     if not np.allclose(table["v(vctrl)"], np.tile(control, offsets.size), atol=1e-6):
         raise OutputError(f"{corner} {temperature} C {supply:.1f} V: control sweep does not match the deck")
     renamed = {("v(vbias)" if name == "v(voff)" else name): values for name, values in table.items()}
-    point = neg_corners.evaluate(renamed, SIZING, corner, temperature, supply)
+    point = neg_corners.evaluate(renamed, grid, corner, temperature, supply)
     bias, core, vreg, current = delivered
     band = (point.band[0] + bias, point.band[1] + bias) if point.band else ()
 
@@ -164,20 +200,20 @@ def land(table, corner, temperature, supply, delivered):
                    measure.error_db(control, cpn), symmetry_db(control, yx), current * 1e6)
 
 
-def run_corner(corner, root, sizing=BiasSizing(), temperatures=TEMPERATURES, supplies=SUPPLIES):
+def run_corner(corner, root, sizing=BiasSizing(), temperatures=TEMPERATURES, supplies=SUPPLIES, grid=SIZING):
     folder = root / corner
     folder.mkdir(parents=True, exist_ok=True)
     for temperature in temperatures:
         for supply in supplies:
             (folder / neg_corners.table_name(temperature, supply)).unlink(missing_ok=True)
-    log = run_deck(folder, "landing.sp", deck(corner, sizing, temperatures, supplies), "landing.end")
+    log = run_deck(folder, "landing.sp", deck(corner, sizing, temperatures, supplies, grid), "landing.end")
     delivered = read_delivered(log, temperatures, supplies)
-    rows = SIZING.control_points().size * SIZING.bias_points().size
+    rows = grid.control_points().size * grid.bias_points().size
     landings = []
     for temperature in temperatures:
         for supply in supplies:
             table = parse_table(folder / neg_corners.table_name(temperature, supply), rows, list(SAVED))
-            landings.append(land(table, corner, temperature, supply, delivered[(temperature, supply)]))
+            landings.append(land(table, corner, temperature, supply, delivered[(temperature, supply)], grid))
     return landings
 
 
@@ -208,23 +244,59 @@ def summary(points):
             f"worst error {max(point.error_db for point in points):.3f} dB")
 
 
+def attempt_line(attempt, points):
+    """One attempt's figures at the delivered V_bias over its points."""
+    met = sum(point.span_db >= neg_corners.SPAN_MIN_DB and point.error_db <= neg_corners.ERROR_MAX_DB
+              and point.vreg_v <= neg_corners.RAIL_MAX_V for point in points)
+    return (f"{attempt.name}: met at {met} of {len(points)} points, worst error "
+            f"{max(point.error_db for point in points):.3f} dB, least span {min(point.span_db for point in points):.2f} dB, "
+            f"highest V_reg {max(point.vreg_v for point in points):.3f} V, VCORE "
+            f"{min(point.core_v for point in points):.3f} to {max(point.core_v for point in points):.3f} V")
+
+
+def run_all(corners, run):
+    """Run each corner, two at a time, and return their points in order."""
+    def one(corner):
+        print(f"bias_landing {corner}: running", flush=True)
+        points = run(corner)
+        print(f"bias_landing {corner}: finished", flush=True)
+        return points
+
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        return [point for each in pool.map(one, corners) for point in each]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m segdblin.study.bias_landing")
     parser.add_argument("--out", default="build/study/bias_landing", type=pathlib.Path)
     parser.add_argument("--corner", action="append", choices=CORNERS, help="run only this corner (repeatable)")
+    parser.add_argument("--attempts", action="store_true",
+                        help="run every attempt at 3.3 V at its delivered V_bias only, without the band")
     arguments = parser.parse_args(argv)
     corners = arguments.corner or list(CORNERS)
     started = time.monotonic()
 
-    def one(corner):
-        print(f"bias_landing {corner}: running", flush=True)
-        points = run_corner(corner, arguments.out)
-        print(f"bias_landing {corner}: finished", flush=True)
-        return points
+    # compare the attempts at 3.3 V
+    if arguments.attempts:
+        lines = []
+        for attempt in ATTEMPTS:
+            print(f"attempt {attempt.name}: {attempt.change}", flush=True)
+            folder = arguments.out / "attempts" / attempt.name
+            try:
+                points = run_all(corners, lambda corner: run_corner(corner, folder, attempt.sizing, supplies=(3.3,),
+                                                                    grid=DELIVERED_ONLY))
+            except (RunError, OutputError) as error:
+                print(f"bias_landing: {error}", file=sys.stderr)
+                return 1
+            lines.append(attempt_line(attempt, points))
+            print(lines[-1], flush=True)
+        (arguments.out / "attempts.txt").write_text("\n".join(lines) + "\n")
+        print(f"bias_landing: {time.monotonic() - started:.0f} s")
+        return 0
 
+    # land the design at every point
     try:
-        with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-            points = [point for each in pool.map(one, corners) for point in each]
+        points = run_all(corners, lambda corner: run_corner(corner, arguments.out))
     except (RunError, OutputError) as error:
         print(f"bias_landing: {error}", file=sys.stderr)
         return 1
