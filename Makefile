@@ -7,7 +7,7 @@ export OMP_NUM_THREADS := 1
 
 SOURCES := $(shell find segdblin -name '*.py') pyproject.toml
 
-.PHONY: all build rings test signoff fault-checks neg-bench study rail-study clean
+.PHONY: all build rings test signoff fault-checks neg-bench study rail-study bias-study clean
 
 all: build
 
@@ -51,6 +51,12 @@ rail-study: $(VENV)/installed
 	$(PYTHON) -m segdblin.study.rail_mismatch --cost --out build/study/rail_mismatch
 	$(PYTHON) -m segdblin.study.rail_rejection --out build/study/rail_rejection
 	$(PYTHON) -m segdblin.study.rail_ports --out build/study/rail_ports
+
+# the studies exit with 2 when the bias misses the band or its spread is wider, which is a result and not a failure
+bias-study: $(VENV)/installed
+	$(PYTHON) -m segdblin.study.bias_landing --attempts --out build/study/bias_landing
+	$(PYTHON) -m segdblin.study.bias_landing --out build/study/bias_landing || [ $$? -eq 2 ]
+	$(PYTHON) -m segdblin.study.bias_mismatch --out build/study/bias_mismatch || [ $$? -eq 2 ]
 
 # sizing study, steps 1 and 2
 study: $(VENV)/installed

@@ -21,7 +21,7 @@ Findings
      - V_reg is a core voltage plus the V_SG of a pfet_g5v0d10v5 diode matched to M3, and M3 to M5 sit in an n-well tied to V_reg.
      - blocks span and error
      - ``tests/test_build.py::test_neg_topology`` (M3's well on VREG); a schematic probe of the NEG and converter at fs, 125 °C and sf, -40 °C at 3.0 and 3.6 V on the real rail; the gain bench at every corner
-     - M3's well is tied to VREG in ``neg``. ``python -m segdblin.study.neg_corners --rail`` ran the probe on the library's rail at every corner and temperature at 3.0, 3.3 and 3.6 V (commit b49149b, ``doc/rail.rst``). All 45 points meet the generator's budget, and every V_bias band is within one 10 mV step of the ideal follower's. The gain bench is not built yet.
+     - M3's well is tied to VREG in ``neg``. ``python -m segdblin.study.neg_corners --rail`` ran the probe on the library's rail at every corner and temperature at 3.0, 3.3 and 3.6 V (commit b49149b, ``doc/rail.rst``). All 45 points meet the generator's budget, and every V_bias band is within one 10 mV step of the ideal follower's. With the bias in place of the ideal core voltage, reference current and V_bias, the span stays at 12.16 dB or more at all 45 points, but the error reaches 0.889 dB, because V_bias lands outside the band at 34 of them (``python -m segdblin.study.bias_landing`` on commit 065ab38, ``doc/bias.rst``). The gain bench is not built yet.
    * - R2
      - A native follower cannot hold the rail at 3.0 V when cold. nfet_03v3_nvt with its body on VSS has 0.35 to 0.46 V of threshold at 2.4 V of source voltage, so at fs or ss, -40 °C and 3.0 V its gate would need 2.9 to 3.08 V.
      - The rail is a regulator with a pfet_g5v0d10v5 pass device and an error amplifier, and V_reg stays at or below 2.6 V at every corner.
@@ -106,7 +106,7 @@ Findings
      - A fallback holds V_yx,mid² = V_yx,lo V_yx,hi with three replicas. Chosen by that condition alone, V_bias lands in the band at 14 of 15 points (fs, 125 °C 10 mV above it), with errors of 0.23 to 0.38 dB.
      - the fallback as first written would not save the gain law at sf and fs
      - the bias issue's 45-point run, which prints the symmetry figure (lo to centre minus centre to hi, in dB) beside V_bias and the band at every point
-     - not built yet
+     - not met: ``python -m segdblin.study.bias_landing`` prints the figure at all 45 points (commit 065ab38, ``doc/bias.rst``). On the constant-gm bias it runs from -2.67 dB (fs, -40 °C, V_bias 120 mV below the band) to +1.93 dB (sf, 125 °C), and is within 0.52 dB at the 11 points where V_bias lies inside the band. ``doc/bias.rst`` gives the figures that the three-replica servo would need
    * - R16
      - The error budget left the two Gilbert cells less than they add. At fs the drawn generator has 0.344 dB of V_cpn error, and two cells each adding up to 0.16 dB give 2 × (0.344 + 0.16) = 1.01 dB, with nothing left for layout, supply or the bias landing off its best value.
      - V_cpn within 0.35 dB at the delivered bias, at most 0.1 dB added by each cell, and 0.1 dB for layout, supply and the bias landing.
@@ -118,7 +118,7 @@ Findings
      - The plan gives the drawn NEG's slope (-1.21 to -1.33 mV/K) and the 10 mV bands at sf, -40 °C and fs, 125 °C.
      - blocks the error row at both temperature ends
      - the bias issue's 45-point run of V_bias against the band
-     - not built yet
+     - not met: the run exists (``python -m segdblin.study.bias_landing`` on commit 065ab38, ``doc/bias.rst``). At tt and 3.3 V the bias gives 1.275, 1.216 and 1.113 V at -40, 27 and 125 °C, 40 mV below the band when cold and 10 mV above it when hot, so its slope (-0.98 mV/K) is still short of the NEG's, and the corners miss by more
    * - R18
      - The three-replica fallback needs absolute copies of the window voltages that nothing in the block provides. The symmetry figure moves 35.6 dB/V with the centre copy, so a centre copy 10 mV off moves V_bias 13 mV. Copies taken from V_reg would be 7.6 % off at sf, -40 °C (1.28 dB of gain error) and 9.4 % off at fs, 125 °C (1.58 dB).
      - The fallback includes a reference within 1 % over PVT and one resistor string for the three copies.

@@ -247,7 +247,7 @@ M1 (bias) and M2 (control) are nfet_g5v0d10v5 devices with their bodies on VSS. 
      - 2.0 µm
      - 2
 
-The sizes and the control window, 1.38 to 2.23 V, come from the corner probe in ``neg_probe.rst``, which sized the NEG together with its converter for an ideal V_bias at every corner and temperature. The probe on the library's rail at 3.0, 3.3 and 3.6 V kept them (``rail.rst``), and they will be revisited when the bias is built.
+The sizes and the control window, 1.38 to 2.23 V, come from the corner probe in ``neg_probe.rst``, which sized the NEG together with its converter for an ideal V_bias at every corner and temperature. The probe on the library's rail at 3.0, 3.3 and 3.6 V kept them (``rail.rst``). With the bias in place V_bias misses the band at most points (``bias.rst``).
 
 ``make neg-bench`` runs ``benches/neg.sp`` at tt and 27 °C through ``python -m segdblin.benches.neg``, with VREG held at 2.380 V and V_bias at 1.24 V. Its log in ``build/bench/neg/neg.log`` holds V_yx against V_ctrl from 0.6 to 3.0 V in 5 mV steps, and it prints the figures of V_yx over the window: ``span_db = 13.3646``, ``error_db = 0.276299`` and ``slope_db_per_v = -16.3726``. The same deck runs at any corner, on the schematic or on the extracted cell, with ``signoff sim signoff/dblin_vga.toml neg --corner ss``. In sign-off it is judged at tt only, by the rows ``neg_vyx_span`` and ``neg_vyx_error``, because its rail and V_bias are the tt values. The layout stacks M1, M2 and M3 from the bottom, with each port on a met3 trunk at the right edge.
 
@@ -265,9 +265,9 @@ Each port is labelled on its met2 track. CL, CC, CG and CN sit side by side in t
 Constant-gm bias
 ----------------
 
-``BiasSizing`` in ``segdblin/blocks/bias.py`` draws the cell ``bias``, a beta multiplier whose resistor is the triode stack RS, with the temperature branch that sets V_bias. Its ports are VDD, VSS, VBIAS, VCORE and IREF. It is laid out by the same ``two_row_layout`` as the rail, without MiM arrays: the NMOS mirror MN and the stack RS sit in the lower row, and the PMOS mirror MP and the single devices MM, MC, MR, MQ, MB, MU and MK in the upper row. MR and MQ have their n-well on MRS and the other n-wells are on VDD. The cell is 346.615 by 20.74 µm (7189 µm²). The upper row sets its width, and MP, 32 gates of 8 µm with its dummies, is 267 µm of it.
+``BiasSizing`` in ``segdblin/blocks/bias.py`` draws the cell ``bias``, a beta multiplier whose resistor is the triode stack RS, with the core voltage branch over the stack RC and the temperature branch that sets V_bias (``bias.rst``). Its ports are VDD, VSS, VBIAS, VCORE and IREF. It is laid out by the same ``two_row_layout`` as the rail, without MiM arrays: the NMOS mirror MN and the stacks RS and RC sit in the lower row, and the PMOS mirror MP and the single devices MM, MC, MR, MQ, MB, MU and MK in the upper row. MR and MQ have their n-well on MRS and the other n-wells are on VDD. The cell is 363.805 by 23.945 µm (8711 µm²).
 
-``tests/test_bias_layout.py`` checks that every port is labelled on metal of its own net, that the netlist holds each part's devices at their model, W and L, dummies included, that the GDS holds one gate for each of them, that the n-wells are on VDD and MRS and keep their distance, and that the rings of MP, MN and RS are declared for each of their gates and pass the ring check.
+``tests/test_bias_layout.py`` checks that every port is labelled on metal of its own net, that the netlist holds each part's devices at their model, W and L, dummies included, that the GDS holds one gate for each of them, that the n-wells are on VDD and MRS and keep their distance, and that the rings of MP, MN, RS and RC are declared for each of their gates and pass the ring check. ``tests/test_bias_handcalc.py`` compares the core current with the square-law constant-gm current from K of one MN unit and the stack's resistance, and ``tests/test_bias_ports.py`` holds IREF and VCORE over the supply to the rail's port table, which they miss today (``bias.rst``).
 
 Sizing study
 ------------
