@@ -1,0 +1,252 @@
+"""Biased generator bench"""
+
+import argparse
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+from .. import measure, settle
+from ..blocks.bias import bias_subcircuit
+from ..blocks.neg import neg_subcircuit
+from ..blocks.rail import rail_subcircuit
+from ..ngspice import ONE_THREAD, OutputError, RunError, library_path, parse_table, run_deck
+from .generator import CONTROL_WINDOW, converter, load
+
+SUPPLY_REFERENCE = 3.3
+CONTROL_STEP_V = 0.01
+RAMP_S = 100e-6
+RECORD_S = 30e-6
+RAMP_STEP_S = 200e-9
+SETTLE_TOLERANCE = 0.01
+ANALYSES = ("sweep", "ramp")
+
+# V_ctrl at 0 V and at the window's low end
+CONTROLS = ("zero", "lo")
+LEVELS = {"zero": 0.0, "lo": CONTROL_WINDOW[0]}
+
+POINT = ("v(vbias)", "v(core)", "v(vreg)", "i(vbiassupply)")
+POINT_LINE = re.compile(r"^biased\.point\s+(\S+)(.*)$", re.M)
+SWEPT = ["v(vcn)", "v(vcp)", "v(vctrl)"]
+RECORDED = ["v(vbias)", "v(core)", "v(vreg)", "v(vdd)"]
+SETTLED = RECORDED[:3]
+
+
+@dataclasses.dataclass(frozen=True)
+class Run:
+    corner: str
+    temperature: int
+    supply: float
+
+
+def controls_of(analyses) -> tuple[str, ...]:
+    """The V_ctrl levels whose operating point the analyses need."""
+    needed = {"lo"} | ({"zero"} if "ramp" in analyses else set())
+    return tuple(control for control in CONTROLS if control in needed)
+
+
+def sweep_levels() -> np.ndarray:
+    low, high = CONTROL_WINDOW
+    count = round((high - low) / CONTROL_STEP_V) + 1
+    return np.round(low + CONTROL_STEP_V * np.arange(count), 6)
+
+
+def pwl(points) -> str:
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def deck(run: Run, models: list[str], analyses=ANALYSES) -> str:
+    """One deck: the operating point at each V_ctrl that the analyses need, then the ramp there and the sweep."""
+    low, high = CONTROL_WINDOW
+    lines = [
+        f"Biased generator bench, {run.corner}, {run.temperature} C, {run.supply:.2f} V",
+        *models,
+        converter(),
+        f"VDD vdd 0 dc {run.supply:g} pwl({pwl([(0, 0), (RAMP_S, run.supply)])})",
+        "VBIASSUPPLY vdd vdd_bias 0",
+        "XBIAS vdd_bias 0 vbias core iref bias",
+        "XRAIL vdd 0 core iref vreg rail",
+        f"VCTRL vctrl 0 {low:g}",
+        *load("vreg"),
+        "",
+        ".control",
+        ONE_THREAD,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"option temp={run.temperature}",
+    ]
+    for control in controls_of(analyses):
+        lines += [
+            "",
+            f"* V_ctrl {LEVELS[control]:g} V",
+            f"alter VCTRL {LEVELS[control]:g}",
+            "op",
+            f'echo "biased.point {control} $&v(vbias) $&v(core) $&v(vreg) $&i(vbiassupply)"',
+        ]
+        if "ramp" in analyses:
+            lines += [f"tran 20n {RAMP_S + RECORD_S:g} 0 {RAMP_STEP_S:g}",
+                      f"wrdata ramp_{control}.txt {' '.join(RECORDED)}"]
+    if "sweep" in analyses:
+        lines += ["", "* control window", f"dc VCTRL {low:g} {high:g} {CONTROL_STEP_V:g}",
+                  f"wrdata sweep.txt {' '.join(SWEPT)}"]
+    lines += ["", "echo biased.end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def own_models(run: Run) -> list[str]:
+    return [f".lib {library_path()} {run.corner}", ".option rshunt=1e12",
+            neg_subcircuit().text(), rail_subcircuit().text(), bias_subcircuit().text()]
+
+
+def signoff_models() -> list[str]:
+    return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+
+
+@dataclasses.dataclass(frozen=True)
+class Figures:
+    """The figures of the analyses that were run; the others are None."""
+
+    span_db: float | None = None
+    error_db: float | None = None
+    bias_ua: float | None = None
+    vbias_v: float | None = None
+    core_v: float | None = None
+    startup_us: float | None = None
+
+
+def read_points(log: str, controls) -> dict[str, dict[str, float]]:
+    """The operating point at each V_ctrl in controls, from the lines that the deck echoes."""
+    points = {}
+    for match in POINT_LINE.finditer(log):
+        control, words = match.group(1), match.group(2).split()
+        line = match.group(0).strip()
+        if control not in controls:
+            raise OutputError(f"operating point at an unknown V_ctrl {control!r}")
+        if control in points:
+            raise OutputError(f"operating point at V_ctrl,{control} printed twice")
+        if len(words) != len(POINT):
+            raise OutputError(f"{len(words)} values in {line!r}, expected {len(POINT)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise OutputError(f"cannot read {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise OutputError(f"non-finite value in {line!r}")
+        points[control] = dict(zip(POINT, values))
+    missing = [control for control in controls if control not in points]
+    if missing:
+        raise OutputError(f"no operating point at V_ctrl {', '.join(missing)}")
+    return points
+
+
+def sweep_figures(folder: pathlib.Path) -> dict[str, float]:
+    """Span and dB error of V_cpn over the window, from the sweep's table."""
+    levels = sweep_levels()
+    table = parse_table(folder / "sweep.txt", levels.size, SWEPT)
+    if not np.allclose(table["v(vctrl)"], levels, rtol=0, atol=1e-6):
+        raise OutputError(f"{folder / 'sweep.txt'}: V_ctrl is not the window from {levels[0]:g} to "
+                          f"{levels[-1]:g} V in {CONTROL_STEP_V * 1e3:g} mV steps")
+    cpn = table["v(vcn)"] - table["v(vcp)"]
+    try:
+        return {"span_db": measure.span_db(levels, cpn), "error_db": measure.error_db(levels, cpn)}
+    except ValueError as error:
+        raise OutputError(f"{folder / 'sweep.txt'}: V_cpn: {error}") from None
+
+
+def startup_time(folder: pathlib.Path, points: dict[str, dict[str, float]]) -> float:
+    """The worst settling time after the ramp, over V_ctrl and the three nodes, each to its operating point."""
+    times = []
+    for control in CONTROLS:
+        ramp = parse_table(folder / f"ramp_{control}.txt", None, RECORDED, scale="time")
+        for node in SETTLED:
+            try:
+                times.append(settle.settle_time(ramp["time"], ramp[node], RAMP_S, SETTLE_TOLERANCE,
+                                                final=points[control][node]))
+            except ValueError as error:
+                raise OutputError(f"{node} at V_ctrl {LEVELS[control]:g} V after the ramp: {error}") from None
+    return max(times)
+
+
+def figures(folder: pathlib.Path, log: str, analyses=ANALYSES) -> Figures:
+    """The bench's figures from the log and the tables that one deck wrote."""
+    points = read_points(log, controls_of(analyses))
+    result = Figures()
+    if "sweep" in analyses:
+        low = points["lo"]
+        result = dataclasses.replace(result, **sweep_figures(folder), bias_ua=low["i(vbiassupply)"] * 1e6,
+                                     vbias_v=low["v(vbias)"], core_v=low["v(core)"])
+    if "ramp" in analyses:
+        result = dataclasses.replace(result, startup_us=startup_time(folder, points) * 1e6)
+    return result
+
+
+def run_bench(run: Run, folder: pathlib.Path, models: list[str], analyses=ANALYSES) -> Figures:
+    folder = pathlib.Path(folder)
+    for name in ["sweep.txt", *(f"ramp_{control}.txt" for control in CONTROLS)]:
+        (folder / name).unlink(missing_ok=True)
+    log = run_deck(folder, "biased.sp", deck(run, models, analyses), "biased.end")
+    return figures(folder, log, analyses)
+
+
+def print_figures(result: Figures):
+    for field in dataclasses.fields(result):
+        value = getattr(result, field.name)
+        if value is not None:
+            print(f"{field.name} = {value:.6g}", flush=True)
+
+
+def analyses_of(text: str) -> tuple[str, ...]:
+    chosen = tuple(word for word in text.split(",") if word)
+    unknown = [word for word in chosen if word not in ANALYSES]
+    if unknown or not chosen:
+        raise argparse.ArgumentTypeError(f"analyses: expected some of {', '.join(ANALYSES)}, got {text!r}")
+    return chosen
+
+
+def signoff_bench(analyses=ANALYSES) -> int:
+    names = ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"biased bench: {', '.join(missing)} not set; --signoff runs under signoff", file=sys.stderr)
+        return 1
+    try:
+        run = Run(os.environ["SIGNOFF_PROCESS"], int(float(os.environ["SIGNOFF_TEMP"])),
+                  float(os.environ["SIGNOFF_VDD"]))
+        result = run_bench(run, pathlib.Path(os.environ["SIGNOFF_DIR"]), signoff_models(), analyses)
+    except (RunError, OutputError, ValueError) as error:
+        print(f"biased bench: {error}", file=sys.stderr)
+        return 1
+    print_figures(result)
+    return 0
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m segdblin.benches.biased")
+    parser.add_argument("--signoff", action="store_true", help="run under signoff, on the netlists it gives")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=int, default=27)
+    parser.add_argument("--vdd", type=float, default=SUPPLY_REFERENCE)
+    parser.add_argument("--out", default="build/bench/biased", type=pathlib.Path)
+    parser.add_argument("--analyses", default=",".join(ANALYSES), type=analyses_of,
+                        help="comma-separated, of sweep and ramp")
+    arguments = parser.parse_args(argv)
+    if arguments.signoff:
+        return signoff_bench(arguments.analyses)
+
+    # run on the library's own netlists
+    run = Run(arguments.corner, arguments.temp, arguments.vdd)
+    try:
+        result = run_bench(run, arguments.out, own_models(run), arguments.analyses)
+    except (RunError, OutputError, ValueError) as error:
+        print(f"biased bench: {error}", file=sys.stderr)
+        return 1
+    print_figures(result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
