@@ -10,9 +10,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from segdblin import measure
 from segdblin.benches import biased
 from segdblin.blocks.bias import bias_subcircuit
-from segdblin.ngspice import ONE_THREAD, OutputError, run_deck
+from segdblin.ngspice import ONE_THREAD, OutputError, parse_table, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "biased"
@@ -134,10 +135,10 @@ def test_missing_or_garbled_table_fails(tmp_path, name):
         biased.figures(folder, good_log())
 
 
-def test_sweep_with_a_row_missing_fails(tmp_path):
+def test_sweep_that_ends_before_the_last_hold_fails(tmp_path):
     folder = case(tmp_path, {"sweep.txt": "sweep_short.txt"})
-    print("a sweep of 85 rows")
-    with pytest.raises(OutputError, match="85 rows, expected 86"):
+    print("a sweep that stops halfway through the last hold")
+    with pytest.raises(OutputError, match="before the last hold ends"):
         biased.figures(folder, SWEEP_LOG, ("sweep",))
 
 
@@ -178,7 +179,8 @@ def test_deck_has_no_ideal_source_but_vdd_and_v_ctrl():
     assert [name for name, _ in sources] == ["VDD", "VBIASSUPPLY", "VCTRL"]
     assert dict(sources)["VBIASSUPPLY"] == "vdd vdd_bias 0"
     for line in ("VDD vdd 0 dc 3.3 pwl(0 0 0.0001 3.3)", "XBIAS vdd_bias 0 vbias core iref bias",
-                 "XRAIL vdd 0 core iref vreg rail", "VCTRL vctrl 0 1.38", "XNEG vreg 0 vctrl vbias vx vy neg",
+                 "XRAIL vdd 0 core iref vreg rail", "VCTRL vctrl 0 dc 1.38 pwl(0 1.38 1 1.38)",
+                 "XNEG vreg 0 vctrl vbias vx vy neg",
                  "XCONVERTER vreg 0 vx vy vcn vcp converter"):
         assert line in circuit.splitlines()
 
@@ -226,17 +228,38 @@ def typical(tmp_path_factory):
 
 
 def test_span_and_error_against_the_table(typical):
-    # read the table with numpy alone and fit the line again
+    # pick the rows at the hold ends with numpy alone and fit the line again
     result, folder = typical
     table = np.loadtxt(folder / "sweep.txt", skiprows=1)
-    control, level = table[:, 3], 20 * np.log10(table[:, 1] - table[:, 2])
+    ends = biased.HOLD_S * np.arange(1, 87)
+    rows = [int(np.argmin(np.abs(table[:, 0] - end))) for end in ends]
+    assert np.allclose(table[rows, 0], ends, rtol=0, atol=1e-12), "the transient does not stop at every hold end"
+    control, level = table[rows, 3], 20 * np.log10(table[rows, 1] - table[rows, 2])
     slope, intercept = np.polyfit(control, level, 1)
     error = np.abs(level - (slope * control + intercept)).max()
     span = level[np.argmin(control)] - level[np.argmax(control)]
     print(f"span {result.span_db:.4f} dB, again {span:.4f} dB; error {result.error_db:.4f} dB, again {error:.4f} dB")
-    assert table.shape == (86, 4)
     assert result.span_db == pytest.approx(span, abs=1e-6)
     assert result.error_db == pytest.approx(error, abs=1e-6)
+
+
+def test_staircase_against_a_dc_sweep(typical, tmp_path):
+    # sweep the same window as a dc analysis on the same deck, which the staircase stands in for
+    result, _ = typical
+    text = biased.deck(TYPICAL, biased.own_models(TYPICAL), ("sweep",))
+    start = text.index("* control window")
+    low, high = biased.CONTROL_WINDOW
+    text = text[:start] + f"dc VCTRL {low:g} {high:g} {biased.CONTROL_STEP_V:g}\nwrdata dc.txt v(vcn) v(vcp)\n" + \
+        text[text.index("echo biased.end"):]
+    run_deck(tmp_path, "dc.sp", text, "biased.end")
+    table = parse_table(tmp_path / "dc.txt", 86, ["v(vcn)", "v(vcp)"])
+    levels = biased.sweep_levels()
+    cpn = table["v(vcn)"] - table["v(vcp)"]
+    span, error = measure.span_db(levels, cpn), measure.error_db(levels, cpn)
+    print(f"staircase: span {result.span_db:.4f} dB, error {result.error_db:.4f} dB; "
+          f"dc: span {span:.4f} dB, error {error:.4f} dB")
+    assert result.span_db == pytest.approx(span, abs=0.01)
+    assert result.error_db == pytest.approx(error, abs=0.005)
 
 
 def test_bias_current_against_its_branches(typical, tmp_path):

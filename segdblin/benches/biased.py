@@ -19,6 +19,10 @@ from .generator import CONTROL_WINDOW, converter, load
 
 SUPPLY_REFERENCE = 3.3
 CONTROL_STEP_V = 0.01
+# The window is swept as a staircase in a transient, each level held for HOLD_S and read at its end, because under
+# signoff's HSPICE-compatible mode a dc sweep of this circuit runs about four times longer
+HOLD_S = 2e-6
+EDGE_S = 10e-9
 RAMP_S = 100e-6
 RECORD_S = 30e-6
 RAMP_STEP_S = 200e-9
@@ -56,7 +60,19 @@ def sweep_levels() -> np.ndarray:
 
 
 def pwl(points) -> str:
-    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+
+
+def staircase(levels) -> list[tuple[float, float]]:
+    """V_ctrl at each level from one edge to the next, so that every hold ends on a breakpoint."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        points += [(index * HOLD_S, levels[index - 1]), (index * HOLD_S + EDGE_S, levels[index])]
+    return points + [(len(levels) * HOLD_S, levels[-1])]
+
+
+def hold_ends(count: int) -> np.ndarray:
+    return HOLD_S * np.arange(1, count + 1)
 
 
 def deck(run: Run, models: list[str], analyses=ANALYSES) -> str:
@@ -70,7 +86,7 @@ def deck(run: Run, models: list[str], analyses=ANALYSES) -> str:
         "VBIASSUPPLY vdd vdd_bias 0",
         "XBIAS vdd_bias 0 vbias core iref bias",
         "XRAIL vdd 0 core iref vreg rail",
-        f"VCTRL vctrl 0 {low:g}",
+        f"VCTRL vctrl 0 dc {low:g} pwl({pwl([(0, low), (1, low)])})",
         *load("vreg"),
         "",
         ".control",
@@ -84,6 +100,7 @@ def deck(run: Run, models: list[str], analyses=ANALYSES) -> str:
             "",
             f"* V_ctrl {LEVELS[control]:g} V",
             f"alter VCTRL {LEVELS[control]:g}",
+            f"alter @VCTRL[pwl] = [ {pwl([(0, LEVELS[control]), (1, LEVELS[control])])} ]",
             "op",
             f'echo "biased.point {control} $&v(vbias) $&v(core) $&v(vreg) $&i(vbiassupply)"',
         ]
@@ -91,8 +108,16 @@ def deck(run: Run, models: list[str], analyses=ANALYSES) -> str:
             lines += [f"tran 20n {RAMP_S + RECORD_S:g} 0 {RAMP_STEP_S:g}",
                       f"wrdata ramp_{control}.txt {' '.join(RECORDED)}"]
     if "sweep" in analyses:
-        lines += ["", "* control window", f"dc VCTRL {low:g} {high:g} {CONTROL_STEP_V:g}",
-                  f"wrdata sweep.txt {' '.join(SWEPT)}"]
+        levels = sweep_levels()
+        lines += [
+            "",
+            "* control window",
+            f"alter VCTRL {low:g}",
+            f"alter @VCTRL[pwl] = [ {pwl(staircase(levels))} ]",
+            f"alter @VDD[pwl] = [ {pwl([(0, run.supply), (1, run.supply)])} ]",
+            f"tran 100n {levels.size * HOLD_S:g} 0 {HOLD_S / 4:g}",
+            f"wrdata sweep.txt {' '.join(SWEPT)}",
+        ]
     lines += ["", "echo biased.end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -144,13 +169,20 @@ def read_points(log: str, controls) -> dict[str, dict[str, float]]:
 
 
 def sweep_figures(folder: pathlib.Path) -> dict[str, float]:
-    """Span and dB error of V_cpn over the window, from the sweep's table."""
+    """Span and dB error of V_cpn over the window, read at the end of each level's hold."""
     levels = sweep_levels()
-    table = parse_table(folder / "sweep.txt", levels.size, SWEPT)
-    if not np.allclose(table["v(vctrl)"], levels, rtol=0, atol=1e-6):
+    table = parse_table(folder / "sweep.txt", None, SWEPT, scale="time")
+    time = table["time"]
+    ends = hold_ends(levels.size)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise OutputError(f"{folder / 'sweep.txt'}: time does not rise")
+    if time[0] > 0 or time[-1] < ends[-1] * (1 - 1e-9):
+        raise OutputError(f"{folder / 'sweep.txt'}: ends at {time[-1]:g} s, before the last hold ends at {ends[-1]:g} s")
+    sampled = {name: np.interp(ends, time, table[name]) for name in SWEPT}
+    if not np.allclose(sampled["v(vctrl)"], levels, rtol=0, atol=1e-6):
         raise OutputError(f"{folder / 'sweep.txt'}: V_ctrl is not the window from {levels[0]:g} to "
                           f"{levels[-1]:g} V in {CONTROL_STEP_V * 1e3:g} mV steps")
-    cpn = table["v(vcn)"] - table["v(vcp)"]
+    cpn = sampled["v(vcn)"] - sampled["v(vcp)"]
     try:
         return {"span_db": measure.span_db(levels, cpn), "error_db": measure.error_db(levels, cpn)}
     except ValueError as error:

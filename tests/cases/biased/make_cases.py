@@ -30,6 +30,8 @@ V_CP = 0.98
 V_CPN_LOW = 0.17
 BUMP_DB = 0.5
 BUMP_AT = 1.80
+HOLD_S = 2e-6
+EDGE_S = 10e-9
 
 
 def point_line(control, values):
@@ -74,16 +76,19 @@ def ramp_table(path, control, settled=None, offsets=None):
     path.write_text(" time             v(vbias)         v(core)          v(vreg)          v(vdd)\n" + "\n".join(rows) + "\n")
 
 
-def sweep_table(path, levels=None, bump=False, drop=None):
+def sweep_table(path, levels=None, bump=False, stop=None):
+    """The staircase as the transient writes it: each level from just after its edge to the end of its hold."""
     levels = np.round(WINDOW[0] + STEP * np.arange(round((WINDOW[1] - WINDOW[0]) / STEP) + 1), 6) if levels is None else levels
     level_db = 20 * np.log10(V_CPN_LOW) - SPAN_DB * (levels - WINDOW[0]) / (WINDOW[1] - WINDOW[0])
     if bump:
         level_db = level_db + np.where(np.isclose(levels, BUMP_AT), BUMP_DB, 0.0)
     cpn = 10 ** (level_db / 20)
-    rows = [f" {x:.8e}  {V_CP + c:.8e}  {V_CP:.8e}  {x:.8e}" for x, c in zip(levels, cpn)]
-    if drop is not None:
-        rows.pop(drop)
-    path.write_text(" v-sweep         v(vcn)           v(vcp)           v(vctrl)\n" + "\n".join(rows) + "\n")
+    rows = []
+    for index, (x, c) in enumerate(zip(levels, cpn)):
+        for time in (index * HOLD_S + (EDGE_S if index else 0.0), (index + 1) * HOLD_S):
+            if stop is None or time < stop:
+                rows.append(f" {time:.8e}  {V_CP + c:.8e}  {V_CP:.8e}  {x:.8e}")
+    path.write_text(" time             v(vcn)           v(vcp)           v(vctrl)\n" + "\n".join(rows) + "\n")
 
 
 def main():
@@ -107,7 +112,7 @@ def main():
     (HERE / "point_unknown.out").write_text(log([("zero", point("zero")), ("lo", point("lo")), ("hi", point("lo"))]))
 
     # write the sweeps that must fail, and one with a bump of known error
-    sweep_table(HERE / "sweep_short.txt", drop=40)
+    sweep_table(HERE / "sweep_short.txt", stop=85.5 * HOLD_S)
     sweep_table(HERE / "sweep_off_grid.txt", levels=np.round(1.39 + STEP * np.arange(86), 6))
     sweep_table(HERE / "sweep_bump.txt", bump=True)
 
