@@ -1,5 +1,6 @@
 """Tests of the biased generator bench."""
 
+import argparse
 import os
 import re
 import shutil
@@ -194,7 +195,7 @@ def test_deck_has_no_ideal_source_but_vdd_and_v_ctrl():
 def test_analyses_option(text, chosen, written):
     print(f"--analyses {text!r}")
     if chosen is None:
-        with pytest.raises(biased.argparse.ArgumentTypeError, match="expected some of"):
+        with pytest.raises(argparse.ArgumentTypeError, match="expected some of"):
             biased.analyses_of(text)
         return
     assert biased.analyses_of(text) == chosen

@@ -1,5 +1,6 @@
 """Tests of the regulated rail bench."""
 
+import argparse
 import re
 from dataclasses import replace
 
@@ -228,7 +229,7 @@ def test_each_bench_reads_only_its_own_analyses(tmp_path, capsys):
 def test_analyses_option(text, chosen):
     print(f"--analyses {text!r}")
     if chosen is None:
-        with pytest.raises(railbench.argparse.ArgumentTypeError, match="expected some of"):
+        with pytest.raises(argparse.ArgumentTypeError, match="expected some of"):
             railbench.analyses_of(text)
     else:
         assert railbench.analyses_of(text) == chosen

@@ -1,9 +1,7 @@
 """Regulated rail bench"""
 
-import argparse
 import dataclasses
 import math
-import os
 import pathlib
 import re
 import sys
@@ -12,6 +10,8 @@ from .. import settle
 from ..blocks.neg import neg_subcircuit
 from ..blocks.rail import rail_subcircuit
 from ..ngspice import ONE_THREAD, OutputError, RunError, library_path, parse_table, run_deck
+from . import command
+from .command import print_figures
 from .generator import BEST_BIAS, CONTROL_WINDOW, converter, load, references
 
 SUPPLY_LOW = 3.0
@@ -131,10 +131,6 @@ def own_models(run: Run) -> list[str]:
             neg_subcircuit().text(), rail_subcircuit().text()]
 
 
-def signoff_models() -> list[str]:
-    return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-
-
 @dataclasses.dataclass(frozen=True)
 class Figures:
     """The rail's figures; those of an analysis that was not run are None."""
@@ -233,60 +229,15 @@ def run_bench(run: Run, folder: pathlib.Path, models: list[str], analyses=ANALYS
     return figures(folder, log, analyses)
 
 
-def print_figures(result: Figures):
-    for field in dataclasses.fields(result):
-        value = getattr(result, field.name)
-        if value is not None:
-            print(f"{field.name} = {value:.6g}", flush=True)
-
-
 def analyses_of(text: str) -> tuple[str, ...]:
-    chosen = tuple(word for word in text.split(",") if word)
-    unknown = [word for word in chosen if word not in ANALYSES]
-    if unknown or not chosen:
-        raise argparse.ArgumentTypeError(f"analyses: expected some of {', '.join(ANALYSES)}, got {text!r}")
-    return chosen
+    return command.analyses_of(text, ANALYSES)
 
 
-def signoff_bench(analyses=ANALYSES) -> int:
-    names = ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"rail bench: {', '.join(missing)} not set; --signoff runs under signoff", file=sys.stderr)
-        return 1
-    try:
-        run = Run(os.environ["SIGNOFF_PROCESS"], int(float(os.environ["SIGNOFF_TEMP"])),
-                  float(os.environ["SIGNOFF_VDD"]))
-        result = run_bench(run, pathlib.Path(os.environ["SIGNOFF_DIR"]), signoff_models(), analyses)
-    except (RunError, OutputError, ValueError) as error:
-        print(f"rail bench: {error}", file=sys.stderr)
-        return 1
-    print_figures(result)
-    return 0
+BENCH = command.Bench("rail", ANALYSES, "comma-separated, of op, sweep, ramp, step and ac; the operating point always runs", SUPPLY_REFERENCE, Run, run_bench, own_models)
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m segdblin.benches.rail")
-    parser.add_argument("--signoff", action="store_true", help="run under signoff, on the netlists it gives")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", type=int, default=27)
-    parser.add_argument("--vdd", type=float, default=SUPPLY_REFERENCE)
-    parser.add_argument("--out", default="build/bench/rail", type=pathlib.Path)
-    parser.add_argument("--analyses", default=",".join(ANALYSES), type=analyses_of,
-                        help="comma-separated, of op, sweep, ramp, step and ac; the operating point always runs")
-    arguments = parser.parse_args(argv)
-    if arguments.signoff:
-        return signoff_bench(arguments.analyses)
-
-    # run on the library's own netlists
-    run = Run(arguments.corner, arguments.temp, arguments.vdd)
-    try:
-        result = run_bench(run, arguments.out, own_models(run), arguments.analyses)
-    except (RunError, OutputError, ValueError) as error:
-        print(f"rail bench: {error}", file=sys.stderr)
-        return 1
-    print_figures(result)
-    return 0
+    return command.main(BENCH, argv)
 
 
 if __name__ == "__main__":
