@@ -10,7 +10,7 @@ from ..views import Primitive
 from ..tech.sky130 import rule
 from .geometry import Cell, Rect, RingNeed
 from .mosfet import GATE_CONTACT_GAP, Column, Fingers, mark_thick_oxide
-from .ring import Box, draw_guard_ring, ring_inner
+from .ring import Box, RingDrawn, draw_guard_ring, ring_inner
 from .route import STUB_HEIGHT, Terminal, route_trunks
 
 # Gate rails this far apart leave their met1 pads and met2 stubs the metal spacing
@@ -37,6 +37,15 @@ class RowDrawn:
     terminals: list[Terminal] = field(default_factory=list)
     dummy_straps: list[Rect] = field(default_factory=list)
     box: Box | None = None
+
+    def moved(self, dx: int, dy: int) -> RowDrawn:
+        box = self.box
+        return RowDrawn(
+            gates={key: [gate.moved(dx, dy) for gate in gates] for key, gates in self.gates.items()},
+            terminals=[replace(t, x=t.x + dx, y=t.y + dy) for t in self.terminals],
+            dummy_straps=[strap.moved(dx, dy) for strap in self.dummy_straps],
+            box=Box(box.x0 + dx, box.y0 + dy, box.x1 + dx, box.y1 + dy),
+        )
 
 
 def column_nets(order: list[str | None], sides: dict[str, Side]) -> list[str]:
@@ -276,20 +285,29 @@ def matched_subcircuit(name: str, device: Mosfet, rows: list[list[str | None]], 
                        ports: list[str], title: str) -> Subcircuit:
     """One kit instance a finger with its share of the columns, dummies with drain and source on the source beside them."""
     subcircuit = Subcircuit(name, list(ports), title=title)
+    for line in matched_lines(device, rows, sides, "B"):
+        subcircuit.add(line)
+    return subcircuit
+
+
+def matched_lines(device: Mosfet, rows: list[list[str | None]], sides: dict[str, Side], body: str,
+                  dummy: str = "DUM") -> list[str]:
+    """The instance lines of matched_subcircuit, row by row, with the body on body and the dummies named dummy_n."""
+    lines = []
     count: dict[str, int] = {}
     for order in rows:
         columns = column_nets(order, sides)
         for finger, (key, shares) in enumerate(zip(order, row_junctions(device, order, sides))):
-            label = "DUM" if key is None else f"M{key}"
+            label = dummy if key is None else f"M{key}"
             index = count.get(label, 0)
             count[label] = index + 1
             if key is None:
                 net = columns[finger]
-                subcircuit.add(device.spice_line(f"{label}_{index}", net, "B", net, "B", shares))
+                lines.append(device.spice_line(f"{label}_{index}", net, body, net, body, shares))
             else:
                 side = sides[key]
-                subcircuit.add(device.spice_line(f"{label}_{index}", side.drain, side.gate, side.source, "B", shares))
-    return subcircuit
+                lines.append(device.spice_line(f"{label}_{index}", side.drain, side.gate, side.source, body, shares))
+    return lines
 
 
 def trunk_order(ports: list[str], sides: dict[str, Side]) -> tuple[list[str], tuple[str, ...]]:
@@ -306,34 +324,16 @@ def trunk_order(ports: list[str], sides: dict[str, Side]) -> tuple[list[str], tu
 
 def draw_matched(name: str, device: Mosfet, rows: list[list[str | None]], sides: dict[str, Side],
                  ports: list[str], deep_nwell: bool = False) -> Cell:
-    """Rows stacked upward in a guard ring on B, every other port on a met3 trunk at the right.
-
-    Every second row is turned upside down, so two rows face each other with their drain buses and
-    each drain bus has the same neighbours in its row as its partner has in the other.
-    """
+    """Rows stacked upward in a guard ring on B, every other port on a met3 trunk at the right."""
     cell = Cell(name, list(ports))
-    drawn_rows = []
-    for index, order in enumerate(rows):
-        scratch = Cell("row")
-        drawn = draw_row(scratch, device, order, sides, "B", 0)
-        flip = index % 2 == 1
-        bottom = -drawn.box.y1 if flip else drawn.box.y0
-        y = drawn_rows[-1].box.y1 + ROW_GAP - bottom if index else 0
-        drawn_rows.append(place_row(cell, scratch, drawn, y, flip))
+    drawn_rows = stack_rows(cell, device, rows, sides, "B")
 
     # guard ring, and the dummy gate straps run on to it
     devices = device.polarity
     rings = draw_guard_ring(cell, ring_inner(cell, devices, "B"), devices, "B",
                             well_net="NW" if deep_nwell else None, deep_nwell=deep_nwell)
     ring = rings[0]
-    li_inside = ring.outer.x0 + rule("met1.mcon_enclosure_one_way")
-    li_inside_right = ring.outer.x1 - rule("met1.mcon_enclosure_one_way")
-    for drawn in drawn_rows:
-        for strap in drawn.dummy_straps:
-            if strap.x0 - ring.inner.x0 < ring.inner.x1 - strap.x1:
-                cell.add("li", li_inside, strap.y0, strap.x1, strap.y1, "B")
-            else:
-                cell.add("li", strap.x0, strap.y0, li_inside_right, strap.y1, "B")
+    strap_dummies(cell, drawn_rows, ring, "B")
 
     # trunks beyond the outermost ring
     right = max(r.outer.x1 for r in rings) + TRUNK_GAP
@@ -348,13 +348,47 @@ def draw_matched(name: str, device: Mosfet, rows: list[list[str | None]], sides:
     if deep_nwell:
         cell.label("NW", max(rings[1].metal, key=lambda r: r.x1))
 
-    # ring needs of every device
+    declare_rings(cell, device, drawn_rows)
+    return cell.to_origin()
+
+
+def stack_rows(cell: Cell, device: Mosfet, rows: list[list[str | None]], sides: dict[str, Side],
+               body: str) -> list[RowDrawn]:
+    """Rows stacked upward from a first diffusion at y = 0, without a ring; the caller draws the ring.
+
+    Every second row is turned upside down, so two rows face each other with their drain buses and
+    each drain bus has the same neighbours in its row as its partner has in the other.
+    """
+    drawn_rows = []
+    for index, order in enumerate(rows):
+        scratch = Cell("row")
+        drawn = draw_row(scratch, device, order, sides, body, 0)
+        flip = index % 2 == 1
+        bottom = -drawn.box.y1 if flip else drawn.box.y0
+        y = drawn_rows[-1].box.y1 + ROW_GAP - bottom if index else 0
+        drawn_rows.append(place_row(cell, scratch, drawn, y, flip))
+    return drawn_rows
+
+
+def strap_dummies(cell: Cell, drawn_rows: list[RowDrawn], ring: RingDrawn, net: str):
+    """Run every dummy gate strap in li to the nearer side of the ring."""
+    li_inside = ring.outer.x0 + rule("met1.mcon_enclosure_one_way")
+    li_inside_right = ring.outer.x1 - rule("met1.mcon_enclosure_one_way")
+    for drawn in drawn_rows:
+        for strap in drawn.dummy_straps:
+            if strap.x0 - ring.inner.x0 < ring.inner.x1 - strap.x1:
+                cell.add("li", li_inside, strap.y0, strap.x1, strap.y1, net)
+            else:
+                cell.add("li", strap.x0, strap.y0, li_inside_right, strap.y1, net)
+
+
+def declare_rings(cell: Cell, device: Mosfet, drawn_rows: list[RowDrawn]):
+    """Declare that every device of the rows, named M and its key, needs a ring around all its gates."""
     for drawn in drawn_rows:
         for key, gates in drawn.gates.items():
             need = cell.rings.get(f"M{key}")
             earlier = need.gates if need else ()
             cell.rings[f"M{key}"] = RingNeed(device.polarity, earlier + tuple(gates))
-    return cell.to_origin()
 
 
 def centroids(cell: Cell) -> dict[str, tuple[float, float]]:
