@@ -105,18 +105,37 @@ def mim_terminals(cell: Cell, child: Cell, nets: dict[str, str], dx: int, dy: in
 
 
 def check_wells(cell: Cell):
-    """Refuse n-wells that touch on two nets, or that neither touch nor keep nwell.space (Magic's nwell.8)."""
+    """Refuse n-wells that touch on two nets, or that neither touch nor keep nwell.space (Magic's nwell.8).
+
+    Wells that touch merge into one, so two that are joined through a third are not refused.
+    """
     wells = cell.on("nwell")
+    pairs = []
     for index, first in enumerate(wells):
-        for second in wells[index + 1:]:
+        for other, second in enumerate(wells[index + 1:], index + 1):
             dx = max(second.x0 - first.x1, first.x0 - second.x1, 0)
             dy = max(second.y0 - first.y1, first.y0 - second.y1, 0)
-            if dx == 0 and dy == 0:
-                if first.net != second.net:
-                    raise ValueError(f"n-wells of {first.net} and {second.net} touch")
-            elif math.hypot(dx, dy) < rule("nwell.space"):
-                raise ValueError(f"n-wells of {first.net} and {second.net} are {math.hypot(dx, dy) / 1000:.3f} um "
-                                 f"apart, less than {rule('nwell.space') / 1000:g} um")
+            pairs.append((index, other, math.hypot(dx, dy)))
+
+    # merge the wells that touch
+    merged = list(range(len(wells)))
+
+    def root(index: int) -> int:
+        while merged[index] != index:
+            index = merged[index]
+        return index
+
+    for index, other, gap in pairs:
+        if gap == 0:
+            if wells[index].net != wells[other].net:
+                raise ValueError(f"n-wells of {wells[index].net} and {wells[other].net} touch")
+            merged[root(other)] = root(index)
+
+    # check the space between the merged wells
+    for index, other, gap in pairs:
+        if gap and root(index) != root(other) and gap < rule("nwell.space"):
+            raise ValueError(f"n-wells of {wells[index].net} and {wells[other].net} are {gap / 1000:.3f} um "
+                             f"apart, less than {rule('nwell.space') / 1000:g} um")
 
 
 def check_rows(parts: dict[str, Part], mims: Sequence[str], pairs: Sequence[str], upper: Sequence[str]):

@@ -133,13 +133,22 @@ def draw_guard_ring(cell: Cell, content: Box, devices: str, net: str, well_net: 
 def clearance(devices: str) -> dict[str, int]:
     """How far each layer inside a ring must stay from the tap's inner edge."""
     diff = rule("diff.space_mv_ndiff_ptap") if devices == "n" else rule("diff.space_tap_mv")
-    return {
+    spaces = {
         "diff": diff,
+        # a tap inside may carry the ring's own implant, which keeps nsdm.1 or psdm.1 from the ring's
+        "tap": max(rule("tap.space"), rule("implant.space") + 2 * rule("implant.enclose_difftap")),
         "poly": rule("poly.space_tap"),
         "li": rule("li.space") - rule("met1.mcon_enclosure_one_way"),
         "met1": rule("met1.space"),
         "hvntm": rule("hvntm.space_mv_ptap"),
     }
+
+    # An n-well inside a p-tap ring holds its tap and diffusion at least 0.33 um inside its edge
+    # (diff/tap.17, 19), and they keep 0.76 um from the p-tap (diff/tap.20), so the well keeps the rest.
+    if devices == "n":
+        inset = min(rule("nwell.enclose_mv_ntap"), rule("nwell.enclose_mv_pdiff"))
+        spaces["nwell"] = max(rule("nwell.space_mv_ptap"), rule("nwell.space_mv_pdiff_to_ptap") - inset)
+    return spaces
 
 
 def ring_inner(cell: Cell, devices: str, joined: str) -> Box:
