@@ -9,32 +9,49 @@ from segdblin.units import um
 
 
 def instances(subcircuit):
-    """Drain, gate, source, body and model of every instance, by device name M4 to M7."""
+    """Drain, gate, source, body and model of every instance, by device name M4 to M7 or a pair's dummies."""
     found = {}
     for line in subcircuit.lines:
         words = line.split()
-        name = re.match(r"X(M\d)_\d+$", words[0]).group(1)
+        name = re.match(r"X(M\d|DUM\d\d)_\d+$", words[0]).group(1)
         found.setdefault(name, []).append(tuple(words[1:6]))
     return found
 
 
+PFET, NFET = "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5"
+NETS = {
+    "M4": ("VCN", "VX", "VREG", "VREG", PFET),
+    "M5": ("VCP", "VY", "VREG", "VREG", PFET),
+    "M6": ("VCN", "VCN", "VSS", "VSS", NFET),
+    "M7": ("VCP", "VCP", "VSS", "VSS", NFET),
+}
+
+
 def test_each_device_sits_on_the_nets_of_the_thesis_converter():
-    print("converter: M4 and M5 from VREG on V_x and V_y into the diodes M6 (V_cn) and M7 (V_cp)")
+    print("converter: M4 and M5 from VREG on V_x and V_y into the diodes M6 (V_cn) and M7 (V_cp), "
+          "each pair of 4 fingers a side with a dummy at each end of its two rows")
     found = instances(converter_subcircuit())
-    pfet, nfet = "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5"
     assert found == {
-        "M4": [("VCN", "VX", "VREG", "VREG", pfet)],
-        "M5": [("VCP", "VY", "VREG", "VREG", pfet)],
-        "M6": [("VCN", "VCN", "VSS", "VSS", nfet)],
-        "M7": [("VCP", "VCP", "VSS", "VSS", nfet)],
+        **{device: [nets] * 4 for device, nets in NETS.items()},
+        "DUM45": [("VREG", "VREG", "VREG", "VREG", PFET)] * 4,
+        "DUM67": [("VSS", "VSS", "VSS", "VSS", NFET)] * 4,
     }
 
 
+def test_single_finger_devices_of_the_early_attempts_are_one_line_each():
+    print("converter: the one-finger devices of attempt a4 give one instance each and no dummies")
+    pfet, nfet = Mosfet("pfet_g5v0d10v5", um(0.7), um(4), 1), Mosfet("nfet_g5v0d10v5", um(1), um(2), 1)
+    found = instances(converter_subcircuit(ConverterSizing(pfet, pfet, nfet, nfet)))
+    assert found == {device: [nets] for device, nets in NETS.items()}
+
+
 def test_fingers_are_repeated_instances():
-    print("converter: a device of three fingers is three instances, none with m=")
+    print("converter: a device of three fingers is three instances, none with m=, and its pair has no rows")
     sizing = ConverterSizing(diode_n=Mosfet("nfet_g5v0d10v5", um(1), um(2), 3))
     subcircuit = converter_subcircuit(sizing)
-    assert len(instances(subcircuit)["M6"]) == 3
+    found = instances(subcircuit)
+    assert len(found["M6"]) == 3 and len(found["M7"]) == 4
+    assert "DUM67" not in found and len(found["DUM45"]) == 4
     assert not any(" m=" in line.lower() for line in subcircuit.lines)
 
 

@@ -97,8 +97,22 @@ def test_design_takes_converter_window_and_references_from_the_blocks():
     assert (design.core, design.reference) == (FOLLOWER_CORE.value, REFERENCE_CURRENT.value) == (1.2, 1.5e-6)
     assert CORE_VOLTAGE.value == 1.206
     earlier = neg_corners.ATTEMPTS[-2]
-    assert [getattr(design, name) for name in ("m1", "m2", "m3", "m4", "m5", "m6", "m7")] == \
-        [getattr(earlier, name) for name in ("m1", "m2", "m3", "m4", "m5", "m6", "m7")]
+    assert [getattr(design, name) for name in ("m1", "m2", "m3")] == \
+        [getattr(earlier, name) for name in ("m1", "m2", "m3")]
+
+    # the converter keeps a4's width over length, in four fingers drawn as pairs
+    for name in ("m4", "m5", "m6", "m7"):
+        now, before = getattr(design, name), getattr(earlier, name)
+        print(f"probe: {name} {before.text()} in a4, {now.text()} in a5")
+        assert now.fingers == 4 and before.fingers == 1
+        assert now.width * now.fingers / now.length == pytest.approx(before.width / before.length)
+
+
+def test_early_attempts_have_one_converter_line_a_device():
+    for sizing in neg_corners.ATTEMPTS[:-1]:
+        lines = neg_corners.converter_subcircuit(sizing).splitlines()[1:-1]
+        print(f"probe: {sizing.name}, {' '.join(line.split()[0] for line in lines)}")
+        assert [line.split()[0] for line in lines] == ["XM4_0", "XM5_0", "XM6_0", "XM7_0"]
 
 
 def test_signoff_deck_takes_its_models_and_neg_from_signoff():
