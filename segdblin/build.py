@@ -8,6 +8,7 @@ from pathlib import Path
 
 from .blocks.bias import BiasSizing
 from .blocks.neg import NegSizing
+from .blocks.neg_converter import NegConverterSizing
 from .blocks.rail import RailSizing
 from .devices import MimCap, Mosfet
 from .layout.geometry import Cell
@@ -48,6 +49,7 @@ def primitives() -> dict[str, Primitive]:
         "sample_stack": SAMPLE_STACK,
         "sample_stack_p": SAMPLE_STACK_P,
         "neg": NegSizing(),
+        "neg_converter": NegConverterSizing(),
         "rail": RailSizing(),
         "bias": BiasSizing(),
     }
