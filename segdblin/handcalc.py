@@ -84,3 +84,51 @@ def square_law_fit(gate_voltage, current, around: float, spread: float = 2.0) ->
     if slope <= 0:
         raise HandCalcError(f"square-law fit: sqrt(I) falls with V_GS ({slope:.4g} sqrt(A)/V)")
     return float(2 * slope ** 2), float(-intercept / slope)
+
+
+
+def square_law_k(gate_voltage, current, threshold, around: float, spread: float = 2.0) -> float:
+    """K of I = K/2 (V_GS - V_th)^2 near the current around, with V_th given at each point of a saturation sweep.
+
+    sqrt(I) is fitted to a line through the origin in V_GS - V_th, over the points whose current lies within a
+    factor spread of around, so K is twice its slope squared. The sweep must reach past both ends.
+    """
+    _positive("square-law K", "current", around)
+    _positive("square-law K", "spread", spread)
+    if spread <= 1:
+        raise HandCalcError(f"square-law K: spread {spread} is not above 1")
+    voltage, current, threshold = (np.asarray(each, dtype=float) for each in (gate_voltage, current, threshold))
+    if voltage.ndim != 1 or not voltage.shape == current.shape == threshold.shape:
+        raise HandCalcError(f"square-law K: {voltage.shape} gate voltages against {current.shape} currents and "
+                            f"{threshold.shape} thresholds")
+    if not all(np.all(np.isfinite(each)) for each in (voltage, current, threshold)):
+        raise HandCalcError("square-law K: the sweep holds a non-finite value")
+
+    # keep the points near the current
+    low, high = around / spread, around * spread
+    if not (current.min() < low and current.max() > high):
+        raise HandCalcError(f"square-law K: the sweep, {current.min():.4g} to {current.max():.4g} A, "
+                            f"does not reach past {low:.4g} to {high:.4g} A")
+    kept = (current >= low) & (current <= high)
+    if np.count_nonzero(kept) < 5:
+        raise HandCalcError(f"square-law K: {np.count_nonzero(kept)} points within {low:.4g} to {high:.4g} A, "
+                            "at least 5 are needed")
+    overdrive = voltage[kept] - threshold[kept]
+    if np.any(overdrive <= 0):
+        raise HandCalcError(f"square-law K: a kept point at {overdrive.min():.4g} V of overdrive, at or below V_th")
+
+    # fit the root of the current through the origin
+    slope = np.sum(np.sqrt(current[kept]) * overdrive) / np.sum(overdrive ** 2)
+    return float(2 * slope ** 2)
+
+
+def square_law_voltage(current: float, k: float, threshold: float) -> float:
+    """V_GS of a saturated device at current by the square law I = K/2 (V_GS - V_th)^2, so V_th + sqrt(2 I / K).
+
+    k is K = mu C_ox W/L in A/V2, twice the K' of V = V_th + sqrt(I / K').
+    """
+    _positive("square-law voltage", "current", current)
+    _positive("square-law voltage", "K", k)
+    if not isinstance(threshold, (int, float)) or isinstance(threshold, bool) or not math.isfinite(threshold):
+        raise HandCalcError(f"square-law voltage: V_th {threshold!r} is not a finite number")
+    return threshold + math.sqrt(2 * current / k)
