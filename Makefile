@@ -58,10 +58,11 @@ bias-study: $(VENV)/installed
 	$(PYTHON) -m segdblin.study.bias_landing --out build/study/bias_landing || [ $$? -eq 2 ]
 	$(PYTHON) -m segdblin.study.bias_mismatch --out build/study/bias_mismatch || [ $$? -eq 2 ]
 
-# sizing study, steps 1 and 2
+# sizing study, steps 1 to 3
 study: $(VENV)/installed
 	$(PYTHON) -m segdblin.study.triode_fit --out build/study/triode
 	$(PYTHON) -m segdblin.study.dual_taylor --out build/study/dual_taylor
+	$(PYTHON) -m segdblin.study.tracking --out build/study/tracking
 
 clean:
 	rm -rf build
