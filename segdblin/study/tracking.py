@@ -474,11 +474,11 @@ def k_report(sizing: ConverterSizing) -> tuple[str, float, float]:
 
 HEADER = (
     f"{'corner':>6} {'temp':>5} {'vbias':>5} {'dev':>7} {'at':>5} {'dev':>7} {'at':>5} {'ratio':>6} {'ratio':>6} "
-    f"{'swept':>6} {'dev':>7} {'at':>5} {'satmin':>6} {'at':>8}\n"
+    f"{'k45':>5} {'k67':>5} {'swept':>6} {'dev':>7} {'at':>5} {'satmin':>6} {'at':>8}\n"
     f"{'':>6} {'':>5} {'':>5} {'card':>7} {'':>5} {'card':>7} {'':>5} {'lo':>6} {'hi':>6} "
-    f"{'sqrt':>6} {'swept':>7} {'':>5} {'':>6} {'':>8}\n"
+    f"{'swept':>5} {'swept':>5} {'sqrt':>6} {'swept':>7} {'':>5} {'':>6} {'':>8}\n"
     f"{'':>6} {'C':>5} {'V':>5} {'mV':>7} {'V':>5} {'dB':>7} {'V':>5} {'':>6} {'':>6} "
-    f"{'':>6} {'dB':>7} {'V':>5} {'mV':>6} {'V':>8}"
+    f"{'uA/V2':>5} {'uA/V2':>5} {'':>6} {'dB':>7} {'V':>5} {'mV':>6} {'V':>8}"
 )
 
 
@@ -486,9 +486,10 @@ def format_point(point: Point) -> str:
     return (
         f"{point.corner:>6} {point.temperature:>5} {point.bias:5.2f} {point.card.worst_v * 1e3:+7.1f} "
         f"{point.card.worst_v_control:5.2f} {point.card.worst_db:+7.3f} {point.card.worst_db_control:5.2f} "
-        f"{point.card.low_ratio:6.4f} {point.card.high_ratio:6.4f} {point.swept.ratio:6.4f} "
-        f"{point.swept.worst_db:+7.3f} {point.swept.worst_db_control:5.2f} "
-        f"{point.margin * 1e3:6.0f} {point.margin_device} {point.margin_control:4.2f}"
+        f"{point.card.low_ratio:6.4f} {point.card.high_ratio:6.4f} {point.k_pfet * 1e6:5.2f} "
+        f"{point.k_nfet * 1e6:5.2f} {point.swept.ratio:6.4f} {point.swept.worst_db:+7.3f} "
+        f"{point.swept.worst_db_control:5.2f} {point.margin * 1e3:6.0f} {point.margin_device} "
+        f"{point.margin_control:4.2f}"
     )
 
 
@@ -499,8 +500,9 @@ def report(points: list[Point], card_ratio: float) -> str:
         f"  dev card: the largest V_cpn - {card_ratio:.4f} V_yx, with the tt card's sqrt(K4,5/K6,7), and the "
         "largest 20 log10 of their ratio",
         "  ratio lo, hi: V_cpn/V_yx at V_ctrl,lo and V_ctrl,hi",
-        "  swept: sqrt(K4,5/K6,7) from square-law fits of each device's V_GS sweep at the corner and temperature, "
-        f"within a factor {SPREAD:g} of the branches' mean current, and the largest dB deviation against it",
+        "  swept: K of each device from a square-law fit of its V_GS sweep at the corner and temperature, within "
+        f"a factor {SPREAD:g} of the branches' mean current, sqrt(K4,5/K6,7) from them, and the largest dB "
+        "deviation against it",
         "  satmin: the least V_DS - V_DSAT of M4 and M5 over the window, negative where one leaves saturation",
         HEADER,
         *map(format_point, points),
