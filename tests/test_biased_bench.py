@@ -181,8 +181,7 @@ def test_deck_has_no_ideal_source_but_vdd_and_v_ctrl():
     assert dict(sources)["VBIASSUPPLY"] == "vdd vdd_bias 0"
     for line in ("VDD vdd 0 dc 3.3 pwl(0 0 0.0001 3.3)", "XBIAS vdd_bias 0 vbias core iref bias",
                  "XRAIL vdd 0 core iref vreg rail", "VCTRL vctrl 0 dc 1.38 pwl(0 1.38 1 1.38)",
-                 "XNEG vreg 0 vctrl vbias vx vy neg",
-                 "XCONVERTER vreg 0 vx vy vcn vcp converter"):
+                 "XGENERATOR vreg 0 vctrl vbias vx vy vcn vcp neg_converter"):
         assert line in circuit.splitlines()
 
 

@@ -10,12 +10,11 @@ import numpy as np
 
 from .. import measure, settle
 from ..blocks.bias import bias_subcircuit
-from ..blocks.neg import neg_subcircuit
 from ..blocks.rail import rail_subcircuit
 from ..ngspice import ONE_THREAD, OutputError, library_path, parse_table, run_deck
 from . import command
 from .command import print_figures
-from .generator import CONTROL_WINDOW, converter, load
+from .generator import CONTROL_WINDOW, drawn_generator, drawn_load
 
 SUPPLY_REFERENCE = 3.3
 CONTROL_STEP_V = 0.01
@@ -81,13 +80,12 @@ def deck(run: Run, models: list[str], analyses=ANALYSES) -> str:
     lines = [
         f"Biased generator bench, {run.corner}, {run.temperature} C, {run.supply:.2f} V",
         *models,
-        converter(),
         f"VDD vdd 0 dc {run.supply:g} pwl({pwl([(0, 0), (RAMP_S, run.supply)])})",
         "VBIASSUPPLY vdd vdd_bias 0",
         "XBIAS vdd_bias 0 vbias core iref bias",
         "XRAIL vdd 0 core iref vreg rail",
         f"VCTRL vctrl 0 dc {low:g} pwl({pwl([(0, low), (1, low)])})",
-        *load("vreg"),
+        *drawn_load("vreg"),
         "",
         ".control",
         ONE_THREAD,
@@ -124,7 +122,7 @@ def deck(run: Run, models: list[str], analyses=ANALYSES) -> str:
 
 def own_models(run: Run) -> list[str]:
     return [f".lib {library_path()} {run.corner}", ".option rshunt=1e12",
-            neg_subcircuit().text(), rail_subcircuit().text(), bias_subcircuit().text()]
+            drawn_generator(), rail_subcircuit().text(), bias_subcircuit().text()]
 
 
 @dataclasses.dataclass(frozen=True)

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 from ..blocks.converter import converter_subcircuit
+from ..blocks.neg_converter import NegConverterSizing, neg_converter_subcircuit
 from ..blocks.neg import WINDOW
 from ..blocks.rail import CORE_VOLTAGE, REFERENCE_CURRENT
 
@@ -33,3 +34,13 @@ def load(node: str) -> list[str]:
 def converter() -> str:
     """The converter's subcircuit as the benches include it, without a title line."""
     return converter_subcircuit().body()
+
+
+def drawn_load(node: str) -> list[str]:
+    """The drawn NEG and converter, one cell fed from node."""
+    return [f"XGENERATOR {node} 0 vctrl vbias vx vy vcn vcp neg_converter"]
+
+
+def drawn_generator() -> str:
+    """The netlist of the cell that holds the NEG and the converter, as drawn."""
+    return neg_converter_subcircuit(NegConverterSizing()).text()
