@@ -89,7 +89,7 @@ def test_design_is_the_library_neg():
 
 
 def test_design_takes_converter_window_and_references_from_the_blocks():
-    print("probe: attempt a5 is the converter, window, core voltage and reference current of segdblin.blocks")
+    print("probe: attempt a6 is the converter, window, core voltage and reference current of segdblin.blocks")
     design = neg_corners.ATTEMPTS[-1]
     assert neg_corners.converter_sizing(design) == ConverterSizing()
     assert neg_corners.converter_subcircuit(design) == converter_subcircuit().body()
@@ -100,10 +100,10 @@ def test_design_takes_converter_window_and_references_from_the_blocks():
     assert [getattr(design, name) for name in ("m1", "m2", "m3")] == \
         [getattr(earlier, name) for name in ("m1", "m2", "m3")]
 
-    # the converter keeps a4's width over length, in four fingers drawn as pairs
+    # the converter keeps a5's width over length, in four fingers drawn as pairs
     for name in ("m4", "m5", "m6", "m7"):
         now, before = getattr(design, name), getattr(earlier, name)
-        print(f"probe: {name} {before.text()} in a4, {now.text()} in a5")
+        print(f"probe: {name} {before.text()} in a5, {now.text()} in a6")
         assert now.fingers == 4 and before.fingers == 1
         assert now.width * now.fingers / now.length == pytest.approx(before.width / before.length)
 
@@ -115,15 +115,44 @@ def test_early_attempts_have_one_converter_line_a_device():
         assert [line.split()[0] for line in lines] == ["XM4_0", "XM5_0", "XM6_0", "XM7_0"]
 
 
-def test_signoff_deck_takes_its_models_and_neg_from_signoff():
-    print("negprobe: under signoff the deck includes signoff's header and cells, and probes no NEG device by name")
+def test_signoff_deck_takes_its_models_and_cell_from_signoff():
+    print("negprobe: under signoff the deck includes signoff's header and the drawn cell, and probes no device of it")
     sizing = neg_corners.ATTEMPTS[-1]
     text = neg_corners.deck(sizing, "tt", signoff=("header.spice", "cells.spice"))
     assert ".include header.spice" in text and ".include cells.spice" in text
-    assert ".lib" not in text and ".subckt neg" not in text
-    assert neg_corners.M1_THRESHOLD not in text and neg_corners.M7_THRESHOLD in text
+    assert ".lib" not in text and ".subckt" not in text
+    assert "XGENERATOR reg_generator 0 vctrl vbias vx vy vcn vcp neg_converter" in text.splitlines()
+    assert "XNEG" not in text and "XCONVERTER" not in text
+    assert neg_corners.M1_THRESHOLD not in text
     own = neg_corners.deck(sizing, "tt")
-    assert ".subckt neg" in own and neg_corners.M1_THRESHOLD in own
+    assert ".subckt neg" in own and ".subckt converter" in own and neg_corners.M1_THRESHOLD in own
+    for deck in (text, own):
+        assert neg_corners.M6_THRESHOLD in deck and neg_corners.M7_THRESHOLD in deck
+        assert "ECOPYN copyn 0 vcn 0 1" in deck and "ECOPYP copyp 0 vcp 0 1" in deck
+
+
+def test_copies_are_the_diodes_at_their_own_gates():
+    sizing = neg_corners.ATTEMPTS[-1]
+    copies = [line for line in neg_corners.diode_copies(sizing) if line.startswith("XCOPY")]
+    print("\n".join(copies))
+    assert len(copies) == sizing.m6.fingers + sizing.m7.fingers
+    for line in copies:
+        words = line.split()
+        side = words[0][5].lower()
+        assert words[1:5] == [f"diode{side}", f"diode{side}", "0", "0"]
+        assert f"W={sizing.m6.width:g}" in words and f"L={sizing.m6.length:g}" in words
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_split_currents_in_either_order(order):
+    first, second = np.array([3e-6, 4e-6]), np.array([2.5e-6, 1e-6])
+    copies = (first, second)[::order]
+    table = {"i(vgenerator)": np.array([20e-6, 21e-6]), "i(vcopyn)": copies[0], "i(vcopyp)": copies[1]}
+    split = neg_corners.split_currents(table)
+    print(split)
+    assert np.allclose(split["i(vconverter)"], [5.5e-6, 5e-6])
+    assert np.allclose(split["i(vneg)"], [14.5e-6, 16e-6])
+    assert split["i(vgenerator)"] is table["i(vgenerator)"]
 
 
 def test_signoff_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
@@ -157,16 +186,23 @@ def test_point_budget_limits(changes, meets):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_figures_in_either_order(order):
-    points = [point(temperature=-40, error_db=0.35, span_db=12.5, rail_v=2.5, neg_a=18e-6, cpn_high_v=0.045),
+    points = [point(temperature=-40, error_db=0.35, span_db=12.5, rail_v=2.5, neg_a=18e-6, cpn_high_v=0.045,
+                    tail_v=0.15, tail_a_low_v=0.40, tail_a_high_v=0.2, tail_b_high_v=0.17),
               point(temperature=125, error_db=0.25, span_db=12.1, rail_v=2.2, neg_a=9e-6, cpn_high_v=0.054,
-                    bias=None)][::order]
+                    bias=None, tail_v=0.19, tail_a_low_v=0.38, tail_a_high_v=0.21, tail_b_high_v=0.16)][::order]
     worst = neg_corners.worst_figures(points)
+    print(worst)
     assert worst["error_db"] == 0.35
     assert worst["span_db"] == 12.1
     assert worst["rail_v"] == 2.5
     assert worst["neg_ua"] == pytest.approx(18.0)
     assert worst["missed_points"] == 1
     assert worst["cpn_high_mv"] == pytest.approx(45.0)
+    assert worst["tail_a_low_mv"] == pytest.approx(380.0)
+    assert worst["tail_b_low_mv"] == pytest.approx(150.0)
+    assert worst["tail_b_low_max_mv"] == pytest.approx(190.0)
+    assert worst["tail_a_high_mv"] == pytest.approx(200.0)
+    assert worst["tail_b_high_mv"] == pytest.approx(160.0)
     with pytest.raises(neg_corners.OutputError, match="no points"):
         neg_corners.worst_figures([])
 
@@ -186,7 +222,8 @@ def synthetic_table(bumps):
         "v(vctrl)": np.tile(control, bias.size), "v(vbias)": np.repeat(bias, control.size),
         "v(vx)": np.full(size, 0.5), "v(vy)": 0.5 + cpn, "v(vcn)": 0.6 + cpn, "v(vcp)": np.full(size, 0.6),
         "v(vreg)": np.full(size, 2.4), "i(vneg)": np.full(size, 10e-6), "i(vconverter)": np.full(size, 5e-6),
-        neg_corners.M1_THRESHOLD: np.full(size, 0.8), neg_corners.M7_THRESHOLD: np.full(size, 0.5),
+        neg_corners.M1_THRESHOLD: np.full(size, 0.8), neg_corners.M6_THRESHOLD: np.full(size, 0.55),
+        neg_corners.M7_THRESHOLD: np.full(size, 0.5),
     }
 
 
@@ -194,6 +231,11 @@ def synthetic_table(bumps):
 def test_evaluate_picks_the_least_error_in_either_order(bumps, chosen):
     result = neg_corners.evaluate(synthetic_table(bumps), SMALL, "tt", 27)
     assert result.bias == pytest.approx(chosen)
+    # both tails read at both window ends, on their own diodes' thresholds
+    assert result.tail_v == pytest.approx(0.1)
+    assert result.tail_a_low_v == pytest.approx(0.25)
+    assert result.tail_a_high_v == pytest.approx(0.6 + 0.2 * 10 ** (-13 / 20) - 0.55)
+    assert result.tail_b_high_v == pytest.approx(0.1)
     # three points: a centre bump b sits 2b/3 above the fit
     assert result.error_db == pytest.approx(2 * 0.2 / 3, abs=1e-9)
     assert result.span_db == pytest.approx(13.0, abs=1e-9)

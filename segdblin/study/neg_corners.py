@@ -51,19 +51,26 @@ COLUMNS = (
     "i(vconverter)",
 )
 
+# the drawn NEG and converter under signoff, one cell on one rail current
+GROUP_COLUMNS = COLUMNS[:7] + ("i(vgenerator)", "i(vcopyn)", "i(vcopyp)")
+
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 M1_THRESHOLD = f"@m.xneg.xm1_0.m{NFET}[vth]"
-M7_THRESHOLD = f"@m.xconverter.xm7_0.m{NFET}[vth]"
+M6_THRESHOLD = f"@m.xcopyn_0.m{NFET}[vth]"
+M7_THRESHOLD = f"@m.xcopyp_0.m{NFET}[vth]"
 
 
 def columns(sizing, extracted=False):
-    """Return the saved vectors, with the thresholds of M1 and M7 (the reference of tail B) last.
+    """Return the saved vectors, with the thresholds of M1 and of the copies of M6 and M7 last.
 
-    An extracted NEG has renumbered devices, so its M1 cannot be probed by name.
+    M6 and M7 are the reference sides of the tails A and B, so their thresholds give the tails' overdrives. An
+    extracted cell has renumbered devices, so M1 cannot be probed by name, and its NEG and converter share one
+    current from the rail.
     """
-    inner = () if extracted else (M1_THRESHOLD,)
-    return COLUMNS + inner + (M7_THRESHOLD,)
+    if extracted:
+        return GROUP_COLUMNS + (M6_THRESHOLD, M7_THRESHOLD)
+    return COLUMNS + (M1_THRESHOLD, M6_THRESHOLD, M7_THRESHOLD)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -171,13 +178,23 @@ ATTEMPTS += (
     ),
 )
 
-# take the design, attempt a5, from the sizes, window and references of blocks/
+ATTEMPTS += (
+    dataclasses.replace(
+        ATTEMPTS[-1],
+        name="a5",
+        change="devices of a4, window moved up by 30 mV to 1.38 to 2.23 V",
+        control_low=1.38,
+        control_high=2.23,
+    ),
+)
+
+# take the design, attempt a6, from the sizes, window and references of blocks/
 DESIGN_NEG = NegSizing()
 DESIGN_CONVERTER = ConverterSizing()
 ATTEMPTS += (
     Sizing(
-        name="a5",
-        change="devices of a4, window moved up by 30 mV to 1.38 to 2.23 V",
+        name="a6",
+        change="NEG of a5, converter sized by the mismatch run (doc/converter.rst)",
         m1=Fet.of(DESIGN_NEG.bias),
         m2=Fet.of(DESIGN_NEG.control),
         m3=Fet.of(DESIGN_NEG.load),
@@ -238,6 +255,15 @@ def transistor_rail(sizing, supplies):
     ]
 
 
+def diode_copies(sizing):
+    """Copies of M6 and M7 at V_cn and V_cp, for their thresholds and, under signoff, the converter's current."""
+    lines = ["* the diodes copied at their own gate voltages, from ideal sources in this probe only"]
+    for side, node, fet in (("n", "vcn", sizing.m6), ("p", "vcp", sizing.m7)):
+        lines += [f"ECOPY{side.upper()} copy{side} 0 {node} 0 1", f"VCOPY{side.upper()} copy{side} diode{side} 0"]
+        lines += fet.instances(f"XCOPY{side.upper()}", f"diode{side}", f"diode{side}", "0", "0", NFET)
+    return lines
+
+
 def deck(sizing, corner, temperatures=TEMPERATURES, signoff=None, supplies=None):
     """The probe deck; signoff is (header, cells) when signoff supplies the models and the cells.
 
@@ -253,16 +279,19 @@ def deck(sizing, corner, temperatures=TEMPERATURES, signoff=None, supplies=None)
         if supplies:
             models.append(rail_subcircuit().text())
     saved = columns(sizing, extracted=bool(signoff))
+    if signoff:
+        generator = ["VGENERATOR vreg reg_generator 0",
+                     "XGENERATOR reg_generator 0 vctrl vbias vx vy vcn vcp neg_converter"]
+    else:
+        generator = [converter_subcircuit(sizing), "VNEG vreg reg_neg 0", "VCONVERTER vreg reg_converter 0",
+                     "XNEG reg_neg 0 vctrl vbias vx vy neg", "XCONVERTER reg_converter 0 vx vy vcn vcp converter"]
     lines = [
         f"NEG and converter corner probe, attempt {sizing.name}, corner {corner}",
         *models,
-        converter_subcircuit(sizing),
         *(transistor_rail(sizing, supplies) if supplies else ideal_rail(sizing)),
         "",
-        "VNEG vreg reg_neg 0",
-        "VCONVERTER vreg reg_converter 0",
-        "XNEG reg_neg 0 vctrl vbias vx vy neg",
-        "XCONVERTER reg_converter 0 vx vy vcn vcp converter",
+        *generator,
+        *diode_copies(sizing),
         f"VCTRL vctrl 0 {control[0]:.3f}",
         f"VBIAS vbias 0 {bias[0]:.3f}",
         "",
@@ -339,9 +368,16 @@ def run_corner(sizing, corner, folder, temperatures=TEMPERATURES, signoff=None, 
     tables = {}
     for key in keys:
         path = folder / table_name(*key if supplies else (key,))
-        tables[key] = parse_table(path, rows, columns(sizing, extracted=bool(signoff)))
-        check_grid(tables[key], sizing, path)
+        table = parse_table(path, rows, columns(sizing, extracted=bool(signoff)))
+        check_grid(table, sizing, path)
+        tables[key] = split_currents(table) if signoff else table
     return tables, time.monotonic() - started
+
+
+def split_currents(table):
+    """The NEG's and the converter's currents of a table that holds their sum and the copies of M6 and M7."""
+    converter = table["i(vcopyn)"] + table["i(vcopyp)"]
+    return {**table, "i(vneg)": table["i(vgenerator)"] - converter, "i(vconverter)": converter}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -362,6 +398,9 @@ class Point:
     overdrive_v: float
     band: tuple
     supply: float = VDD
+    tail_a_low_v: float = math.nan
+    tail_a_high_v: float = math.nan
+    tail_b_high_v: float = math.nan
 
     @property
     def meets(self):
@@ -383,7 +422,9 @@ def evaluate(table, sizing, corner, temperature, supply=VDD):
     column = {name: values.reshape(shape) for name, values in table.items()}
     cpn = column["v(vcn)"] - column["v(vcp)"]
     yx = column["v(vy)"] - column["v(vx)"]
-    tail = column["v(vcp)"][:, 0] - column[M7_THRESHOLD][:, 0]
+    tail_a = column["v(vcn)"] - column[M6_THRESHOLD]
+    tail_b = column["v(vcp)"] - column[M7_THRESHOLD]
+    tail = tail_b[:, 0]
     if M1_THRESHOLD in column:
         overdrive = bias - column[M1_THRESHOLD][:, -1]
     else:
@@ -446,6 +487,9 @@ def evaluate(table, sizing, corner, temperature, supply=VDD):
         overdrive_v=best["overdrive"],
         band=band,
         supply=supply,
+        tail_a_low_v=float(tail_a[index][0]),
+        tail_a_high_v=float(tail_a[index][-1]),
+        tail_b_high_v=float(tail_b[index][-1]),
     )
 
 
@@ -455,17 +499,18 @@ def format_point(point):
     return (
         f"{point.corner:>6} {point.temperature:>5} {point.supply:4.1f} {point.span_db:7.2f} {point.error_db:6.3f} "
         f"{bias:>5} {band:>9} {point.overdrive_v * 1e3:5.0f} {point.neg_a * 1e6:6.1f} {point.converter_a * 1e6:6.1f} "
-        f"{point.rail_v:6.3f} {point.cpn_low_v * 1e3:5.0f} {point.cpn_high_v * 1e3:5.0f} {point.tail_v * 1e3:5.0f} "
+        f"{point.rail_v:6.3f} {point.cpn_low_v * 1e3:5.0f} {point.cpn_high_v * 1e3:5.0f} {point.tail_a_low_v * 1e3:5.0f} "
+        f"{point.tail_v * 1e3:5.0f} {point.tail_a_high_v * 1e3:5.0f} {point.tail_b_high_v * 1e3:5.0f} "
         f"{point.yx_span_db:7.2f} {point.yx_error_db:6.3f} {'yes' if point.meets else 'no':>5}"
     )
 
 
 HEADER = (
     f"{'corner':>6} {'temp':>5} {'vdd':>4} {'span':>7} {'error':>6} {'vbias':>5} {'band':>9} {'m1ov':>5} "
-    f"{'ineg':>6} {'iconv':>6} {'vreg':>6} {'cpnlo':>5} {'cpnhi':>5} {'tailb':>5} "
+    f"{'ineg':>6} {'iconv':>6} {'vreg':>6} {'cpnlo':>5} {'cpnhi':>5} {'alo':>5} {'blo':>5} {'ahi':>5} {'bhi':>5} "
     f"{'yxspan':>7} {'yxerr':>6} {'meets':>5}\n"
     f"{'':>6} {'C':>5} {'V':>4} {'dB':>7} {'dB':>6} {'V':>5} {'V':>9} {'mV':>5} "
-    f"{'uA':>6} {'uA':>6} {'V':>6} {'mV':>5} {'mV':>5} {'mV':>5} "
+    f"{'uA':>6} {'uA':>6} {'V':>6} {'mV':>5} {'mV':>5} {'mV':>5} {'mV':>5} {'mV':>5} {'mV':>5} "
     f"{'dB':>7} {'dB':>6} {'':>5}"
 )
 
@@ -545,6 +590,11 @@ def worst_figures(points):
         "neg_ua": max(point.neg_a for point in points) * 1e6,
         "converter_ua": max(point.converter_a for point in points) * 1e6,
         "cpn_high_mv": min(point.cpn_high_v for point in points) * 1e3,
+        "tail_a_low_mv": min(point.tail_a_low_v for point in points) * 1e3,
+        "tail_b_low_mv": min(point.tail_v for point in points) * 1e3,
+        "tail_b_low_max_mv": max(point.tail_v for point in points) * 1e3,
+        "tail_a_high_mv": min(point.tail_a_high_v for point in points) * 1e3,
+        "tail_b_high_mv": min(point.tail_b_high_v for point in points) * 1e3,
     }
 
 
