@@ -11,7 +11,7 @@ from segdblin.blocks.converter import ConverterSizing, converter_subcircuit
 from segdblin.devices import Mosfet
 from segdblin.handcalc import HandCalcError, square_law_k, square_law_voltage
 from segdblin.ngspice import OutputError, RunError
-from segdblin.study import tracking
+from segdblin.study import neg_corners, tracking
 from segdblin.study.tracking import HandCheck, TrackingError
 from segdblin.units import um
 
@@ -288,6 +288,8 @@ def test_the_deck_takes_the_library_converter_and_the_best_bias(corner):
     biases = " ".join(f"{BEST_BIAS[(corner, each)]:g}" for each in tracking.TEMPERATURES)
     print(f"tracking: the {corner} deck sweeps V_ctrl over the window at V_bias {biases}")
     assert converter_subcircuit(ConverterSizing()).body() in text
+    attempt = next(each for each in neg_corners.ATTEMPTS if each.name == "a5")
+    assert "\n".join(neg_corners.ideal_rail(attempt)) in text
     assert f"set biases = ( {biases} )" in text and "set temperatures = ( -40 27 125 )" in text
     assert f"sky130.lib.spice {corner}\n" in text
     assert "dc VCTRL 1.380 2.230 0.01" in text

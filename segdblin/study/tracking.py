@@ -42,6 +42,9 @@ HAND_CORNER = "tt"
 HAND_TEMPERATURE = 27
 HAND_TOLERANCE = 0.01
 
+# the corner probe's attempt whose results gave BEST_BIAS, for its ideal rail follower
+RAIL_ATTEMPT = "a5"
+
 # drain, gate and source of each converter device in its subcircuit
 ROLES = {
     "M4": ("VCN", "VX", "VREG"),
@@ -109,6 +112,13 @@ def card(device: Mosfet) -> CardK:
                  card_k(found) * device.fingers)
 
 
+def rail() -> list[str]:
+    for attempt in ATTEMPTS:
+        if attempt.name == RAIL_ATTEMPT:
+            return ideal_rail(attempt)
+    raise TrackingError(f"the corner probe has no attempt {RAIL_ATTEMPT}")
+
+
 def probe(model: str, instance: str, quantity: str, parent: str = "xconverter.") -> str:
     return f"@m.{parent}{instance}.m{model}[{quantity}]"
 
@@ -163,7 +173,7 @@ def deck(corner: str, temperatures=TEMPERATURES, sizing: ConverterSizing | None 
         "",
         neg_subcircuit(NegSizing()).text(),
         converter_subcircuit(sizing).body(),
-        *ideal_rail(ATTEMPTS[-1]),
+        *rail(),
         "",
         "XNEG vreg 0 vctrl vbias vx vy neg",
         "XCONVERTER vreg 0 vx vy vcn vcp converter",
