@@ -551,10 +551,15 @@ def main(argv=None) -> int:
 
     sizing = ConverterSizing()
 
+    # Write each progress line whole, because print from two threads can split a line from its newline.
+    def progress(line):
+        sys.stdout.write(line + "\n")
+        sys.stdout.flush()
+
     def one(corner):
-        print(f"tracking: {corner} running in {root / corner}", flush=True)
+        progress(f"tracking: {corner} running in {root / corner}")
         found, seconds = run_corner(corner, root / corner, TEMPERATURES, sizing)
-        print(f"tracking: {corner} finished in {seconds:.1f} s", flush=True)
+        progress(f"tracking: {corner} finished in {seconds:.1f} s")
         return found
 
     # Run every corner, two at a time, and read the card last, beside the fifth corner, because every run
