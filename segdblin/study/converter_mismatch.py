@@ -46,9 +46,11 @@ ATTEMPTS = (
         pfet(0.42, 9.6, 4), pfet(0.42, 9.6, 4), nfet(0.5, 4, 4), nfet(0.5, 4, 4))),
     Attempt("c3", "sqrt(K4,5/K6,7) doubled, M4 and M5 at four times the W/L", ConverterSizing(
         pfet(1.4, 8, 4), pfet(1.4, 8, 4), nfet(0.5, 4, 4), nfet(0.5, 4, 4))),
-    Attempt("c4", "sixteen times the area of c1 at its W/L", ConverterSizing(
+    Attempt("c4", "sqrt(K4,5/K6,7) raised by 1.41, M4 and M5 at twice the W/L", ConverterSizing(
+        pfet(0.7, 8, 4), pfet(0.7, 8, 4), nfet(0.5, 4, 4), nfet(0.5, 4, 4))),
+    Attempt("c5", "sixteen times the area of c1 at its W/L", ConverterSizing(
         pfet(0.7, 16, 4), pfet(0.7, 16, 4), nfet(1, 8, 4), nfet(1, 8, 4))),
-    Attempt("c5", "M4 and M5 at the longest L of their bin, M6 and M7 at 36 times the area of c1", ConverterSizing(
+    Attempt("c6", "M4 and M5 at the longest L of their bin, M6 and M7 at 36 times the area of c1", ConverterSizing(
         pfet(0.875, 20, 4), pfet(0.875, 20, 4), nfet(1.5, 12, 4), nfet(1.5, 12, 4))),
 )
 
