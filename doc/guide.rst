@@ -251,6 +251,43 @@ The sizes and the control window, 1.38 to 2.23 V, come from the corner probe in 
 
 ``make neg-bench`` runs ``benches/neg.sp`` at tt and 27 °C through ``python -m segdblin.benches.neg``, with VREG held at 2.380 V and V_bias at 1.24 V. Its log in ``build/bench/neg/neg.log`` holds V_yx against V_ctrl from 0.6 to 3.0 V in 5 mV steps, and it prints the figures of V_yx over the window: ``span_db = 13.3646``, ``error_db = 0.276299`` and ``slope_db_per_v = -16.3726``. The same deck runs at any corner, on the schematic or on the extracted cell, with ``signoff sim signoff/dblin_vga.toml neg --corner ss``. In sign-off it is judged at tt only, by the rows ``neg_vyx_span`` and ``neg_vyx_error``, because its rail and V_bias are the tt values. The layout stacks M1, M2 and M3 from the bottom, with each port on a met3 trunk at the right edge.
 
+NEG and converter in one ring
+-----------------------------
+
+``NegConverterSizing(neg=NegSizing(), converter=ConverterSizing())`` in ``segdblin/blocks/neg_converter.py`` draws the cell ``neg_converter``. It holds the NEG's M1, M2 and M3, drawn and netlisted exactly as in ``neg``, and the converter's M4 to M7, all inside one p-tap guard ring on VSS. The cell ``neg`` stays as it is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - description
+   * - VREG
+     - internal rail, sources of M3, M4 and M5 and their n-well
+   * - VSS
+     - ground, sources of M1, M6 and M7 and the outer ring
+   * - VCTRL
+     - gain control voltage, on the gate of M2
+   * - VBIAS
+     - bias voltage, on the gate of M1
+   * - VX
+     - drain of M1, source of M2 and gate of M4
+   * - VY
+     - drain of M2, gate and drain of M3 and gate of M5
+   * - VCN
+     - drains of M4 and M6, gate of M6
+   * - VCP
+     - drains of M5 and M7, gate of M7
+
+M4 and M5 are one common-centroid pair and M6 and M7 another. Each pair is drawn in the two rows of ``DiffPair``, with a dummy at each row end, but without the pair's own ring. ``ConverterSizing`` gives each of them four fingers, 0.7 by 16 µm for M4 and M5 and 1 by 8 µm for M6 and M7, which keeps the width over length of attempt a5 of ``neg_probe.rst``. Both devices of a pair must be equal, with a finger count that is a multiple of 4. Anything else is refused with the field named, for example ``converter.diode_n: 6 fingers is not a multiple of 4``.
+
+The rows of M6 and M7 are placed at the bottom. Above them an n-well on VREG holds the rows of M4 and M5 with M3 over their right end, inside an n-tap ring on VREG, and M1 and M2 are stacked above the well at its right edge. The rows of the two pairs are centred on one another. The p-tap ring keeps at least 0.43 µm from the n-well, so that the n tap and the PMOS diffusion inside it keep the 0.76 µm of diff/tap.20 from the p tap. Every port runs on met2 to a met3 trunk right of the ring, where it is labelled, and the trunks of VCN and VCP sit side by side between those of VX and VY and run the same length, as in a pair. The cell is 107.625 by 33.3 µm (3584 µm²).
+
+The netlist has one kit instance for each finger, with its ``ad``, ``as``, ``pd`` and ``ps``, and the dummies ``XDUM45_n`` on VREG and ``XDUM67_n`` on VSS. ``converter_subcircuit(ConverterSizing())`` in ``segdblin/blocks/converter.py`` gives the same converter lines, so a schematic bench that includes it beside ``neg`` has the converter as drawn. A pair of unequal devices, or of a finger count that is not a multiple of 4 such as the one-finger converters of the probe's earlier attempts, gets one line a finger for each device instead.
+
+The cell declares M1 to M7 for the ring check, so ``make rings`` checks ``build/rings/neg_converter.rings``. M1, M2, M6 and M7 must sit in the p-tap ring and M3, M4 and M5 in the n-tap ring. ``tests/test_neg_converter_layout.py`` checks the port labels, the netlist against the sizing and the GDS, the wells on VREG, the pairs' centroids, the refusals and the ring check. It runs the ring check and compares the centroids for the design's sizes and again for four fingers of 0.42 by 9.6 µm (M4 and M5) and 0.5 by 4 µm (M6 and M7). It also removes the outer ring from a copy of the cell. The check then fails M6 and M7 as missing (no p tap within 15 µm) and M1 and M2 as open, because their own body taps lie within 15 µm but close no loop.
+
+On commit be76b52, ``signoff run signoff/dblin_vga.toml --only drc,lvs,pex,lef -j 3 --out build/signoff/neg_converter_drawn`` passed drc, lvs, pex and lef on every listed cell. For ``neg_converter``, LVS matched 29 devices and 8 ports, and the R-C extraction holds every device under the kit's name at its drawn size, with 340.2 fF and 792 resistors of wiring.
+
 Regulated rail
 --------------
 
@@ -330,4 +367,4 @@ The design's sizes live in ``segdblin.blocks``, and the studies import them from
 Sign-off
 --------
 
-``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p``, ``sample_quad_dnw``, ``sample_mirror``, ``sample_mirror_p``, ``sample_stack``, ``sample_stack_p`` and ``sample_mim``), each part cell of the block (``neg``, ``rail`` and ``bias`` so far), and the top cell ``dblin_vga``, which has no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg`` at every corner, and for the rail (``rail_level``, ``rail_quiescent``, ``rail_dropout``, ``rail_line``, ``rail_startup``, ``rail_overshoot``, ``rail_excursion`` and ``rail_rejection``), which run the rail's bench as the three benches ``rail``, ``railsweep`` and ``railstep`` on the extracted ``rail`` and ``neg``, with V_ctrl at 0 V, both window ends and VDD (``rail.rst``). The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. The fault ``ring_opened`` applies ``tests/faults/ring_opened.patch``, which cuts a 1 µm gap through the top side of the ring, and expects ``open: the p-tap around it``. The rows ``bias_span``, ``bias_error``, ``bias_current`` and ``bias_startup`` run the benches ``biased`` and ``biasstep`` (see Benches). The fault ``bias_startup_removed`` applies ``tests/faults/bias_startup_removed.patch``, which draws the bias without its start-up MU and MK, and runs the start-up row's bench at ss on the extracted copy with ``signoff sim``. The bench exits with 1 on a node that never settles, and signoff takes such a run for one that it could not judge, not for a failed row, so the fault gives the command and expects the bench's words ``never settles`` instead of naming the row with ``fails``. In the run on commit 9d230a9 the fault was caught. On the bias of an earlier commit, which had the same start-up, V_bias and V_reg stayed off after the ramp at -40 °C without MU and MK, while at 125 °C the core started on the devices' leakage alone, so the fault is caught by the cold points. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.
+``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p``, ``sample_quad_dnw``, ``sample_mirror``, ``sample_mirror_p``, ``sample_stack``, ``sample_stack_p`` and ``sample_mim``), each part cell of the block (``neg``, ``neg_converter``, ``rail`` and ``bias`` so far), and the top cell ``dblin_vga``, which has no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg`` at every corner, and for the rail (``rail_level``, ``rail_quiescent``, ``rail_dropout``, ``rail_line``, ``rail_startup``, ``rail_overshoot``, ``rail_excursion`` and ``rail_rejection``), which run the rail's bench as the three benches ``rail``, ``railsweep`` and ``railstep`` on the extracted ``rail`` and ``neg``, with V_ctrl at 0 V, both window ends and VDD (``rail.rst``). The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. The fault ``ring_opened`` applies ``tests/faults/ring_opened.patch``, which cuts a 1 µm gap through the top side of the ring, and expects ``open: the p-tap around it``. The rows ``bias_span``, ``bias_error``, ``bias_current`` and ``bias_startup`` run the benches ``biased`` and ``biasstep`` (see Benches). The fault ``bias_startup_removed`` applies ``tests/faults/bias_startup_removed.patch``, which draws the bias without its start-up MU and MK, and runs the start-up row's bench at ss on the extracted copy with ``signoff sim``. The bench exits with 1 on a node that never settles, and signoff takes such a run for one that it could not judge, not for a failed row, so the fault gives the command and expects the bench's words ``never settles`` instead of naming the row with ``fails``. In the run on commit 9d230a9 the fault was caught. On the bias of an earlier commit, which had the same start-up, V_bias and V_reg stayed off after the ramp at -40 °C without MU and MK, while at 125 °C the core started on the devices' leakage alone, so the fault is caught by the cold points. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.
