@@ -1,13 +1,13 @@
 Sizing study
 ============
 
-The sizing study repeats the analysis of *Wideband dB-linear VGA for High-Speed Communications* on this kit's thick-oxide devices and on the project's own NEG. Each step prints its result beside the thesis's value. The thesis's values are a comparison only, and nothing in the study is tuned to match them. The first two steps exist, the triode fit of section 3.3.1 and the dual-Taylor x ranges of section 4.2. The third step, the tracking of V_cpn against V_yx, comes with the converter.
+The sizing study repeats the analysis of *Wideband dB-linear VGA for High-Speed Communications* on this kit's thick-oxide devices and on the project's own NEG. The first two steps print their results beside the thesis's values. The thesis's values are a comparison only, and nothing in the study is tuned to match them. It has three steps, the triode fit of section 3.3.1, the dual-Taylor x ranges of section 4.2 and the tracking of V_cpn against V_yx of section 4.3.2.
 
-You run both steps with::
+You run all three steps with::
 
     make study
 
-It writes its decks, tables and logs into ``build/study/triode/`` and ``build/study/dual_taylor/``, with a ``summary.txt`` in each, and takes about 16 s. The triode fit's figures below are from a run of ``python -m segdblin.study.triode_fit`` on commit f6511df, and the dual-Taylor figures are from ``make study`` on commit ec20f03. Every figure is at tt and 27 °C.
+It writes its decks, tables and logs into ``build/study/triode/``, ``build/study/dual_taylor/`` and ``build/study/tracking/``, with a ``summary.txt`` in each. It runs at most two ngspice processes at a time. On two cores of this machine two runs of ``make study`` on commit 71fd94b took 22 and 23 s, and the tracking step alone took 13 to 14 s, most of it in loading the model library, about 4 s for each of its five decks. While other work shared the machine, runs on commit 8ab9d64 took up to 37 s. The triode fit's figures below are from a run of ``python -m segdblin.study.triode_fit`` on commit f6511df, the dual-Taylor figures are from ``make study`` on commit ec20f03, and the tracking figures are from ``python -m segdblin.study.tracking --out build/study/tracking`` on commit 71fd94b. The first two steps are at tt and 27 °C.
 
 Triode fit
 ----------
@@ -79,7 +79,67 @@ At 5.5 % the NEG's range matches the thesis's. At 1 dB it is about 13 % narrower
 
 ``tests/test_dual_taylor.py`` recomputes both ΔY values of the 5.5 % row by hand, holds the recomputed ranges within 0.02 of the thesis's, and evaluates the composite at each found edge to show the error there is the limit. An exact exponential gives the whole sampled range. A curve whose error steps to 1.001 times the limit at x = 0.5 or -0.5, above or below the ideal, is cut there, and one at 0.999 times is not. The largest error and the widest of several slopes or ranges are each picked correctly in both orders. On the NEG's curve the error at each found edge, from the table by interpolation, is the limit within 1 %. A curve of unequal length, a non-finite or non-positive value, an x that does not increase, a missing reference, no slopes and a limit out of range are refused, as are a missing, doubled or garbled printed table.
 
+Tracking of V_cpn
+-----------------
+
+Section 4.3.2 of the thesis gives the converter's output as V_cpn = V_cn - V_cp = sqrt(K4,5/K6,7) V_yx. With every device saturated, M4 sets the current of the diode M6 from its V_SG of VREG - V_x, so V_cn = V_TH6 + sqrt(K4/K6) (VREG - V_x - V_TH4), with V_TH4 the magnitude of the threshold of M4. M5 and M7 give V_cp from V_y in the same way. With M4 matched to M5 and M6 matched to M7 the thresholds cancel in the difference. The study refuses a converter whose pairs are not matched.
+
+``segdblin.study.tracking`` runs the library's ``neg`` and ``converter``, the converter at ``ConverterSizing()`` as it stands when the study runs, on the ideal rail follower of attempt a5 of the corner probe at VDD = 3.3 V. V_bias at each corner and temperature is the probe's best bias, ``BEST_BIAS`` (*NEG and converter corner probe*, section Results). One deck a corner (tt, ss, ff, sf and fs) loads its section of the model library and loops over -40, 27 and 125 °C. At each temperature it sweeps V_ctrl over the window, 1.38 to 2.23 V in 10 mV steps. It then sweeps V_GS of one pfet and one nfet of the converter, with all their fingers, each as a diode off the circuit, from 0.3 to 3.0 V in 5 mV steps. The five decks run two at a time.
+
+At each corner and temperature the study reports the largest deviation of V_cpn from sqrt(K4,5/K6,7) V_yx over the window in mV, the largest 20 log10 (V_cpn / (sqrt(K4,5/K6,7) V_yx)) in dB, the V_ctrl where each falls, and V_cpn/V_yx at both ends of the window. It also reports the least saturation margin of M4 and M5, V_DS - V_DSAT as ngspice reports them. No figure of this step is held to a limit. The command exits with 1 when a run, a table or the hand check below fails, and with 0 otherwise.
+
+K of each device is taken as in the triode fit, u0 ε_ox / t_ox × W_eff / L_eff from the device's bin of the tt model card, per finger times the fingers. The study prints the card values it used.
+
+======  ==============  ===============  =======  =========  ==========
+device  model           W/L of a finger  fingers  model bin  K (µA/V²)
+======  ==============  ===============  =======  =========  ==========
+M4, M5  pfet_g5v0d10v5  0.7/16 µm        4        43         9.36
+M6, M7  nfet_g5v0d10v5  1/8 µm           4        44         56.00
+======  ==============  ===============  =======  =========  ==========
+
+This gives sqrt(K4,5/K6,7) = 0.4088. The card is the tt card at its nominal temperature, and K has no corner or temperature term, so the same 0.4088 is used at every corner and temperature. What a corner or a temperature does to the mobility of either device therefore shows up as deviation in the figures against the card. To tell it apart, the study also fits the square law to each device's sweep at the corner and temperature (``square_law_fit`` of ``segdblin.handcalc``), over the currents within a factor of 2 of the mean current of the two branches over the window. This swept K is twice the squared slope of sqrt(I) against V_GS, the K that sets the slope of V_cn against the V_SG of M4. The table gives the deviation against both ratios.
+
+======  =========  ==========  ==============  ==============  ======  ======  ===========  ===========  ===========  ==============  ==============
+corner  temp (°C)  V_bias (V)  dev., card      dev., card      ratio   ratio   K4,5 swept   K6,7 swept   sqrt ratio,  dev., swept     margin of M4
+                               (mV)            (dB) at V_ctrl  lo      hi      (µA/V²)      (µA/V²)      swept        (dB) at V_ctrl  (mV)
+======  =========  ==========  ==============  ==============  ======  ======  ===========  ===========  ===========  ==============  ==============
+tt      -40        1.32        -57.7           -1.909 at 1.52  0.3286  0.3322  5.98         55.12        0.3292       +0.077 at 2.23  115
+tt      27         1.24        -46.1           -1.566 at 1.48  0.3416  0.3466  4.35         36.95        0.3431       +0.089 at 2.23  100
+tt      125        1.12        -28.7           -1.003 at 1.41  0.3642  0.3742  3.09         23.00        0.3667       +0.175 at 2.23  95
+ss      -40        1.36        -65.5           -2.093 at 1.58  0.3221  0.3246  5.56         53.56        0.3221       +0.068 at 2.23  116
+ss      27         1.28        -53.0           -1.741 at 1.53  0.3351  0.3389  4.05         35.92        0.3357       +0.083 at 2.23  98
+ss      125        1.16        -34.6           -1.170 at 1.46  0.3575  0.3658  2.88         22.32        0.3595       +0.152 at 2.23  89
+ff      -40        1.28        -50.7           -1.739 at 1.47  0.3348  0.3394  6.41         56.70        0.3361       +0.085 at 2.23  117
+ff      27         1.20        -39.8           -1.403 at 1.42  0.3479  0.3539  4.66         38.04        0.3499       +0.100 at 2.23  104
+ff      125        1.07        -23.1           -0.833 at 1.38  0.3714  0.3842  3.32         23.61        0.3750       +0.210 at 2.23  109
+sf      -40        1.22        -54.2           -1.983 at 1.45  0.3255  0.3303  5.90         55.19        0.3269       +0.091 at 2.23  289
+sf      27         1.14        -43.7           -1.635 at 1.41  0.3387  0.3450  4.30         37.02        0.3408       +0.106 at 2.23  280
+sf      125        1.02        -27.6           -1.058 at 1.38  0.3619  0.3739  3.07         23.00        0.3655       +0.198 at 2.23  285
+fs      -40        1.43        -62.7           -1.873 at 1.48  0.3298  0.3336  6.06         55.06        0.3316       -0.056 at 1.48  -51
+fs      27         1.34        -50.4           -1.549 at 1.41  0.3421  0.3484  4.40         36.87        0.3456       -0.090 at 1.41  -69
+fs      125        1.21        -31.9           -1.012 at 1.38  0.3639  0.3763  3.13         22.90        0.3696       +0.156 at 2.23  -79
+======  =========  ==========  ==============  ==============  ======  ======  ===========  ===========  ===========  ==============  ==============
+
+"dev., card" is the largest deviation against the card's ratio, in mV and in dB with the V_ctrl where it falls. The deviation in mV is largest at V_ctrl,lo at every point. "ratio lo" and "ratio hi" are V_cpn/V_yx at the ends of the window. "dev., swept" is the largest deviation in dB against the swept ratio, and the margin of M4 is its least V_DS - V_DSAT over the window, at V_ctrl,lo at every point. The least margin of M5 is larger than that of M4 at every point.
+
+V_cpn lies below the card's sqrt(K4,5/K6,7) V_yx at every point. The largest deviation is -65.5 mV and -2.093 dB, both at ss and -40 °C, and the smallest is -23.1 mV and -0.833 dB, both at ff and 125 °C. V_cpn/V_yx is 0.322 to 0.384 against the card's 0.4088, and it rises with temperature at every corner. The swept ratio follows it, from 0.322 to 0.375, and V_cpn stays within -0.090 and +0.210 dB of the swept ratio times V_yx at every point. The gap to the card is therefore a gap in K, not in the converter's law. At tt and 27 °C the swept K is 46 % of the card's for M4 and M5 and 66 % for M6 and M7. The card's K leaves out α and the mobility degradation θ of equation 3.17, and the triode fit already finds α smaller for the pfet. A ratio that holds over the whole window shifts 20 log10 V_cpn by a constant, which moves the gain of the Gilbert cells and not their dB-linear law.
+
+M4 leaves saturation at fs at V_ctrl,lo at every temperature, with V_DS - V_DSAT of -51, -69 and -79 mV at -40, 27 and 125 °C. At fs the deviation against the swept ratio still stays within -0.090 and +0.156 dB. At the other corners the least margin is 89 mV (ss, 125 °C).
+
+The hand check is at tt, 27 °C and V_ctrl = 1.38 V. V_cn and V_cp follow from the square law, V = V_TH + sqrt(2 I / K), which is V_TH + sqrt(I / K') with K' = K/2. I is the sum of the diode's finger currents at the operating point, and V_TH is the threshold that ngspice reports there for its first finger. K of each diode is fitted to the nfet's sweep at the same temperature, through the threshold that ngspice reports at each point of the sweep (``square_law_k``), over the currents within a factor of 2 of that diode's own current. Both voltages must agree with ngspice within 1 %.
+
+=========  ==========  ========  ==========  ========  ===========  ==========
+diode      I (µA)      V_TH (V)  K (µA/V²)   hand (V)  ngspice (V)  difference
+=========  ==========  ========  ==========  ========  ===========  ==========
+M6 (V_cn)  3.8994      0.8011    41.35       1.23534   1.23305      -0.19 %
+M7 (V_cp)  0.9422      0.8010    46.96       1.00135   0.99886      -0.25 %
+=========  ==========  ========  ==========  ========  ===========  ==========
+
+With the card's K of 56.00 µA/V² the square law puts V_cn at 1.1742 V and V_cp at 0.9845 V, 58.8 and 14.4 mV below ngspice, so the check takes K from the sweep. In ``test_the_hand_check_at_tt`` a K doubled moves the hand figures away from ngspice by 11.3 % (V_cn) and 6.0 % (V_cp), a K halved by 12.9 % and 7.9 %, and V_cn and V_cp swapped differ by 19.1 % and 23.1 %, each at least four times the tolerance (the test holds that).
+
+``tests/test_tracking.py`` checks the measure on made-up curves. V_cpn exactly 0.4 V_yx has no deviation, and a bump of 3 mV is found at its V_ctrl. Of two unequal bumps the larger is reported in either order, in volts and in dB, and a bump of 4 mV on 240 mV wins in volts while one of 3 mV on 48 mV wins in dB. A curve of unequal length, with a non-finite value, a V_ctrl that does not rise, a V_yx or V_cpn at or below zero or fewer than 2 points is refused, as is a ratio that is not a positive number. The least margin and the worst of several points are picked in either order. A margin of -1 µV counts as out of saturation, and 0 and +1 µV as saturated. A simulated V_cn or V_cp at 1.0101 or 0.9899 times its hand figure is refused, and 1.0099 and 0.9901 pass. ``square_law_k`` recovers K from an exact square law with a drifting threshold. One run of tt at 27 °C gives the hand check. A window table that is missing, garbled, short, doubled, with a wrong header, a non-finite value or a negative finger current fails, as do a V_ctrl or a V_bias 2 µV off the deck (0.5 µV passes), a sweep off its grid, a missing ngspice, a run with a device that the kit lacks, a missing kit and a converter with a finger missing from its netlist.
+
 What the study does not cover
 -----------------------------
 
-Both steps run at tt and 27 °C only. The fit uses one size of each device, and the NEG's ranges hold for the bench's fixed rail and V_bias, so they move with the bias that the block will deliver. No step of the study gates sign-off. The thesis's own figures are compared, never used as inputs beyond the coefficients of Table III and the shifts of section 4.2.2.
+The first two steps run at tt and 27 °C only. The fit uses one size of each device, and the NEG's ranges hold for the bench's fixed rail and V_bias, so they move with the bias that the block will deliver. The tracking runs on the corner probe's ideal rail follower and best V_bias, not on the rail and the bias circuit, at VDD = 3.3 V only and without mismatch. No step of the study gates sign-off. The thesis's own figures are compared, never used as inputs beyond the coefficients of Table III and the shifts of section 4.2.2.
