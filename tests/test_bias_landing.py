@@ -180,6 +180,7 @@ def synthetic_table():
         "i(vneg)": np.full(rows, 10e-6),
         "i(vconverter)": np.full(rows, 20e-6),
         neg_corners.M1_THRESHOLD: np.full(rows, 0.9),
+        neg_corners.M6_THRESHOLD: np.full(rows, 0.35),
         neg_corners.M7_THRESHOLD: np.full(rows, 0.3),
     }
     assert tuple(table) == bias_landing.SAVED

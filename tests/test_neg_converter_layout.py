@@ -143,7 +143,7 @@ def test_fingers_that_split_unevenly_are_refused(field, fingers):
 @pytest.mark.parametrize("field, twin", [("source_y", "source_x"), ("diode_p", "diode_n")])
 def test_unequal_sides_are_refused(field, twin):
     device = getattr(ConverterSizing(), field)
-    converter = replace(ConverterSizing(), **{field: replace(device, l=device.l + um(1))})
+    converter = replace(ConverterSizing(), **{field: replace(device, l=device.l - um(1))})
     print(f"neg_converter: {field} longer than {twin} is refused")
     with pytest.raises(ValueError, match=f"converter.{field}: .* differs from {twin}"):
         NegConverterSizing(converter=converter)

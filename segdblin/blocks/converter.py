@@ -17,15 +17,15 @@ SOURCE_SIDES = {"4": Side("VCN", "VX", "VREG"), "5": Side("VCP", "VY", "VREG")}
 DIODE_SIDES = {"6": Side("VCN", "VCN", "VSS"), "7": Side("VCP", "VCP", "VSS")}
 
 
-# W over L of attempt a5 of the corner probe (doc/neg_probe.rst), each device as four fingers
+# Sizes of attempt c6 of the converter's mismatch study (doc/converter.rst), at the W/L of the corner probe's a5
 @dataclass(frozen=True)
 class ConverterSizing:
     """M4 and M5 on the rail take V_x and V_y on their gates and feed the diodes M6 (V_cn) and M7 (V_cp)."""
 
-    source_x: Mosfet = Mosfet("pfet_g5v0d10v5", um(0.7), um(16), 4)
-    source_y: Mosfet = Mosfet("pfet_g5v0d10v5", um(0.7), um(16), 4)
-    diode_n: Mosfet = Mosfet("nfet_g5v0d10v5", um(1), um(8), 4)
-    diode_p: Mosfet = Mosfet("nfet_g5v0d10v5", um(1), um(8), 4)
+    source_x: Mosfet = Mosfet("pfet_g5v0d10v5", um(0.875), um(20), 4)
+    source_y: Mosfet = Mosfet("pfet_g5v0d10v5", um(0.875), um(20), 4)
+    diode_n: Mosfet = Mosfet("nfet_g5v0d10v5", um(1.5), um(12), 4)
+    diode_p: Mosfet = Mosfet("nfet_g5v0d10v5", um(1.5), um(12), 4)
 
     def pairs(self) -> list[tuple[Mosfet, Mosfet, dict[str, Side], str]]:
         """Each pair's two devices, its sides and its body net, M4 and M5 first."""

@@ -108,7 +108,7 @@ def symmetry_db(control, yx, centre=CENTRE):
 
 
 def deck(corner, sizing=BiasSizing(), temperatures=TEMPERATURES, supplies=SUPPLIES, grid=SIZING):
-    """The bias, the rail, the NEG and the probe's converter, with V_bias the bias's output plus a swept offset."""
+    """The bias, the rail, the NEG and the converter, with V_bias the bias's output plus a swept offset."""
     control = grid.control_points()
     offsets = grid.bias_points()
     lines = [
@@ -131,6 +131,7 @@ def deck(corner, sizing=BiasSizing(), temperatures=TEMPERATURES, supplies=SUPPLI
         "VCONVERTER vreg reg_converter 0",
         "XNEG reg_neg 0 vctrl vbias vx vy neg",
         "XCONVERTER reg_converter 0 vx vy vcn vcp converter",
+        *neg_corners.diode_copies(grid),
         "",
         ".control",
         ONE_THREAD,
