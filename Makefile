@@ -7,7 +7,7 @@ export OMP_NUM_THREADS := 1
 
 SOURCES := $(shell find segdblin -name '*.py') pyproject.toml
 
-.PHONY: all build rings test signoff fault-checks neg-bench study rail-study bias-study clean
+.PHONY: all build rings test signoff fault-checks neg-bench study rail-study bias-study converter-study clean
 
 all: build
 
@@ -57,6 +57,10 @@ bias-study: $(VENV)/installed
 	$(PYTHON) -m segdblin.study.bias_landing --attempts --out build/study/bias_landing
 	$(PYTHON) -m segdblin.study.bias_landing --out build/study/bias_landing || [ $$? -eq 2 ]
 	$(PYTHON) -m segdblin.study.bias_mismatch --out build/study/bias_mismatch || [ $$? -eq 2 ]
+
+# the converter's sizing attempts, each over 40 mismatch seeds at tt and the corner probe
+converter-study: $(VENV)/installed
+	$(PYTHON) -m segdblin.study.converter_mismatch --out build/study/converter_mismatch
 
 # sizing study, steps 1 to 3
 study: $(VENV)/installed

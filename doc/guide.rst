@@ -278,9 +278,9 @@ NEG and converter in one ring
    * - VCP
      - drains of M5 and M7, gate of M7
 
-M4 and M5 are one common-centroid pair and M6 and M7 another. Each pair is drawn in the two rows of ``DiffPair``, with a dummy at each row end, but without the pair's own ring. ``ConverterSizing`` gives each of them four fingers, 0.7 by 16 µm for M4 and M5 and 1 by 8 µm for M6 and M7, which keeps the width over length of attempt a5 of ``neg_probe.rst``. Both devices of a pair must be equal, with a finger count that is a multiple of 4. Anything else is refused with the field named, for example ``converter.diode_n: 6 fingers is not a multiple of 4``.
+M4 and M5 are one common-centroid pair and M6 and M7 another. Each pair is drawn in the two rows of ``DiffPair``, with a dummy at each row end, but without the pair's own ring. ``ConverterSizing`` gives each of them four fingers, 0.875 by 20 µm for M4 and M5 and 1.5 by 12 µm for M6 and M7, which keeps the width over length of attempt a5 of ``neg_probe.rst`` at the area that the mismatch run of ``converter.rst`` chose. Both devices of a pair must be equal, with a finger count that is a multiple of 4. Anything else is refused with the field named, for example ``converter.diode_n: 6 fingers is not a multiple of 4``.
 
-The rows of M6 and M7 are placed at the bottom. Above them an n-well on VREG holds the rows of M4 and M5 with M3 over their right end, inside an n-tap ring on VREG, and M1 and M2 are stacked above the well at its right edge. The rows of the two pairs are centred on one another. The p-tap ring keeps at least 0.43 µm from the n-well, so that the n tap and the PMOS diffusion inside it keep the 0.76 µm of diff/tap.20 from the p tap. Every port runs on met2 to a met3 trunk right of the ring, where it is labelled, and the trunks of VCN and VCP sit side by side between those of VX and VY and run the same length, as in a pair. The cell is 107.625 by 33.3 µm (3584 µm²).
+The rows of M6 and M7 are placed at the bottom. Above them an n-well on VREG holds the rows of M4 and M5 with M3 over their right end, inside an n-tap ring on VREG, and M1 and M2 are stacked above the well at its right edge. The rows of the two pairs are centred on one another. The p-tap ring keeps at least 0.43 µm from the n-well, so that the n tap and the PMOS diffusion inside it keep the 0.76 µm of diff/tap.20 from the p tap. Every port runs on met2 to a met3 trunk right of the ring, where it is labelled, and the trunks of VCN and VCP sit side by side between those of VX and VY and run the same length, as in a pair. With the design's sizes the cell is 131.625 by 34.65 µm (4561 µm²), and the rows of M4 and M5 set its width.
 
 The netlist has one kit instance for each finger, with its ``ad``, ``as``, ``pd`` and ``ps``, and the dummies ``XDUM45_n`` on VREG and ``XDUM67_n`` on VSS. ``converter_subcircuit(ConverterSizing())`` in ``segdblin/blocks/converter.py`` gives the same converter lines, so a schematic bench that includes it beside ``neg`` has the converter as drawn. A pair of unequal devices, or of a finger count that is not a multiple of 4 such as the one-finger converters of the probe's earlier attempts, gets one line a finger for each device instead.
 

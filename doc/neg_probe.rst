@@ -39,7 +39,7 @@ M6      nfet_g5v0d10v5  1.0 µm         2.0 µm   1        VCN, VCN, VSS, VSS
 M7      nfet_g5v0d10v5  1.0 µm         2.0 µm   1        VCP, VCP, VSS, VSS
 ======  ==============  =============  =======  =======  =========================
 
-The library draws ``neg`` with these sizes (``NegSizing`` in ``segdblin/blocks/neg.py``), and a test holds the probe's last attempt equal to it. The converter is written by the probe only, until it is drawn.
+The library draws ``neg`` with these sizes (``NegSizing`` in ``segdblin/blocks/neg.py``). The converter of this table is the probe's. The library's converter keeps its W/L in four fingers a device with more area, sized by a mismatch run (``converter.rst``), and the probe's last attempt, a6, is a5 with that converter. A test holds a6 equal to the library's sizes.
 
 The control window is 1.38 to 2.23 V, the same at every corner and temperature.
 
@@ -61,7 +61,7 @@ The command exits with 0 when the last attempt meets the budget at all 15 points
 Results
 -------
 
-Attempt a5 is the design. All 15 points meet the budget at VDD = 3.3 V. The worst error is 0.329 dB (fs, -40 °C), and the smallest span is 12.03 dB (fs, 125 °C).
+The table gives attempt a5, whose NEG is the design. All 15 points meet the budget at VDD = 3.3 V. The worst error is 0.329 dB (fs, -40 °C), and the smallest span is 12.03 dB (fs, 125 °C).
 
 ======  =========  =========  ==========  ==========  ============  ===========  ========  ==========  ========  =============  =============  ===============
 corner  temp (°C)  span (dB)  error (dB)  V_bias (V)  band (V)      M1 ov. (mV)  NEG (µA)  conv. (µA)  VREG (V)  V_cpn lo (mV)  V_cpn hi (mV)  tail B ov. (mV)
@@ -90,7 +90,7 @@ At tt and 27 °C, V_cpn spans 13.22 dB with an error of 0.272 dB, and V_yx spans
 The probe in sign-off
 ---------------------
 
-The design is also a bench of the sign-off configuration, ``negprobe``, with rows of the project's own: ``neg_probe_error`` (at most 0.4 dB), ``neg_probe_span`` (at least 12 dB) and ``neg_probe_missed`` (no temperature without a passing V_bias). At each of the five corners ``signoff`` runs ``python -m segdblin.study.neg_corners --signoff``, which loads signoff's models for that corner and the extracted ``neg``, sweeps the three temperatures, and prints the worst of them. The locked specification extracts wire resistance as well as capacitance (``parasitics = "rc"``). The table gives the worst temperature of each corner from two runs of ``signoff run signoff/dblin_vga.toml`` on the same layout (the sources of commit f38f2ba), one on the earlier capacitance-only netlist and one on the R-C netlist. Every temperature was met in both.
+The design is also a bench of the sign-off configuration, ``negprobe``, with rows of the project's own: ``neg_probe_error`` (at most 0.4 dB), ``neg_probe_span`` (at least 12 dB) and ``neg_probe_missed`` (no temperature without a passing V_bias). At each of the five corners ``signoff`` runs ``python -m segdblin.study.neg_corners --signoff``, which loads signoff's models for that corner and the extracted cell, sweeps the three temperatures, and prints the worst of them. Until commit fb74cba the cell was ``neg`` with the probe's converter as a schematic, and the table below is from that time. The bench now runs attempt a6 on the extracted ``neg_converter``, which holds the NEG and the drawn converter (``converter.rst`` gives its figures). There the NEG and the converter share one supply current, so the deck copies M6 and M7, each driven at its own gate voltage from an ideal source, and takes the converter's current as the copies' current and the NEG's as the rest. The copies also give the thresholds from which the overdrives of tails A and B are printed at both window ends. The locked specification extracts wire resistance as well as capacitance (``parasitics = "rc"``). The table gives the worst temperature of each corner from two runs of ``signoff run signoff/dblin_vga.toml`` on the same layout (the sources of commit f38f2ba), one on the earlier capacitance-only netlist and one on the R-C netlist. Every temperature was met in both.
 
 ======  ================  ================  ===============  ===============  ====================  ====================
 corner  error, C (dB)     error, R-C (dB)   span, C (dB)     span, R-C (dB)   V_cpn hi, C (mV)      V_cpn hi, R-C (mV)

@@ -38,7 +38,8 @@ Both commands create a virtual environment in `.venv` and install the package wi
 | `make neg-bench` | runs the schematic bench of the negative exponential generator, `benches/neg.sp`, through `python -m segdblin.benches.neg` |
 | `make rail-study` | runs the NEG and converter corner probe on the regulated rail at 3.0, 3.3 and 3.6 V, the rail's loop gain and its mismatch run (`doc/rail.rst`) |
 | `make bias-study` | runs the bias's attempts, where its V_bias lands against the band at 45 points, and its 40-seed mismatch run (`doc/bias.rst`) |
-| `make study` | runs the first two steps of the sizing study, the triode fit and the dual-Taylor x ranges (`doc/study.rst`) |
+| `make converter-study` | runs the converter's sizing attempts over 40 mismatch seeds and the corner probe (`doc/converter.rst`) |
+| `make study` | runs the three steps of the sizing study, the triode fit, the dual-Taylor x ranges and the tracking of V_cpn (`doc/study.rst`) |
 | `make clean` | removes `build/` |
 
 ## Repository
@@ -48,7 +49,7 @@ Both commands create a virtual environment in `.venv` and install the package wi
 | `segdblin/` | units, kit devices, the sky130 rule table, the ngspice runner, device drawing, routing, blocks, the build, the Python of the benches (`segdblin/benches/`) and the studies (`segdblin/study/`) |
 | `benches/` | ngspice decks |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
-| `doc/` | the user guide, the table of design review findings, the NEG corner probe, the rail, the bias and the sizing study |
+| `doc/` | the user guide, the table of design review findings, the NEG corner probe, the converter, the rail, the bias and the sizing study |
 | `tests/` | pytest, with `cases/` for the project's own inputs, `fixtures/` for files taken from elsewhere and `faults/` for planted faults |
 
 See `doc/guide.rst` for how the primitives are used and what each cell holds.
