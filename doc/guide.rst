@@ -309,7 +309,7 @@ Constant-gm bias
 Sizing study
 ------------
 
-``make study`` runs the first two steps of the sizing study in ``study.rst``. The triode fit gives θ and α of the thesis's equation 3.17 for nfet_g5v0d10v5 and pfet_g5v0d10v5, with K fixed from the model card, twice: once with the threshold that ngspice reports, which the NEG's design uses, and once with V_TH fitted as a third parameter. The dual-Taylor step recomputes the x ranges of the thesis's Table III and finds the same ranges on the V_yx curve of ``benches/neg.sp``.
+``make study`` runs the three steps of the sizing study in ``study.rst``. The triode fit gives θ and α of the thesis's equation 3.17 for nfet_g5v0d10v5 and pfet_g5v0d10v5, with K fixed from the model card, twice: once with the threshold that ngspice reports, which the NEG's design uses, and once with V_TH fitted as a third parameter. The dual-Taylor step recomputes the x ranges of the thesis's Table III and finds the same ranges on the V_yx curve of ``benches/neg.sp``. The tracking step compares V_cpn with sqrt(K4,5/K6,7) V_yx over the window at every corner and temperature.
 
 Corners of the kit
 ------------------
