@@ -7,7 +7,7 @@ You run all three steps with::
 
     make study
 
-It writes its decks, tables and logs into ``build/study/triode/``, ``build/study/dual_taylor/`` and ``build/study/tracking/``, with a ``summary.txt`` in each. It runs at most two ngspice processes at a time. On two cores of this machine two runs of ``make study`` on commit 71fd94b took 22 and 23 s, and the tracking step alone took 13 to 14 s, most of it in loading the model library, about 4 s for each of its five decks. While other work shared the machine, runs on commit 8ab9d64 took up to 37 s. The triode fit's figures below are from a run of ``python -m segdblin.study.triode_fit`` on commit f6511df, the dual-Taylor figures are from ``make study`` on commit ec20f03, and the tracking figures are from ``python -m segdblin.study.tracking --out build/study/tracking`` on commit 71fd94b. The first two steps are at tt and 27 °C.
+It writes its decks, tables and logs into ``build/study/triode/``, ``build/study/dual_taylor/`` and ``build/study/tracking/``, with a ``summary.txt`` in each. It runs at most two ngspice processes at a time. On two cores of this machine two runs of ``make study`` on commit 71fd94b took 22 and 23 s, and the tracking step alone took 13 to 14 s, most of it in loading the model library, about 4 s for each of its five decks. While other work shared the machine, runs on commit 8ab9d64 took up to 37 s. The triode fit's figures below are from a run of ``python -m segdblin.study.triode_fit`` on commit f6511df, the dual-Taylor figures are from ``make study`` on commit ec20f03, and the tracking figures are from ``python -m segdblin.study.tracking --out build/study/tracking`` on commit 02d390c. The first two steps are at tt and 27 °C.
 
 Triode fit
 ----------
@@ -93,49 +93,49 @@ K of each device is taken as in the triode fit, u0 ε_ox / t_ox × W_eff / L_eff
 ======  ==============  ===============  =======  =========  ==========
 device  model           W/L of a finger  fingers  model bin  K (µA/V²)
 ======  ==============  ===============  =======  =========  ==========
-M4, M5  pfet_g5v0d10v5  0.7/16 µm        4        43         9.36
-M6, M7  nfet_g5v0d10v5  1/8 µm           4        44         56.00
+M4, M5  pfet_g5v0d10v5  0.875/20 µm      4        36         9.34
+M6, M7  nfet_g5v0d10v5  1.5/12 µm        4        36         57.85
 ======  ==============  ===============  =======  =========  ==========
 
-This gives sqrt(K4,5/K6,7) = 0.4088. The card is the tt card at its nominal temperature, and K has no corner or temperature term, so the same 0.4088 is used at every corner and temperature. What a corner or a temperature does to the mobility of either device therefore shows up as deviation in the figures against the card. To tell it apart, the study also fits the square law to each device's sweep at the corner and temperature (``square_law_fit`` of ``segdblin.handcalc``), over the currents within a factor of 2 of the mean current of the two branches over the window. This swept K is twice the squared slope of sqrt(I) against V_GS, the K that sets the slope of V_cn against the V_SG of M4. The table gives the deviation against both ratios.
+This gives sqrt(K4,5/K6,7) = 0.4018. The card is the tt card at its nominal temperature, and K has no corner or temperature term, so the same 0.4018 is used at every corner and temperature. What a corner or a temperature does to the mobility of either device therefore shows up as deviation in the figures against the card. To tell it apart, the study also fits the square law to each device's sweep at the corner and temperature (``square_law_fit`` of ``segdblin.handcalc``), over the currents within a factor of 2 of the mean current of the two branches over the window. This swept K is twice the squared slope of sqrt(I) against V_GS, the K that sets the slope of V_cn against the V_SG of M4. The table gives the deviation against both ratios.
 
 ======  =========  ==========  ==============  ==============  ======  ======  ===========  ===========  ===========  ==============  ==============
 corner  temp (°C)  V_bias (V)  dev., card      dev., card      ratio   ratio   K4,5 swept   K6,7 swept   sqrt ratio,  dev., swept     margin of M4
                                (mV)            (dB) at V_ctrl  lo      hi      (µA/V²)      (µA/V²)      swept        (dB) at V_ctrl  (mV)
 ======  =========  ==========  ==============  ==============  ======  ======  ===========  ===========  ===========  ==============  ==============
-tt      -40        1.32        -57.7           -1.909 at 1.52  0.3286  0.3322  5.98         55.12        0.3292       +0.077 at 2.23  115
-tt      27         1.24        -46.1           -1.566 at 1.48  0.3416  0.3466  4.35         36.95        0.3431       +0.089 at 2.23  100
-tt      125        1.12        -28.7           -1.003 at 1.41  0.3642  0.3742  3.09         23.00        0.3667       +0.175 at 2.23  95
-ss      -40        1.36        -65.5           -2.093 at 1.58  0.3221  0.3246  5.56         53.56        0.3221       +0.068 at 2.23  116
-ss      27         1.28        -53.0           -1.741 at 1.53  0.3351  0.3389  4.05         35.92        0.3357       +0.083 at 2.23  98
-ss      125        1.16        -34.6           -1.170 at 1.46  0.3575  0.3658  2.88         22.32        0.3595       +0.152 at 2.23  89
-ff      -40        1.28        -50.7           -1.739 at 1.47  0.3348  0.3394  6.41         56.70        0.3361       +0.085 at 2.23  117
-ff      27         1.20        -39.8           -1.403 at 1.42  0.3479  0.3539  4.66         38.04        0.3499       +0.100 at 2.23  104
-ff      125        1.07        -23.1           -0.833 at 1.38  0.3714  0.3842  3.32         23.61        0.3750       +0.210 at 2.23  109
-sf      -40        1.22        -54.2           -1.983 at 1.45  0.3255  0.3303  5.90         55.19        0.3269       +0.091 at 2.23  289
-sf      27         1.14        -43.7           -1.635 at 1.41  0.3387  0.3450  4.30         37.02        0.3408       +0.106 at 2.23  280
-sf      125        1.02        -27.6           -1.058 at 1.38  0.3619  0.3739  3.07         23.00        0.3655       +0.198 at 2.23  285
-fs      -40        1.43        -62.7           -1.873 at 1.48  0.3298  0.3336  6.06         55.06        0.3316       -0.056 at 1.48  -51
-fs      27         1.34        -50.4           -1.549 at 1.41  0.3421  0.3484  4.40         36.87        0.3456       -0.090 at 1.41  -69
-fs      125        1.21        -31.9           -1.012 at 1.38  0.3639  0.3763  3.13         22.90        0.3696       +0.156 at 2.23  -79
+tt      -40        1.32        -60.9           -2.069 at 1.54  0.3173  0.3206  5.94         58.93        0.3175       +0.084 at 2.23  136
+tt      27         1.24        -47.5           -1.653 at 1.49  0.3326  0.3373  4.32         38.86        0.3334       +0.100 at 2.23  119
+tt      125        1.12        -28.3           -1.007 at 1.42  0.3579  0.3676  3.08         23.76        0.3600       +0.183 at 2.23  110
+ss      -40        1.36        -66.9           -2.191 at 1.59  0.3133  0.3155  5.56         56.80        0.3127       +0.077 at 2.23  137
+ss      27         1.28        -52.8           -1.771 at 1.54  0.3285  0.3321  4.05         37.46        0.3286       +0.091 at 2.23  117
+ss      125        1.16        -32.7           -1.121 at 1.47  0.3535  0.3616  2.89         22.94        0.3547       +0.168 at 2.23  104
+ff      -40        1.28        -55.3           -1.952 at 1.49  0.3213  0.3255  6.34         61.06        0.3221       +0.090 at 2.23  137
+ff      27         1.20        -42.6           -1.540 at 1.44  0.3367  0.3424  4.60         40.24        0.3383       +0.106 at 2.23  122
+ff      125        1.07        -24.1           -0.884 at 1.38  0.3630  0.3755  3.29         24.52        0.3662       +0.219 at 2.23  122
+sf      -40        1.22        -57.1           -2.144 at 1.45  0.3141  0.3188  5.86         58.98        0.3152       +0.099 at 2.23  305
+sf      27         1.14        -45.0           -1.722 at 1.42  0.3296  0.3359  4.27         38.89        0.3314       +0.116 at 2.23  294
+sf      125        1.02        -27.3           -1.062 at 1.38  0.3556  0.3677  3.06         23.72        0.3590       +0.208 at 2.23  295
+fs      -40        1.43        -65.6           -2.017 at 1.54  0.3192  0.3219  6.02         58.91        0.3197       +0.060 at 2.23  -26
+fs      27         1.34        -51.4           -1.615 at 1.45  0.3338  0.3390  4.38         38.80        0.3359       +0.079 at 2.23  -47
+fs      125        1.21        -30.8           -0.995 at 1.38  0.3584  0.3695  3.11         23.69        0.3624       +0.168 at 2.23  -60
 ======  =========  ==========  ==============  ==============  ======  ======  ===========  ===========  ===========  ==============  ==============
 
 "dev., card" is the largest deviation against the card's ratio, in mV and in dB with the V_ctrl where it falls. The deviation in mV is largest at V_ctrl,lo at every point. "ratio lo" and "ratio hi" are V_cpn/V_yx at the ends of the window. "dev., swept" is the largest deviation in dB against the swept ratio, and the margin of M4 is its least V_DS - V_DSAT over the window, at V_ctrl,lo at every point. The least margin of M5 is larger than that of M4 at every point.
 
-V_cpn lies below the card's sqrt(K4,5/K6,7) V_yx at every point. The largest deviation is -65.5 mV and -2.093 dB, both at ss and -40 °C, and the smallest is -23.1 mV and -0.833 dB, both at ff and 125 °C. V_cpn/V_yx is 0.322 to 0.384 against the card's 0.4088, and it rises with temperature at every corner. The swept ratio follows it, from 0.322 to 0.375, and V_cpn stays within -0.090 and +0.210 dB of the swept ratio times V_yx at every point. The gap to the card is therefore a gap in K, not in the converter's law. At tt and 27 °C the swept K is 46 % of the card's for M4 and M5 and 66 % for M6 and M7. The card's K leaves out α and the mobility degradation θ of equation 3.17, and the triode fit already finds α smaller for the pfet. A ratio that holds over the whole window shifts 20 log10 V_cpn by a constant, which moves the gain of the Gilbert cells and not their dB-linear law.
+V_cpn lies below the card's sqrt(K4,5/K6,7) V_yx at every point. The largest deviation is -66.9 mV and -2.191 dB, both at ss and -40 °C, and the smallest is -24.1 mV and -0.884 dB, both at ff and 125 °C. V_cpn/V_yx is 0.313 to 0.376 against the card's 0.4018, and it rises with temperature at every corner. The swept ratio follows it, from 0.313 to 0.366, and V_cpn stays within 0.219 dB of the swept ratio times V_yx at every point. The gap to the card is therefore a gap in K, not in the converter's law. At tt and 27 °C the swept K is 46 % of the card's for M4 and M5 and 67 % for M6 and M7. The card's K leaves out α and the mobility degradation θ of equation 3.17, and the triode fit already finds α smaller for the pfet. A ratio that holds over the whole window shifts 20 log10 V_cpn by a constant, which moves the gain of the Gilbert cells and not their dB-linear law.
 
-M4 leaves saturation at fs at V_ctrl,lo at every temperature, with V_DS - V_DSAT of -51, -69 and -79 mV at -40, 27 and 125 °C. At fs the deviation against the swept ratio still stays within -0.090 and +0.156 dB. At the other corners the least margin is 89 mV (ss, 125 °C).
+M4 leaves saturation at fs at V_ctrl,lo at every temperature, with V_DS - V_DSAT of -26, -47 and -60 mV at -40, 27 and 125 °C. At fs the deviation against the swept ratio still stays within 0.168 dB. At the other corners the least margin is 104 mV (ss, 125 °C).
 
 The hand check is at tt, 27 °C and V_ctrl = 1.38 V. V_cn and V_cp follow from the square law, V = V_TH + sqrt(2 I / K), which is V_TH + sqrt(I / K') with K' = K/2. I is the sum of the diode's finger currents at the operating point, and V_TH is the threshold that ngspice reports there for its first finger. K of each diode is fitted to the nfet's sweep at the same temperature, through the threshold that ngspice reports at each point of the sweep (``square_law_k``), over the currents within a factor of 2 of that diode's own current. Both voltages must agree with ngspice within 1 %.
 
 =========  ==========  ========  ==========  ========  ===========  ==========
 diode      I (µA)      V_TH (V)  K (µA/V²)   hand (V)  ngspice (V)  difference
 =========  ==========  ========  ==========  ========  ===========  ==========
-M6 (V_cn)  3.8994      0.8011    41.35       1.23534   1.23305      -0.19 %
-M7 (V_cp)  0.9422      0.8010    46.96       1.00135   0.99886      -0.25 %
+M6 (V_cn)  3.8505      0.7990    43.64       1.21912   1.21676      -0.19 %
+M7 (V_cp)  0.9220      0.7990    49.69       0.99165   0.98876      -0.29 %
 =========  ==========  ========  ==========  ========  ===========  ==========
 
-With the card's K of 56.00 µA/V² the square law puts V_cn at 1.1742 V and V_cp at 0.9845 V, 58.8 and 14.4 mV below ngspice, so the check takes K from the sweep. In ``test_the_hand_check_at_tt`` a K doubled moves the hand figures away from ngspice by 11.3 % (V_cn) and 6.0 % (V_cp), a K halved by 12.9 % and 7.9 %, and V_cn and V_cp swapped differ by 19.1 % and 23.1 %, each at least four times the tolerance (the test holds that).
+With the card's K of 57.85 µA/V² the square law puts V_cn at 1.1639 V and V_cp at 0.9776 V, 52.9 and 11.2 mV below ngspice, so the check takes K from the sweep. In ``test_the_hand_check_at_tt`` a K doubled moves the hand figures away from ngspice by 11.0 % (V_cn) and 5.7 % (V_cp), a K halved by 12.7 % and 7.7 %, and V_cn and V_cp swapped differ by 18.9 % and 22.7 %, each at least four times the tolerance (the test holds that).
 
 ``tests/test_tracking.py`` checks the measure on made-up curves. V_cpn exactly 0.4 V_yx has no deviation, and a bump of 3 mV is found at its V_ctrl. Of two unequal bumps the larger is reported in either order, in volts and in dB, and a bump of 4 mV on 240 mV wins in volts while one of 3 mV on 48 mV wins in dB. A curve of unequal length, with a non-finite value, a V_ctrl that does not rise, a V_yx or V_cpn at or below zero or fewer than 2 points is refused, as is a ratio that is not a positive number. The least margin and the worst of several points are picked in either order. A margin of -1 µV counts as out of saturation, and 0 and +1 µV as saturated. A simulated V_cn or V_cp at 1.0101 or 0.9899 times its hand figure is refused, and 1.0099 and 0.9901 pass. ``square_law_k`` recovers K from an exact square law with a drifting threshold. One run of tt at 27 °C gives the hand check. A window table that is missing, garbled, short, doubled, with a wrong header, a non-finite value or a negative finger current fails, as do a V_ctrl or a V_bias 2 µV off the deck (0.5 µV passes), a sweep off its grid, a missing ngspice, a run with a device that the kit lacks, a missing kit and a converter with a finger missing from its netlist.
 
