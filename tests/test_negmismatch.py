@@ -12,12 +12,13 @@ from segdblin.study import converter_mismatch
 LIMIT_DB = 0.8
 
 
-def table(cpn, control=None):
-    """A sweep table of the window with V_cpn as given, on V_cp of 0.6 V."""
+def table(cpn, control=None, yx=None):
+    """A sweep table of the window with V_cpn as given on V_cp of 0.6 V, and V_yx as given or 1.5 V_cpn."""
     control = negmismatch.control_levels() if control is None else control
     cpn = np.asarray(cpn, dtype=float)
+    yx = 1.5 * cpn if yx is None else np.asarray(yx, dtype=float)
     return {"v-sweep": control, "v(vcn)": 0.6 + cpn, "v(vcp)": np.full(cpn.size, 0.6),
-            "v(vx)": np.full(cpn.size, 0.3), "v(vy)": 0.3 + cpn}
+            "v(vx)": np.full(cpn.size, 0.3), "v(vy)": 0.3 + yx}
 
 
 def bent(depth_db):
@@ -63,6 +64,26 @@ def test_a_bend_just_past_the_limit(share, passes):
     print(f"bend at {share:.3f} of the limit: gain-law error {result.gain_error_db:.5f} dB against {LIMIT_DB} dB")
     assert result.gain_error_db == pytest.approx(share * LIMIT_DB, rel=1e-9)
     assert (result.gain_error_db <= LIMIT_DB) is passes
+
+
+@pytest.mark.parametrize("cpn_depth, yx_depth", [(0.1, 0.3), (0.3, 0.1)])
+def test_v_yx_share_is_its_own_in_either_order(cpn_depth, yx_depth):
+    # the converter's bend and the NEG's bend are reported apart, whichever is larger
+    result = negmismatch.figures(table(bent(cpn_depth), yx=bent(yx_depth)))
+    cpn_only = negmismatch.figures(table(bent(cpn_depth)))
+    yx_only = negmismatch.figures(table(bent(yx_depth)))
+    print(f"V_cpn bend {cpn_depth} dB, V_yx bend {yx_depth} dB: {result.gain_error_db:.4f} and "
+          f"{result.yx_gain_error_db:.4f} dB")
+    assert result.gain_error_db == pytest.approx(cpn_only.gain_error_db, abs=1e-12)
+    assert result.yx_gain_error_db == pytest.approx(yx_only.gain_error_db, abs=1e-12)
+    assert (result.gain_error_db > result.yx_gain_error_db) is (cpn_depth > yx_depth)
+
+
+def test_v_yx_at_or_below_zero_fails():
+    yx = bent(0)
+    yx[0] = 0.0
+    with pytest.raises(OutputError, match="V_yx: value at or below zero"):
+        negmismatch.figures(table(bent(0), yx=yx))
 
 
 def test_off_grid_sweep_fails():
@@ -116,20 +137,21 @@ def test_deck_holds_the_drawn_cell_on_the_rail():
 # the sizing study's spread
 
 
-def sample(high_mv, error_db):
+def sample(high_mv, error_db, yx_error_db=0.5):
     return negmismatch.Figures(gain_error_db=error_db, error_db=error_db / 2, span_db=13, cpn_low_mv=230,
-                               cpn_high_mv=high_mv)
+                               cpn_high_mv=high_mv, yx_gain_error_db=yx_error_db)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_spread_takes_the_worst_in_either_order(order):
-    samples = [sample(50, 0.62), sample(54, 0.81), sample(46, 0.55)][::order]
+    samples = [sample(50, 0.62, 0.7), sample(54, 0.81, 0.6), sample(46, 0.55, 0.5)][::order]
     figures = converter_mismatch.spread(samples)
     print(figures)
     assert figures["gain_error_worst_db"] == pytest.approx(0.81)
     assert figures["gain_error_mean_db"] == pytest.approx((0.62 + 0.81 + 0.55) / 3)
     assert figures["cpn_high_sigma_mv"] == pytest.approx(4.0)
     assert figures["over_limit"] == 1
+    assert figures["yx_gain_error_worst_db"] == pytest.approx(0.7)
 
 
 @pytest.mark.parametrize("error, over", [(0.8, 0), (0.8001, 1)])

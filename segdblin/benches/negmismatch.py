@@ -84,23 +84,31 @@ class Figures:
     span_db: float
     cpn_low_mv: float
     cpn_high_mv: float
+    yx_gain_error_db: float
 
 
 def figures(table: dict[str, np.ndarray]) -> Figures:
-    """dB error of V_cpn and of the gain law it gives two cells, and V_cpn at both window ends."""
+    """dB error of V_cpn and of the gain law it gives two cells, V_cpn at both window ends, and the gain law's error
+    that V_yx alone would give, which shows the NEG's and the rail's share apart from the converter's."""
     levels = control_levels()
     swept = table["v-sweep"]
     if swept.shape != levels.shape or not np.allclose(swept, levels, rtol=0, atol=1e-6):
         raise OutputError(f"V_ctrl is not the window from {levels[0]:g} to {levels[-1]:g} V "
                           f"in {CONTROL_STEP_V * 1e3:g} mV steps")
     cpn = table["v(vcn)"] - table["v(vcp)"]
+    yx = table["v(vy)"] - table["v(vx)"]
     try:
         error = measure.error_db(levels, cpn)
         span = measure.span_db(levels, cpn)
     except ValueError as problem:
         raise OutputError(f"V_cpn: {problem}") from None
+    try:
+        yx_error = measure.error_db(levels, yx)
+    except ValueError as problem:
+        raise OutputError(f"V_yx: {problem}") from None
     return Figures(gain_error_db=CELLS_IN_CASCADE * error, error_db=error, span_db=span,
-                   cpn_low_mv=float(cpn[0] * 1e3), cpn_high_mv=float(cpn[-1] * 1e3))
+                   cpn_low_mv=float(cpn[0] * 1e3), cpn_high_mv=float(cpn[-1] * 1e3),
+                   yx_gain_error_db=CELLS_IN_CASCADE * yx_error)
 
 
 def run_bench(folder: pathlib.Path, models: list[str], bias: float, title: str) -> Figures:

@@ -89,13 +89,15 @@ def spread(samples) -> dict[str, float]:
         raise OutputError(f"{len(samples)} samples, at least 2 are needed for a sigma")
     high = np.array([sample.cpn_high_mv for sample in samples])
     error = np.array([sample.gain_error_db for sample in samples])
-    if not (np.all(np.isfinite(high)) and np.all(np.isfinite(error))):
+    share = np.array([sample.yx_gain_error_db for sample in samples])
+    if not (np.all(np.isfinite(high)) and np.all(np.isfinite(error)) and np.all(np.isfinite(share))):
         raise OutputError("a sample holds a non-finite figure")
     return {
         "cpn_high_sigma_mv": float(high.std(ddof=1)),
         "gain_error_mean_db": float(error.mean()),
         "gain_error_worst_db": float(error.max()),
         "over_limit": int(np.sum(error > GAIN_ERROR_MAX_DB)),
+        "yx_gain_error_worst_db": float(share.max()),
     }
 
 
@@ -130,7 +132,7 @@ def study(attempt: Attempt, root: pathlib.Path) -> str:
         f"gain-law error {nominal.gain_error_db:.3f} dB",
         f"  {len(samples)} seeds: sigma of V_cpn at V_ctrl,hi {figures['cpn_high_sigma_mv']:.2f} mV, "
         f"gain-law error {figures['gain_error_mean_db']:.3f} dB mean, {figures['gain_error_worst_db']:.3f} dB worst, "
-        f"{figures['over_limit']} over {GAIN_ERROR_MAX_DB:g} dB",
+        f"{figures['over_limit']} over {GAIN_ERROR_MAX_DB:g} dB, {figures['yx_gain_error_worst_db']:.3f} dB worst from V_yx alone",
         f"  15 corner points at the best V_bias: V_cpn error at most {worst['error_db']:.3f} dB, span at least "
         f"{worst['span_db']:.2f} dB, {worst['missed_points']} missed, V_cpn at V_ctrl,hi at least "
         f"{worst['cpn_high_mv']:.1f} mV, tail B overdrive at V_ctrl,lo {min(tails):.0f} to {max(tails):.0f} mV",
