@@ -87,13 +87,13 @@ Findings
      - Tail B's overdrive falls to 0.1 to 0.15 V at V_ctrl,lo, the common-mode feedback takes the larger swing, and the current table is taken at the window's maximum.
      - degrades the noise stretch row and headroom
      - the noise stretch row; the supply-current row
-     - not built yet
+     - not met: the overdrives of both tails are printed at both window ends by the ``negprobe`` bench on the extracted ``neg_converter``. In the sign-off run on commit fb74cba tail B has 162 to 199 mV at V_ctrl,lo at every corner, above the plan's 0.1 to 0.15 V, and tail A 396 to 439 mV (``converter.rst``). A smaller converter ratio would lower tail B and V_cpn together. The noise stretch row and the supply-current row are not built yet
    * - R13
      - The low-gain end of V_cpn is too small for the converter's mismatch. This was found at the first review of landed work. The drawn sizes put V_cpn at 39 to 61 mV at V_ctrl,hi. In 40 mismatch seeds at tt and 27 °C, σ of V_cpn there is 7.7 mV, and the generator alone gives up to 1.02 dB of gain-law error, which leaves little of the 1.5 dB mismatch row for the Gilbert cells.
      - M4 to M7 are sized by a 40-seed mismatch run of the NEG and converter, with the generator's worst error at most 0.8 dB. In the review's run, four times the area of M4 to M7 at the same W/L halved σ to 3.9 mV and took the worst error to 0.74 dB.
      - threatens the mismatch row
      - a fixed-seed mismatch run of the converter cell (40 samples at tt, the kit's tt_mm section), as a row of ``signoff/dblin_vga.toml`` that bounds the generator's worst error at 0.8 dB
-     - not built yet. The converter is not drawn, and the review's run was made outside the project.
+     - not met: the row ``neg_mismatch_error`` runs the NEG and the drawn converter on the extracted ``neg_converter`` and ``rail`` with 40 seeds at tt. The converter is sized by the run (attempts c1 to c6 in ``converter.rst``), which took the worst error in the schematic from 0.981 to 0.710 dB. In the sign-off run on commit fb74cba the row gives 0.519 to 0.873 dB and misses in one seed, where V_yx alone, from the NEG's own M1 to M3 and the rail, already gives 0.823 dB. The NEG is not sized by mismatch yet
 
    * - R14
      - The ring-removed fault did not show what only the ring check sees. On a copy with ``tests/faults/ring_removed.patch``, ``sample_pair`` failed Magic's LU.2 and LVS, because the thick-oxide marker went with the ring, and with the marker put back LVS still failed on three bodies on an untied substrate net. Extraction passed. What R4 said of LVS holds only inside a block, where other taps are near.
@@ -106,13 +106,13 @@ Findings
      - A fallback holds V_yx,mid² = V_yx,lo V_yx,hi with three replicas. Chosen by that condition alone, V_bias lands in the band at 14 of 15 points (fs, 125 °C 10 mV above it), with errors of 0.23 to 0.38 dB.
      - the fallback as first written would not save the gain law at sf and fs
      - the bias issue's 45-point run, which prints the symmetry figure (lo to centre minus centre to hi, in dB) beside V_bias and the band at every point
-     - not met: ``python -m segdblin.study.bias_landing`` prints the figure at all 45 points (commit 065ab38, ``doc/bias.rst``). On the constant-gm bias it runs from -2.67 dB (fs, -40 °C, V_bias 120 mV below the band) to +1.93 dB (sf, 125 °C), and is within 0.52 dB at the 11 points where V_bias lies inside the band. ``doc/bias.rst`` gives the figures that the three-replica servo would need
+     - not met: ``python -m segdblin.study.bias_landing`` prints the figure at all 45 points. With the drawn converter (commit fb74cba, ``converter.rst``) it runs from -2.67 dB (fs, -40 °C, V_bias 120 mV below the band) to +1.93 dB (sf, 125 °C, where no V_bias meets the budget), and is within 0.52 dB at the 11 points where V_bias lies inside the band. ``bias.rst`` gives the figures that the three-replica servo would need
    * - R16
      - The error budget left the two Gilbert cells less than they add. At fs the drawn generator has 0.344 dB of V_cpn error, and two cells each adding up to 0.16 dB give 2 × (0.344 + 0.16) = 1.01 dB, with nothing left for layout, supply or the bias landing off its best value.
      - V_cpn within 0.35 dB at the delivered bias, at most 0.1 dB added by each cell, and 0.1 dB for layout, supply and the bias landing.
      - blocks the error row at fs
      - the Gilbert cells' run, which prints each cell's added error at every point
-     - not built yet
+     - not met: the V_cpn share is the row ``bias_error``, now held at 0.35 dB, which misses at 41 of 45 points on the extracted bias, rail and ``neg_converter`` (0.895 dB at fs, -40 °C, 3.0 V, commit fb74cba). The Gilbert cells' share is not shown, since the cells are not built
    * - R17
      - The plan's V_bias slope of -0.8 mV/K is too shallow for the drawn NEG. At tt the best V_bias is 1.32 V at -40 °C and 1.12 V at 125 °C (-1.21 mV/K). A branch at -0.8 mV/K anchored at 1.24 V gives 1.294 and 1.162 V, 0.49 and 0.47 dB of V_yx error and about 0.95 dB of gain error from the generator alone.
      - The plan gives the drawn NEG's slope (-1.21 to -1.33 mV/K) and the 10 mV bands at sf, -40 °C and fs, 125 °C.
