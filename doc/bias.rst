@@ -47,7 +47,7 @@ The band is the range of V_bias that meets the generator's budget of ``neg_probe
 
     python3 -m segdblin.study.bias_landing
 
-For each corner it writes one deck with the bias, the rail, the NEG and the probe's converter, and moves the NEG's gate off the delivered V_bias by an offset from -0.25 to 0.25 V in 10 mV steps, at -40, 27 and 125 °C and 3.0, 3.3 and 3.6 V. The offset source is in the study only. The figures at the delivered V_bias are those at zero offset. The symmetry figure is 20 log10 (V_yx,lo / V_yx,mid) - 20 log10 (V_yx,mid / V_yx,hi), with V_yx,mid read at the window centre, 1.805 V, between two control points in dB (finding R15). The command exits with 0 when V_bias lies inside the band at every point and with 2 when it does not.
+For each corner it writes one deck with the bias, the rail, the NEG and the converter (the probe's until commit fb74cba, the drawn one since, ``converter.rst``), and moves the NEG's gate off the delivered V_bias by an offset from -0.25 to 0.25 V in 10 mV steps, at -40, 27 and 125 °C and 3.0, 3.3 and 3.6 V. The offset source is in the study only. The figures at the delivered V_bias are those at zero offset. The symmetry figure is 20 log10 (V_yx,lo / V_yx,mid) - 20 log10 (V_yx,mid / V_yx,hi), with V_yx,mid read at the window centre, 1.805 V, between two control points in dB (finding R15). The command exits with 0 when V_bias lies inside the band at every point and with 2 when it does not.
 
 The table is from a run on commit 065ab38, which took 443 s with two corners at a time. V_bias lies inside the band at 11 of the 45 points. The span is at least 12.16 dB everywhere, and V_reg stays at or below 2.566 V, but the error at the delivered V_bias reaches 0.889 dB (fs, -40 °C, 3.0 V). "outside" is the distance from V_bias to the nearer end of the band, and "no band" marks a point where no V_bias of the sweep meets the budget with this VCORE and IREF.
 

@@ -158,7 +158,7 @@ With ``--cost`` the same command prices a shift of V_reg. It runs the corner pro
 Bench and rows
 --------------
 
-The benches ``rail``, ``railsweep`` and ``railstep`` of ``signoff/dblin_vga.toml`` run ``python -m segdblin.benches.rail --signoff`` on the extracted ``rail`` with the extracted ``neg`` and the probe's converter as its load. Each run takes the operating point with V_ctrl at 0 V, at both window ends and at VDD, and every figure is the worst of the four. ``rail`` stops there (``--analyses op``). ``railsweep`` adds a supply that falls from 3.6 to 2.4 V in 1.2 ms, which is slow enough to read as a sweep (``--analyses sweep``). ``railstep`` adds a 100 µs VDD ramp from zero at a time step of at most 200 ns, two 100 mV supply steps with 10 ns edges, each held 3 µs, at a time step of at most 5 ns, and an AC run of V_reg over VDD from 1 kHz to 100 MHz at 20 points a decade (``--analyses ramp,step,ac``). The steps go up from 3.0 and 3.3 V and down from 3.6 V, so that both levels stay within the supply range, and each is followed by a step back. The three benches are split so that each runs only at the points of its rows. ``python -m segdblin.benches.rail --corner ss --temp -40 --vdd 3.0`` runs the same deck with every analysis on the library's netlists. The sweep is a falling supply rather than a dc sweep because ``signoff`` runs ngspice in its HSPICE-compatible mode (``ngbehavior=hsa``), where a dc sweep of this circuit took 24965 Newton iterations and 12 s at tt, 27 °C and 3.3 V, against 614 iterations and 0.8 s in the default mode (ngspice's ``rusage`` on one 241-point sweep of the extracted netlist that ``signoff sim`` wrote on 3d0d53c).
+The benches ``rail``, ``railsweep`` and ``railstep`` of ``signoff/dblin_vga.toml`` run ``python -m segdblin.benches.rail --signoff`` on the extracted ``rail`` with the extracted ``neg`` and the converter's schematic as its load. Since commit fb74cba that schematic is the drawn converter of ``converter.rst``, at the W/L of the probe's converter, and the rows passed on it in the sign-off run of that commit. Each run takes the operating point with V_ctrl at 0 V, at both window ends and at VDD, and every figure is the worst of the four. ``rail`` stops there (``--analyses op``). ``railsweep`` adds a supply that falls from 3.6 to 2.4 V in 1.2 ms, which is slow enough to read as a sweep (``--analyses sweep``). ``railstep`` adds a 100 µs VDD ramp from zero at a time step of at most 200 ns, two 100 mV supply steps with 10 ns edges, each held 3 µs, at a time step of at most 5 ns, and an AC run of V_reg over VDD from 1 kHz to 100 MHz at 20 points a decade (``--analyses ramp,step,ac``). The steps go up from 3.0 and 3.3 V and down from 3.6 V, so that both levels stay within the supply range, and each is followed by a step back. The three benches are split so that each runs only at the points of its rows. ``python -m segdblin.benches.rail --corner ss --temp -40 --vdd 3.0`` runs the same deck with every analysis on the library's netlists. The sweep is a falling supply rather than a dc sweep because ``signoff`` runs ngspice in its HSPICE-compatible mode (``ngbehavior=hsa``), where a dc sweep of this circuit took 24965 Newton iterations and 12 s at tt, 27 °C and 3.3 V, against 614 iterations and 0.8 s in the default mode (ngspice's ``rusage`` on one 241-point sweep of the extracted netlist that ``signoff sim`` wrote on 3d0d53c).
 
 =====================  =======================================================================================  ===============  ================================
 figure                 definition                                                                               limit            at
