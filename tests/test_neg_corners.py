@@ -1,6 +1,7 @@
 """Tests of the corner probe's output reader."""
 
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -8,6 +9,7 @@ import pytest
 from segdblin.blocks.converter import ConverterSizing, converter_subcircuit
 from segdblin.blocks.neg import WINDOW, NegSizing, neg_subcircuit
 from segdblin.blocks.rail import CORE_VOLTAGE, FOLLOWER_CORE, REFERENCE_CURRENT
+from segdblin.ngspice import ONE_THREAD, run_deck
 from segdblin.study import neg_corners
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -270,3 +272,27 @@ def test_bands_beside_the_follower():
     assert "3.0 1.22-1.25 1.22-1.25" in text and "3.6 1.23-1.25 1.22-1.25" in text
     with pytest.raises(neg_corners.OutputError, match="no ideal follower point at tt -40 C"):
         neg_corners.compare_bands(ideal, [point(temperature=-40, supply=3.0)])
+
+
+def test_copies_against_the_diodes_they_copy(tmp_path):
+    # in the schematic deck the diodes and the converter's current can be read directly as well
+    sizing = neg_corners.ATTEMPTS[-1]
+    circuit = neg_corners.deck(sizing, "tt", temperatures=(27,)).split(".control")[0]
+    circuit = circuit.replace(f"VBIAS vbias 0 {sizing.bias_points()[0]:.3f}", "VBIAS vbias 0 1.24")
+    inner = "@m.xconverter.xm{}_0.msky130_fd_pr__nfet_g5v0d10v5[vth]"
+    lines = [".control", ONE_THREAD, "option temp=27", f"alter VCTRL {sizing.control_low:g}", "op",
+             f'echo "currents = $&i(vconverter) $&i(vcopyn) $&i(vcopyp)"',
+             f'echo "thresholds = $&{inner.format(6)} $&{neg_corners.M6_THRESHOLD} '
+             f'$&{inner.format(7)} $&{neg_corners.M7_THRESHOLD}"',
+             f'echo "nodes = $&v(vcn) $&v(vcp)"', "echo copies.end", ".endc", ".end"]
+    log = run_deck(tmp_path, "copies.sp", circuit + "\n".join(lines) + "\n", "copies.end")
+    converter, copy_n, copy_p = (float(word) for word in re.search(r"^currents = (.*)$", log, re.M).group(1).split())
+    m6, c6, m7, c7 = (float(word) for word in re.search(r"^thresholds = (.*)$", log, re.M).group(1).split())
+    vcn, vcp = (float(word) for word in re.search(r"^nodes = (.*)$", log, re.M).group(1).split())
+    print(f"converter {converter * 1e6:.4f} uA, copies {copy_n * 1e6:.4f} + {copy_p * 1e6:.4f} uA; "
+          f"thresholds M6 {m6:.5f} copy {c6:.5f}, M7 {m7:.5f} copy {c7:.5f} V; tails {(vcn - c6) * 1e3:.1f} and "
+          f"{(vcp - c7) * 1e3:.1f} mV")
+    assert copy_n + copy_p == pytest.approx(converter, rel=0.01)
+    assert copy_n > 2 * copy_p > 0
+    assert c6 == pytest.approx(m6, abs=1e-3) and c7 == pytest.approx(m7, abs=1e-3)
+    assert vcn - c6 > vcp - c7 > 0
