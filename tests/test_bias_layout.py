@@ -2,7 +2,6 @@
 
 from collections import Counter
 
-import klayout.db as kdb
 import pytest
 
 from segdblin.blocks.bias import PORTS, BiasSizing
@@ -11,7 +10,8 @@ from segdblin.layout.mosfet import Device
 from segdblin.layout.place import check_wells
 from segdblin.layout.stack import TriodeStack
 from segdblin.ringcheck import check_rings
-from segdblin.tech.sky130 import layer
+
+from drawn import assert_ports_on_their_own_metal, drawn_regions
 
 SIZING = BiasSizing()
 
@@ -42,12 +42,7 @@ def views(tmp_path_factory):
 def test_every_port_is_labelled_on_its_own_metal(views):
     cell = views.cell
     print(f"bias: {', '.join(PORTS)} on the cell of {cell.bbox()[2] / 1000:g} by {cell.bbox()[3] / 1000:g} um")
-    assert cell.ports == PORTS
-    assert sorted(label.text for label in cell.labels) == sorted(PORTS)
-    for label in cell.labels:
-        metal = label.layer.removesuffix("_label")
-        under = [r for r in cell.on(metal, label.text) if r.x0 <= label.x <= r.x1 and r.y0 <= label.y <= r.y1]
-        assert under, f"{label.text}: no {metal} of its net under the label"
+    assert_ports_on_their_own_metal(cell, PORTS)
 
 
 def test_netlist_holds_the_parts_at_their_sizes(views):
@@ -68,15 +63,9 @@ def test_netlist_holds_the_parts_at_their_sizes(views):
     assert found == expected
 
     # count the gates in the GDS, those in an n-well being PMOS
-    layout = kdb.Layout()
-    layout.read(str(views.gds))
-    top = layout.top_cell()
-
-    def region(name):
-        return kdb.Region(top.begin_shapes_rec(layout.layer(*layer(name))))
-
-    gates = region("poly") & region("diff")
-    inside = gates.inside(region("nwell")).count()
+    regions = drawn_regions(views.gds, "poly", "diff", "nwell")
+    gates = regions["poly"] & regions["diff"]
+    inside = gates.inside(regions["nwell"]).count()
     pmos = sum(count for (model, _, _), count in expected.items() if "__pfet" in model)
     print(f"bias: {gates.count()} gates in the GDS, {inside} in an n-well")
     assert (gates.count(), inside) == (sum(expected.values()), pmos)

@@ -3,7 +3,6 @@
 from collections import Counter
 from dataclasses import replace
 
-import klayout.db as kdb
 import pytest
 
 from segdblin.blocks.converter import ConverterSizing
@@ -16,6 +15,8 @@ from segdblin.layout.ring import Box, strip_width
 from segdblin.ringcheck import check_rings
 from segdblin.tech.sky130 import layer, rule
 from segdblin.units import um
+
+from drawn import assert_ports_on_their_own_metal, drawn_regions
 
 SIZING = NegConverterSizing()
 SMALL = NegConverterSizing(converter=ConverterSizing(
@@ -49,12 +50,7 @@ def test_every_port_is_labelled_on_its_own_metal(views):
     cell = views.cell
     print(f"neg_converter: {', '.join(PORTS)} on the cell of {cell.bbox()[2] / 1000:g} by "
           f"{cell.bbox()[3] / 1000:g} um")
-    assert cell.ports == PORTS
-    assert sorted(label.text for label in cell.labels) == sorted(PORTS)
-    for label in cell.labels:
-        metal = label.layer.removesuffix("_label")
-        under = [r for r in cell.on(metal, label.text) if r.x0 <= label.x <= r.x1 and r.y0 <= label.y <= r.y1]
-        assert under, f"{label.text}: no {metal} of its net under the label"
+    assert_ports_on_their_own_metal(cell, PORTS)
 
 
 def test_netlist_holds_each_finger_at_its_size_and_nets(views):
@@ -79,15 +75,9 @@ def test_netlist_holds_each_finger_at_its_size_and_nets(views):
     assert found == expected
 
     # count the gates in the GDS, those in an n-well being PMOS
-    layout = kdb.Layout()
-    layout.read(str(views.gds))
-    top = layout.top_cell()
-
-    def region(name):
-        return kdb.Region(top.begin_shapes_rec(layout.layer(*layer(name))))
-
-    gates = region("poly") & region("diff")
-    inside = gates.inside(region("nwell")).count()
+    regions = drawn_regions(views.gds, "poly", "diff", "nwell")
+    gates = regions["poly"] & regions["diff"]
+    inside = gates.inside(regions["nwell"]).count()
     pmos = sum(count for (_, model, _, _), count in expected.items() if "__pfet" in model)
     print(f"neg_converter: {gates.count()} gates in the GDS, {inside} in an n-well")
     assert (gates.count(), inside) == (len(lines), pmos)

@@ -1,6 +1,5 @@
 """Regulated rail layout"""
 
-import klayout.db as kdb
 import pytest
 
 from segdblin.blocks.rail import PORTS, RailSizing
@@ -11,7 +10,8 @@ from segdblin.layout.mirror import Mirror
 from segdblin.layout.mosfet import Device
 from segdblin.layout.place import check_wells, free_x
 from segdblin.ringcheck import check_rings
-from segdblin.tech.sky130 import layer
+
+from drawn import assert_ports_on_their_own_metal, drawn_regions
 
 SIZING = RailSizing()
 
@@ -33,12 +33,7 @@ def views(tmp_path_factory):
 def test_every_port_is_labelled_on_its_own_metal(views):
     cell = views.cell
     print(f"rail: {', '.join(PORTS)} on the cell of {cell.bbox()[2] / 1000:g} by {cell.bbox()[3] / 1000:g} um")
-    assert cell.ports == PORTS
-    assert sorted(label.text for label in cell.labels) == sorted(PORTS)
-    for label in cell.labels:
-        metal = label.layer.removesuffix("_label")
-        under = [r for r in cell.on(metal, label.text) if r.x0 <= label.x <= r.x1 and r.y0 <= label.y <= r.y1]
-        assert under, f"{label.text}: no {metal} of its net under the label"
+    assert_ports_on_their_own_metal(cell, PORTS)
 
 
 def test_rings_of_the_pair_and_mirrors_survive_placement(views):
@@ -71,16 +66,10 @@ def test_gds_holds_the_devices_of_the_subcircuit(views):
         expected[next(kind for kind in expected if f"__{kind}" in model)] += 1
 
     # count the gates, those in an n-well, and the capm units
-    layout = kdb.Layout()
-    layout.read(str(views.gds))
-    top = layout.top_cell()
-
-    def region(name):
-        return kdb.Region(top.begin_shapes_rec(layout.layer(*layer(name))))
-
-    gates = region("poly") & region("diff")
-    inside = gates.inside(region("nwell"))
-    found = {"nfet": gates.count() - inside.count(), "pfet": inside.count(), "cap": region("capm").count()}
+    regions = drawn_regions(views.gds, "poly", "diff", "nwell", "capm")
+    gates = regions["poly"] & regions["diff"]
+    inside = gates.inside(regions["nwell"])
+    found = {"nfet": gates.count() - inside.count(), "pfet": inside.count(), "cap": regions["capm"].count()}
     print(f"rail: netlist {expected}, GDS {found}")
     assert found == expected
 

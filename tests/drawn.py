@@ -1,0 +1,30 @@
+"""Checks that the layout tests share"""
+
+import klayout.db as kdb
+
+from segdblin.tech.sky130 import layer
+
+
+def assert_ports_on_their_own_metal(cell, ports):
+    assert cell.ports == ports
+    assert sorted(label.text for label in cell.labels) == sorted(ports)
+    for label in cell.labels:
+        metal = label.layer.removesuffix("_label")
+        under = [r for r in cell.on(metal, label.text) if r.x0 <= label.x <= r.x1 and r.y0 <= label.y <= r.y1]
+        assert under, f"{label.text}: no {metal} of its net under the label"
+
+
+class Regions(dict):
+    """Regions by layer name, holding the layout that they read lazily, so that it outlives them."""
+
+    def __init__(self, layout, regions):
+        super().__init__(regions)
+        self.layout = layout
+
+
+def drawn_regions(gds, *names):
+    """The named layers of a GDS's top cell, flattened, as regions."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    return Regions(layout, {name: kdb.Region(top.begin_shapes_rec(layout.layer(*layer(name)))) for name in names})
