@@ -39,7 +39,7 @@ c6       0.875/20 x4, 70.0   1.5/12 x4, 72.0     0.592  228.5, 49.8       1.86  
 
 c1 is the probe's converter and misses in 16 of 40 seeds. Four fingers a device at the same W/L and more area (c2, c5, c6) bring σ of V_cpn at V_ctrl,hi from 8.96 to 1.86 mV and the worst error from 0.981 to 0.710 dB, while the nominal curve stays at 0.53 to 0.54 dB. The worst error falls much more slowly than σ, which suggests that most of what is left above the nominal curve comes from the NEG's own devices and the rail, whose mismatch the converter's area does not touch. That split was not run. c6 is the design. It puts M4 and M5 at the longest length of their model bin (20 µm), where their area at this W/L is largest, and M6 and M7, whose offset reaches V_cpn unscaled, at 36 times the area of c1. It leaves 0.09 dB to the limit in the schematic.
 
-In sign-off the row ``neg_mismatch_error`` runs the same bench on the extracted ``neg_converter`` and ``rail`` with signoff's 40 seeds at tt and bounds every sample at 0.8 dB. It misses. In the sign-off run on commit fb74cba (``signoff run signoff/dblin_vga.toml -j 5``, 1271 s for all rows on this machine's eight cores) the 40 samples gave 0.519 to 0.873 dB, and seed 10 alone passed 0.8 dB. The extracted netlist draws its random numbers in another order than the schematic, so its seeds are other samples than those of the table above. The bench now also prints ``yx_gain_error_db``, the gain-law error that V_yx alone would give through an ideal converter. Taken from the tables of that run in the same way, it is 0.823 dB in seed 10, and the two figures go together over the 40 seeds (correlation 0.8). On the schematic with the rail replaced by an ideal 2.38 V source, V_yx alone reached 0.815 dB in the worst of the same 40 seeds, and M6 and M7 at 2.5/20 µm x4 (100 times c1's area) left the worst error at 0.705 dB (runs outside the project, on commit fb74cba). The rest of the error therefore comes from the NEG's own M1 to M3, at 2.9 to 5.8 µm² each, which no converter size can reach. Sizing the NEG by the same run changes the rail's replica, the bias's MB and the servo's replicas, which are all built from its devices, and is not done here. The row stays on the pending list with its figure.
+In sign-off the row ``neg_mismatch_error`` runs the same bench on the extracted ``neg_converter`` and ``rail`` with signoff's 40 seeds at tt and bounds every sample at 0.8 dB. It misses. In the sign-off run on commit fb74cba (``signoff run signoff/dblin_vga.toml -j 5``, 1271 s for all rows on this machine's eight cores) the 40 samples gave 0.519 to 0.873 dB, and seed 10 alone passed 0.8 dB. The extracted netlist draws its random numbers in another order than the schematic, so its seeds are other samples than those of the table above. The bench now also prints ``yx_gain_error_db``, the gain-law error that V_yx alone would give through an ideal converter. Taken from the tables of that run in the same way, it is 0.823 dB in seed 10, and the two figures go together over the 40 seeds (correlation 0.8). On the schematic with the rail replaced by an ideal 2.38 V source, V_yx alone reached 0.815 dB in the worst of the same 40 seeds, and M6 and M7 at 2.5/20 µm x4 (100 times c1's area) left the worst error at 0.705 dB (runs outside the project, on commit fb74cba). The rest of the error therefore comes from the NEG's own M1 to M3, at 2.9 to 5.8 µm² each, which no converter size can reach. Sizing the NEG by the same run changes the rail's replica, the bias's MB and the servo's replicas, which copy its devices, and is not done here. The row stays on the pending list with its figure.
 
 V_cpn at the low-gain end
 -------------------------

@@ -286,7 +286,7 @@ The netlist has one kit instance for each finger, with its ``ad``, ``as``, ``pd`
 
 The cell declares M1 to M7 for the ring check, so ``make rings`` checks ``build/rings/neg_converter.rings``. M1, M2, M6 and M7 must sit in the p-tap ring and M3, M4 and M5 in the n-tap ring. ``tests/test_neg_converter_layout.py`` checks the port labels, the netlist against the sizing and the GDS, the wells on VREG, the pairs' centroids, the refusals and the ring check. It runs the ring check and compares the centroids for the design's sizes and again for four fingers of 0.42 by 9.6 µm (M4 and M5) and 0.5 by 4 µm (M6 and M7). It also removes the outer ring from a copy of the cell. The check then fails M6 and M7 as missing (no p tap within 15 µm) and M1 and M2 as open, because their own body taps lie within 15 µm but close no loop.
 
-On commit be76b52, ``signoff run signoff/dblin_vga.toml --only drc,lvs,pex,lef -j 3 --out build/signoff/neg_converter_drawn`` passed drc, lvs, pex and lef on every listed cell. For ``neg_converter``, LVS matched 29 devices and 8 ports, and the R-C extraction holds every device under the kit's name at its drawn size, with 340.2 fF and 792 resistors of wiring.
+On commit be76b52, ``signoff run signoff/dblin_vga.toml --only drc,lvs,pex,lef -j 3 --out build/signoff/neg_converter_drawn`` passed drc, lvs, pex and lef on every listed cell. For ``neg_converter``, LVS matched 29 devices and 8 ports, and the R-C extraction holds every device under the kit's name at its drawn size, with 340.2 fF and 792 resistors of wiring. That run had the earlier sizes of 0.7 by 16 µm and 1 by 8 µm. With the design's sizes, drc, lvs, pex and lef passed on every listed cell in ``signoff run signoff/dblin_vga.toml -j 5`` on commit fb74cba, and ``make rings`` passed.
 
 Regulated rail
 --------------
