@@ -124,13 +124,16 @@ def test_signoff_mode_refuses_a_point_without_a_bias(monkeypatch, capsys, tmp_pa
     assert "no V_bias for nokit at 27 C" in capsys.readouterr().err
 
 
-def test_deck_holds_the_drawn_cell_on_the_rail():
+def test_deck_holds_the_drawn_cell_on_the_follower():
     text = negmismatch.deck(["* models"], 1.24, "test")
     circuit = text.split(".control")[0]
     print(circuit)
-    for line in ("XRAIL vdd 0 core iref vreg rail", "VBIAS vbias 0 1.24",
+    for line in ("VCORE core 0 1.2", "IREF vdd rep 1.5e-06", "EREG vreg 0 rep 0 1", "VBIAS vbias 0 1.24",
                  "XGENERATOR vreg 0 vctrl vbias vx vy vcn vcp neg_converter"):
         assert line in circuit.splitlines()
+    replica = [line for line in circuit.splitlines() if line.startswith("XMR_")]
+    assert len(replica) == 2 and all(line.split()[1:5] == ["core", "core", "rep", "rep"] for line in replica)
+    assert "XRAIL" not in circuit
     assert "dc VCTRL 1.38 2.23 0.01" in text
 
 

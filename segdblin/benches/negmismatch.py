@@ -9,8 +9,10 @@ import sys
 import numpy as np
 
 from .. import measure
+from ..blocks.neg import NegSizing
 from ..blocks.neg_converter import PORTS
-from ..blocks.rail import CORE_VOLTAGE, REFERENCE_CURRENT, rail_subcircuit
+from ..blocks.rail import FOLLOWER_CORE, REFERENCE_CURRENT
+from ..layout.mosfet import finger_lines
 from ..ngspice import ONE_THREAD, OutputError, RunError, library_path, parse_table, run_deck
 from .generator import BEST_BIAS, CONTROL_WINDOW, drawn_generator, drawn_load
 
@@ -43,16 +45,25 @@ def wrapped(neg: str, converter: str) -> str:
     ])
 
 
+def follower_rail() -> list[str]:
+    """The corner probe's rail: a replica of M3 on the core voltage, followed by an ideal source.
+
+    Under signoff's HSPICE-compatible mode a dc sweep on the library's rail took about 70 s a run, against the 15 s
+    that a sweep may take, and a servo on replicas from the same rail would trim out the rail's offset.
+    """
+    replica = finger_lines(NegSizing().load, "MR", "core", "core", "rep", "rep")
+    return [f"VCORE core 0 {FOLLOWER_CORE.value:g}", f"IREF vdd rep {REFERENCE_CURRENT.value:g}", *replica,
+            "EREG vreg 0 rep 0 1"]
+
+
 def deck(models: list[str], bias: float, title: str) -> str:
-    """The generator on the library's rail, with ideal VCORE, IREF and V_bias, swept over the window."""
+    """The generator on the corner probe's rail follower, with V_bias from an ideal source, swept over the window."""
     levels = control_levels()
     return "\n".join([
         f"Generator mismatch bench, {title}",
         *models,
         f"VDD vdd 0 {SUPPLY:g}",
-        f"VCORE core 0 {CORE_VOLTAGE.value:g}",
-        f"IREF vdd iref {REFERENCE_CURRENT.value:g}",
-        "XRAIL vdd 0 core iref vreg rail",
+        *follower_rail(),
         f"VBIAS vbias 0 {bias:g}",
         f"VCTRL vctrl 0 {levels[0]:g}",
         *drawn_load("vreg"),
@@ -71,10 +82,10 @@ def deck(models: list[str], bias: float, title: str) -> str:
 
 
 def own_models(seed: int | None, generator: str) -> list[str]:
-    """The kit's tt section, or its mismatch section with a fixed seed, and the library's netlists."""
+    """The kit's tt section, or its mismatch section with a fixed seed, and the generator's netlist."""
     section = CORNER if seed is None else f"{CORNER}_mm"
     seeding = "" if seed is None else f" seed={seed}"
-    return [f".lib {library_path()} {section}", f".option rshunt=1e12{seeding}", rail_subcircuit().text(), generator]
+    return [f".lib {library_path()} {section}", f".option rshunt=1e12{seeding}", generator]
 
 
 @dataclasses.dataclass(frozen=True)

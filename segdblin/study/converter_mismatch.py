@@ -152,8 +152,8 @@ def main(argv=None) -> int:
         print(f"converter_mismatch: unknown attempt {', '.join(unknown)}", file=sys.stderr)
         return 1
 
-    print(f"{len(SEEDS)} seeds at tt, {negmismatch.TEMPERATURE} C, {negmismatch.SUPPLY:g} V on the library's rail, "
-          f"ideal V_bias, VCORE and IREF", flush=True)
+    print(f"{len(SEEDS)} seeds at tt, {negmismatch.TEMPERATURE} C, {negmismatch.SUPPLY:g} V on the corner probe's "
+          f"rail follower, ideal V_bias", flush=True)
     texts = []
     for name in names:
         try:
