@@ -214,3 +214,18 @@ def test_a_seed_repeats_and_another_differs(nominal, tmp_path):
     assert runs["a"] == runs["b"]
     assert runs["a"].cpn_high_mv != runs["c"].cpn_high_mv
     assert runs["a"].cpn_high_mv != pytest.approx(result.cpn_high_mv, abs=1e-3)
+
+
+# the design over the study's 40 seeds on the schematic
+
+
+@pytest.mark.xfail(strict=True, reason="segdblin:miss:generator_mismatch: on the schematic's draws of seeds 1 to 40 "
+                   "one seed takes the gain law to 0.896 dB, and V_yx alone, from the NEG, to 0.846 dB")
+def test_design_holds_the_limit_in_every_seed_of_the_schematic(tmp_path):
+    design = converter_mismatch.ATTEMPTS[-1]
+    _, samples = converter_mismatch.run_seeds(design, tmp_path)
+    worst = max(samples, key=lambda sample: sample.gain_error_db)
+    print(f"{len(samples)} seeds: worst gain-law error {worst.gain_error_db:.3f} dB, V_yx alone "
+          f"{worst.yx_gain_error_db:.3f} dB")
+    assert len(samples) == 40
+    assert worst.gain_error_db <= LIMIT_DB
