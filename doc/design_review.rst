@@ -93,7 +93,7 @@ Findings
      - M4 to M7 are sized by a 40-seed mismatch run of the NEG and converter, with the generator's worst error at most 0.8 dB. In the review's run, four times the area of M4 to M7 at the same W/L halved σ to 3.9 mV and took the worst error to 0.74 dB.
      - threatens the mismatch row
      - a fixed-seed mismatch run of the converter cell (40 samples at tt, the kit's tt_mm section), as a row of ``signoff/dblin_vga.toml`` that bounds the generator's worst error at 0.8 dB
-     - not met: the row ``neg_mismatch_error`` runs the NEG and the drawn converter on the extracted ``neg_converter`` and ``rail`` with 40 seeds at tt. The converter is sized by the run (attempts c1 to c6 in ``converter.rst``), which took the worst error in the schematic from 0.981 to 0.710 dB. In the sign-off run on commit fb74cba the row gives 0.519 to 0.873 dB and misses in one seed, where V_yx alone, from the NEG's own M1 to M3 and the rail, already gives 0.823 dB. The NEG is not sized by mismatch yet
+     - not met: the row ``neg_mismatch_error`` runs the NEG and the drawn converter on the extracted ``neg_converter`` with 40 seeds at tt, on the corner probe's rail follower. The converter is sized by the run (attempts c1 to c6 in ``converter.rst``), which took the seeds over 0.8 dB in the schematic from 15 to 1. The row is met in ``signoff sim`` on commit 3d3fa73 (0.521 to 0.727 dB), but the schematic's draws of the same seeds reach 0.896 dB in one seed, where V_yx alone gives 0.846 dB (``segdblin:miss:generator_mismatch``), and a run with the library's rail in place of the follower missed in one extracted seed (0.873 dB, commit fb74cba). The rest of the error comes from the NEG's own M1 to M3, which are not sized by mismatch yet
 
    * - R14
      - The ring-removed fault did not show what only the ring check sees. On a copy with ``tests/faults/ring_removed.patch``, ``sample_pair`` failed Magic's LU.2 and LVS, because the thick-oxide marker went with the ring, and with the marker put back LVS still failed on three bodies on an untied substrate net. Extraction passed. What R4 said of LVS holds only inside a block, where other taps are near.

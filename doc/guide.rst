@@ -336,7 +336,7 @@ bias_startup  ``biasstep.startup_us``  at most 20 µs   0 µs      every point  
 
 A start-up of 0 µs means that V_bias, VCORE and V_reg were already within 1 % of their operating points when the ramp ended, because the bias and the rail follow a 100 µs ramp. The error row now holds 0.35 dB, and its figures on the drawn converter are in ``converter.rst``.
 
-``segdblin.benches.negmismatch`` runs the drawn ``neg_converter`` on the rail at tt, 27 °C and 3.3 V, with ideal sources for VCORE (1.206 V), IREF (1.5 µA) and V_bias (1.24 V), and sweeps V_ctrl over the window in 10 mV steps with a dc sweep. It prints ``gain_error_db``, twice the dB error of V_cpn, which is the error of the gain law of two Gilbert cells, ``error_db``, ``span_db``, ``cpn_low_mv`` and ``cpn_high_mv`` at the window ends, and ``yx_gain_error_db``, the same gain-law error from V_yx alone. ``python -m segdblin.benches.negmismatch --seed 7`` runs it on the library's netlists with the kit's mismatch section and seed 7, and without ``--seed`` on the tt section. Sign-off runs it as the bench ``negmismatch`` with 40 seeds for the row ``neg_mismatch_error`` (``converter.rst``). ``tests/test_negmismatch.py`` compares the window ends with two operating points of the same deck within 0.05 mV, and holds the gain-law error at twice the V_cpn error of a bent curve fitted again with numpy.
+``segdblin.benches.negmismatch`` runs the drawn ``neg_converter`` at tt, 27 °C and 3.3 V on the corner probe's rail follower (a replica of M3 on a 1.2 V core and an ideal source), with V_bias at 1.24 V from an ideal source, and sweeps V_ctrl over the window in 10 mV steps with a dc sweep. It prints ``gain_error_db``, twice the dB error of V_cpn, which is the error of the gain law of two Gilbert cells, ``error_db``, ``span_db``, ``cpn_low_mv`` and ``cpn_high_mv`` at the window ends, and ``yx_gain_error_db``, the same gain-law error from V_yx alone. ``python -m segdblin.benches.negmismatch --seed 7`` runs it on the library's netlists with the kit's mismatch section and seed 7, and without ``--seed`` on the tt section. Sign-off runs it as the bench ``negmismatch`` with 40 seeds for the row ``neg_mismatch_error`` (``converter.rst``). ``tests/test_negmismatch.py`` compares the window ends with two operating points of the same deck within 0.05 mV, and holds the gain-law error at twice the V_cpn error of a bent curve fitted again with numpy.
 
 Every deck that the project writes or keeps runs through ``segdblin.ngspice.run_deck``. It writes the deck into its run folder, runs ngspice in batch on one thread with the kit found under ``PDK_ROOT``, and keeps the log beside the deck. A run fails with ``RunError`` when ngspice exits with a non-zero status, when a line of the log reports an error, or when the log lacks the line that the deck prints last. ``run_kept`` does the same for a deck of ``benches/`` with its include lines pointed at other netlists. No run has a time limit. The deck's own counts (time steps, points and ngspice's iteration limits) bound it, and a run that stops early fails because its last line is missing. ``tests/test_ngspice.py`` fails when any other Python file of the package or the tests, a test script, the Makefile or the CI script starts ngspice.
 
@@ -369,4 +369,4 @@ The design's sizes live in ``segdblin.blocks``, and the studies import them from
 Sign-off
 --------
 
-``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p``, ``sample_quad_dnw``, ``sample_mirror``, ``sample_mirror_p``, ``sample_stack``, ``sample_stack_p`` and ``sample_mim``), each part cell of the block (``neg``, ``neg_converter``, ``rail`` and ``bias`` so far), and the top cell ``dblin_vga``, which has no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg_converter`` at every corner, ``neg_mismatch_error``, which runs ``negmismatch`` on the extracted ``neg_converter`` and ``rail`` with 40 seeds (``converter.rst``), and for the rail (``rail_level``, ``rail_quiescent``, ``rail_dropout``, ``rail_line``, ``rail_startup``, ``rail_overshoot``, ``rail_excursion`` and ``rail_rejection``), which run the rail's bench as the three benches ``rail``, ``railsweep`` and ``railstep`` on the extracted ``rail`` and ``neg``, with V_ctrl at 0 V, both window ends and VDD (``rail.rst``). The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. The fault ``ring_opened`` applies ``tests/faults/ring_opened.patch``, which cuts a 1 µm gap through the top side of the ring, and expects ``open: the p-tap around it``. The rows ``bias_span``, ``bias_error``, ``bias_current`` and ``bias_startup`` run the benches ``biased`` and ``biasstep`` (see Benches). The fault ``bias_startup_removed`` applies ``tests/faults/bias_startup_removed.patch``, which draws the bias without its start-up MU and MK, and runs the start-up row's bench at ss on the extracted copy with ``signoff sim``. The bench exits with 1 on a node that never settles, and signoff takes such a run for one that it could not judge, not for a failed row, so the fault gives the command and expects the bench's words ``never settles`` instead of naming the row with ``fails``. In the run on commit 9d230a9 the fault was caught. On the bias of an earlier commit, which had the same start-up, V_bias and V_reg stayed off after the ramp at -40 °C without MU and MK, while at 125 °C the core started on the devices' leakage alone, so the fault is caught by the cold points. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.
+``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p``, ``sample_quad_dnw``, ``sample_mirror``, ``sample_mirror_p``, ``sample_stack``, ``sample_stack_p`` and ``sample_mim``), each part cell of the block (``neg``, ``neg_converter``, ``rail`` and ``bias`` so far), and the top cell ``dblin_vga``, which has no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg_converter`` at every corner, ``neg_mismatch_error``, which runs ``negmismatch`` on the extracted ``neg_converter`` with 40 seeds (``converter.rst``), and for the rail (``rail_level``, ``rail_quiescent``, ``rail_dropout``, ``rail_line``, ``rail_startup``, ``rail_overshoot``, ``rail_excursion`` and ``rail_rejection``), which run the rail's bench as the three benches ``rail``, ``railsweep`` and ``railstep`` on the extracted ``rail`` and ``neg``, with V_ctrl at 0 V, both window ends and VDD (``rail.rst``). The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. The fault ``ring_opened`` applies ``tests/faults/ring_opened.patch``, which cuts a 1 µm gap through the top side of the ring, and expects ``open: the p-tap around it``. The rows ``bias_span``, ``bias_error``, ``bias_current`` and ``bias_startup`` run the benches ``biased`` and ``biasstep`` (see Benches). The fault ``bias_startup_removed`` applies ``tests/faults/bias_startup_removed.patch``, which draws the bias without its start-up MU and MK, and runs the start-up row's bench at ss on the extracted copy with ``signoff sim``. The bench exits with 1 on a node that never settles, and signoff takes such a run for one that it could not judge, not for a failed row, so the fault gives the command and expects the bench's words ``never settles`` instead of naming the row with ``fails``. In the run on commit 9d230a9 the fault was caught. On the bias of an earlier commit, which had the same start-up, V_bias and V_reg stayed off after the ramp at -40 °C without MU and MK, while at 125 °C the core started on the devices' leakage alone, so the fault is caught by the cold points. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.
