@@ -296,3 +296,18 @@ def test_copies_against_the_diodes_they_copy(tmp_path):
     assert copy_n > 2 * copy_p > 0
     assert c6 == pytest.approx(m6, abs=1e-3) and c7 == pytest.approx(m7, abs=1e-3)
     assert vcn - c6 > vcp - c7 > 0
+
+
+@pytest.mark.parametrize("corner, temperature, best", [("tt", 27, 1.24), ("fs", -40, 1.43), ("sf", 125, 1.02)])
+def test_signoff_sweeps_v_bias_near_the_best(corner, temperature, best):
+    near = neg_corners.near_best(neg_corners.ATTEMPTS[-1], corner, temperature)
+    points = near.bias_points()
+    print(f"{corner} {temperature} C: V_bias {points[0]:.2f} to {points[-1]:.2f} V in {points.size} steps")
+    assert points.size == 21
+    assert points[0] == pytest.approx(best - 0.1) and points[-1] == pytest.approx(best + 0.1)
+    assert near.control_points().size == neg_corners.ATTEMPTS[-1].control_points().size
+
+
+def test_signoff_refuses_a_point_without_a_best_bias():
+    with pytest.raises(neg_corners.OutputError, match="no best V_bias for nokit at 27 C"):
+        neg_corners.near_best(neg_corners.ATTEMPTS[-1], "nokit", 27)

@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from segdblin import measure
+from segdblin.benches.generator import BEST_BIAS
 from segdblin.blocks.converter import ConverterSizing
 from segdblin.blocks.converter import converter_subcircuit as library_converter_subcircuit
 from segdblin.blocks.neg import WINDOW, NegSizing
@@ -37,6 +38,7 @@ TAIL_MIN_V = 0.06
 
 CONTROL_STEP = 0.01
 BIAS_STEP = 0.01
+SIGNOFF_BIAS_REACH = 0.10
 PARALLEL_RUNS = 2
 
 COLUMNS = (
@@ -555,6 +557,19 @@ def report(sizing, points, supplies=None):
     return "\n".join(lines) + "\n"
 
 
+def near_best(sizing, corner, temperature):
+    """The sizing with V_bias swept only within SIGNOFF_BIAS_REACH of the probe's best at this point.
+
+    The extracted cell with its wiring resistance made the whole sweep take about 90 s a corner. A narrower sweep
+    can only miss biases, so it never reports a smaller error or a band that the whole sweep would not.
+    """
+    if (corner, temperature) not in BEST_BIAS:
+        raise OutputError(f"no best V_bias for {corner} at {temperature} C")
+    best = BEST_BIAS[(corner, temperature)]
+    return dataclasses.replace(sizing, bias_low=round(best - SIGNOFF_BIAS_REACH, 3),
+                               bias_high=round(best + SIGNOFF_BIAS_REACH, 3))
+
+
 def signoff_bench():
     """Run the design at the corner that signoff gives, on its NEG netlist, and print the figures."""
     names = ("SIGNOFF_PROCESS", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -565,9 +580,13 @@ def signoff_bench():
     sizing = ATTEMPTS[-1]
     corner = os.environ["SIGNOFF_PROCESS"]
     signoff = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    points = []
     try:
-        tables, seconds = run_corner(sizing, corner, pathlib.Path(os.environ["SIGNOFF_DIR"]), TEMPERATURES, signoff)
-        points = [evaluate(tables[each], sizing, corner, each) for each in TEMPERATURES]
+        for temperature in TEMPERATURES:
+            near = near_best(sizing, corner, temperature)
+            tables, _ = run_corner(near, corner, folder / f"t{temperature}", (temperature,), signoff)
+            points.append(evaluate(tables[temperature], near, corner, temperature))
     except (RunError, OutputError) as error:
         print(f"neg_corners: {error}", file=sys.stderr)
         return 1
