@@ -90,7 +90,7 @@ At tt and 27 °C, V_cpn spans 13.22 dB with an error of 0.272 dB, and V_yx spans
 The probe in sign-off
 ---------------------
 
-The design is also a bench of the sign-off configuration, ``negprobe``, with rows of the project's own: ``neg_probe_error`` (at most 0.4 dB), ``neg_probe_span`` (at least 12 dB) and ``neg_probe_missed`` (no temperature without a passing V_bias). At each of the five corners ``signoff`` runs ``python -m segdblin.study.neg_corners --signoff``, which loads signoff's models for that corner and the extracted cell, sweeps the three temperatures, and prints the worst of them. Until commit fb74cba the cell was ``neg`` with the probe's converter as a schematic, and the table below is from that time. The bench now runs attempt a6 on the extracted ``neg_converter``, which holds the NEG and the drawn converter (``converter.rst`` gives its figures). There the NEG and the converter share one supply current, so the deck copies M6 and M7, each driven at its own gate voltage from an ideal source, and takes the converter's current as the copies' current and the NEG's as the rest. The copies also give the thresholds from which the overdrives of tails A and B are printed at both window ends. On the extracted ``neg_converter``, with its wiring resistance, the whole V_bias sweep took 84 to 98 s a corner in the CI run on commit e395db3, so under signoff each temperature runs alone and sweeps V_bias only within 0.1 V of its ``BEST_BIAS``. A narrower sweep can only miss a bias, never report a smaller error, and on commit e395db3 the five corners gave the same error, span, V_cpn and tail figures both ways, in 12.6 to 14.4 s a corner. The locked specification extracts wire resistance as well as capacitance (``parasitics = "rc"``). The table gives the worst temperature of each corner from two runs of ``signoff run signoff/dblin_vga.toml`` on the same layout (the sources of commit f38f2ba), one on the earlier capacitance-only netlist and one on the R-C netlist. Every temperature was met in both.
+The design is also a bench of the sign-off configuration, ``negprobe``, with rows of the project's own: ``neg_probe_error`` (at most 0.4 dB), ``neg_probe_span`` (at least 12 dB) and ``neg_probe_missed`` (no temperature without a passing V_bias). At each of the five corners ``signoff`` runs ``python -m segdblin.study.neg_corners --signoff``, which loads signoff's models for that corner and the extracted cell, sweeps the three temperatures, and prints the worst of them. Until commit fb74cba the cell was ``neg`` with the probe's converter as a schematic, and the table below is from that time. The bench now runs attempt a6 on the extracted ``neg_converter``, which holds the NEG and the drawn converter (``converter.rst`` gives its figures). There the NEG and the converter share one supply current, so the deck copies M6 and M7, each driven at its own gate voltage from an ideal source, and takes the converter's current as the copies' current and the NEG's as the rest. The copies also give the thresholds from which the overdrives of tails A and B are printed at both window ends. On the extracted ``neg_converter``, with its wiring resistance, the whole V_bias sweep took 84 to 98 s a corner in the CI run on commit e395db3, so under signoff each temperature runs alone and sweeps V_bias only within 0.1 V of its ``BEST_BIAS``. A narrower sweep can only miss a bias, never report a smaller error. With it (``signoff sim signoff/dblin_vga.toml negprobe`` on commit c93e1a4) the five corners gave the same error, span, V_cpn and tail figures as the whole sweep of the CI run on e395db3, in 12.6 to 14.4 s a corner on an idle machine. The locked specification extracts wire resistance as well as capacitance (``parasitics = "rc"``). The table gives the worst temperature of each corner from two runs of ``signoff run signoff/dblin_vga.toml`` on the same layout (the sources of commit f38f2ba), one on the earlier capacitance-only netlist and one on the R-C netlist. Every temperature was met in both.
 
 ======  ================  ================  ===============  ===============  ====================  ====================
 corner  error, C (dB)     error, R-C (dB)   span, C (dB)     span, R-C (dB)   V_cpn hi, C (mV)      V_cpn hi, R-C (mV)
