@@ -81,7 +81,7 @@ Findings
      - A gain run on the extracted netlist takes at most 15 s, model load included, and CI is timed on two cores and kept under 50 minutes.
      - blocks sign-off
      - the timing lines of the CI log (``taskset -c 0,1 bash .ci/run``), in the closing note of every issue that adds runs
-     - timed only for what exists. ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit d0236d4 with an empty HOME took 583 s, of which the install and the 1018 tests took 316 s and ``signoff run`` (drawn checks of twelve cells, the ``neg`` bench at tt, the ``negprobe`` bench at five corners, the ``rail`` bench at 45 points and the ``railstep`` bench at 20 points on R-C netlists, and the two ring faults) took 262 s. The gain, noise and step runs and the extraction of the block do not exist yet, so the 50-minute budget is not measured.
+     - timed only for what exists. ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 79816f7 with an empty HOME took 2015 s, of which the install and the 1401 tests took 555 s and ``signoff run`` 1460 s: the drawn checks of fourteen cells, the spec rows in 1292 s and three faults in 168 s. Read from the run folders of that run, a run of ``railstep`` took 37 to 55 s, over the 30 s of a transient, runs of ``biased`` and ``biasstep`` 12 to 23 s, over the 15 s of a sweep, ``railsweep`` 12 to 18 s, ``negprobe`` 11 to 16 s, ``rail`` 1 to 5 s and ``negmismatch`` under 1 s. The gain, noise and step runs and the extraction of the block do not exist yet, so the 50-minute budget is not measured.
    * - R12
      - A 2:1 tail-sum swing costs noise and headroom. Holding V_cp while V_cpn falls from 400 to 125 mV takes tail A to 0.74 V of overdrive, and the input noise to 21.6 nV/√Hz against the 20 nV/√Hz stretch row.
      - Tail B's overdrive falls to 0.1 to 0.15 V at V_ctrl,lo, the common-mode feedback takes the larger swing, and the current table is taken at the window's maximum.
