@@ -50,6 +50,19 @@ def constant_gm_current(k: float, resistance: float, ratio: float) -> float:
     return 2 * (1 - 1 / math.sqrt(ratio)) ** 2 / (k * resistance ** 2)
 
 
+def near_current(current: np.ndarray, around: float, spread: float, name: str) -> np.ndarray:
+    """The points of a sweep whose current lies within a factor spread of around; the sweep must reach past both."""
+    low, high = around / spread, around * spread
+    if not (current.min() < low and current.max() > high):
+        raise HandCalcError(f"{name}: the sweep, {current.min():.4g} to {current.max():.4g} A, "
+                            f"does not reach past {low:.4g} to {high:.4g} A")
+    kept = (current >= low) & (current <= high)
+    if np.count_nonzero(kept) < 5:
+        raise HandCalcError(f"{name}: {np.count_nonzero(kept)} points within {low:.4g} to {high:.4g} A, "
+                            "at least 5 are needed")
+    return kept
+
+
 def square_law_fit(gate_voltage, current, around: float, spread: float = 2.0) -> tuple[float, float]:
     """K and V_th of I = K/2 (V_GS - V_th)^2 near the current around, from a saturation sweep of V_GS.
 
@@ -70,14 +83,7 @@ def square_law_fit(gate_voltage, current, around: float, spread: float = 2.0) ->
         raise HandCalcError("square-law fit: the gate voltage does not rise at every step")
 
     # keep the points near the current
-    low, high = around / spread, around * spread
-    if not (current.min() < low and current.max() > high):
-        raise HandCalcError(f"square-law fit: the sweep, {current.min():.4g} to {current.max():.4g} A, "
-                            f"does not reach past {low:.4g} to {high:.4g} A")
-    kept = (current >= low) & (current <= high)
-    if np.count_nonzero(kept) < 5:
-        raise HandCalcError(f"square-law fit: {np.count_nonzero(kept)} points within {low:.4g} to {high:.4g} A, "
-                            "at least 5 are needed")
+    kept = near_current(current, around, spread, "square-law fit")
 
     # fit the root of the current
     slope, intercept = np.polyfit(voltage[kept], np.sqrt(current[kept]), 1)
@@ -105,14 +111,7 @@ def square_law_k(gate_voltage, current, threshold, around: float, spread: float 
         raise HandCalcError("square-law K: the sweep holds a non-finite value")
 
     # keep the points near the current
-    low, high = around / spread, around * spread
-    if not (current.min() < low and current.max() > high):
-        raise HandCalcError(f"square-law K: the sweep, {current.min():.4g} to {current.max():.4g} A, "
-                            f"does not reach past {low:.4g} to {high:.4g} A")
-    kept = (current >= low) & (current <= high)
-    if np.count_nonzero(kept) < 5:
-        raise HandCalcError(f"square-law K: {np.count_nonzero(kept)} points within {low:.4g} to {high:.4g} A, "
-                            "at least 5 are needed")
+    kept = near_current(current, around, spread, "square-law K")
     overdrive = voltage[kept] - threshold[kept]
     if np.any(overdrive <= 0):
         raise HandCalcError(f"square-law K: a kept point at {overdrive.min():.4g} V of overdrive, at or below V_th")
