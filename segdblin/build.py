@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from .blocks.bias import BiasSizing
+from .blocks.dblin_vga import vga_netlist
 from .blocks.neg import NegSizing
 from .blocks.neg_converter import NegConverterSizing
 from .blocks.rail import RailSizing
@@ -55,6 +56,11 @@ def primitives() -> dict[str, Primitive]:
     }
 
 
+def netlists() -> dict[str, str]:
+    """Every cell that has a netlist and no layout yet, as its SPICE text with its part cells."""
+    return {"dblin_vga": vga_netlist()}
+
+
 def all_cells() -> dict[str, tuple[Cell, Subcircuit]]:
     return {name: primitive.draw(name) for name, primitive in primitives().items()}
 
@@ -66,7 +72,8 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     everything = primitives()
-    unknown = [name for name in args.cells if name not in everything]
+    texts = netlists()
+    unknown = [name for name in args.cells if name not in everything and name not in texts]
     if unknown:
         print(f"build: unknown cell {', '.join(unknown)}", file=sys.stderr)
         return 2
@@ -78,6 +85,13 @@ def main(argv=None) -> int:
         if views.rings:
             drawn = ", ".join(f"{device} ({x:.3f}, {y:.3f})" for device, (x, y) in centroids(views.cell).items())
             print(f"build: {name}: {len(views.cell.rings)} devices in rings, centroids in um: {drawn}")
+    for name, text in texts.items():
+        if args.cells and name not in args.cells:
+            continue
+        path = args.out / "spice" / f"{name}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"build: {name}: spice written to {args.out}, no layout yet")
     return 0
 
 
