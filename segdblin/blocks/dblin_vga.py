@@ -5,6 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass, replace
 
 from ..devices import Mosfet
+from ..layout.stack import TriodeStack
 from ..netlist import Subcircuit
 from ..units import Voltage, um
 from .bias import BiasSizing, bias_subcircuit
@@ -17,9 +18,11 @@ PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCTRL"]
 # input common-mode range at every supply, from the gain bench's saturation margins (doc/gilbert.rst)
 INPUT_RANGE = (Voltage(2.1), Voltage(2.4))
 
-# Cell 1 drives only cell 2's inputs, so it runs on less current than cell 2, which drives the outputs
+# Cell 1 drives only cell 2's inputs, so it runs on less current than cell 2, which drives the outputs, and its
+# stack between the outputs is about three times cell 2's (attempt g4, doc/gilbert.rst)
 FIRST_CELL = replace(GilbertSizing(), tail=Mosfet("nfet_g5v0d10v5", um(1.5), um(3), 20),
-                     load=Mosfet("pfet_g5v0d10v5", um(3), um(0.5), 4))
+                     load=Mosfet("pfet_g5v0d10v5", um(3), um(0.5), 4),
+                     resistor=TriodeStack(Mosfet("pfet_g5v0d10v5", um(5), um(2)), 2))
 
 
 @dataclass(frozen=True)

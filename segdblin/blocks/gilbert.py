@@ -19,7 +19,7 @@ PORTS = ["VDD", "VSS", "VREG", "VBIAS", "VCN", "VCP", "INP", "INN", "OUTP", "OUT
 LOAD_PREFIX = "ML"
 
 
-# Sizes of attempt g1 of the cell's probe (doc/gilbert.rst)
+# Sizes of cell 2 in attempt g4 of the cells' sizing (doc/gilbert.rst)
 @dataclass(frozen=True)
 class GilbertSizing:
     """Two NMOS pairs cross-coupled onto one pair of PMOS loads, each pair on its own tail.
@@ -33,7 +33,7 @@ class GilbertSizing:
     gate on VSS and its body on VREG, so no stack sits in a well on VDD (R10).
     """
 
-    quad: Quad = Quad(Mosfet("nfet_g5v0d10v5", um(2), um(0.5), 10))
+    quad: Quad = Quad(Mosfet("nfet_g5v0d10v5", um(0.6), um(0.5), 10))
     tail: Mosfet = Mosfet("nfet_g5v0d10v5", um(1.5), um(3), 32)
     load: Mosfet = Mosfet("pfet_g5v0d10v5", um(5), um(0.5), 4)
     resistor: TriodeStack = TriodeStack(Mosfet("pfet_g5v0d10v5", um(16), um(2)), 2)
