@@ -21,7 +21,9 @@ def combined(voltage_ratio, current_ratio) -> np.ndarray:
     """The loop gain T from Middlebrook's voltage and current injection ratios at one break point.
 
     voltage_ratio is -v_a / v_b with a series source between the driving side a and the driven side b,
-    and current_ratio is -i_a / i_b with a current injected into the node, i_a flowing into a and i_b into b.
+    and current_ratio is i_a / i_b with a current injected into the node, i_a flowing into a and i_b into b.
+    For a driver of gain -A from b and output impedance Za into a load Zb, these are A + Za / Zb and
+    (1 + A) Zb / Za, and T is A Zb / (Za + Zb).
     """
     voltage = np.asarray(voltage_ratio, dtype=complex)
     current = np.asarray(current_ratio, dtype=complex)
@@ -36,8 +38,9 @@ def combined(voltage_ratio, current_ratio) -> np.ndarray:
 def margins(frequency, loop) -> Margins:
     """DC gain, unity-gain frequency and phase margin of a negative-feedback loop gain T.
 
-    T must exceed 1 at the lowest frequency with a phase within 90 degrees of zero, and fall through 1 at least once.
-    Where it crosses more than once, the highest crossing is given with the least margin of all crossings.
+    T must exceed 1 at the lowest frequency with a phase within 90 degrees of zero, fall through 1 at least once,
+    and end below 1 at the highest frequency, so that no crossing lies beyond the sweep. Where it crosses more
+    than once, the highest crossing is given with the least margin of all crossings.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop = np.asarray(loop, dtype=complex)
@@ -61,10 +64,13 @@ def margins(frequency, loop) -> Margins:
     if abs(phase[0]) >= 90:
         raise ValueError(f"phase {phase[0]:.1f} degrees at {frequency[0]:g} Hz, so the feedback is not negative")
 
+
     # every downward crossing of 0 dB, interpolated in log frequency
     crossings = np.nonzero((level[:-1] > 0) & (level[1:] <= 0))[0]
     if crossings.size == 0:
         raise ValueError(f"the loop gain stays above 0 dB up to {frequency[-1]:g} Hz")
+    if level[-1] > 0:
+        raise ValueError(f"loop gain {level[-1]:.3g} dB at {frequency[-1]:g} Hz, so a crossing may lie beyond the sweep")
     found = []
     for index in crossings:
         share = level[index] / (level[index] - level[index + 1])

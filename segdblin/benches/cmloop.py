@@ -187,7 +187,7 @@ def loop_margins(folder: pathlib.Path, end: str, cell: str) -> loopgain.Margins:
     into_amplifier = currents[f"i(vinj{cell})"]
     try:
         loop = loopgain.combined(-voltages[f"v(gl{cell})"] / voltages[f"v(glb{cell})"],
-                                 -into_amplifier / (1 - into_amplifier))
+                                 into_amplifier / (1 - into_amplifier))
         return loopgain.margins(frequency, loop)
     except (ValueError, ZeroDivisionError, FloatingPointError) as error:
         raise OutputError(f"cell {cell} at V_ctrl,{end}: {error}") from None
