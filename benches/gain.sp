@@ -23,7 +23,8 @@ compose levels values 2.1 2.4
 let points = length(control)
 let dx = control - mean(control)
 
-* the signal path's saturated devices, one finger of each
+* the signal path's saturated devices, one finger of each; ngspice gives V_DS and V_DSAT of either polarity as
+* positive numbers for a device in its normal direction, so a reversed device reads a negative margin
 set saturated = ( xmtma_0 xmtmb_0 xmqm1a_0 xmqm1b_0 xmqm2a_0 xmqm2b_0 )
 set loads = ( xmlma_0 xmlmb_0 )
 set cells = ( xcell1 xcell2 )
@@ -77,19 +78,22 @@ while level_index < length(levels)
     let least = 1e9
     foreach cell $cells
       foreach device $saturated
-        let room = abs(@m.xdut.{$cell}.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.{$cell}.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+        let room = @m.xdut.{$cell}.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.{$cell}.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
         if room < least
           let least = room
         end
       end
       foreach device $loads
-        let room = abs(@m.xdut.{$cell}.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.{$cell}.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+        let room = @m.xdut.{$cell}.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xdut.{$cell}.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
         if room < least
           let least = room
         end
       end
     end
     set values = ( "$&at_block" "$&at_first" "$&at_second" "$&corner_hz" "$&common" "$&current" "$&generator" "$&least" )
+    let point_level = levels[level_index]
+    let point_control = control[index]
+    echo gain.point $&point_level $&point_control $values
 
     * keep them, and drop the plots
     setplot const
@@ -123,7 +127,7 @@ while level_index < length(levels)
   let level_shift = vecmax(mode) - vecmin(mode)
   let level_idd = vecmax(supply)
   let level_margin = vecmin(margin)
-  echo "gain.level $&at_level span $&span error $&error cpn_error $&cpn_error first $&first_added second $&second_added bw $&level_bw shift $&level_shift idd $&level_idd margin $&level_margin"
+  echo "gain.level $&at_level span $&span deviation $&error cpn_deviation $&cpn_error first $&first_added second $&second_added bw $&level_bw shift $&level_shift idd $&level_idd margin $&level_margin"
 
   if span < worst_span
     let worst_span = span

@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases" / "imports"
 # levels of segdblin, lowest first
 # The root __init__.py runs before any module of the package is imported, so it is placed lowest.
 LEVELS = [
-    ("units", ["__init__.py", "units.py", "netlist.py", "measure.py", "settle.py", "handcalc.py"]),
+    ("units", ["__init__.py", "units.py", "netlist.py", "measure.py", "settle.py", "handcalc.py", "loopgain.py"]),
     ("kit", ["tech/", "devices.py", "modelcard.py", "ngspice.py", "drains.py"]),
     ("layout", ["layout/", "views.py", "ringcheck.py"]),
     ("blocks", ["blocks/", "build.py"]),
