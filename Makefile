@@ -7,7 +7,7 @@ export OMP_NUM_THREADS := 1
 
 SOURCES := $(shell find segdblin -name '*.py') pyproject.toml
 
-.PHONY: all build rings test signoff fault-checks neg-bench study rail-study bias-study converter-study clean
+.PHONY: all build rings test signoff fault-checks neg-bench gain-bench cmloop-bench study rail-study bias-study converter-study gilbert-study clean
 
 all: build
 
@@ -44,6 +44,13 @@ fault-checks: $(VENV)/installed
 neg-bench: build
 	$(PYTHON) -m segdblin.benches.neg
 
+# the block's schematic at tt, 27 C and 3.3 V: the gain bench, and the common-mode loops opened at the loads' gates
+gain-bench: build
+	$(PYTHON) -m segdblin.benches.gain
+
+cmloop-bench: $(VENV)/installed
+	$(PYTHON) -m segdblin.benches.cmloop
+
 # the NEG and converter on the rail at three supplies, the rail's loop gain, mismatch, supply rejection and ports
 rail-study: $(VENV)/installed
 	$(PYTHON) -m segdblin.study.neg_corners --rail --out build/probe/neg_corners
@@ -61,6 +68,11 @@ bias-study: $(VENV)/installed
 # the converter's sizing attempts, each over 40 mismatch seeds at tt and the corner probe
 converter-study: $(VENV)/installed
 	$(PYTHON) -m segdblin.study.converter_mismatch --out build/study/converter_mismatch
+
+# the Gilbert cells' sizing attempts over the 45 points of the gain bench, and each part's supply current
+gilbert-study: $(VENV)/installed
+	$(PYTHON) -m segdblin.study.gilbert_sizing --out build/study/gilbert_sizing
+	$(PYTHON) -m segdblin.study.block_currents --out build/study/block_currents
 
 # sizing study, steps 1 to 3
 study: $(VENV)/installed

@@ -36,9 +36,12 @@ Both commands create a virtual environment in `.venv` and install the package wi
 | `make signoff` | builds, then runs `signoff run signoff/dblin_vga.toml` |
 | `make fault-checks` | plants each ring fault of `tests/faults/` in a copy of the project under `build/faults/` and runs the ring check, DRC, LVS and extraction on `sample_pair` in each |
 | `make neg-bench` | runs the schematic bench of the negative exponential generator, `benches/neg.sp`, through `python -m segdblin.benches.neg` |
+| `make gain-bench` | runs the gain bench, `benches/gain.sp`, on the block's schematic at tt, 27 °C and 3.3 V through `python -m segdblin.benches.gain` |
+| `make cmloop-bench` | runs the bench of the Gilbert cells' common-mode loops, opened at the loads' gates, at tt, 27 °C and 3.3 V |
 | `make rail-study` | runs the NEG and converter corner probe on the regulated rail at 3.0, 3.3 and 3.6 V, the rail's loop gain and its mismatch run (`doc/rail.rst`) |
 | `make bias-study` | runs the bias's attempts, where its V_bias lands against the band at 45 points, and its 40-seed mismatch run (`doc/bias.rst`) |
 | `make converter-study` | runs the converter's sizing attempts over 40 mismatch seeds and the corner probe (`doc/converter.rst`) |
+| `make gilbert-study` | runs the Gilbert cells' sizing attempts at the 45 points of the gain bench, and the supply current of each part of the block (`doc/gilbert.rst`) |
 | `make study` | runs the three steps of the sizing study, the triode fit, the dual-Taylor x ranges and the tracking of V_cpn (`doc/study.rst`) |
 | `make clean` | removes `build/` |
 
@@ -49,7 +52,7 @@ Both commands create a virtual environment in `.venv` and install the package wi
 | `segdblin/` | units, kit devices, the sky130 rule table, the ngspice runner, device drawing, routing, blocks, the build, the Python of the benches (`segdblin/benches/`) and the studies (`segdblin/study/`) |
 | `benches/` | ngspice decks |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
-| `doc/` | the user guide, the table of design review findings, the NEG corner probe, the converter, the rail, the bias and the sizing study |
+| `doc/` | the user guide, the table of design review findings, the NEG corner probe, the converter, the rail, the bias, the Gilbert cells and the sizing study |
 | `tests/` | pytest, with `cases/` for the project's own inputs, `fixtures/` for files taken from elsewhere and `faults/` for planted faults |
 
 See `doc/guide.rst` for how the primitives are used and what each cell holds.
