@@ -21,7 +21,7 @@ Findings
      - V_reg is a core voltage plus the V_SG of a pfet_g5v0d10v5 diode matched to M3, and M3 to M5 sit in an n-well tied to V_reg.
      - blocks span and error
      - ``tests/test_build.py::test_neg_topology`` (M3's well on VREG); a schematic probe of the NEG and converter at fs, 125 °C and sf, -40 °C at 3.0 and 3.6 V on the real rail; the gain bench at every corner
-     - M3's well is tied to VREG in ``neg``. ``python -m segdblin.study.neg_corners --rail`` ran the probe on the library's rail at every corner and temperature at 3.0, 3.3 and 3.6 V (commit b49149b, ``doc/rail.rst``). All 45 points meet the generator's budget, and every V_bias band is within one 10 mV step of the ideal follower's. With the bias in place of the ideal core voltage, reference current and V_bias, the span stays at 12.16 dB or more at all 45 points, but the error reaches 0.889 dB, because V_bias lands outside the band at 34 of them (``python -m segdblin.study.bias_landing`` on commit 065ab38, ``doc/bias.rst``). The gain bench is not built yet.
+     - M3's well is tied to VREG in ``neg``. ``python -m segdblin.study.neg_corners --rail`` ran the probe on the library's rail at every corner and temperature at 3.0, 3.3 and 3.6 V (commit b49149b, ``doc/rail.rst``). All 45 points meet the generator's budget, and every V_bias band is within one 10 mV step of the ideal follower's. With the bias in place of the ideal core voltage, reference current and V_bias, the span stays at 12.16 dB or more at all 45 points, but the error reaches 0.889 dB, because V_bias lands outside the band at 34 of them (``python -m segdblin.study.bias_landing`` on commit 065ab38, ``doc/bias.rst``). The gain bench runs at every corner, temperature and supply on the block's schematic and misses the error row at 6 of 45 points, at fs, -40 °C (up to 1.458 dB) and sf, 125 °C (up to 1.113 dB), where V_bias lands outside the band (``signoff sim signoff/dblin_vga.toml gain --samples 0`` on the netlist of commit 6c574f5, *Gilbert cells and the block*, section Results at 45 points). The bench has not run on the extracted block, which is not laid out.
    * - R2
      - A native follower cannot hold the rail at 3.0 V when cold. nfet_03v3_nvt with its body on VSS has 0.35 to 0.46 V of threshold at 2.4 V of source voltage, so at fs or ss, -40 °C and 3.0 V its gate would need 2.9 to 3.08 V.
      - The rail is a regulator with a pfet_g5v0d10v5 pass device and an error amplifier, and V_reg stays at or below 2.6 V at every corner.
@@ -57,13 +57,13 @@ Findings
      - The inter-stage common mode is set from that headroom sum, near 2.15 V.
      - blocks error and span at ss, cold
      - the gain bench's smallest saturation margin at ss, -40 °C, 3.0 V
-     - not built yet
+     - met: the inter-stage common mode is V_reg, and the gain bench prints ``margin_mv``, the least V_DS - V_DSAT over the tails, quad devices and loads of both cells, at every point and at both ends of the input range. Over the 45 points on the schematic it is at least 183.8 mV, at ss, -40 °C, 3.0 V (``signoff sim signoff/dblin_vga.toml gain --samples 0`` on the netlist of commit 6c574f5, *Gilbert cells and the block*, section Input common-mode range)
    * - R8
      - The input common mode was never stated, and a shunt-feedback TIA delivers 1.0 V (NMOS core) or 1.64 V (inverter core), below the 1.94 V that cell 1 needs. The gain bench, driven from an ideal source, would pass while the receiver fails.
      - The port table states an input common-mode range, the gain bench drives the TIA's output level at each supply, and the TIA core is chosen to land inside the range.
      - blocks span and error in the receiver
      - the chain bench at 3.0 and 3.6 V; the gain bench's input level
-     - not built yet
+     - not met: the port table states an input common-mode range of 2.1 to 2.4 V at every supply, and the gain bench drives INP and INN at both ends of it at every supply (*Gilbert cells and the block*, section Input common-mode range). The TIA and the chain bench at 3.0 and 3.6 V, which must show the TIA's output inside that range, are not built
    * - R9
      - The triode fit cannot separate α from K, because α appears only in αK, and a sweep at large V_DS pushes curvature into θ.
      - K is fixed first from the model card or a saturation sweep, and θ and α are fitted at V_DS well below the overdrive. The method is printed with the result.
@@ -75,7 +75,7 @@ Findings
      - The load stacks do not sit in a well on VDD, and R_L is sized at sf, -40 °C, 3.6 V.
      - blocks bandwidth
      - the bandwidth row at every corner; the crossing runs
-     - not built yet. The triode stack has its n-well as a port of its own (``sample_stack_p``), so a load stack can be tied away from VDD, but the loads are not sized. In this kit's thick-oxide models the section named sf gives the weaker PMOS (\|V_th\| 1.078 V against 0.990 V at tt) and fs the stronger, the reverse of what the names say (``tests/test_kit_corners.py``), so the load's worst corner must be found by simulation and not taken from the name.
+     - not met: RL, RP and RN sit in n-wells on VREG, not VDD. On the block's schematic the bandwidth is 149.1 MHz at sf, -40 °C, 3.6 V and at least 80.02 MHz (sf, 125 °C, 3.0 V) at all 45 points (``signoff sim signoff/dblin_vga.toml gain --samples 0`` on the netlist of commit 6c574f5, *Gilbert cells and the block*, section Loads and bandwidth). The crossing runs are not made. In this kit's thick-oxide models the section named sf gives the weaker PMOS (\|V_th\| 1.078 V against 0.990 V at tt) and fs the stronger, the reverse of what the names say (``tests/test_kit_corners.py``), so the load's worst corner must be found by simulation and not taken from the name.
    * - R11
      - CI did not fit 60 minutes on two cores: about 123 minutes of CPU at 40 s a gain run.
      - A gain run on the extracted netlist takes at most 15 s, model load included, and CI is timed on two cores and kept under 50 minutes.
@@ -87,7 +87,7 @@ Findings
      - Tail B's overdrive falls to 0.1 to 0.15 V at V_ctrl,lo, the common-mode feedback takes the larger swing, and the current table is taken at the window's maximum.
      - degrades the noise stretch row and headroom
      - the noise stretch row; the supply-current row
-     - not met: the overdrives of both tails are printed at both window ends by the ``negprobe`` bench on the extracted ``neg_converter``. In the sign-off run on commit fb74cba tail B has 162 to 199 mV at V_ctrl,lo at every corner, above the plan's 0.1 to 0.15 V, and tail A 396 to 439 mV (``converter.rst``). A smaller converter ratio would lower tail B and V_cpn together. The noise stretch row and the supply-current row are not built yet
+     - not met: the overdrives of both tails are printed at both window ends by the ``negprobe`` bench on the extracted ``neg_converter``. In the sign-off run on commit fb74cba tail B has 162 to 199 mV at V_ctrl,lo at every corner, above the plan's 0.1 to 0.15 V, and tail A 396 to 439 mV (``converter.rst``). A smaller converter ratio would lower tail B and V_cpn together. The supply-current row is met on the block's schematic at all 45 points, at most 0.459 mA (ff, -40 °C, 3.6 V), and the block's currents are taken at the largest over the window (``python -m segdblin.study.block_currents`` on commit 5270b4a, *Gilbert cells and the block*, section Supply current). The noise stretch row is not built
    * - R13
      - The low-gain end of V_cpn is too small for the converter's mismatch. This was found at the first review of landed work. The drawn sizes put V_cpn at 39 to 61 mV at V_ctrl,hi. In 40 mismatch seeds at tt and 27 °C, σ of V_cpn there is 7.7 mV, and the generator alone gives up to 1.02 dB of gain-law error, which leaves little of the 1.5 dB mismatch row for the Gilbert cells.
      - M4 to M7 are sized by a 40-seed mismatch run of the NEG and converter, with the generator's worst error at most 0.8 dB. In the review's run, four times the area of M4 to M7 at the same W/L halved σ to 3.9 mV and took the worst error to 0.74 dB.
@@ -112,7 +112,7 @@ Findings
      - V_cpn within 0.35 dB at the delivered bias, at most 0.1 dB added by each cell, and 0.1 dB for layout, supply and the bias landing.
      - blocks the error row at fs
      - the Gilbert cells' run, which prints each cell's added error at every point
-     - not met: the V_cpn share is the row ``bias_error``, now held at 0.35 dB, which misses at 41 of 45 points on the extracted bias, rail and ``neg_converter`` (0.895 dB at fs, -40 °C, 3.0 V, commit fb74cba). The Gilbert cells' share is not shown, since the cells are not built
+     - met for the cells: the gain bench prints each cell's added error at every point, and over the 45 points on the schematic no cell adds more than 0.096 dB (cell 1, fs, 125 °C, 3.0 V), so each cell holds its 0.1 dB (``signoff sim signoff/dblin_vga.toml gain --samples 0`` on the netlist of commit 6c574f5, *Gilbert cells and the block*, section Added error of each cell). The V_cpn share is the row ``bias_error``, held at 0.35 dB, which misses at 41 of 45 points on the extracted bias, rail and ``neg_converter`` (0.895 dB at fs, -40 °C, 3.0 V, commit fb74cba). That miss, and the block's error row on the schematic at 6 points (``dblin_vga:spec:error/schematic``), stay on the pending list
    * - R17
      - The plan's V_bias slope of -0.8 mV/K is too shallow for the drawn NEG. At tt the best V_bias is 1.32 V at -40 °C and 1.12 V at 125 °C (-1.21 mV/K). A branch at -0.8 mV/K anchored at 1.24 V gives 1.294 and 1.162 V, 0.49 and 0.47 dB of V_yx error and about 0.95 dB of gain error from the generator alone.
      - The plan gives the drawn NEG's slope (-1.21 to -1.33 mV/K) and the 10 mV bands at sf, -40 °C and fs, 125 °C.
@@ -136,7 +136,7 @@ Findings
      - The loop is designed for current-source loads at the smallest tail sum, hot: a degenerated amplifier, or the output as the dominant pole.
      - blocks the stability row (common-mode overshoot), hot, at V_ctrl,hi
      - the common-mode phase-margin row of the Gilbert issue; the stability row of the step bench
-     - not built yet
+     - not met: the loops are designed for current-source loads, with an amplifier of about 1 µS and 4 pF at the loads' gates. The row ``cm_phase_margin`` keeps at least 53.96° at all 20 points on the block's schematic, at fs, 125 °C, 3.6 V in cell 2 at V_ctrl = VDD, where the tail sum is smallest (``signoff sim signoff/dblin_vga.toml cmloop`` on commit 5270b4a, *Gilbert cells and the block*, section Common-mode loop bench). The stability row of the step bench is not built
    * - R21
      - The rail passed fast supply steps straight to V_reg. At sf, -40 °C and V_ctrl,hi a 100 mV supply step with 10 ns edges lifted V_reg from 2.560 to 2.644 V and dropped it to 2.477 V on the step back, and V_reg/VDD was -5 dB at 1 MHz and +1.5 dB at 4 MHz. CC from GP to VREG held the pass gate to the output above the crossover.
      - The amplifier is a folded cascode, CC goes from VREG into the source of the NMOS cascode (YA), CG holds the pass gate to VDD and CN holds the cascode gate VCN to VSS (``rail.rst``).
@@ -184,4 +184,4 @@ These cases were found by reading the plan and the specification. Each was enter
    * - 4
      - The input common-mode range was stated but never simulated at its ends, so a permitted input at the low end could push tail A into triode at ss, -40 °C unseen.
      - The range is stated as numbers for each supply, and the gain bench runs the window at both ends of it and prints the worse value of each figure (``doc/guide.rst``, benches).
-     - the gain bench is not built yet; listed under ``segdblin:review:R8``
+     - the gain bench drives INP and INN at 2.1 and 2.4 V at every supply and prints the worse value of each figure, with at least 183.8 mV of saturation margin over the 45 points on the block's schematic (*Gilbert cells and the block*, section Input common-mode range). The TIA is not built, so the case stays listed under ``segdblin:review:R8``

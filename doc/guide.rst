@@ -306,6 +306,123 @@ Constant-gm bias
 
 ``tests/test_bias_layout.py`` checks that every port is labelled on metal of its own net, that the netlist holds each part's devices at their model, W and L, dummies included, that the GDS holds one gate for each of them, that the n-wells are on VDD and MRS and keep their distance, and that the rings of MP, MN, RS and RC are declared for each of their gates and pass the ring check. ``tests/test_bias_handcalc.py`` compares the core current with the square-law constant-gm current from K of one MN unit and the stack's resistance, and ``tests/test_bias_ports.py`` holds IREF and VCORE over the supply to the rail's port table, which they miss today (``bias.rst``).
 
+Gilbert cells and the block
+---------------------------
+
+``GilbertSizing`` in ``segdblin/blocks/gilbert.py`` holds the sizes of one pseudo-folded Gilbert cell with its common-mode loop, and its defaults are cell 2. ``FIRST_CELL`` in ``segdblin/blocks/dblin_vga.py`` gives cell 1 fewer tail fingers, narrower loads and a narrower RL. ``gilbert_subcircuit(sizing, name)`` writes a cell's netlist from the primitives' own netlists with their nets renamed, dummies included. With ``load_gate`` set to a net other than GL, only the gates of the loads move to that net, which opens the common-mode loop there and adds GL and that net as ports. ``VgaSizing`` holds the bias, the rail, the NEG with its converter and both cells, and ``vga_netlist()`` writes the top ``dblin_vga`` and every part cell into one file, which ``make`` writes to ``build/spice/dblin_vga.spice``. The cells and the top are not laid out yet, so they have no GDS or LEF. The circuit, the sizes and the figures are in *Gilbert cells and the block*.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port of a cell
+     - description
+   * - VDD
+     - supply
+   * - VSS
+     - ground, on the sources of the tails and the body of every NMOS
+   * - VREG
+     - the rail, on the n-wells of the stacks RL, RP and RN and on the gate of MF, the amplifier's reference input
+   * - VBIAS
+     - bias voltage, on the gate of the amplifier's tail MS only
+   * - VCN, VCP
+     - gates of tails A and B only, from M6 and M7 of the converter
+   * - INP, INN
+     - inputs, on the gates of the quad
+   * - OUTP, OUTN
+     - outputs, whose common mode sits at V_reg
+
+.. list-table::
+   :header-rows: 1
+
+   * - port of the block
+     - description
+   * - VDD
+     - supply, 3.0 to 3.6 V
+   * - VSS
+     - ground
+   * - INP, INN
+     - inputs, common mode 2.1 to 2.4 V at every supply
+   * - OUTP, OUTN
+     - outputs, common mode at V_reg
+   * - VCTRL
+     - gain control voltage, window 1.38 to 2.23 V
+
+The block instantiates ``bias``, ``rail``, ``neg_converter``, ``gilbert_1`` (INP and INN to MIDP and MIDN) and ``gilbert_2`` (MIDP and MIDN to OUTP and OUTN). The control window is 1.38 to 2.23 V (``WINDOW`` of the NEG), and the gain falls as V_ctrl rises across it. The input common mode may lie anywhere from 2.1 to 2.4 V at every supply (``INPUT_RANGE``), and the gain bench runs both ends of that range. ``tests/test_gilbert.py`` checks the cell's ports, that every line is a kit device without ``m=``, the cross-coupling of the quad, the nets of the tails, that every stack is a pfet with its gate on VSS and its body on VREG, CG within 3 to 5 pF by area, the opened loop, the ports and instances of the top, the cascade of the two cells, and that the block holds no ideal element.
+
+``make gilbert-study`` runs the cells' sizing attempts and ``python -m segdblin.study.block_currents``, which reads the largest current of each part over the window. The table sets the plan's budget at the worst corner beside the currents in µA from that study's run on commit 5270b4a. The cells' figures leave out their amplifiers. Each part has its own largest value over the window, so the parts add up to more than the total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - budget (µA)
+     - ff, -40 °C, 3.6 V
+     - ff, 125 °C, 3.6 V
+     - ss, -40 °C, 3.0 V
+     - tt, 27 °C, 3.3 V
+   * - cell 1
+     - 200
+     - 145.3
+     - 67.3
+     - 129.8
+     - 97.2
+   * - cell 2
+     - 350
+     - 233.1
+     - 107.3
+     - 208.9
+     - 155.7
+   * - CMFB amplifiers
+     - 120
+     - 3.1
+     - 1.8
+     - 2.9
+     - 2.4
+   * - NEG
+     - 40
+     - 16.1
+     - 8.9
+     - 14.6
+     - 11.8
+   * - converter
+     - 60
+     - 6.6
+     - 3.1
+     - 6.3
+     - 4.6
+   * - bias
+     - 100
+     - 18.7
+     - 12.8
+     - 15.8
+     - 14.5
+   * - reference
+     - 40
+     - not built
+     - not built
+     - not built
+     - not built
+   * - replicas and servo
+     - 80
+     - not built
+     - not built
+     - not built
+     - not built
+   * - rail, less what it hands on at VREG
+     - 50
+     - 42.8
+     - 30.0
+     - 39.5
+     - 35.5
+   * - total
+     - 1040
+     - 460.2
+     - 229.6
+     - 411.8
+     - 318.1
+
+The budget adds up to 1040 µA against the 2 mA of the row ``supply_current``, and on the schematic the gain bench gives at most 0.459 mA (ff, -40 °C, 3.6 V).
+
 Sizing study
 ------------
 
@@ -342,9 +459,12 @@ Every deck that the project writes or keeps runs through ``segdblin.ngspice.run_
 
 ``signoff`` runs ngspice with its own ``.spiceinit``, which sets one thread and the HSPICE-compatible mode (``ngbehavior=hsa``) that the kit's models expect. In that mode a dc sweep of the rail with the NEG needed about 40 times as many Newton iterations as in the default mode, while transient runs took the same time, so the rail's bench sweeps its supply as a slow transient (``rail.rst``).
 
-The gain, noise and step benches of the specification are not built yet. These rules hold for them when they are.
+``benches/gain.sp`` is the gain bench of the block. It drives INP and INN at both ends of the stated input common-mode range, 2.1 and 2.4 V at every supply, sweeps the control window at each in 11 points, and prints the worse value of every figure. Each point is one AC run from 1 MHz to 1 GHz with 0.5 pF on each output, and the operating point of that run gives the output common mode, the supply current, V_cpn and the least saturation margin. The figures are ``span_db``, ``error_db``, ``bw_mhz``, ``cm_shift_mv``, ``idd_ma``, ``error_within_1p5db``, ``slope_db_per_v``, ``gain_lo_db``, ``gain_hi_db``, ``margin_mv``, ``cell1_added_db`` and ``cell2_added_db``. The deck also prints a ``gain.level`` line for each input level and a ``gain.point`` line for each point. ``python -m segdblin.benches.gain --corner ss --temp -40 --vdd 3.0`` runs it on ``build/spice/dblin_vga.spice`` through ``run_kept``, ``make gain-bench`` runs it at tt, 27 °C and 3.3 V, and signoff runs it as the bench ``gain``.
 
-* The gain bench drives INP and INN at both ends of the stated input common-mode range for the supply of each run, sweeps the control window at each, and prints the worse value of every figure.
+``segdblin.benches.cmloop`` opens the common-mode loop of each cell at the gates of its loads and injects a voltage in series and a current in shunt there, at V_ctrl 1.38 V, 2.23 V, 0 V and VDD. ``segdblin.loopgain`` combines the two injections into the loop gain by Middlebrook's method and gives its DC gain, its highest crossing and its least phase margin. The bench prints ``phase_margin_deg``, ``dc_gain_db``, ``crossing_mhz`` and the margin of each of its 8 loops. ``python -m segdblin.benches.cmloop --corner fs --temp 125 --vdd 3.6`` runs it on the library's netlist, ``make cmloop-bench`` runs it at tt, 27 °C and 3.3 V, and signoff runs it with ``--signoff`` as the bench ``cmloop``. The definitions, checks and results of both benches are in *Gilbert cells and the block*, sections Gain bench and Common-mode loop bench.
+
+The noise and step benches of the specification are not built yet. These rules hold for the step bench when it is.
+
 * ``step.overshoot_pct`` is the largest excursion past the final value, on the side opposite the first peak, as a percentage of the first peak's distance from the final value. The record starts at the step's edge, and the first peak is the first turning point that reaches a tenth of the largest distance from the final value. The level before the edge is no peak, however far it sits from the final value, so the line change of V_reg after a supply step does not read as a first peak. A node that is pushed away and returns without ringing reads 0 %, whatever its operating value. ``segdblin.settle.overshoot_pct`` computes it, and the rail's bench uses it for V_reg after each supply step, together with ``segdblin.settle.peak_excursion``, V_reg's largest distance from its final value.
 * The step bench injects the common-mode current step at the outputs of both Gilbert cells, at V_ctrl,lo and at V_ctrl,hi, and reports the largest overshoot of every loop together with that of V_reg after the supply step.
 
@@ -356,12 +476,12 @@ Imports run one way, from the top of this table down. A module imports from its 
 =======  ========================================================================================
 layer    modules
 =======  ========================================================================================
-study    ``segdblin.study``: the corner probe, the converter's mismatch study, the rail's and the bias's studies, the sizing study
+study    ``segdblin.study``: the corner probe, the converter's mismatch study, the rail's and the bias's studies, the sizing study, the Gilbert cells' sizing attempts and the block's currents
 benches  ``segdblin.benches``: the Python of the benches
-blocks   ``segdblin.blocks`` (the NEG, the converter, the cell that holds both, the rail and the bias with their design sizes), ``build``
+blocks   ``segdblin.blocks`` (the NEG, the converter, the cell that holds both, the rail, the bias, the Gilbert cell and the block ``dblin_vga``, with their design sizes), ``build``
 layout   ``segdblin.layout``, ``views``, ``ringcheck``
 kit      ``segdblin.tech``, ``devices``, ``modelcard``, ``ngspice``, ``drains``
-units    ``units``, ``netlist``, ``measure``, ``settle``, ``handcalc``
+units    ``units``, ``netlist``, ``measure``, ``settle``, ``handcalc``, ``loopgain``
 =======  ========================================================================================
 
 The design's sizes live in ``segdblin.blocks``, and the studies import them from there. The corner probe's last attempt, a6, is built from ``NegSizing``, ``ConverterSizing``, the control window ``WINDOW`` and the rail's ``FOLLOWER_CORE`` and ``REFERENCE_CURRENT``. ``FOLLOWER_CORE`` (1.2 V) is the core of the probe's ideal follower, and ``CORE_VOLTAGE`` (1.206 V) the rail's VCORE, re-centred for the same V_reg.
@@ -369,4 +489,6 @@ The design's sizes live in ``segdblin.blocks``, and the studies import them from
 Sign-off
 --------
 
-``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p``, ``sample_quad_dnw``, ``sample_mirror``, ``sample_mirror_p``, ``sample_stack``, ``sample_stack_p`` and ``sample_mim``), each part cell of the block (``neg``, ``neg_converter``, ``rail`` and ``bias`` so far), and the top cell ``dblin_vga``, which has no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg_converter`` at every corner, ``neg_mismatch_error``, which runs ``negmismatch`` on the extracted ``neg_converter`` with 40 seeds (``converter.rst``), and for the rail (``rail_level``, ``rail_quiescent``, ``rail_dropout``, ``rail_line``, ``rail_startup``, ``rail_overshoot``, ``rail_excursion`` and ``rail_rejection``), which run the rail's bench as the three benches ``rail``, ``railsweep`` and ``railstep`` on the extracted ``rail`` and ``neg``, with V_ctrl at 0 V, both window ends and VDD (``rail.rst``). The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. The fault ``ring_opened`` applies ``tests/faults/ring_opened.patch``, which cuts a 1 µm gap through the top side of the ring, and expects ``open: the p-tap around it``. The rows ``bias_span``, ``bias_error``, ``bias_current`` and ``bias_startup`` run the benches ``biased`` and ``biasstep`` (see Benches). The fault ``bias_startup_removed`` applies ``tests/faults/bias_startup_removed.patch``, which draws the bias without its start-up MU and MK, and runs the start-up row's bench at ss on the extracted copy with ``signoff sim``. The bench exits with 1 on a node that never settles, and signoff takes such a run for one that it could not judge, not for a failed row, so the fault gives the command and expects the bench's words ``never settles`` instead of naming the row with ``fails``. In the run on commit 9d230a9 the fault was caught. On the bias of an earlier commit, which had the same start-up, V_bias and V_reg stayed off after the ramp at -40 °C without MU and MK, while at 125 °C the core started on the devices' leakage alone, so the fault is caught by the cold points. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.
+``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p``, ``sample_quad_dnw``, ``sample_mirror``, ``sample_mirror_p``, ``sample_stack``, ``sample_stack_p`` and ``sample_mim``), each part cell of the block (``neg``, ``neg_converter``, ``rail`` and ``bias`` so far), and the top cell ``dblin_vga``, which has a schematic (``build/spice/dblin_vga.spice``) and no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg_converter`` at every corner, ``neg_mismatch_error``, which runs ``negmismatch`` on the extracted ``neg_converter`` with 40 seeds (``converter.rst``), and for the rail (``rail_level``, ``rail_quiescent``, ``rail_dropout``, ``rail_line``, ``rail_startup``, ``rail_overshoot``, ``rail_excursion`` and ``rail_rejection``), which run the rail's bench as the three benches ``rail``, ``railsweep`` and ``railstep`` on the extracted ``rail`` and ``neg``, with V_ctrl at 0 V, both window ends and VDD (``rail.rst``). The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. The fault ``ring_opened`` applies ``tests/faults/ring_opened.patch``, which cuts a 1 µm gap through the top side of the ring, and expects ``open: the p-tap around it``. The rows ``bias_span``, ``bias_error``, ``bias_current`` and ``bias_startup`` run the benches ``biased`` and ``biasstep`` (see Benches). The fault ``bias_startup_removed`` applies ``tests/faults/bias_startup_removed.patch``, which draws the bias without its start-up MU and MK, and runs the start-up row's bench at ss on the extracted copy with ``signoff sim``. The bench exits with 1 on a node that never settles, and signoff takes such a run for one that it could not judge, not for a failed row, so the fault gives the command and expects the bench's words ``never settles`` instead of naming the row with ``fails``. In the run on commit 9d230a9 the fault was caught. On the bias of an earlier commit, which had the same start-up, V_bias and V_reg stayed off after the ramp at -40 °C without MU and MK, while at 125 °C the core started on the devices' leakage alone, so the fault is caught by the cold points. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.
+
+Because ``dblin_vga`` has a schematic, each row on it runs as its item ROW/schematic on that schematic, while the item ROW, which needs the layout, stays open on the pending list until the block is laid out. The gain bench's rows are ``span``, ``error``, ``bandwidth``, ``cm_shift`` and ``supply_current`` at every corner, temperature and supply, ``mismatch_error`` over 40 seeds at tt, and the stretch row ``span_stretch``. On the schematic ``error`` misses at 6 of 45 points, where the bias lands V_bias outside its band, and the miss is listed as ``dblin_vga:spec:error/schematic``. The row ``cm_phase_margin`` is the project's own. It runs the bench ``cmloop`` at every corner at -40 and 125 °C and at 3.0 and 3.6 V, and holds the least phase margin of both cells' loops at 45° or more. The rows ``startup`` and ``stability`` wait for the step bench. The results on the schematic are in *Gilbert cells and the block*.
