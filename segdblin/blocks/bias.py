@@ -8,7 +8,7 @@ from ..devices import Mosfet
 from ..layout.geometry import Cell
 from ..layout.mirror import Mirror
 from ..layout.mosfet import Device
-from ..layout.place import Part, two_row_layout
+from ..layout.place import Part, parts_subcircuit, two_row_layout
 from ..layout.stack import TriodeStack
 from ..netlist import Subcircuit
 from ..units import um
@@ -71,12 +71,7 @@ class BiasSizing(Primitive):
 
 
 def bias_subcircuit(sizing: BiasSizing = BiasSizing(), name: str = "bias") -> Subcircuit:
-    subcircuit = Subcircuit(name, list(PORTS), title=f"{name}: constant-gm bias with its temperature branch")
-    for part in sizing.parts():
-        _, child = part.primitive.draw(f"{name}_{part.prefix.lower()}")
-        for line in child.renamed(part.prefix, part.nets):
-            subcircuit.add(line)
-    return subcircuit
+    return parts_subcircuit(name, PORTS, f"{name}: constant-gm bias with its temperature branch", sizing.parts())
 
 
 def bias_layout(sizing: BiasSizing = BiasSizing(), name: str = "bias") -> Cell:

@@ -8,7 +8,7 @@ from ..devices import MimCap, Mosfet
 from ..layout.mim import MimArray
 from ..layout.mosfet import Device
 from ..layout.pair import DiffPair, Quad
-from ..layout.place import Part
+from ..layout.place import Part, parts_subcircuit
 from ..layout.stack import TriodeStack
 from ..netlist import Subcircuit
 from ..units import um
@@ -70,12 +70,6 @@ def gilbert_subcircuit(sizing: GilbertSizing = GilbertSizing(), name: str = "gil
     With the loop open, the amplifier and CG stay on GL and only the loads' gates move.
     """
     ports = list(PORTS) + ([] if load_gate == "GL" else ["GL", load_gate])
-    subcircuit = Subcircuit(name, ports, title=f"{name}: pseudo-folded Gilbert cell with common-mode feedback")
-    for part in sizing.parts():
-        _, child = part.primitive.draw(f"{name}_{part.prefix.lower()}")
-        nets = dict(part.nets)
-        if part.prefix == LOAD_PREFIX:
-            nets = {port: load_gate if net == "GL" else net for port, net in nets.items()}
-        for line in child.renamed(part.prefix, nets):
-            subcircuit.add(line)
-    return subcircuit
+    moved = {(LOAD_PREFIX, port): load_gate for port in ("GA", "GB")}
+    return parts_subcircuit(name, ports, f"{name}: pseudo-folded Gilbert cell with common-mode feedback",
+                            sizing.parts(), moved)

@@ -10,7 +10,7 @@ from ..layout.mim import MimArray
 from ..layout.mirror import Mirror
 from ..layout.mosfet import Device
 from ..layout.pair import DiffPair
-from ..layout.place import Part, two_row_layout
+from ..layout.place import Part, parts_subcircuit, two_row_layout
 from ..netlist import Subcircuit
 from ..units import Current, Voltage, um
 from ..views import Primitive
@@ -93,13 +93,8 @@ class RailSizing(Primitive):
 def rail_subcircuit(sizing: RailSizing = RailSizing(), name: str = "rail", feedback: str = "VREG") -> Subcircuit:
     """The rail's netlist; a feedback net other than VREG opens the loop at the pair's gate and adds it as a port."""
     ports = list(PORTS) + ([] if feedback == "VREG" else [feedback])
-    subcircuit = Subcircuit(name, ports, title=f"{name}: regulated generator rail")
-    for part in sizing.parts():
-        _, child = part.primitive.draw(f"{name}_{part.prefix.lower()}")
-        nets = {port: feedback if net == "VREG" and port == "GB" else net for port, net in part.nets.items()}
-        for line in child.renamed(part.prefix, nets):
-            subcircuit.add(line)
-    return subcircuit
+    moved = {(part.prefix, "GB"): feedback for part in sizing.parts() if part.nets.get("GB") == "VREG"}
+    return parts_subcircuit(name, ports, f"{name}: regulated generator rail", sizing.parts(), moved)
 
 
 def rail_layout(sizing: RailSizing = RailSizing(), name: str = "rail") -> Cell:

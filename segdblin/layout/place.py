@@ -6,6 +6,7 @@ import math
 from collections.abc import Sequence
 from dataclasses import dataclass
 
+from ..netlist import Subcircuit
 from ..tech.sky130 import rule
 from ..views import Primitive
 from .geometry import Cell
@@ -28,6 +29,22 @@ class Part:
     prefix: str
     primitive: Primitive
     nets: dict[str, str]
+
+
+def parts_subcircuit(name: str, ports: Sequence[str], title: str, parts: Sequence[Part],
+                     moved: dict[tuple[str, str], str] | None = None) -> Subcircuit:
+    """A block's netlist: each part's own netlist with its ports on the block's nets and its inner nets under its prefix.
+
+    moved takes a part's prefix and port to another net than the part's own, to open a loop at that port.
+    """
+    subcircuit = Subcircuit(name, list(ports), title=title)
+    moved = moved or {}
+    for part in parts:
+        _, child = part.primitive.draw(f"{name}_{part.prefix.lower()}")
+        nets = {port: moved.get((part.prefix, port), net) for port, net in part.nets.items()}
+        for line in child.renamed(part.prefix, nets):
+            subcircuit.add(line)
+    return subcircuit
 
 
 def trunk_terminals(child: Cell, nets: dict[str, str], dx: int, dy: int, upward: bool) -> list[Terminal]:
