@@ -11,12 +11,14 @@ from .blocks.dblin_vga import vga_netlist
 from .blocks.neg import NegSizing
 from .blocks.neg_converter import NegConverterSizing
 from .blocks.rail import RailSizing
-from .devices import MimCap, Mosfet
+from .devices import MimCap, Mosfet, Pnp, PolyRes
 from .layout.geometry import Cell
 from .layout.mim import MimArray
 from .layout.mirror import Mirror
 from .layout.mosfet import Device
 from .layout.pair import DiffPair, Quad, centroids
+from .layout.pnp import PnpArray
+from .layout.polyres import ResString
 from .layout.stack import TriodeStack
 from .netlist import Subcircuit
 from .units import um
@@ -35,6 +37,12 @@ SAMPLE_MIM = MimArray(MimCap(um(8), um(8)), 2, 2)
 SAMPLE_STACK = TriodeStack(Mosfet("nfet_g5v0d10v5", um(1.5), um(6)), 4)
 SAMPLE_STACK_P = TriodeStack(Mosfet("pfet_g5v0d10v5", um(1.5), um(6)), 4)
 
+# the bandgap's 1:8 pair, one unit at the centre of eight, in a ring of sixteen dummies
+SAMPLE_PNP = PnpArray(Pnp(), 8)
+
+# a tapped string of eight 1.41 by 10 um segments, a dummy at each end
+SAMPLE_RES = ResString(PolyRes(um(1.41), um(10)), 8)
+
 
 def primitives() -> dict[str, Primitive]:
     """Every cell of the library by name, as the object that draws it."""
@@ -49,6 +57,8 @@ def primitives() -> dict[str, Primitive]:
         "sample_mim": SAMPLE_MIM,
         "sample_stack": SAMPLE_STACK,
         "sample_stack_p": SAMPLE_STACK_P,
+        "sample_pnp": SAMPLE_PNP,
+        "sample_res": SAMPLE_RES,
         "neg": NegSizing(),
         "neg_converter": NegConverterSizing(),
         "rail": RailSizing(),

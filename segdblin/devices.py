@@ -4,6 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from .tech.sky130 import rule
 from .units import Length, require, require_count, um
 
 KIT = "sky130"
@@ -143,3 +144,97 @@ class MimCap:
 
     def spice_line(self, name: str, top: str, bottom: str) -> str:
         return f"X{name} {top} {bottom} {MIM_MODEL} W={self.w.microns:g} L={self.l.microns:g}"
+
+
+# The kit's vertical PNPs come in fixed emitter sizes, each a model of its own
+# (combined/continuous/models_bjt.spice); the reference uses the 3.4 by 3.4 um one.
+@dataclass(frozen=True)
+class PnpKind:
+    name: str
+    emitter_w: Length
+    emitter_l: Length
+
+    @property
+    def model(self) -> str:
+        return f"sky130_fd_pr__{self.name}"
+
+
+PNP_KINDS = {kind.name: kind for kind in (PnpKind("pnp_05v5_W3p40L3p40", um(3.4), um(3.4)),)}
+
+
+@dataclass(frozen=True)
+class Pnp:
+    """One vertical PNP of the kit: a p+ emitter in an n-well base, the substrate as collector."""
+
+    device: str = "pnp_05v5_W3p40L3p40"
+    emitter_w: Length = um(3.4)
+    emitter_l: Length = um(3.4)
+    kit: str = KIT
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        if self.device not in PNP_KINDS:
+            known = ", ".join(PNP_KINDS)
+            raise KitError(f"device: '{self.device}' is not a PNP of {self.kit} ({known})")
+        require("emitter_w", self.emitter_w, Length)
+        require("emitter_l", self.emitter_l, Length)
+        kind = self.kind
+        for field_name, size in (("emitter_w", kind.emitter_w), ("emitter_l", kind.emitter_l)):
+            value = getattr(self, field_name)
+            if value != size:
+                raise ValueError(f"{field_name}: {value} is not {size}, the only emitter side of {self.device}")
+
+    @property
+    def kind(self) -> PnpKind:
+        return PNP_KINDS[self.device]
+
+    @property
+    def emitter_area_um2(self) -> float:
+        return self.emitter_w.microns * self.emitter_l.microns
+
+    def spice_line(self, name: str, collector: str, base: str, emitter: str) -> str:
+        return f"X{name} {collector} {base} {emitter} {self.kind.model}"
+
+
+# res_high_po comes in these widths, each a subcircuit of the kit named by its width
+# (combined/rescap/sky130_fd_pr__model__res.model.spice), which is also how Magic extracts them.
+RES_KIND = "res_high_po"
+RES_WIDTHS = (um(0.35), um(0.69), um(1.41), um(2.85), um(5.73))
+
+# Magic reads the body as the marker less 80 nm at each end and holds it to P+ poly.1a (0.35 um)
+RES_LENGTH_MIN = Length(rule("res.width") + 2 * rule("res.marker_overlap"))
+RES_LENGTH_MAX = um(1000)
+
+# Segments are drawn about their midpoint, which must land on the 5 nm grid
+RES_LENGTH_GRID = 10
+
+
+@dataclass(frozen=True)
+class PolyRes:
+    """One res_high_po segment, w by l of its body (the poly resistor marker)."""
+
+    w: Length
+    l: Length
+    device: str = RES_KIND
+    kit: str = KIT
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        if self.device != RES_KIND:
+            raise KitError(f"device: '{self.device}' is not a poly resistor of {self.kit} ({RES_KIND})")
+        require("w", self.w, Length)
+        require("l", self.l, Length)
+        if self.w not in RES_WIDTHS:
+            widths = ", ".join(str(width) for width in RES_WIDTHS)
+            raise ValueError(f"w: {self.w} is not a width of {RES_KIND} ({widths})")
+        _within("l", self.l, RES_LENGTH_MIN, RES_LENGTH_MAX, f"body length of a {RES_KIND} segment")
+        if self.l.nm % RES_LENGTH_GRID:
+            raise ValueError(f"l: {self.l} is off the {RES_LENGTH_GRID} nm grid of a segment's length")
+
+    @property
+    def model(self) -> str:
+        whole, fraction = divmod(self.w.nm, 1000)
+        return f"sky130_fd_pr__{RES_KIND}_{whole}p{fraction // 10:02d}"
+
+    def spice_line(self, name: str, first: str, second: str, body: str) -> str:
+        return f"X{name} {first} {second} {body} {self.model} L={self.l.microns:g}"

@@ -9,11 +9,13 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .devices import MOS_KINDS, KitError
+from .devices import MOS_KINDS, PNP_KINDS, RES_KIND, KitError
 from .units import Length, require
 
 EPSILON_0 = 8.854e-12
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
+RESISTOR_CORNERS = ("nom", "low", "high")
+MODEL_FILES = ("fet", "bjt", "resistors")
 
 # ngspice on this machine counts a size within 1 nm of a bin's edge as inside it, and
 # takes the last bin in the file when two hold the size
@@ -238,13 +240,26 @@ class CardFiles:
     parameters: tuple[tuple[Path, str | None], ...]
 
     @classmethod
-    def corner(cls, name: str = "tt", pdk_root: Path | None = None) -> CardFiles:
+    def corner(cls, name: str = "tt", pdk_root: Path | None = None, models: str = "fet",
+               res: str = "nom") -> CardFiles:
+        """The files of one corner.
+
+        name is the transistors' section of the library, models the kind of card (fet, bjt or resistors) and res
+        the resistors' corner (nom, low or high). The kit's own sections pair low and high resistors only with
+        typical transistors, so another pairing, such as ss with high, takes the res file in place of the
+        section's own.
+        """
         if name not in CORNERS:
             raise ModelCardError(f"corner: '{name}' is not one of {', '.join(CORNERS)}")
+        if models not in MODEL_FILES:
+            raise ModelCardError(f"models: '{models}' is not one of {', '.join(MODEL_FILES)}")
+        if res not in RESISTOR_CORNERS:
+            raise ModelCardError(f"res: '{res}' is not one of {', '.join(RESISTOR_CORNERS)}")
         root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-        return cls(root / "continuous/models_fet.spice",
+        return cls(root / f"continuous/models_{models}.spice",
                    ((root / "sky130.lib.spice", name),
                     (root / f"continuous/parameters_fet_{name}.spice", None),
+                    (root / f"continuous/parameters_res_{res}.spice", None),
                     (root / "continuous/models_global.spice", None)))
 
 
@@ -327,39 +342,53 @@ class CardBin:
         return lmin - BIN_EDGE < l < lmax + BIN_EDGE and wmin - BIN_EDGE < w < wmax + BIN_EDGE
 
 
-def read_card(device: str, files: CardFiles) -> tuple[list[CardBin], Scope]:
-    """Every bin of a device's subcircuit in file order, and the scope of the subcircuit's parameters."""
-    if device not in MOS_KINDS:
-        raise KitError(f"device: '{device}' is not a MOSFET of this library ({', '.join(MOS_KINDS)})")
-    subcircuit = f"sky130_fd_pr__{device}"
-    found = statements(files.models)
-
-    # find the subcircuit and its model name
+def subcircuit_body(path: Path, subcircuit: str) -> tuple[Statement, list[Statement]]:
+    """The .subckt line of a subcircuit and the statements up to its .ends."""
+    found = statements(path)
     start = next((index for index, s in enumerate(found)
                   if s.text.split()[0].lower() == ".subckt" and s.text.split()[1:2] == [subcircuit]), None)
     if start is None:
-        raise ModelCardError(f"{files.models}: no subcircuit {subcircuit}")
+        raise ModelCardError(f"{path}: no subcircuit {subcircuit}")
     end = next((index for index in range(start + 1, len(found))
                 if found[index].text.split()[0].lower() == ".ends"), None)
     if end is None:
         raise ModelCardError(f"{found[start].where}: {subcircuit} has no .ends")
-    body = found[start + 1:end]
-    instances = [s for s in body if s.text[0].lower() == "m"]
-    if len(instances) != 1 or len(instances[0].text.split()) < 6:
-        raise ModelCardError(f"{found[start].where}: {subcircuit} has {len(instances)} MOSFET lines, expected 1")
-    base = instances[0].text.split()[5].lower()
+    return found[start], found[start + 1:end]
 
-    # read the tt parameters and the subcircuit's own
+
+def corner_parameters(files: CardFiles) -> dict[str, tuple[str, str]]:
     outer: dict[str, tuple[str, str]] = {}
     for path, section in files.parameters:
         outer.update(read_parameters(path, section))
+    return outer
+
+
+def local_parameters(body: list[Statement]) -> dict[str, tuple[str, str]]:
+    """The .param values set inside a subcircuit's body."""
     local = {}
     for statement in body:
         words = statement.text.split()
         if words[0].lower() == ".param":
             local.update({name: (value, statement.where)
                           for name, value in assignments(statement.text[len(words[0]):], statement.where)})
-    scope = Scope(local, Scope(outer))
+    return local
+
+
+def read_card(device: str, files: CardFiles) -> tuple[list[CardBin], Scope]:
+    """Every bin of a device's subcircuit in file order, and the scope of the subcircuit's parameters."""
+    if device not in MOS_KINDS:
+        raise KitError(f"device: '{device}' is not a MOSFET of this library ({', '.join(MOS_KINDS)})")
+    subcircuit = f"sky130_fd_pr__{device}"
+
+    # find the subcircuit and its model name
+    head, body = subcircuit_body(files.models, subcircuit)
+    instances = [s for s in body if s.text[0].lower() == "m"]
+    if len(instances) != 1 or len(instances[0].text.split()) < 6:
+        raise ModelCardError(f"{head.where}: {subcircuit} has {len(instances)} MOSFET lines, expected 1")
+    base = instances[0].text.split()[5].lower()
+
+    # read the corner's parameters and the subcircuit's own
+    scope = Scope(local_parameters(body), Scope(corner_parameters(files)))
 
     # read every bin of the model
     bins = []
@@ -382,7 +411,7 @@ def read_card(device: str, files: CardFiles) -> tuple[list[CardBin], Scope]:
         bins.append(CardBin(name, int(number), texts,
                             tuple(card.value(key) for key in ("lmin", "lmax", "wmin", "wmax"))))
     if not bins:
-        raise ModelCardError(f"{found[start].where}: {subcircuit} has no bins of {base}")
+        raise ModelCardError(f"{head.where}: {subcircuit} has no bins of {base}")
     return bins, scope
 
 
@@ -418,3 +447,110 @@ def read_bin(device: str, l: Length, w: Length, files: CardFiles | None = None) 
         raise ModelCardError(f"{chosen.model}: u0 = {values['u0']:g} looks like cm2/Vs, which the reader "
                              f"does not convert")
     return ModelBin(device, chosen.model, chosen.number, l, w, *chosen.limits, scope=card, **values)
+
+
+def subcircuit_defaults(head: Statement) -> dict[str, tuple[str, str]]:
+    """The parameters that a .subckt line sets after its ports, such as mult=1."""
+    match = re.search(r"\s([a-z_][\w.]*\s*=)", head.text, re.I)
+    if not match:
+        return {}
+    return {name: (value, head.where) for name, value in assignments(head.text[match.start(1):], head.where)}
+
+
+def _subcircuit_scope(files: CardFiles, subcircuit: str) -> tuple[Statement, list[Statement], Scope]:
+    head, body = subcircuit_body(files.models, subcircuit)
+    local = {**subcircuit_defaults(head), **local_parameters(body)}
+    return head, body, Scope(local, Scope(corner_parameters(files)))
+
+
+# card names of the PNP values, in the order of PnpCard's fields
+PNP_VALUES = {"is": "saturation_current", "bf": "forward_beta", "nf": "emission", "ise": "leakage_current",
+              "ne": "leakage_emission", "xti": "temperature_exponent", "eg": "energy_gap",
+              "tref": "reference_temperature"}
+
+
+@dataclass(frozen=True)
+class PnpCard:
+    """The DC and temperature values of one PNP's Gummel-Poon card at a corner, mismatch off.
+
+    Currents are in A and the gap in eV. reference_temperature is the card's tref, in degrees Celsius.
+    """
+
+    device: str
+    model: str
+    saturation_current: float
+    forward_beta: float
+    emission: float
+    leakage_current: float
+    leakage_emission: float
+    temperature_exponent: float
+    energy_gap: float
+    reference_temperature: float
+
+    @property
+    def reference_kelvin(self) -> float:
+        return self.reference_temperature + 273.15
+
+
+def read_pnp(device: str = "pnp_05v5_W3p40L3p40", files: CardFiles | None = None) -> PnpCard:
+    """The values of a PNP's card that the hand calculations take, from its subcircuit in files.models."""
+    if device not in PNP_KINDS:
+        raise KitError(f"device: '{device}' is not a PNP of this library ({', '.join(PNP_KINDS)})")
+    files = files or CardFiles.corner("tt", models="bjt")
+    subcircuit = f"sky130_fd_pr__{device}"
+    head, body, scope = _subcircuit_scope(files, subcircuit)
+
+    # find the one transistor and its model
+    models = {s.text.split()[1].lower(): s for s in body
+              if s.text.split()[0].lower() == ".model" and len(s.text.split()) >= 3}
+    instances = [s for s in body if s.text[0].lower() == "q"]
+    if len(instances) != 1:
+        raise ModelCardError(f"{head.where}: {subcircuit} has {len(instances)} BJT lines, expected 1")
+    named = [word.lower() for word in instances[0].text.split()[1:] if word.lower() in models]
+    if len(named) != 1:
+        raise ModelCardError(f"{instances[0].where}: names {len(named)} models of {subcircuit}, expected 1")
+    model = models[named[0]]
+    kind = model.text.split()[2].lower()
+    if kind != "pnp":
+        raise ModelCardError(f"{model.where}: {named[0]} is a {kind} model, not pnp")
+
+    # read the model's values
+    rest = model.text.split(None, 3)[3] if len(model.text.split()) > 3 else ""
+    if rest.startswith("(") and rest.endswith(")"):
+        rest = rest[1:-1]
+    texts = {key: (value, model.where) for key, value in assignments(rest, model.where)}
+    missing = [name for name in PNP_VALUES if name not in texts]
+    if missing:
+        raise ModelCardError(f"{model.where}: {named[0]} has no {', '.join(missing)}")
+    card = Scope(texts, scope)
+    values = {field_name: card.value(name) for name, field_name in PNP_VALUES.items()}
+    return PnpCard(device, named[0], **values)
+
+
+@dataclass(frozen=True)
+class PolyResCard:
+    """res_high_po's terms at a corner, mismatch off.
+
+    sheet is the body's sheet resistance (sw_sky130_fd_pr__res_high_po_rs) in ohm/sq, and head is
+    rhead_ps * sw_poly_head_res, the heads' resistance at 1 um of width, in ohm um. body_offset is rbody_dw in
+    um, and polycd is sw_polycd in metres, as the card gives each.
+    """
+
+    sheet: float
+    head: float
+    body_offset: float
+    polycd: float
+
+
+def read_poly_res(files: CardFiles | None = None) -> PolyResCard:
+    """The sheet, head and width terms of res_high_po, from its subcircuit in files.models."""
+    files = files or CardFiles.corner("tt", models="resistors")
+    subcircuit = f"sky130_fd_pr__{RES_KIND}"
+    head, _, scope = _subcircuit_scope(files, subcircuit)
+    try:
+        return PolyResCard(sheet=scope.value("sw_sky130_fd_pr__res_high_po_rs"),
+                           head=scope.value("rhead_ps") * scope.value("sw_poly_head_res"),
+                           body_offset=scope.value("rbody_dw"),
+                           polycd=scope.value("sw_polycd"))
+    except ModelCardError as error:
+        raise ModelCardError(f"{subcircuit} ({head.where}): {error}") from None

@@ -16,8 +16,8 @@ def built(tmp_path_factory):
 
 
 CELLS = ["sample_nfet_g5v0d10v5", "sample_pfet_g5v0d10v5", "sample_pair", "sample_pair_p", "sample_quad_dnw",
-         "sample_mirror", "sample_mirror_p", "sample_mim", "sample_stack", "sample_stack_p", "neg", "neg_converter",
-         "rail", "bias"]
+         "sample_mirror", "sample_mirror_p", "sample_mim", "sample_stack", "sample_stack_p", "sample_pnp",
+         "sample_res", "neg", "neg_converter", "rail", "bias"]
 RINGED = ["sample_pair", "sample_pair_p", "sample_quad_dnw", "sample_mirror", "sample_mirror_p", "sample_stack",
           "sample_stack_p", "neg_converter", "rail", "bias"]
 

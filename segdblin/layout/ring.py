@@ -84,6 +84,53 @@ def draw_tap_ring(cell: Cell, inner: Box, tap_type: str, net: str) -> RingDrawn:
     return RingDrawn(inner, outer, tuple(metal))
 
 
+def draw_tap_grid(cell: Cell, xs: list[int], ys: list[int], tap_type: str, net: str) -> list[Rect]:
+    """A grid of tap strips: one across the whole width at each of ys, and one up each of xs between them.
+
+    xs and ys are the left and lower edges of the strips, which are as wide as a ring's and cut the
+    same way, so a grid of two by two is a ring. The met1 of the strips across is returned, lowest first.
+    """
+    if tap_type not in ("n", "p"):
+        raise ValueError(f"tap_type: '{tap_type}' is neither n nor p")
+    if len(xs) < 2 or len(ys) < 2:
+        raise ValueError(f"tap grid: {len(xs)} columns and {len(ys)} rows of strips, at least 2 of each needed")
+    width = strip_width()
+    contact = rule("licon.size")
+    side_margin = rule("met1.mcon_enclosure_one_way")
+    implant = rule("implant.enclose_difftap")
+    implant_layer = "psdm" if tap_type == "p" else "nsdm"
+    x_low, x_high = xs[0], xs[-1] + width
+    licon_end = max(rule("licon.tap_enclosure_one_way"), side_margin + rule("li.licon_enclosure_one_way"))
+    cuts = (
+        ("licon", contact, rule("licon.space"), licon_end, rule("licon.tap_enclosure_one_way")),
+        ("mcon", rule("mcon.size"), rule("mcon.space"), rule("licon.tap_enclosure_one_way"),
+         rule("mcon.space") - side_margin),
+    )
+
+    # strips across, with their cut rows end to end
+    across = []
+    for y in ys:
+        cell.add("tap", x_low, y, x_high, y + width)
+        cell.add(implant_layer, x_low - implant, y - implant, x_high + implant, y + width + implant)
+        cell.add("li", x_low + side_margin, y + side_margin, x_high - side_margin, y + side_margin + contact, net)
+        across.append(cell.add("met1", x_low, y, x_high, y + width, net))
+        for cut, size, space, end_margin, _ in cuts:
+            for x in cut_row(x_low + end_margin, x_high - end_margin, size, space):
+                cell.add(cut, x, y + side_margin, x + size, y + side_margin + size, net)
+
+    # strips up, between those across, their rows clear of the crossings
+    for low, high in zip(ys, ys[1:]):
+        for x in xs:
+            cell.add("tap", x, low + width, x + width, high)
+            cell.add(implant_layer, x - implant, low + width, x + width + implant, high)
+            cell.add("li", x + side_margin, low + side_margin, x + side_margin + contact, high + width - side_margin, net)
+            cell.add("met1", x, low + width, x + width, high, net)
+            for cut, size, space, _, corner_margin in cuts:
+                for y in cut_row(low + width + corner_margin, high - corner_margin, size, space):
+                    cell.add(cut, x + side_margin, y, x + side_margin + size, y + size, net)
+    return across
+
+
 def draw_guard_ring(cell: Cell, content: Box, devices: str, net: str, well_net: str | None = None,
                     deep_nwell: bool = False, hvi: bool = True) -> list[RingDrawn]:
     """A guard ring around content, whose shapes must clear its inner edge by their own rules.

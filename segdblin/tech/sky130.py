@@ -60,6 +60,9 @@ LAYERS = {
         Layer("nsdm", 93, 44),
         Layer("psdm", 94, 20),
         Layer("npc", 95, 20),
+        Layer("poly_res", 66, 13),
+        Layer("rpm", 86, 20),
+        Layer("pnp", 82, 44),
         Layer("boundary", 235, 4),
     )
 }
@@ -125,6 +128,11 @@ RULES = {
     "nwell.space_mv_ndiff": _rule(340, "magic diff/tap.9 0.34"),
     "nwell.space_mv_ptap": _rule(130, "magic diff/tap.11 0.13"),
     "nwell.space_mv_pdiff_to_ptap": _rule(760, "magic diff/tap.20 + diff/tap.17,19 0.76"),
+    "nwell.enclose_pdiff": _rule(180, "magic diff/tap.8 0.18"),
+    "nwell.enclose_ntap": _rule(180, "magic diff/tap.10 0.18"),
+    "nwell.space_ptap": _rule(130, "magic diff/tap.11 0.13"),
+    "nwell.space_lv": _rule(1270, "klayout nwell.2a 1.27; magic nwell.2a 1.27"),
+    "nwell.space_lv_mv": _rule(2000, "magic nwell.8 2.0"),
     "dnwell.width": _rule(3000, "klayout dnwell.1 3.0; magic dnwell.2 3.0"),
     "dnwell.space": _rule(6300, "klayout dnwell.2 6.3; magic dnwell.3 6.3"),
     "dnwell.space_nwell": _rule(4500, "magic nwell.7 4.5"),
@@ -138,6 +146,7 @@ RULES = {
     "diff.space_tap_mv": _rule(270, "klayout difftap.3 0.27; magic diff/tap.3 0.27"),
     "tap.space": _rule(270, "klayout difftap.3 0.27; magic diff/tap.3 0.27"),
     "diff.space_mv_ndiff_ptap": _rule(370, "magic diff/tap.15b 0.37"),
+    "diff.space": _rule(270, "klayout difftap.3 0.27; magic diff/tap.3 0.27"),
     "tap.area": _area(0.07011, "magic nsd.10b 0.07011; magic psd.10b 0.07011"),
     "tap.distance": _rule(15000, "magic LU.2 15.0; magic LU.3 15.0", kind="max"),
 
@@ -149,6 +158,26 @@ RULES = {
     "poly.space_tap": _rule(55, "magic poly.5 0.055"),
     "poly.endcap": _rule(130, "magic poly.8 0.13"),
     "diff.extend_past_gate": _rule(250, "magic poly.7 0.25"),
+
+    # p+ poly resistor
+    "rpm.width": _rule(1270, "klayout rpm.1a 1.27; magic-gds RPM 1.27"),
+    "rpm.space": _rule(840, "klayout rpm.2 0.84"),
+    "rpm.enclose_res_poly": _rule(200, "magic-gds RPM 0.2"),
+    "psdm.enclose_res_poly": _rule(110, "magic-gds basePSDM 0.11"),
+    "npc.enclose_res_poly": _rule(95, "magic-gds NPC 0.095"),
+    "res.head": _rule(2160, "magic licon.1c + li.5 2.16"),
+    "res.space": _rule(210, "klayout poly.2 0.21; magic poly.2 0.21"),
+    "res.space_diff": _rule(480, "magic poly.9 0.48"),
+    "res.space_poly": _rule(480, "magic rpm.7 + rpm.3 0.4; magic poly.9 0.48"),
+    "res.space_ndiff": _rule(525, "magic rpm.3 + rpm.6 + nsd.5a 0.525"),
+    "res.contact_width": _rule(350, "magic licon.1b + 2 * li.5 0.35"),
+    "res.contact_area": _area(0.7, "magic licon.1c 0.7"),
+    "res.slot_width": _rule(190, "magic-gds CONT 0.19", kind="exact"),
+    "res.slot_length": _rule(2000, "magic-gds CONT 2.0", kind="exact"),
+    "res.slot_border": _rule(80, "magic-gds CONT 0.08"),
+    "res.slot_space": _rule(350, "magic-gds CONT 0.35"),
+    "res.width": _rule(350, "magic P+ poly.1a 0.35"),
+    "res.marker_overlap": _rule(80, "magic-gds POLYRES 0.08"),
 
     # licon and npc
     "licon.size": _rule(170, "klayout licon.3 0.17; magic licon.1 0.17", kind="exact"),
@@ -178,6 +207,7 @@ RULES = {
     "met1.mcon_enclosure_one_way": _rule(60, "klayout m1.5 0.06; magic met1.5 0.06"),
     "met1.width": _rule(140, "klayout m1.1 0.14; magic met1.1 0.14"),
     "met1.space": _rule(140, "klayout m1.2 0.14; magic met1.2 0.14"),
+    "met1.space_wide": _rule(280, "klayout m1.3ab 0.28; magic met1.3b 0.28"),
     "met1.area": _area(0.083, "klayout m1.6 0.083; magic met1.6 0.083"),
 
     # via and metal 2
