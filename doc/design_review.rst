@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of ``dblin_vga`` went through a design review before any design work, and every finding changed the plan. R1 to R12 come from that review, R13 from the first review of landed work, R14 to R20 from the second, which the plan now also holds, and R21 to R23 from the third. This table keeps each finding with the test or run that shows it closed. A finding stays on the pending list (``segdblin:review:R<n>``) until that test or run exists and passes. The second table holds the cases of a later review of the plan, which was made by reading only.
+The plan of ``dblin_vga`` went through a design review before any design work, and every finding changed the plan. R1 to R12 come from that review, R13 from the first review of landed work, R14 to R20 from the second, which the plan now also holds, R21 to R23 from the third, and R24 to R28 from a review of the plan's servo and reference. This table keeps each finding with the test or run that shows it closed. A finding stays on the pending list (``segdblin:review:R<n>``) until that test or run exists and passes. The second table holds the cases of a later review of the plan, which was made by reading only.
 
 Findings
 --------
@@ -155,6 +155,36 @@ Findings
      - cost V_reg margin
      - ``tests/test_rail.py::test_core_voltage_drives_gates_only``; ``python3 -m segdblin.study.rail_ports``; the rail's rows with the bias's real VCORE when the bias is built
      - met: MR's drain is on VSS, and the port table of ``rail.rst`` gives the needs of VCORE (up to 4.17 GΩ in series) and IREF (at least 11.3 MΩ of output resistance to VDD) from ``python3 -m segdblin.study.rail_ports``; the rows on the bias's real VCORE come with the bias
+   * - R24
+     - Replicas drawn as single larger devices do not follow the NEG across process. The nfet_g5v0d10v5 threshold shift at sf and fs is scaled by 1.212 at the NEG's geometry and by 0.945 at four times its width and length, so at sf a replica's M1 sits 9.3 to 12 mV above the NEG's and the servo's V_bias lands 11.5 to 14.9 mV above the best, outside the 10 mV band at sf, -40 °C.
+     - Each replica transistor is built from the NEG's own device, 8 in series by 2 in parallel, so every instance keeps the NEG's length, width, bin and corner shift.
+     - blocks the error row at sf, -40 °C
+     - the servo's 45-point landing at sf and fs on the extracted replicas
+     - not met: the servo is not built
+   * - R25
+     - A ±0.5 % window reference uses the whole error budget, and the kit's PNP is not free of process. With copies 0.5 % low the worst V_cpn error is about 0.395 dB, which gives 1.05 dB of gain error at fs, -40 °C. The PNP's saturation current is divided by the resistor corner's ``sw_func_rdp`` and its current gain follows the MOS corner, so a first-order bandgap spreads about ±0.52 % before any amplifier offset.
+     - The copies are centred 0.5 % above the window and held between 0 and +1 % at every point and between -0.5 and +1.5 % over 40 seeds. A narrower window (1.43 to 2.18 V) is the lever if the block's error does not close.
+     - blocks the error row at fs, -40 °C
+     - the reference's window and mismatch rows; the servo's 45-point landing; ``tests/test_reference_models.py::test_saturation_current_follows_the_resistor_corner`` for the PNP's corners
+     - not met: the reference is not built. The library's PNP and poly resistor are drawn (``sample_pnp``, ``sample_res``), and at ss with the resistors at high V_EB of one unit at 1 µA sits 4.15 mV above tt, against 4.07 mV by hand from ``sw_func_rdp`` (1.157) and BF (24.05 against 18.74), in a run of ``tests/test_reference_models.py`` on commit a6a982a (*Checks against the model card* in ``guide.rst``)
+   * - R26
+     - The constant-gm IREF still moves V_reg once VCORE is flat. At fs, -40 °C V_reg would rise 11.1 mV from 3.0 to 3.6 V against the 10 mV of rail_line, and at sf, -40 °C, 3.6 V IREF lifts V_reg to about 2.598 V against 2.6 V.
+     - IREF comes from the reference through a cascoded mirror, close to the constant 1.5 µA on which the rail was characterised.
+     - breaks rail_line at fs, -40 °C and leaves rail_level 2 mV
+     - the rail's rows on the reference's VCORE and IREF
+     - not met: the reference is not built
+   * - R27
+     - The replicas load the rail beyond the range over which its loop was shown stable. Three replicas at the NEG's current take the rail's load to 27 to 91 µA against the 3.6 to 28 µA of its rows.
+     - The replicas run at a quarter of the NEG's current, at most about 16 µA for all three, and the rail's loop, step and rejection rows run with the replicas in its load.
+     - costs the rail's stability margin
+     - the rail's rows with the replicas in the load
+     - not met: the servo is not built
+   * - R28
+     - A weak-inversion log sensor cannot hold 0.1 dB within the block's area. Each of its four translinear devices would need about 4,400 µm² for 38 of 40 seeds.
+     - The sensor forms V_yx,mid² - V_yx,lo V_yx,hi with square-law devices, whose offsets are referred to V_yx (120 to 800 mV).
+     - costs the mismatch row's margin or the area row
+     - the servo's 40-seed row and a hand check of the sensor at one point
+     - not met: the servo is not built
 
 Cases of the second review
 --------------------------

@@ -11,7 +11,7 @@ Lengths are ``Length`` objects in whole nanometres on the 5 nm grid. You make th
 Kit devices
 -----------
 
-``Mosfet(device, w, l, fingers)`` is one MOSFET of the kit with ``fingers`` fingers of width ``w``. ``MimCap(w, l)`` is one cap_mim_m3_1 unit. The device name is the kit's, and any other kit than ``sky130`` is refused. The limits are the kit's model bins, read from ``combined/continuous/models_fet.spice`` and rounded inward to the grid.
+``Mosfet(device, w, l, fingers)`` is one MOSFET of the kit with ``fingers`` fingers of width ``w``. ``MimCap(w, l)`` is one cap_mim_m3_1 unit, ``Pnp()`` one pnp_05v5_W3p40L3p40 vertical PNP and ``PolyRes(w, l)`` one res_high_po segment. The device name is the kit's, and any other kit than ``sky130`` is refused. The MOSFET limits are the kit's model bins, read from ``combined/continuous/models_fet.spice`` and rounded inward to the grid.
 
 .. list-table::
    :header-rows: 1
@@ -31,13 +31,19 @@ Kit devices
    * - cap_mim_m3_1
      - 1 to 20 µm a side (capm.1, and capm.6 of the kit's sky130A.lydrc deck)
      -
+   * - pnp_05v5_W3p40L3p40
+     - the emitter is 3.4 by 3.4 µm, the model's only size
+     -
+   * - res_high_po
+     - 0.51 to 1000 µm of body on a 10 nm grid
+     - 0.35, 0.69, 1.41, 2.85 or 5.73 µm
 
 A refusal names the field and the limit, for example ``l: 0.91 um is above 0.905 um, the largest length of a nfet_03v3_nvt model bin``. A device writes one kit instance a finger (``nf=1``), so the model bin is chosen by the finger width and no instance carries ``m=``. Each drawn finger's line also carries ``ad``, ``as``, ``pd`` and ``ps``, worked out from the diffusion columns that the layout draws beside it. A column between two gates is split equally between them, and a perimeter includes the gate edge, as in the kit's models (perMod = 1) and in Magic's extraction. The column between two 1 µm gates of a 2 µm wide finger, for example, is 0.28 µm wide, so each of the two fingers gets 0.28 µm² and 2.28 µm, and a column at the end of the diffusion (0.285 µm) gives its one finger 0.57 µm² and 4.57 µm. ``tests/test_sample_drains.py`` compares the summed areas and perimeters of each net of ``sample_pair`` and ``sample_nfet_g5v0d10v5`` with the netlist that ``signoff extract`` writes, within 1 %, and shows that a schematic with drain and source swapped, or with doubled areas, does not pass.
 
 Writing a cell's views
 ----------------------
 
-Every primitive (``Device``, ``DiffPair``, ``Quad``, ``Mirror``, ``TriodeStack`` and ``MimArray``) draws itself with ``draw(name)``, which returns the cell and its subcircuit, and writes its views with ``write_views(folder, name)``. The views go to ``folder/gds/NAME.gds``, ``folder/spice/NAME.spice``, ``folder/lef/NAME.lef`` and, for a cell with rings, ``folder/rings/NAME.rings``, and the method returns the drawn cell with their paths. ``make`` calls the same method for every cell of ``segdblin/build.py``. This script writes a pair of eight 3 by 0.8 µm fingers a side into ``my_pair/``::
+Every primitive (``Device``, ``DiffPair``, ``Quad``, ``Mirror``, ``TriodeStack``, ``MimArray``, ``PnpArray`` and ``ResString``) draws itself with ``draw(name)``, which returns the cell and its subcircuit, and writes its views with ``write_views(folder, name)``. The views go to ``folder/gds/NAME.gds``, ``folder/spice/NAME.spice``, ``folder/lef/NAME.lef`` and, for a cell with rings, ``folder/rings/NAME.rings``, and the method returns the drawn cell with their paths. ``make`` calls the same method for every cell of ``segdblin/build.py``. This script writes a pair of eight 3 by 0.8 µm fingers a side into ``my_pair/``::
 
     from segdblin.devices import Mosfet
     from segdblin.layout.pair import DiffPair
@@ -167,6 +173,86 @@ MiM arrays
      - the met3 plate, labelled on a band along its lower edge
 
 The netlist holds one ``sky130_fd_pr__cap_mim_m3_1`` instance a unit, top plate first. A MiM array holds no MOS, so it declares no ring. The sample, ``sample_mim``, is 2 by 2 units of 8 by 8 µm, about the size of the planned output load. By the kit's model each unit holds 2 fF/µm² times (w + 0.15 µm)(l + 0.15 µm), which for the sample is 512 fF of area and 19.4 fF of perimeter, 531.4 fF in all. ``benches/mim.sp`` drives TOP on the netlist that ``signoff extract`` writes and reads the current through the source that holds BOT, so capacitance to the substrate is left out. ``tests/test_mim.py`` runs it and holds the result within 2 % of the hand figure. In the last run it was 537.1 fF (+1.1 %), which is the 5.76 fF that the extraction puts between the met4 straps and the bottom plate.
+
+Vertical PNP arrays
+-------------------
+
+``PnpArray(Pnp(), ratio).draw(name)`` draws a square of pnp_05v5_W3p40L3p40 units in common-centroid order, one unit on ``EA`` at the centre and ``ratio`` units on ``EB`` round it. The ratio must fill an odd square (8, 24, 48 and so on). With ``dummies=True``, the default, a ring of dummy units with their emitter on the base surrounds the core. Each unit is a 3.4 by 3.4 µm p+ emitter, contacted over its whole area, in an n-well base of its own that the PNP marker (82/44) covers, which is how Magic tells the device from a plain well. The base ring is a contacted n tap 0.28 µm from the emitter, because the emitter's met1 plate is wider than 3 µm (m1.3ab), and the well encloses it by 0.18 µm (diff/tap.10). The units sit at a 6.17 µm pitch, which keeps the wells 1.27 µm apart (nwell.2a), and they share one grid of p-tap strips between the wells, which is the collector on the substrate. Three met2 tracks (B, EA and EB) run up every column of units. Vias drop from a unit's own track to its emitter plate and from B to every base ring, and the tracks end on met3 buses above the array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - net
+   * - C
+     - the p-tap grid round every well, the collector, labelled on met1
+   * - B
+     - every base ring and every dummy's emitter, on a met3 bus
+   * - EA
+     - the centre unit's emitter, on a met3 bus
+   * - EB
+     - the emitters of the ``ratio`` units round it, on a met3 bus
+
+The netlist holds one kit instance a unit, collector, base and emitter, in the order the units are drawn, and a dummy is ``C B B``. All units share one base, so the array serves a pair whose bases are tied together, as in a bandgap core on the substrate. Magic extracts a unit as pnp_05v5_W3p40L3p40 only when its emitter is 11.56 µm², the area in the kit's device line. The array holds no MOS, so it declares no ring.
+
+Note that the kit's PNP is not free of process. The card divides its saturation current by the resistor corner's ``sw_func_rdp``, which is 1.157 at res high, and its current gain follows the MOS corner through ``sw_nw_rs_mult``, so BF is 18.7 at tt and 24.05 at ss (design review, R25). A reference built from it must be run at every corner with the corner's passives.
+
+The sample, ``sample_pnp``, is the bandgap's 1:8 pair with 16 dummies, 31.39 by 35.17 µm.
+
+Poly resistor strings
+---------------------
+
+``ResString(PolyRes(w, l), segments).draw(name)`` draws ``segments`` res_high_po segments side by side at w + 0.21 µm (poly.2), with ``dummies`` segments (one by default) at each end, all in one RPM, PSDM and NPC region. The body of every segment is marked with the poly resistor layer (66/13) over exactly ``l``, which is the model's length: Magic reads the body as the marker less 80 nm at each end and adds 0.16 µm back. A body shorter than 0.51 µm is refused, because Magic then holds the shortened body to P+ poly.1a (0.35 µm). Each head reaches 2.16 µm beyond the marker (licon.1c with li.5) and is contacted by 0.19 by 2.0 µm licon slots under li, mcons and met1. The met1 over two neighbouring heads joins them, at alternate ends, so the segments run in series from ``T0``. The dummies' heads run out in met1 to a p-tap ring on ``B``, which keeps 0.48 µm from the poly (poly.9). PSDM fills the whole opening of the ring, because PSDM drawn 0.11 µm round the poly alone would stand closer to the ring's implant than psdm.1 allows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - net
+   * - T0 to TN
+     - the taps in order, ``T0`` and ``TN`` the ends and the rest the joints, each on the met1 over its heads
+   * - B
+     - the p-tap ring, which is the body of every segment, and both ends of each dummy
+
+The netlist holds one instance a segment of the kit's subcircuit for its width (``sky130_fd_pr__res_high_po_1p41 L=10``, for example), which is also the name Magic extracts. A dummy has both ends and its body on ``B``. Magic warns "device missing 1 terminal" once for each dummy during extraction, and LVS still matches.
+
+The sample, ``sample_res``, is a string of eight 1.41 by 10 µm segments with a dummy at each end, 17.78 by 16.11 µm.
+
+Checks against the model card
+-----------------------------
+
+``tests/test_reference_models.py`` runs both samples at tt and 27 °C, first on their schematic netlists and then on the netlists that ``signoff extract`` writes from their layouts. EA and EB each take 1 µA with C and B at 0 V, and the string takes 10 µA from T0 to T8 with B at 0 V. Each figure is compared with a hand calculation from the kit's card (``segdblin.modelcard`` reads the values, ``segdblin.handcalc`` computes). The hand V_EB takes IS to the temperature with XTI and EG and leaves out the reverse Early voltage (VAR = 4.3 V), the base leakage and the series resistances. The string's hand figure is the card's body sheet (l + 0.247 µm)/w_eff and its head term 345.8 Ω·µm/(w_eff + 0.1558 µm) for each segment.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - hand
+     - schematic
+     - extracted
+     - tolerance
+   * - V_EB of EA at 1 µA
+     - 675.47 mV
+     - 679.57 mV (+0.61 %)
+     - 679.59 mV (+0.61 %)
+     - 1 %, against 18 mV for IS off by 2
+   * - ΔV_EB of EA and EB at 1 µA each, against (NF kT/q) ln 8
+     - 53.83 mV
+     - 54.42 mV (+1.10 %)
+     - 54.43 mV (+1.12 %)
+     - 3 %, against 18 mV for a ratio of 4 or 16
+   * - T0 to T8
+     - 20.677 kΩ
+     - 20.648 kΩ (-0.14 %)
+     - 20.661 kΩ (-0.08 %)
+     - 1 %
+   * - T3 to T4
+     - 2584.6 Ω
+     - 2581.0 Ω (-0.14 %)
+     - 2582.6 Ω (-0.08 %)
+     - 1 %
+
+The layout's wiring adds 13 Ω to the string. A further run at ss with the resistors at high, as the specification pairs them, gives a V_EB 4.15 mV above tt, against 4.07 mV by hand from ``sw_func_rdp`` and the change of BF. The test also shows that the hand figure with IS doubled or halved, a pair ratio of 4 or 16, or the sheet doubled or halved is refused against the simulated figures. The figures are from a run of ``tests/test_reference_models.py`` on commit a6a982a.
 
 Guard rings
 -----------
@@ -489,6 +575,6 @@ The design's sizes live in ``segdblin.blocks``, and the studies import them from
 Sign-off
 --------
 
-``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p``, ``sample_quad_dnw``, ``sample_mirror``, ``sample_mirror_p``, ``sample_stack``, ``sample_stack_p`` and ``sample_mim``), each part cell of the block (``neg``, ``neg_converter``, ``rail`` and ``bias`` so far), and the top cell ``dblin_vga``, which has a schematic (``build/spice/dblin_vga.spice``) and no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg_converter`` at every corner, ``neg_mismatch_error``, which runs ``negmismatch`` on the extracted ``neg_converter`` with 40 seeds (``converter.rst``), and for the rail (``rail_level``, ``rail_quiescent``, ``rail_dropout``, ``rail_line``, ``rail_startup``, ``rail_overshoot``, ``rail_excursion`` and ``rail_rejection``), which run the rail's bench as the three benches ``rail``, ``railsweep`` and ``railstep`` on the extracted ``rail`` and ``neg``, with V_ctrl at 0 V, both window ends and VDD (``rail.rst``). The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. The fault ``ring_opened`` applies ``tests/faults/ring_opened.patch``, which cuts a 1 µm gap through the top side of the ring, and expects ``open: the p-tap around it``. The rows ``bias_span``, ``bias_error``, ``bias_current`` and ``bias_startup`` run the benches ``biased`` and ``biasstep`` (see Benches). The fault ``bias_startup_removed`` applies ``tests/faults/bias_startup_removed.patch``, which draws the bias without its start-up MU and MK, and runs the start-up row's bench at ss on the extracted copy with ``signoff sim``. The bench exits with 1 on a node that never settles, and signoff takes such a run for one that it could not judge, not for a failed row, so the fault gives the command and expects the bench's words ``never settles`` instead of naming the row with ``fails``. In the run on commit 9d230a9 the fault was caught. On the bias of an earlier commit, which had the same start-up, V_bias and V_reg stayed off after the ramp at -40 °C without MU and MK, while at 125 °C the core started on the devices' leakage alone, so the fault is caught by the cold points. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.
+``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p``, ``sample_quad_dnw``, ``sample_mirror``, ``sample_mirror_p``, ``sample_stack``, ``sample_stack_p``, ``sample_mim``, ``sample_pnp`` and ``sample_res``), each part cell of the block (``neg``, ``neg_converter``, ``rail`` and ``bias`` so far), and the top cell ``dblin_vga``, which has a schematic (``build/spice/dblin_vga.spice``) and no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg_converter`` at every corner, ``neg_mismatch_error``, which runs ``negmismatch`` on the extracted ``neg_converter`` with 40 seeds (``converter.rst``), and for the rail (``rail_level``, ``rail_quiescent``, ``rail_dropout``, ``rail_line``, ``rail_startup``, ``rail_overshoot``, ``rail_excursion`` and ``rail_rejection``), which run the rail's bench as the three benches ``rail``, ``railsweep`` and ``railstep`` on the extracted ``rail`` and ``neg``, with V_ctrl at 0 V, both window ends and VDD (``rail.rst``). The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. The fault ``ring_opened`` applies ``tests/faults/ring_opened.patch``, which cuts a 1 µm gap through the top side of the ring, and expects ``open: the p-tap around it``. The rows ``bias_span``, ``bias_error``, ``bias_current`` and ``bias_startup`` run the benches ``biased`` and ``biasstep`` (see Benches). The fault ``bias_startup_removed`` applies ``tests/faults/bias_startup_removed.patch``, which draws the bias without its start-up MU and MK, and runs the start-up row's bench at ss on the extracted copy with ``signoff sim``. The bench exits with 1 on a node that never settles, and signoff takes such a run for one that it could not judge, not for a failed row, so the fault gives the command and expects the bench's words ``never settles`` instead of naming the row with ``fails``. In the run on commit 9d230a9 the fault was caught. On the bias of an earlier commit, which had the same start-up, V_bias and V_reg stayed off after the ramp at -40 °C without MU and MK, while at 125 °C the core started on the devices' leakage alone, so the fault is caught by the cold points. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.
 
 Because ``dblin_vga`` has a schematic, each row on it runs as its item ROW/schematic on that schematic, while the item ROW, which needs the layout, stays open on the pending list until the block is laid out. The gain bench's rows are ``span``, ``error``, ``bandwidth``, ``cm_shift`` and ``supply_current`` at every corner, temperature and supply, ``mismatch_error`` over 40 seeds at tt, and the stretch row ``span_stretch``. On the schematic ``error`` misses at 6 of 45 points, where the bias lands V_bias outside its band, and the miss is listed as ``dblin_vga:spec:error/schematic``. The row ``cm_phase_margin`` is the project's own. It runs the bench ``cmloop`` at every corner at -40 and 125 °C and at 3.0 and 3.6 V, and holds the least phase margin of both cells' loops at 45° or more. The rows ``startup`` and ``stability`` wait for the step bench. The results on the schematic are in *Gilbert cells and the block*.
