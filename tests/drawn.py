@@ -1,5 +1,7 @@
 """Checks that the layout tests share"""
 
+import math
+
 import klayout.db as kdb
 
 from segdblin.tech.sky130 import layer
@@ -28,3 +30,16 @@ def drawn_regions(gds, *names):
     layout.read(str(gds))
     top = layout.top_cell()
     return Regions(layout, {name: kdb.Region(top.begin_shapes_rec(layout.layer(*layer(name)))) for name in names})
+
+
+def inside(inner, outer, margin: int) -> bool:
+    """Whether inner lies within outer with at least margin to spare on every side."""
+    return (inner.x0 - outer.x0 >= margin and inner.y0 - outer.y0 >= margin
+            and outer.x1 - inner.x1 >= margin and outer.y1 - inner.y1 >= margin)
+
+
+def gap(first, second) -> float:
+    """The Euclidean distance between two rectangles, 0 where they touch or overlap."""
+    dx = max(first.x0 - second.x1, second.x0 - first.x1, 0)
+    dy = max(first.y0 - second.y1, second.y0 - first.y1, 0)
+    return math.hypot(dx, dy)

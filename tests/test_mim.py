@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import shutil
@@ -9,6 +8,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from drawn import gap, inside
 from segdblin import build
 from segdblin.devices import KitError, MimCap, Mosfet
 from segdblin.handcalc import HandCalcError, agree
@@ -36,16 +36,6 @@ ARRAYS = [
 def array_id(array: MimArray) -> str:
     return f"{array.unit.w.nm}x{array.unit.l.nm}nm_{array.columns}by{array.rows}"
 
-
-def inside(inner, outer, margin: int) -> bool:
-    return (inner.x0 - outer.x0 >= margin and inner.y0 - outer.y0 >= margin
-            and outer.x1 - inner.x1 >= margin and outer.y1 - inner.y1 >= margin)
-
-
-def gap(first, second) -> float:
-    dx = max(first.x0 - second.x1, second.x0 - first.x1, 0)
-    dy = max(first.y0 - second.y1, second.y0 - first.y1, 0)
-    return math.hypot(dx, dy)
 
 
 # refusals

@@ -1,4 +1,3 @@
-import math
 import re
 from collections import Counter
 
@@ -12,7 +11,7 @@ from segdblin.layout.ring import Box, draw_tap_grid, strip_width
 from segdblin.tech.sky130 import rule
 from segdblin.units import UnitError, nm, um
 
-from drawn import assert_ports_on_their_own_metal
+from drawn import assert_ports_on_their_own_metal, gap, inside
 
 ARRAYS = [PnpArray(Pnp(), 8), PnpArray(Pnp(), 0), PnpArray(Pnp(), 8, dummies=False), PnpArray(Pnp(), 24)]
 
@@ -20,16 +19,6 @@ ARRAYS = [PnpArray(Pnp(), 8), PnpArray(Pnp(), 0), PnpArray(Pnp(), 8, dummies=Fal
 def array_id(array: PnpArray) -> str:
     return f"1to{array.ratio}{'_dummies' if array.dummies else ''}"
 
-
-def inside(inner, outer, margin: int) -> bool:
-    return (inner.x0 - outer.x0 >= margin and inner.y0 - outer.y0 >= margin
-            and outer.x1 - inner.x1 >= margin and outer.y1 - inner.y1 >= margin)
-
-
-def gap(first, second) -> float:
-    dx = max(first.x0 - second.x1, second.x0 - first.x1, 0)
-    dy = max(first.y0 - second.y1, second.y0 - first.y1, 0)
-    return math.hypot(dx, dy)
 
 
 # refusals

@@ -1,10 +1,9 @@
-import math
 import re
 
 import klayout.db as kdb
 import pytest
 
-from drawn import assert_ports_on_their_own_metal, drawn_regions
+from drawn import assert_ports_on_their_own_metal, drawn_regions, gap, inside
 from segdblin.devices import KitError, PolyRes
 from segdblin.layout.lef import lef_text
 from segdblin.layout.polyres import ResString, segment_gap
@@ -27,16 +26,6 @@ STRINGS = [
 def string_id(string: ResString) -> str:
     return f"w{string.unit.w.nm}_l{string.unit.l.nm}_{string.segments}seg_{string.dummies}dum"
 
-
-def gap(first, second) -> float:
-    dx = max(first.x0 - second.x1, second.x0 - first.x1, 0)
-    dy = max(first.y0 - second.y1, second.y0 - first.y1, 0)
-    return math.hypot(dx, dy)
-
-
-def inside(inner, outer, margin: int) -> bool:
-    return (inner.x0 - outer.x0 >= margin and inner.y0 - outer.y0 >= margin
-            and outer.x1 - inner.x1 >= margin and outer.y1 - inner.y1 >= margin)
 
 
 def columns_of(cell):
