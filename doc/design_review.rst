@@ -81,7 +81,7 @@ Findings
      - A gain run on the extracted netlist takes at most 15 s, model load included, and CI is timed on two cores and kept under 50 minutes.
      - blocks sign-off
      - the timing lines of the CI log (``taskset -c 0,1 bash .ci/run``), in the closing note of every issue that adds runs
-     - timed on the block's schematic only. ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 1d680b5 with an empty HOME took 2749 s, of which the install and the 1535 tests took 706 s and ``signoff run`` 2034 s: the drawn checks of fourteen cells, the spec rows in 1898 s and three faults in 134 s. Read from the run folders of that run, with two runs at a time on the two cores, a run of the gain bench took 8.6 to 31.4 s (median 12.3 s, 19 of 85 runs over 15 s), ``cmloop`` 6.8 to 12.0 s, ``railstep`` 36.7 to 61.2 s, over the 30 s of a transient, ``biased`` 12.0 to 19.9 s and ``biasstep`` 13.0 to 16.1 s, ``railsweep`` 12.7 to 21.8 s and ``negprobe`` 12.3 to 17.8 s, over the 15 s of a sweep where they pass it. Run alone on one core, the gain bench's deck as signoff wrote it took 14.0 s at tt, 27 °C, 3.3 V and 11.7 s for a mismatch seed (medians of three runs). In ngspice's own account of one such run (rusage, 10.1 s), about 3.2 s go to reading and expanding the netlist and 7 s to the 22 operating points, which take about 470 Newton iterations each, while the AC points take 0.5 s. The gain bench on the extracted block, the noise and step runs and the block's extraction do not exist yet, so the 50-minute budget of the whole block is not measured.
+     - timed on the block's schematic only. ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 9da1954 with an empty HOME took 2879 s. Its 1844 tests took 707 s, and in ``signoff run`` the drawn checks of sixteen cells took up to 56 s a check, the spec rows 1997 s and three faults 149 s. In that run a gain run took 7.8 to 24.1 s (median 10.7 s, 6 of 85 runs over 15 s), read from its run folders. The run on commit 1d680b5 took 2749 s (install and 1535 tests 706 s, ``signoff run`` 2034 s, the spec rows 1898 s). Read from the run folders of that run, with two runs at a time on the two cores, a run of the gain bench took 8.6 to 31.4 s (median 12.3 s, 19 of 85 runs over 15 s), ``cmloop`` 6.8 to 12.0 s, ``railstep`` 36.7 to 61.2 s, over the 30 s of a transient, ``biased`` 12.0 to 19.9 s and ``biasstep`` 13.0 to 16.1 s, ``railsweep`` 12.7 to 21.8 s and ``negprobe`` 12.3 to 17.8 s, over the 15 s of a sweep where they pass it. Run alone on one core, the gain bench's deck as signoff wrote it took 14.0 s at tt, 27 °C, 3.3 V and 11.7 s for a mismatch seed (medians of three runs). In ngspice's own account of one such run (rusage, 10.1 s), about 3.2 s go to reading and expanding the netlist and 7 s to the 22 operating points, which take about 470 Newton iterations each, while the AC points take 0.5 s. The gain bench on the extracted block, the noise and step runs and the block's extraction do not exist yet, so the 50-minute budget of the whole block is not measured.
    * - R12
      - A 2:1 tail-sum swing costs noise and headroom. Holding V_cp while V_cpn falls from 400 to 125 mV takes tail A to 0.74 V of overdrive, and the input noise to 21.6 nV/√Hz against the 20 nV/√Hz stretch row.
      - Tail B's overdrive falls to 0.1 to 0.15 V at V_ctrl,lo, the common-mode feedback takes the larger swing, and the current table is taken at the window's maximum.

@@ -259,6 +259,8 @@ Guard rings
 
 ``draw_guard_ring(cell, content, devices, net)`` draws a closed ring of tap around the box ``content``: p tap for n devices, and n tap in an n-well on ``net`` for p devices. The tap carries a row of licons under an li loop and a row of mcons under a met1 loop of the same width. With ``deep_nwell=True`` an n-device ring sits in a p-well isolated by deep n-well, inside an n-well ring on ``well_net`` that overlaps the deep n-well's edge by 0.4 µm outside and 1.03 µm inside (Magic's nwell.5a and nwell.7, and nwell.6 of the KLayout deck), with a contacted n tap of its own. HVI covers the whole ring, as it covers each row of devices. ``ring_inner`` gives the smallest content box that keeps every layer inside clear of the tap by its rule, which for thick-oxide n diffusion is 0.37 µm (diff/tap.15b). The n tap of a deep n-well ring keeps 0.76 µm from the p tap (diff/tap.20 with diff/tap.17 and 19).
 
+``draw_tap_grid(cell, xs, ys, tap_type, net)`` draws strips of the same tap across the whole width at each of ``ys`` and up each of ``xs`` between them, cut as a ring is, so that cells in a grid can share the strips between them. A PNP array takes its collector from such a grid.
+
 Each pair, quad and mirror declares that all of its devices need a ring. ``make`` writes the declaration to ``build/rings/CELL.rings``, one line for each gate: the device, its polarity and the gate's rectangle in µm. ``make rings`` then runs the library's ring check on every declared cell::
 
     python -m segdblin.ringcheck build/gds/sample_pair.gds build/rings/sample_pair.rings
