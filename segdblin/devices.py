@@ -205,7 +205,7 @@ RES_WIDTHS = (um(0.35), um(0.69), um(1.41), um(2.85), um(5.73))
 RES_LENGTH_MIN = Length(rule("res.width") + 2 * rule("res.marker_overlap"))
 RES_LENGTH_MAX = um(1000)
 
-# Segments are drawn about their midpoint, which must land on the 5 nm grid
+# A length on 10 nm keeps half of it on the 5 nm grid, so a segment can be centred on a line of symmetry
 RES_LENGTH_GRID = 10
 
 
