@@ -21,7 +21,7 @@ Findings
      - V_reg is a core voltage plus the V_SG of a pfet_g5v0d10v5 diode matched to M3, and M3 to M5 sit in an n-well tied to V_reg.
      - blocks span and error
      - ``tests/test_build.py::test_neg_topology`` (M3's well on VREG); a schematic probe of the NEG and converter at fs, 125 °C and sf, -40 °C at 3.0 and 3.6 V on the real rail; the gain bench at every corner
-     - M3's well is tied to VREG in ``neg``. ``python -m segdblin.study.neg_corners --rail`` ran the probe on the library's rail at every corner and temperature at 3.0, 3.3 and 3.6 V (commit b49149b, ``doc/rail.rst``). All 45 points meet the generator's budget, and every V_bias band is within one 10 mV step of the ideal follower's. With the bias in place of the ideal core voltage, reference current and V_bias, the span stays at 12.16 dB or more at all 45 points, but the error reaches 0.889 dB, because V_bias lands outside the band at 34 of them (``python -m segdblin.study.bias_landing`` on commit 065ab38, ``doc/bias.rst``). The gain bench runs at every corner, temperature and supply on the block's schematic and misses the error row at 6 of 45 points, at fs, -40 °C (up to 1.458 dB) and sf, 125 °C (up to 1.113 dB), where V_bias lands outside the band (``signoff sim signoff/dblin_vga.toml gain --samples 0`` on the netlist of commit 6c574f5, *Gilbert cells and the block*, section Results at 45 points). The bench has not run on the extracted block, which is not laid out.
+     - M3's well is tied to VREG in ``neg``. ``python -m segdblin.study.neg_corners --rail`` ran the probe on the library's rail at every corner and temperature at 3.0, 3.3 and 3.6 V (commit b49149b, ``doc/rail.rst``). All 45 points meet the generator's budget, and every V_bias band is within one 10 mV step of the ideal follower's. With the bias in place of the ideal core voltage, reference current and V_bias, the span stays at 12.16 dB or more at all 45 points, but the error reaches 0.889 dB, because V_bias lands outside the band at 34 of them (``python -m segdblin.study.bias_landing`` on commit 065ab38, ``doc/bias.rst``). The gain bench runs at every corner, temperature and supply on the block's schematic, and at its 11 points of V_ctrl it misses the error row at 6 of 45 points, at fs, -40 °C (up to 1.458 dB) and sf, 125 °C (up to 1.113 dB), where V_bias lands outside the band (``signoff sim signoff/dblin_vga.toml gain --samples 0`` on the netlist of commit 6c574f5, *Gilbert cells and the block*, section Results at 45 points). Read in 5 mV steps of V_ctrl, the row also misses at ff and fs at 125 °C and at fs and sf at 27 °C. The bench has not run on the extracted block, which is not laid out.
    * - R2
      - A native follower cannot hold the rail at 3.0 V when cold. nfet_03v3_nvt with its body on VSS has 0.35 to 0.46 V of threshold at 2.4 V of source voltage, so at fs or ss, -40 °C and 3.0 V its gate would need 2.9 to 3.08 V.
      - The rail is a regulator with a pfet_g5v0d10v5 pass device and an error amplifier, and V_reg stays at or below 2.6 V at every corner.
@@ -112,7 +112,7 @@ Findings
      - V_cpn within 0.35 dB at the delivered bias, at most 0.1 dB added by each cell, and 0.1 dB for layout, supply and the bias landing.
      - blocks the error row at fs
      - the Gilbert cells' run, which prints each cell's added error at every point
-     - met for the cells: the gain bench prints each cell's added error at every point, and over the 45 points on the schematic no cell adds more than 0.096 dB (cell 1, fs, 125 °C, 3.0 V), so each cell holds its 0.1 dB (``signoff sim signoff/dblin_vga.toml gain --samples 0`` on the netlist of commit 6c574f5, *Gilbert cells and the block*, section Added error of each cell). The V_cpn share is the row ``bias_error``, held at 0.35 dB, which misses at 41 of 45 points on the extracted bias, rail and ``neg_converter`` (0.895 dB at fs, -40 °C, 3.0 V, commit fb74cba). That miss, and the block's error row on the schematic at 6 points (``dblin_vga:spec:error/schematic``), stay on the pending list
+     - met for the cells: the gain bench prints each cell's added error at every point, and over the 45 points on the schematic no cell adds more than 0.096 dB (cell 1, fs, 125 °C, 3.0 V), so each cell holds its 0.1 dB (``signoff sim signoff/dblin_vga.toml gain --samples 0`` on the netlist of commit 6c574f5, *Gilbert cells and the block*, section Added error of each cell). The V_cpn share is the row ``bias_error``, held at 0.35 dB, which misses at 41 of 45 points on the extracted bias, rail and ``neg_converter`` (0.895 dB at fs, -40 °C, 3.0 V, commit fb74cba). That miss, and the block's error row on the schematic (``dblin_vga:spec:error/schematic``), stay on the pending list
    * - R17
      - The plan's V_bias slope of -0.8 mV/K is too shallow for the drawn NEG. At tt the best V_bias is 1.32 V at -40 °C and 1.12 V at 125 °C (-1.21 mV/K). A branch at -0.8 mV/K anchored at 1.24 V gives 1.294 and 1.162 V, 0.49 and 0.47 dB of V_yx error and about 0.95 dB of gain error from the generator alone.
      - The plan gives the drawn NEG's slope (-1.21 to -1.33 mV/K) and the 10 mV bands at sf, -40 °C and fs, 125 °C.

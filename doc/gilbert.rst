@@ -106,7 +106,7 @@ The design review found that a PMOS triode load in a well on VDD spreads 1.65 to
 Sizing attempts
 ---------------
 
-``python -m segdblin.study.gilbert_sizing`` (the first step of ``make gilbert-study``) writes the block's netlist with each attempt's cells and runs the gain bench at every corner, at -40, 27 and 125 °C and at 3.0, 3.3 and 3.6 V, four runs at a time. It prints each attempt's worst figures and where they fall. The table is from its run on commit 37bb50a, which took 7 min 50 s for the four attempts. In every attempt the worst error falls at fs, -40 °C and 3.0 V, the least span at fs, -40 °C and 3.6 V, the least bandwidth at sf, 125 °C and 3.0 V and the least margin at ss, -40 °C and 3.0 V. The gain at V_ctrl,lo is its range over the 45 points, and the last column is the largest error that a cell adds (see Added error of each cell).
+``python -m segdblin.study.gilbert_sizing`` (the first step of ``make gilbert-study``) writes the block's netlist with each attempt's cells and runs the gain bench at every corner, at -40, 27 and 125 °C and at 3.0, 3.3 and 3.6 V, four runs at a time. It prints each attempt's worst figures and where they fall. The table is from its run on commit 37bb50a, which took 7 min 50 s for the four attempts. In every attempt the worst error falls at fs, -40 °C and 3.0 V, the least span at fs, -40 °C and 3.6 V, the least bandwidth at sf, 125 °C and 3.0 V and the least margin at ss, -40 °C and 3.0 V. The errors and the counts of points over 1 dB are those of the bench's 11 points of V_ctrl, which understate the error near the window's ends (see Results at 45 points). The gain at V_ctrl,lo is its range over the 45 points, and the last column is the largest error that a cell adds (see Added error of each cell).
 
 =======  ============================================  ==========  =========  =========  =========  ===========  ===================  ==========
 attempt  change                                        worst       points     least      least      least        gain at V_ctrl,lo    added
@@ -134,6 +134,8 @@ figure                              definition                                  
 ``span_db``                         gain at V_ctrl,lo less gain at V_ctrl,hi                                                    ``span`` at least 20 dB,
                                                                                                                                 ``span_stretch`` at least 30 dB
 ``error_db``                        largest deviation of the block's gain in dB from its least-squares line over the 11 points  ``error``, at most 1.0 dB
+                                    (it understates the error near the window's ends, where the gain bends most; see
+                                    Results at 45 points)
 ``bw_mhz``                          lowest -3 dB point over the window                                                          ``bandwidth``, at least 50 MHz
 ``cm_shift_mv``                     largest less smallest output common mode over the window                                    ``cm_shift``, at most 100 mV
 ``idd_ma``                          largest supply current over the window                                                      ``supply_current``, at most 2 mA
@@ -176,7 +178,7 @@ The same test runs the deck on a stand-in block (``tests/cases/gain/standin.spic
 Results at 45 points
 --------------------
 
-The table is from ``signoff sim signoff/dblin_vga.toml gain --samples 0`` on the schematic, on the netlist of commit 6c574f5, which has not changed since. "gain lo" and "gain hi" are the gain at V_ctrl,lo and V_ctrl,hi, and the last two columns are each cell's added error.
+The table is from ``signoff sim signoff/dblin_vga.toml gain --samples 0`` on the schematic, on the netlist of commit 6c574f5, which has not changed since. "gain lo" and "gain hi" are the gain at V_ctrl,lo and V_ctrl,hi, and the last two columns are each cell's added error. The errors are those of the bench's 11 points of V_ctrl, 85 mV apart. The gain bends most near the window's ends, and with 11 points the least-squares line leans toward the two end points, so these errors understate the largest deviation over the window.
 
 ======  ===  =======  =========  ==========  ===========  =============  =========  ===========  ============  ============  =================  =================
 corner  °C   VDD (V)  span (dB)  error (dB)  -3 dB (MHz)  CM shift (mV)  I_DD (mA)  margin (mV)  gain lo (dB)  gain hi (dB)  cell 1 added (dB)  cell 2 added (dB)
@@ -230,21 +232,23 @@ fs      125  3.6      23.37      0.843       86.3         0.85           0.217  
 
 The span is 22.75 to 26.11 dB, least at fs, -40 °C and 3.6 V, and the slope is -31.4 to -26.0 dB/V. The gain runs from -8.45 dB (sf, 125 °C, 3.0 V) to +1.38 dB (fs, -40 °C, 3.6 V) at V_ctrl,lo and from -31.8 to -21.4 dB at V_ctrl,hi. The bandwidth is 80.02 to 158.8 MHz, the output common mode moves by 0.43 to 1.41 mV over the window, and the supply current is 0.208 to 0.459 mA (ff, -40 °C, 3.6 V). The rows ``span``, ``bandwidth``, ``cm_shift`` and ``supply_current`` are met on the schematic at all 45 points.
 
-The error is 0.343 to 1.458 dB, and the row ``error`` misses 1.0 dB at 6 of the 45 points. These are fs at -40 °C, with 1.458, 1.369 and 1.293 dB at 3.0, 3.3 and 3.6 V, and sf at 125 °C, with 1.113, 1.089 and 1.064 dB. At these points the bias lands V_bias furthest from its band. At fs and -40 °C it is 120 mV below the band, and at sf and 125 °C it is above it, where no band exists at 3.0 and 3.3 V (*Converter*, section Symmetry of the curve on the bias). V_cpn's own error there is about 0.85 dB (row ``bias_error``), and the two cells double it in dB. Both cells' added errors are negative at those points, so the cells take a little off V_cpn's share rather than add to it. The three-replica servo that sets V_bias is to close these points, and it is not built. The miss is listed as ``dblin_vga:spec:error/schematic``.
+At the 11 points the error is 0.343 to 1.458 dB, and the row ``error`` misses 1.0 dB at 6 of the 45 points. These are fs at -40 °C, with 1.458, 1.369 and 1.293 dB at 3.0, 3.3 and 3.6 V, and sf at 125 °C, with 1.113, 1.089 and 1.064 dB. At these points the bias lands V_bias furthest from its band. At fs and -40 °C it is 120 mV below the band, and at sf and 125 °C it is above it, where no band exists at 3.0 and 3.3 V (*Converter*, section Symmetry of the curve on the bias). V_cpn's own error there is about 0.85 dB (row ``bias_error``), and the two cells double it in dB. Both cells' added errors are negative at those points, so the cells take a little off V_cpn's share rather than add to it.
+
+Read over the window in 5 mV steps of V_ctrl, the row fails at more points than the 6. It fails at ff, 125 °C and 3.0 V and reaches the limit at 3.3 V, so it misses at ff as well as at the skewed corners fs and sf. It also fails at fs at 27 and 125 °C and at sf at 27 °C, and at fs and -40 °C it misses by more than the table gives. The 5 mV steps were run as a copy of the gain bench with finer steps at the 2.1 V input level, and as a DC sweep of V_ctrl with the bias, rail and ``neg_converter`` extracted. Neither is a bench of the project, so sign-off does not judge the finer steps. The three-replica servo that sets V_bias is to close the points where V_bias lands outside its band, and it is not built. The miss is listed as ``dblin_vga:spec:error/schematic``.
 
 The stretch row ``span_stretch`` (at least 30 dB) misses at all 45 points, because the span is at most 26.11 dB. The block's span is twice that of V_cpn, so a larger span needs a larger span of V_cpn from the NEG and converter.
 
 Mismatch
 --------
 
-``signoff sim signoff/dblin_vga.toml gain --corner tt`` runs the row ``mismatch_error`` with the kit's mismatch at tt, over 40 seeds, on the same netlist. The error is 0.307 to 0.870 dB, so all 40 seeds lie within 1.5 dB and the yield is 1 against the row's 0.95. The span is 23.9 to 26.8 dB and the bandwidth 108.7 to 117.9 MHz over the seeds.
+``signoff sim signoff/dblin_vga.toml gain --corner tt`` runs the row ``mismatch_error`` with the kit's mismatch at tt, over 40 seeds, on the same netlist. At the bench's 11 points of V_ctrl the error is 0.307 to 0.870 dB, figures that understate the error over the window (Results at 45 points). All 40 seeds lie within 1.5 dB, and the yield is 1 against the row's 0.95. Read over the window in 5 mV steps, the errors are larger, and all 40 seeds still lie within 1.5 dB. The span is 23.9 to 26.8 dB and the bandwidth 108.7 to 117.9 MHz over the seeds.
 
 Added error of each cell
 ------------------------
 
 The plan's error budget leaves each cell at most 0.1 dB of added error (R16). The gain bench prints it for each cell at every point as ``cell1_added_db`` and ``cell2_added_db``. It is the cell's deviation in dB from its own least-squares line, less that of 20 log10 V_cpn, the worse of the two input levels. A positive figure means that the cell's curve is less straight than that of V_cpn, and a negative figure means that the cell's own bend partly cancels that of V_cpn.
 
-Over the 45 points cell 1 adds -0.184 to +0.096 dB, the most at fs, 125 °C and 3.0 V, and cell 2 adds -0.264 to +0.043 dB, the most at the same point. No cell adds more than 0.1 dB at any point, so the cells hold their share of R16. The share of V_cpn is the row ``bias_error``, which still misses, and with it the error row at the 6 points of Results at 45 points.
+Over the 45 points cell 1 adds -0.184 to +0.096 dB, the most at fs, 125 °C and 3.0 V, and cell 2 adds -0.264 to +0.043 dB, the most at the same point. No cell adds more than 0.1 dB at any point, so the cells hold their share of R16. The share of V_cpn is the row ``bias_error``, which still misses, and with it the error row (Results at 45 points).
 
 Common-mode loop bench
 ----------------------
@@ -325,6 +329,6 @@ Not done yet
 * The cells and the top are not laid out (``segdblin:block:gilbert`` and ``segdblin:block:top``). Every row on ``dblin_vga`` runs only on the schematic, and the rows on the layout stay open. The gain bench has not run on an extracted block (R1).
 * The step bench is not built, and with it the rows ``startup`` and ``stability``. It must step the common mode at the outputs of both cells at V_ctrl,lo and V_ctrl,hi and give the overshoot against the first peak (R6, R20).
 * The noise bench is not built, and with it the stretch row ``input_noise`` (R12).
-* The three-replica servo that sets V_bias is not built (``segdblin:block:servo``). The error row misses at the 6 points of Results at 45 points while V_bias lands outside its band.
+* The three-replica servo that sets V_bias is not built (``segdblin:block:servo``). The error row misses where V_bias lands outside its band, and read over the window in 5 mV steps of V_ctrl it also misses at ff and fs at 125 °C and at fs and sf at 27 °C (Results at 45 points).
 * The forward bias of the stacks' wells on a large swing is not simulated (Common-mode reference).
 * The TIA and the chain bench are not built (R8), and the crossing runs are not made (R10).

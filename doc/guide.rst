@@ -579,4 +579,4 @@ Sign-off
 
 ``signoff/dblin_vga.toml`` lists every cell with its three views: one sample of each primitive (``sample_nfet_g5v0d10v5``, ``sample_pfet_g5v0d10v5``, ``sample_pair``, ``sample_pair_p``, ``sample_quad_dnw``, ``sample_mirror``, ``sample_mirror_p``, ``sample_stack``, ``sample_stack_p``, ``sample_mim``, ``sample_pnp`` and ``sample_res``), each part cell of the block (``neg``, ``neg_converter``, ``rail`` and ``bias`` so far), and the top cell ``dblin_vga``, which has a schematic (``build/spice/dblin_vga.spice``) and no layout yet. It includes the locked specification ``signoff/dblin_vga.limits.toml`` and runs every simulation with ``rshunt = 1e12``, so a gate that is left open settles at VSS instead of voiding the run. Besides the locked rows, the configuration holds rows of the project's own for the NEG (``neg_probe_error``, ``neg_probe_span``, ``neg_probe_missed`` and ``neg_probe_cpn_high``), which run the corner probe of ``neg_probe.rst`` on the extracted ``neg_converter`` at every corner, ``neg_mismatch_error``, which runs ``negmismatch`` on the extracted ``neg_converter`` with 40 seeds (``converter.rst``), and for the rail (``rail_level``, ``rail_quiescent``, ``rail_dropout``, ``rail_line``, ``rail_startup``, ``rail_overshoot``, ``rail_excursion`` and ``rail_rejection``), which run the rail's bench as the three benches ``rail``, ``railsweep`` and ``railstep`` on the extracted ``rail`` and ``neg``, with V_ctrl at 0 V, both window ends and VDD (``rail.rst``). The extracted netlists that the benches run on hold wire and contact resistance as well as capacitance (``parasitics = "rc"``, set by the locked specification). Every listed bench is used by at least one row. The fault ``ring_removed`` applies ``tests/faults/ring_removed.patch`` to a copy of the project, which draws the pairs without their ring, and expects the ring check on ``sample_pair`` to fail with ``missing: no p-tap``. The fault ``ring_opened`` applies ``tests/faults/ring_opened.patch``, which cuts a 1 µm gap through the top side of the ring, and expects ``open: the p-tap around it``. The rows ``bias_span``, ``bias_error``, ``bias_current`` and ``bias_startup`` run the benches ``biased`` and ``biasstep`` (see Benches). The fault ``bias_startup_removed`` applies ``tests/faults/bias_startup_removed.patch``, which draws the bias without its start-up MU and MK, and runs the start-up row's bench at ss on the extracted copy with ``signoff sim``. The bench exits with 1 on a node that never settles, and signoff takes such a run for one that it could not judge, not for a failed row, so the fault gives the command and expects the bench's words ``never settles`` instead of naming the row with ``fails``. In the run on commit 9d230a9 the fault was caught. On the bias of an earlier commit, which had the same start-up, V_bias and V_reg stayed off after the ramp at -40 °C without MU and MK, while at 125 °C the core started on the devices' leakage alone, so the fault is caught by the cold points. Everything that is not met yet is a row of ``signoff/pending``, which CI prints.
 
-Because ``dblin_vga`` has a schematic, each row on it runs as its item ROW/schematic on that schematic, while the item ROW, which needs the layout, stays open on the pending list until the block is laid out. The gain bench's rows are ``span``, ``error``, ``bandwidth``, ``cm_shift`` and ``supply_current`` at every corner, temperature and supply, ``mismatch_error`` over 40 seeds at tt, and the stretch row ``span_stretch``. On the schematic ``error`` misses at 6 of 45 points, where the bias lands V_bias outside its band, and the miss is listed as ``dblin_vga:spec:error/schematic``. The row ``cm_phase_margin`` is the project's own. It runs the bench ``cmloop`` at every corner at -40 and 125 °C and at 3.0 and 3.6 V, and holds the least phase margin of both cells' loops at 45° or more. The rows ``startup`` and ``stability`` wait for the step bench. The results on the schematic are in *Gilbert cells and the block*.
+Because ``dblin_vga`` has a schematic, each row on it runs as its item ROW/schematic on that schematic, while the item ROW, which needs the layout, stays open on the pending list until the block is laid out. The gain bench's rows are ``span``, ``error``, ``bandwidth``, ``cm_shift`` and ``supply_current`` at every corner, temperature and supply, ``mismatch_error`` over 40 seeds at tt, and the stretch row ``span_stretch``. On the schematic ``error`` misses at 6 of 45 points of the bench, where the bias lands V_bias outside its band. The bench reads the error at 11 points of V_ctrl, which understates it near the window's ends, and read in 5 mV steps the row also misses at ff and fs at 125 °C and at fs and sf at 27 °C (*Gilbert cells and the block*, section Results at 45 points). The miss is listed as ``dblin_vga:spec:error/schematic``. The row ``cm_phase_margin`` is the project's own. It runs the bench ``cmloop`` at every corner at -40 and 125 °C and at 3.0 and 3.6 V, and holds the least phase margin of both cells' loops at 45° or more. The rows ``startup`` and ``stability`` wait for the step bench. The results on the schematic are in *Gilbert cells and the block*.
