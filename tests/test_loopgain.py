@@ -1,5 +1,6 @@
 """Tests of the loop-gain figures"""
 
+import dataclasses
 import math
 
 import numpy as np
@@ -149,7 +150,9 @@ def test_combined_on_a_driver_with_output_impedance():
     at = np.argmin(np.abs(FREQUENCY - found.crossing_hz))
     print(f"margin {found.phase_margin_deg:.2f} deg at {found.crossing_hz / 1e3:.1f} kHz, "
           f"|Tv / T| there {abs(voltage[at] / loop[at]):.3f}")
-    assert found == loopgain.margins(FREQUENCY, direct)
+    # the two loop gains agree to rounding only, so the margins are held to the same 1e-9 as T itself
+    expected = loopgain.margins(FREQUENCY, direct)
+    assert dataclasses.astuple(found) == pytest.approx(dataclasses.astuple(expected), rel=1e-9, abs=0)
     assert abs(voltage[at] / loop[at] - 1) > 0.2
 
 
