@@ -329,6 +329,6 @@ Not done yet
 * The cells and the top are not laid out (``segdblin:block:gilbert`` and ``segdblin:block:top``). Every row on ``dblin_vga`` runs only on the schematic, and the rows on the layout stay open. The gain bench has not run on an extracted block (R1).
 * The step bench is not built, and with it the rows ``startup`` and ``stability``. It must step the common mode at the outputs of both cells at V_ctrl,lo and V_ctrl,hi and give the overshoot against the first peak (R6, R20).
 * The noise bench is not built, and with it the stretch row ``input_noise`` (R12).
-* The three-replica servo that sets V_bias is not built (``segdblin:block:servo``). The error row misses where V_bias lands outside its band, and read over the window in 5 mV steps of V_ctrl it also misses at ff and fs at 125 °C and at fs and sf at 27 °C (Results at 45 points).
+* The three-replica servo that sets V_bias is not built (``segdblin:block:servo``). The error row misses where V_bias lands outside its band, and at more points when read in 5 mV steps of V_ctrl (Results at 45 points).
 * The forward bias of the stacks' wells on a large swing is not simulated (Common-mode reference).
 * The TIA and the chain bench are not built (R8), and the crossing runs are not made (R10).
